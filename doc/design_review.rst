@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed once before design work by three reviewers. Each hunted one kind of failure through the whole design (ordinary operation, limits and mode changes, and budgets) and worked cases through with small ngspice decks of the PDK's npn13G2 models. A second review read the plan and the specification only and simulated nothing. It gave four more cases, numbered S1 to S4 below. No finding eased a limit.
+
+Findings of the plan's review
+-----------------------------
+
+Where a covering test is not built yet, the pending row that stands for it is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 22 22 11
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - The noise bench held the source resistor at 290 K with ``temp=16.85``, but ngspice measured it as noisy as a 317 K resistor at every ``.temp``. A true 4.0 dB NF read 3.77 dB, so a 4.2 dB design would pass.
+     - serious
+     - The source is noiseless (``noisy=0``) and its 4kTR at 290 K is added in the control script.
+     - Noise bench test. A matched attenuator of loss L at temperature T must read 10 log10(1 + (L - 1) T / 290) within 0.01 dB at 27 C and 85 C.
+     - Not built yet (release:lna20-cell)
+   * - 2
+     - Stretch rows decided sieve stages. A 6.4 mA candidate that met every binding row left at stage 1, while a 5.8 mA one that failed ip1db scored better. With sigma/mean of about 0.08 to 0.14 from the 10% area mismatch, idd_mc would reject every final point, and rxsw20 has stretch rows only.
+     - serious
+     - Only binding rows decide a stage. Stretch rows are measured and carried, and the objective ranks feasible candidates only.
+     - Sizer test. A candidate over the idd stretch limit that meets every binding row must reach stage 5 and rank above every infeasible one.
+     - Not built yet (release:sizer-drivers)
+   * - 3
+     - The sizer's header loaded no compiled models. Every rppd (r3_cmc) failed with "Unable to find definition of model" and the spiral library's rsh_tm2 was undefined, so every candidate would have been a failed run.
+     - serious
+     - Each run folder gets a .spiceinit that loads the PDK's OSDI models, and the corner parameters are written as ``.param`` lines.
+     - The op bench on a netlist with one rppd and one spiral must run at every corner from an empty HOME.
+     - Not built yet (release:lna20-cell)
+   * - 4
+     - The input device's VCE (k VCC less the cascode's VBE) is highest at 2.625 V and 85 C, which no corner held. A test cascode reached 1.50 V there while every listed corner stayed under 1.40 V. Stage 1 also ran op at tt only.
+     - serious
+     - The vce row runs at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C. Stage 1 runs the same conditions.
+     - The vce row with its supply and temperature conditions, and a sizer test in which stage 1 rejects a point that fails only at 2.625 V and 85 C.
+     - Not built yet (lna20:spec:vce)
+   * - 5
+     - With the reference current set by a resistor from VCC, a sketch spread the gain from 8.8 dB (slow_hot) to 18.7 dB (fast_cold). At 30 dB of fast_cold gain, an ip1db of -20 dBm needs +9 dBm of output compression, which the 1.4 V VCE limit cannot give.
+     - serious
+     - PTAT reference current for the mirrors, and gain_max_db is printed.
+     - The sizer's worst-case table of the sized point shows the gain at all nine corners.
+     - Not built yet (release:lna20-sized)
+   * - 6
+     - P1dB by bisection took 30 transients per corner of 3 to 9 s each (the npn13G2 thermal time constant is about 5 ns), so 90 to 260 s per corner against 60 s. A CI smoke run that reached stage 4 would exceed 60 minutes on 2 cores by itself.
+     - serious
+     - One staircase transient per frequency and bias time constants of at most 2 ns. The CI smoke run stops at stage 3 and is bounded by a run count. The budget is restated from measurement.
+     - P1dB bench test on a tanh amplifier with an analytic compression point, and the CI timing recorded from the first full run.
+     - Not built yet (release:lna20-cell)
+   * - 7
+     - Magic's resistance extraction can fail on a cell without MOS, and lna20_core has none. The extracted figures would then lose the strap resistance.
+     - serious
+     - Resistance extraction is tried first on the first core layout. The fallback is parasitics "c" with the strap resistance added by the composer.
+     - The first extraction of lna20_core. If the fallback is used, a strap test cell is compared with Magic's resistance.
+     - Not built yet. The spirals test cell's core has no device at all and is already extracted with capacitance only (parasitics "c").
+   * - 8
+     - le_half does not fail S11 in a sound design. With rb, re and the L1 loss near 20 ohm, halving the degeneration leaves S11 at -13 to -15 dB. q1_one_emitter moves the gain by 0.1 to 0.4 dB at Nx = 8, and a fault entry names one row, so "gain or NF" cannot be written as two entries.
+     - serious
+     - The hand estimate predicts each shift before layout, and q1_one_emitter is one entry on the predicted row. A miss is listed with its numbers and not forced.
+     - The fault entries for le_half and q1_one_emitter, and the hand estimate's predictions recorded in this document.
+     - Not built yet (release:fault-le_half, release:fault-q1_one_emitter, release:lna20-hand-estimate)
+   * - 9
+     - Shortfalls were unbounded (mu and dB(S21) have no lower bound), so no fixed stage penalty kept the stage order. A failed run scored infinity, which COBYLA and pymoo cannot take.
+     - minor
+     - The shortfall s is normalized by the limit's absolute value and saturated as s/(1+s). The stage penalty is one more than the number of rows a stage decides, and a failed run scores its stage's ceiling.
+     - Sizer tests with a candidate at each stage boundary, the s11 row (a negative limit) just past its limit, and a failed run.
+     - Not built yet (release:sizer-drivers)
+   * - 10
+     - The spiral model scaled both top metals by 3500 ppm/K, which is the Metal2 to Metal5 value. TopMetal2 has 3800 ppm/K and TopMetal1 3700 ppm/K (process specification, section 2.13).
+     - minor
+     - Each layer uses its own coefficient.
+     - tests/test_spiral_model.py, the series resistance ratio between 85 C and 27 C.
+     - Built
+   * - 11
+     - Every run loaded cornerMOSlv, about 0.15 s of parsing, so stages 1 to 3 cost about 5.8 s per candidate against 2 s, although lna20 has no MOS.
+     - minor
+     - cornerMOSlv is loaded only for blocks that declare MOS devices.
+     - The sizer's benchmark of CPU time per stage.
+     - Not built yet (release:sizer-drivers)
+   * - 12
+     - Spirals one diameter apart cannot fit six spirals and their markers in the 250000 um² area goal (one row is 1319 by 197 um).
+     - minor
+     - The spacing follows from a coupling bound of 1% and is checked by the own layout rule.
+     - tests/test_rules.py, two spirals just closer than the 1% coupling spacing must fail.
+     - Built. The six-spiral area goal is judged only with the lna20 layout, which is not built yet.
+
+Findings 2 and 4 came from more than one reviewer and are merged.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 25 18 14
+
+   * - Case
+     - Failing case
+     - Fix or planned rule
+     - Covering test or run
+     - Status
+   * - S1
+     - The extracted netlist leaves out strap inductance, so sign-off could pass a detuned LNA. Magic gives lna20_core only R and C, and the composer adds only the six spirals. The 1% coupling spacing makes 50 um straps natural, at about 25 pH for 50 by 10 um. A 150 pH load with one such strap at each end is about 200 pH, which moves a 20.35 GHz tank near 17.6 GHz against a band 1.3 GHz wide.
+     - Planned. The composer adds the partial inductance of every RF strap and ground return from the model's filament approximation. The sizer uses the same estimates, and every extracted row must hold with them present.
+     - The extracted rows of lna20 with the strap inductances in the composed netlist.
+     - Not built yet (lna20 layout and the composer for lna20). Pending row release:lna20-strap-inductance, which the pending list does not hold yet.
+   * - S2
+     - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
+     - The p+ diffusion ring stays closed, but its Metal1 is cut by a gap and the shield's spine joins the ring at one place, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield.
+     - tests/test_rules.py, cases "ring Metal1 closed" and "solid shield".
+     - Fixed
+   * - S3
+     - rfout is specified as DC blocked, but the grounded output inductor L6 ties rfout to gnd. A next stage biased at 0.8 V would be shorted.
+     - Planned. A series MIM between L6 and rfout (or L6 returned to ground through a MIM), sized with the match, and a check that rfout has no DC path to any net.
+     - The DC path check on rfout.
+     - Not built yet. Pending row release:lna20-rfout-dc-block, which the pending list does not hold yet.
+   * - S4
+     - The LNA relies on an ideal supply at 20 GHz. A 150 pH supply lead is about 19 ohm at 20.35 GHz, comparable with the load spirals, and couples the stages through vcc.
+     - Planned. A damped MIM bypass from vcc to gnd inside the block and a stated range of supply impedance.
+     - The sp, noise and p1db benches at both ends of the supply impedance range.
+     - Not built yet. Pending row release:lna20-supply-bypass, which the pending list does not hold yet.
+
+The closed diffusion ring of S2 still forms a loop. By estimate it is several hundred ohm (salicided p+ at about 7 ohm per square over about 100 squares), so its coupling is negligible. This figure was not measured.
+
+A fault or case that the design does not catch stays listed here as a miss with its numbers. The design is never reshaped to catch it.
