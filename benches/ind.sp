@@ -27,6 +27,7 @@ set num_threads=1
 let omega = 2*pi*20e9
 let q_min = 1e30
 let srf_min = 1e30
+let failed = 0
 
 * one spiral at a time; the core alone is the open dummy whose admittance is removed
 foreach spiral 1 2 3
@@ -39,6 +40,12 @@ foreach spiral 1 2 3
   alter i$spiral acmag = 1
   alter io$spiral acmag = 1
   ac dec 400 1e9 500e9
+
+  * a measure that fails leaves its negative start value, which marks the spiral as unmeasured
+  let zre20 = -1
+  let zim20 = -1
+  let zim1 = -1
+  let srf = -1
   let z = 1/(1/v(la$spiral) - 1/v(oa$spiral))
   let zre = real(z)
   let zim = imag(z)
@@ -46,24 +53,32 @@ foreach spiral 1 2 3
   meas ac zre20 find zre at=20e9
   meas ac zim20 find zim at=20e9
   meas ac srf when zim=0 cross=1
-  let l_ph = zim20/omega*1e12
-  let l1g_ph = zim1/(2*pi*1e9)*1e12
-  let q = zim20/zre20
-  let srf_ghz = srf/1e9
-  echo "l{$spiral}_ph = $&l_ph"
-  echo "l{$spiral}_1g_ph = $&l1g_ph"
-  echo "q{$spiral} = $&q"
-  echo "srf{$spiral}_ghz = $&srf_ghz"
-  if q < q_min
-    let q_min = q
-  end
-  if srf_ghz < srf_min
-    let srf_min = srf_ghz
+
+  if (zre20 > 0) & (zim20 > 0) & (zim1 > 0) & (srf > 0)
+    let l_ph = zim20/omega*1e12
+    let l1g_ph = zim1/(2*pi*1e9)*1e12
+    let q = zim20/zre20
+    let srf_ghz = srf/1e9
+    echo "l{$spiral}_ph = $&l_ph"
+    echo "l{$spiral}_1g_ph = $&l1g_ph"
+    echo "q{$spiral} = $&q"
+    echo "srf{$spiral}_ghz = $&srf_ghz"
+    if q < q_min
+      let q_min = q
+    end
+    if srf_ghz < srf_min
+      let srf_min = srf_ghz
+    end
+  else
+    let failed = failed + 1
+    echo "ind: spiral $spiral could not be measured"
   end
   destroy all
 end
 
-echo "q_min = $&q_min"
-echo "srf_min_ghz = $&srf_min"
+if failed = 0
+  echo "q_min = $&q_min"
+  echo "srf_min_ghz = $&srf_min"
+end
 .endc
 .end

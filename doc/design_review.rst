@@ -109,22 +109,22 @@ Cases of the second review
      - The extracted netlist leaves out strap inductance, so sign-off could pass a detuned LNA. Magic gives lna20_core only R and C, and the composer adds only the six spirals. The 1% coupling spacing makes 50 um straps natural, at about 25 pH for 50 by 10 um. A 150 pH load with one such strap at each end is about 200 pH, which moves a 20.35 GHz tank near 17.6 GHz against a band 1.3 GHz wide.
      - Planned. The composer adds the partial inductance of every RF strap and ground return from the model's filament approximation. The sizer uses the same estimates, and every extracted row must hold with them present.
      - The extracted rows of lna20 with the strap inductances in the composed netlist.
-     - Not built yet (lna20 layout and the composer for lna20). Pending row release:lna20-strap-inductance, which the pending list does not hold yet.
+     - Not built yet (lna20 layout and the composer for lna20). Pending row lna20:strap-inductance.
    * - S2
      - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
-     - The p+ diffusion ring stays closed, but its Metal1 is cut by a gap and the shield's spine joins the ring at one place, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield.
-     - tests/test_rules.py, cases "ring Metal1 closed" and "solid shield".
+     - The p+ diffusion ring stays closed, but its Metal1 is opened once. The shield is four combs, one per side, each joined to the ring's Metal1 by a single stub, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield, and it runs on the spirals test cell in ``make spirals``.
+     - tests/test_rules.py: test_ring_with_closed_metal_fails, test_closed_loop_fails, test_solid_shield_fails and test_spirals_cell_passes.
      - Fixed
    * - S3
      - rfout is specified as DC blocked, but the grounded output inductor L6 ties rfout to gnd. A next stage biased at 0.8 V would be shorted.
      - Planned. A series MIM between L6 and rfout (or L6 returned to ground through a MIM), sized with the match, and a check that rfout has no DC path to any net.
      - The DC path check on rfout.
-     - Not built yet. Pending row release:lna20-rfout-dc-block, which the pending list does not hold yet.
+     - Not built yet. Pending row lna20:rfout-dc-block.
    * - S4
      - The LNA relies on an ideal supply at 20 GHz. A 150 pH supply lead is about 19 ohm at 20.35 GHz, comparable with the load spirals, and couples the stages through vcc.
      - Planned. A damped MIM bypass from vcc to gnd inside the block and a stated range of supply impedance.
      - The sp, noise and p1db benches at both ends of the supply impedance range.
-     - Not built yet. Pending row release:lna20-supply-bypass, which the pending list does not hold yet.
+     - Not built yet. Pending row lna20:supply-bypass.
 
 The closed diffusion ring of S2 still forms a loop. By estimate it is several hundred ohm (salicided p+ at about 7 ohm per square over about 100 squares), so its coupling is negligible. This figure was not measured.
 

@@ -120,6 +120,8 @@ class Geometry:
 
     @classmethod
     def from_um(cls, w, s, d, turns):
+        if isinstance(turns, bool) or not float(turns).is_integer():
+            raise ValueError(f"turns must be a whole number of at least 1, not {turns}")
         geometry = cls(to_nm(w), to_nm(s), to_nm(d), int(turns))
         geometry.validate()
         return geometry

@@ -1,0 +1,250 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from layout.compose import ComposeError, compose  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CORE = CASES / "compose_core.spice"
+SCHEMATIC = CASES / "compose_schematic.spice"
+CORE_CONTINUED = CASES / "compose_core_continued.spice"
+SCHEMATIC_CONTINUED = CASES / "compose_schematic_continued.spice"
+PORTS = ["la1", "lb1", "la2", "lb2", "la3", "lb3", "gnd"]
+
+
+def read_subcircuits(text):
+    """Subcircuits of a netlist as {name: (ports, body)}, read independently of the composer."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    result = {}
+    name = None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name, ports, body = words[1], words[2:], []
+        elif words[0].lower() == ".ends":
+            result[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    return result
+
+
+def raw_body(path, name):
+    """Lines between .subckt NAME and .ends exactly as the file holds them."""
+    lines = path.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
+    return lines[start + 1:end]
+
+
+def variant(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text, f"{old!r} is not in {source.name}"
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# normal composition
+
+def test_top_places_core_and_spirals():
+    text = compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals")
+    cells = read_subcircuits(text)
+    assert sorted(cells) == ["spirals", "spirals_core"]
+
+    ports, body = cells["spirals"]
+    assert ports == PORTS
+    assert body[0] == "xcore " + " ".join(PORTS) + " spirals_core"
+
+    expected = [line for line in raw_body(SCHEMATIC, "spirals") if "inductor2" in line]
+    assert len(expected) == 3
+    assert body[1:] == expected
+
+
+def test_core_body_is_unchanged():
+    text = compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals")
+    ports, body = read_subcircuits(text)["spirals_core"]
+    assert ports == PORTS
+    assert body == raw_body(CORE, "spirals_core")
+    assert len(body) == 9
+
+
+def test_top_holds_no_other_schematic_device(tmp_path):
+    schematic = variant(tmp_path, SCHEMATIC, ".ends spirals", "C1 la1 gnd 1p\n.ends spirals")
+    text = compose(str(CORE), "spirals_core", str(schematic), "spirals")
+    _, body = read_subcircuits(text)["spirals"]
+    assert len(body) == 4
+    assert not any(line.startswith("C1") for line in body)
+
+
+def test_continuation_lines_are_joined():
+    text = compose(str(CORE_CONTINUED), "spirals_core", str(SCHEMATIC_CONTINUED), "spirals")
+    lines = text.splitlines()
+    assert not any(line.startswith("+") for line in lines)
+    assert ".subckt spirals " + " ".join(PORTS) in lines
+    assert ".subckt spirals_core " + " ".join(PORTS) in lines
+    assert "XL1 la1 lb1 gnd inductor2 w=14u s=2.1u d=70.71u nr_r=1" in lines
+    assert "XL3 la3 lb3 gnd inductor2 w=8u s=2.1u d=50.8u nr_r=3" in lines
+    assert "Cw0 gnd la1 2.6e-14" in lines
+
+
+def test_composed_netlist_runs_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    composed = tmp_path / "spirals.spice"
+    composed.write_text(compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals"))
+    deck = tmp_path / "load.sp"
+    deck.write_text(
+        "* composed spirals at 20 GHz\n"
+        ".param rsh_tm2=0.011 rsh_tm1=0.018\n"
+        f".include {ROOT / 'models' / 'spiral.lib'}\n"
+        f".include {composed}\n"
+        "xdut a1 0 a2 0 a3 0 0 spirals\n"
+        "i1 0 a1 dc 0 ac 1\n"
+        "r1 a1 0 1g\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "ac lin 1 20e9 20e9\n"
+        "let zim = imag(v(a1))\n"
+        'echo "zim = $&zim"\n'
+        ".endc\n"
+        ".end\n"
+    )
+    result = subprocess.run(
+        [ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+        env=dict(os.environ, HOME=str(tmp_path)),
+    )
+    assert result.returncode == 0, result.stderr
+    assert "error" not in (result.stdout + result.stderr).lower()
+    found = re.findall(r"^zim = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout
+    assert math.isfinite(float(found[0])) and float(found[0]) > 0
+
+
+# refused inputs
+
+def test_missing_core_netlist(tmp_path):
+    with pytest.raises(ComposeError, match="absent.spice"):
+        compose(str(tmp_path / "absent.spice"), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(ComposeError, match="absent.spice"):
+        compose(str(CORE), "spirals_core", str(tmp_path / "absent.spice"), "spirals")
+
+
+def test_core_netlist_without_the_named_core():
+    with pytest.raises(ComposeError, match="no subcircuit lna20_core"):
+        compose(str(CORE), "lna20_core", str(SCHEMATIC), "spirals")
+
+
+def test_schematic_without_the_named_top():
+    with pytest.raises(ComposeError, match="no subcircuit lna20"):
+        compose(str(CORE), "spirals_core", str(SCHEMATIC), "lna20")
+
+
+def test_schematic_without_inductor2(tmp_path):
+    text = SCHEMATIC.read_text()
+    stripped = "\n".join(line for line in text.splitlines() if "inductor2" not in line)
+    schematic = tmp_path / "plain.spice"
+    schematic.write_text(stripped.replace(".ends", "R1 la1 lb1 1\n.ends"))
+    with pytest.raises(ComposeError, match="holds no inductor2"):
+        compose(str(CORE), "spirals_core", str(schematic), "spirals")
+
+
+@pytest.mark.parametrize("token", ["w=10u", "s=2.1u", "d=62.87u", "nr_r=2"])
+def test_inductor2_lacking_a_parameter(tmp_path, token):
+    line = "XL2 la2 lb2 gnd inductor2 w=10u s=2.1u d=62.87u nr_r=2"
+    schematic = variant(tmp_path, SCHEMATIC, line, line.replace(" " + token, ""))
+    key = token.split("=")[0]
+    with pytest.raises(ComposeError, match=rf"XL2 lacks {key}$"):
+        compose(str(CORE), "spirals_core", str(schematic), "spirals")
+
+
+def test_inductor2_with_a_missing_node(tmp_path):
+    schematic = variant(tmp_path, SCHEMATIC, "XL2 la2 lb2 gnd", "XL2 la2 gnd")
+    with pytest.raises(ComposeError, match="XL2 needs three nodes"):
+        compose(str(CORE), "spirals_core", str(schematic), "spirals")
+
+
+def test_unclosed_core_subckt(tmp_path):
+    core = variant(tmp_path, CORE, ".ends spirals_core\n", "")
+    with pytest.raises(ComposeError, match="never closed"):
+        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_unclosed_schematic_subckt(tmp_path):
+    schematic = variant(tmp_path, SCHEMATIC, ".ends spirals\n", "")
+    with pytest.raises(ComposeError, match="never closed"):
+        compose(str(CORE), "spirals_core", str(schematic), "spirals")
+
+
+def test_line_outside_any_subckt(tmp_path):
+    core = variant(tmp_path, CORE, ".subckt", "Rstray la1 gnd 1k\n.subckt")
+    with pytest.raises(ComposeError, match="line outside any subcircuit: Rstray"):
+        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_core_port_that_is_no_net_of_top(tmp_path):
+    core = variant(tmp_path, CORE, "la3 lb3 gnd", "la3 lb3 gnd vcc")
+    with pytest.raises(ComposeError, match="ports vcc of spirals_core are no nets of spirals"):
+        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_empty_core(tmp_path):
+    core = tmp_path / "empty.spice"
+    core.write_text(".subckt spirals_core " + " ".join(PORTS) + "\n.ends spirals_core\n")
+    with pytest.raises(ComposeError, match="spirals_core is empty"):
+        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_continuation_with_nothing_to_continue(tmp_path):
+    core = tmp_path / "wrapped.spice"
+    core.write_text("+ la1 gnd\n" + CORE.read_text())
+    with pytest.raises(ComposeError, match="nothing to continue"):
+        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+# command line
+
+def run_cli(core, schematic, output):
+    return subprocess.run(
+        [sys.executable, "-m", "layout.compose", "--core-netlist", str(core), "--core", "spirals_core",
+         "--schematic", str(schematic), "--top", "spirals", "-o", str(output)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def test_cli_writes_the_composed_netlist(tmp_path):
+    output = tmp_path / "pex" / "spirals.spice"
+    result = run_cli(CORE, SCHEMATIC, output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals")
+
+
+def test_cli_exits_1_and_writes_nothing_on_error(tmp_path):
+    output = tmp_path / "pex" / "spirals.spice"
+    result = run_cli(CORE, tmp_path / "absent.spice", output)
+    assert result.returncode == 1
+    assert result.stderr.startswith("compose: ")
+    assert "absent.spice" in result.stderr
+    assert not output.exists()
