@@ -5,33 +5,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from layout import spiral
+
 DBU = 0.001
 TAN = math.tan(math.pi / 8)
 
-LAYERS = {
-    "activ": (1, 0),
-    "psd": (14, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "metal1_text": (8, 25),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-    "topmetal2_text": (134, 25),
-    "ind": (27, 0),
-    "ind_pin": (27, 2),
-    "ind_text": (27, 25),
-    "text": (63, 0),
-}
+LAYERS = spiral.LAYERS
 
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
          "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
