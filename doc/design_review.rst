@@ -113,7 +113,7 @@ Cases of the second review
    * - S2
      - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
      - The p+ diffusion ring stays closed, but its Metal1 is opened once. The shield is four combs, one per side, each joined to the ring's Metal1 by a single stub, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield, and it runs on the spirals test cell in ``make spirals``.
-     - tests/test_rules.py: test_ring_with_closed_metal_fails, test_closed_loop_fails, test_solid_shield_fails and test_spirals_cell_passes.
+     - tests/test_rules.py: test_ring_with_closed_metal_fails, test_closed_loop_fails, test_solid_shield_fails, and tests/test_spiral_layout.py: test_test_cell_passes_the_layout_rule.
      - Fixed
    * - S3
      - rfout is specified as DC blocked, but the grounded output inductor L6 ties rfout to gnd. A next stage biased at 0.8 V would be shorted.

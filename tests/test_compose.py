@@ -180,34 +180,21 @@ def test_inductor2_lacking_a_parameter(tmp_path, token):
         compose(str(CORE), "spirals_core", str(schematic), "spirals")
 
 
-def test_inductor2_with_a_missing_node(tmp_path):
-    schematic = variant(tmp_path, SCHEMATIC, "XL2 la2 lb2 gnd", "XL2 la2 gnd")
-    with pytest.raises(ComposeError, match="XL2 needs three nodes"):
-        compose(str(CORE), "spirals_core", str(schematic), "spirals")
-
-
-def test_unclosed_core_subckt(tmp_path):
-    core = variant(tmp_path, CORE, ".ends spirals_core\n", "")
-    with pytest.raises(ComposeError, match="never closed"):
-        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
-
-
-def test_unclosed_schematic_subckt(tmp_path):
-    schematic = variant(tmp_path, SCHEMATIC, ".ends spirals\n", "")
-    with pytest.raises(ComposeError, match="never closed"):
-        compose(str(CORE), "spirals_core", str(schematic), "spirals")
-
-
-def test_line_outside_any_subckt(tmp_path):
-    core = variant(tmp_path, CORE, ".subckt", "Rstray la1 gnd 1k\n.subckt")
-    with pytest.raises(ComposeError, match="line outside any subcircuit: Rstray"):
-        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
-
-
-def test_core_port_that_is_no_net_of_top(tmp_path):
-    core = variant(tmp_path, CORE, "la3 lb3 gnd", "la3 lb3 gnd vcc")
-    with pytest.raises(ComposeError, match="ports vcc of spirals_core are no nets of spirals"):
-        compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+@pytest.mark.parametrize("damaged, old, new, match", [
+    ("schematic", "XL2 la2 lb2 gnd", "XL2 la2 gnd", "XL2 needs three nodes"),
+    ("core", ".ends spirals_core\n", "", "never closed"),
+    ("schematic", ".ends spirals\n", "", "never closed"),
+    ("core", ".subckt", "Rstray la1 gnd 1k\n.subckt", "line outside any subcircuit: Rstray"),
+    ("core", "la3 lb3 gnd", "la3 lb3 gnd vcc", "ports vcc of spirals_core are no nets of spirals"),
+])
+def test_damaged_input(tmp_path, damaged, old, new, match):
+    core, schematic = CORE, SCHEMATIC
+    if damaged == "core":
+        core = variant(tmp_path, CORE, old, new)
+    else:
+        schematic = variant(tmp_path, SCHEMATIC, old, new)
+    with pytest.raises(ComposeError, match=match):
+        compose(str(core), "spirals_core", str(schematic), "spirals")
 
 
 def test_empty_core(tmp_path):

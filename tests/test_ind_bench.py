@@ -164,45 +164,31 @@ def test_pad_only_in_the_dut_moves_srf(ngspice, tmp_path):
 
 # runs that must not give a figure
 
-def test_resonance_above_the_sweep_is_an_ngspice_error(ngspice, tmp_path):
+def test_resonance_above_the_sweep_gives_no_figure(ngspice, tmp_path):
     branches = [BRANCHES[0], Branch(500e-12, 2.5, 0.01e-15), BRANCHES[2]]
     assert branches[1].srf_ghz() > 500
     result = run(ngspice, tmp_path, branches)
 
-    # ngspice 45 ends the run normally, reports the failed measurement on stderr, and the bench
-    # prints none of that spiral's figures
+    # ngspice 45 ends the run normally and reports the failed measurement on stderr; the bench
+    # prints none of that spiral's figures and no least figure
     assert result.returncode == 0
     assert "Error: measure  srf  when(WHEN) : out of interval" in result.stderr
     assert "ind: spiral 2 could not be measured" in result.stdout
-    for name in ("l2_ph", "l2_1g_ph", "q2", "srf2_ghz"):
+    for name in ("l2_ph", "l2_1g_ph", "q2", "srf2_ghz", "q_min", "srf_min_ghz"):
         assert name not in result.figures, name
     assert_within(result.figures.get("q3"), branches[2].q(), 0.005, "q3")
 
 
-def test_resonance_above_the_sweep_leaves_no_srf_min(ngspice, tmp_path):
-    branches = [BRANCHES[0], Branch(500e-12, 2.5, 0.01e-15), BRANCHES[2]]
-    result = run(ngspice, tmp_path, branches)
-    figure = result.figures.get("srf_min_ghz")
-    assert figure is None or not math.isfinite(figure), f"srf_min_ghz = {figure}"
-
-
-def test_open_spiral_port_is_an_ngspice_error(ngspice, tmp_path):
+def test_open_spiral_port_gives_no_figure(ngspice, tmp_path):
     result = run(ngspice, tmp_path, BRANCHES, dut="ind_spirals_open.sp", cpad_dut=PAD, cpad_open=PAD)
 
     # the de-embedded admittance is exactly zero, so the impedance cannot be formed
     assert result.returncode == 0
     assert "Error: argument out of range for divide" in result.stderr
     assert "ind: spiral 2 could not be measured" in result.stdout
-    for name in ("l2_ph", "l2_1g_ph", "q2", "srf2_ghz"):
+    for name in ("l2_ph", "l2_1g_ph", "q2", "srf2_ghz", "q_min", "srf_min_ghz"):
         assert name not in result.figures, name
     assert_within(result.figures.get("q1"), BRANCHES[0].q(), 0.005, "q1")
-
-
-def test_open_spiral_port_leaves_no_least_figures(ngspice, tmp_path):
-    result = run(ngspice, tmp_path, BRANCHES, dut="ind_spirals_open.sp", cpad_dut=PAD, cpad_open=PAD)
-    for name in ("q_min", "srf_min_ghz"):
-        figure = result.figures.get(name)
-        assert figure is None or not math.isfinite(figure), f"{name} = {figure}"
 
 
 def test_missing_dummy_fails(ngspice, tmp_path):

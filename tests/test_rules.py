@@ -350,16 +350,3 @@ def test_cli_prints_failures(tmp_path, capsys):
     assert rules.main([str(path), "--top", "spirals"]) == 1
     lines = capsys.readouterr().out.strip().splitlines()
     assert len(lines) == 1 and "no closed p+ guard ring" in lines[0]
-
-
-# test cell of the generator
-
-def test_spirals_cell_passes(tmp_path, capsys):
-    layout, _ = importlib.import_module("layout.spirals_cell").build()
-    path = tmp_path / "spirals.gds"
-    options = db.SaveLayoutOptions()
-    options.add_cell(layout.cell("spirals").cell_index())
-    layout.write(str(path), options)
-
-    assert rules.main([str(path)]) == 0
-    assert capsys.readouterr().out.strip() == "rules: 3 regions checked, all pass"

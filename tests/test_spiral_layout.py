@@ -179,9 +179,10 @@ def test_build_returns_the_written_geometries(written):
     assert layout.has_cell("spirals") and layout.has_cell("spirals_core")
 
 
-def test_test_cell_passes_the_layout_rule(written):
+def test_test_cell_passes_the_layout_rule(written, capsys):
     folder, _ = written
-    assert rules.check(str(folder / "gds" / "spirals.gds")) == []
+    assert rules.main([str(folder / "gds" / "spirals.gds")]) == 0
+    assert capsys.readouterr().out.strip() == "rules: 3 regions checked, all pass"
 
 
 def test_schematic_diameters_give_the_targets():
