@@ -126,6 +126,37 @@ Cases of the second review
      - The sp, noise and p1db benches at both ends of the supply impedance range.
      - Not built yet. Pending row lna20:supply-bypass.
 
+Findings after the first landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 25 18 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - The two- and three-turn spirals were drawn open. The TopVia2 arrays sat on the two turn ends that the TopMetal2 bridge already joins, and the TopMetal1 underpass touched neither of its own ends, so a field solver saw a 28 to 35 fF capacitor between the ports and a connectivity extraction found 3 and 5 nets. DRC, the kit's LVS deck (which recognizes inductor2 by marker, pins and texts) and the extracted bench (which simulates the pi model) all passed.
+     - serious
+     - The landings follow the underpass to its own ends. The own layout rule requires TopMetal2, TopVia2 and TopMetal1 inside each IND region to form one net that reaches LA and LB, with no closed loop and no stub.
+     - tests/test_rules.py: test_spiral_as_drawn_before_the_fix_fails, test_turns_shorted_by_a_topmetal1_bar_fail, test_spiral_without_topvia2_fails, and tests/test_spiral_layout.py: test_winding_is_one_net, test_test_cell_spirals_are_one_net_each.
+     - Fixed
+   * - R1a
+     - The loop rule clipped metal to the guard ring's hull before it looked for holes, so a Metal1 loop around a spiral that crossed the ring's outer edge, or lay just outside the ring, was not found.
+     - serious
+     - Metal polygons are taken whole, and any hole that overlaps the ring's hull fails.
+     - tests/test_rules.py: test_closed_loop_fails with the loops metal1_across_ring_edge and metal1_outside_ring.
+     - Fixed
+   * - R1b
+     - Loops are found layer by layer, so a loop closed through a via (a Metal1 frame completed by a Metal2 bar) is not seen.
+     - serious
+     - None yet.
+     - tests/test_rules.py: test_loop_closed_through_a_via_fails, kept as an expected failure.
+     - Listed miss
+
 The closed diffusion ring of S2 still forms a loop. By estimate it is several hundred ohm (salicided p+ at about 7 ohm per square over about 100 squares), so its coupling is negligible. This figure was not measured.
 
 A fault or case that the design does not catch stays listed here as a miss with its numbers. The design is never reshaped to catch it.

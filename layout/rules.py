@@ -16,6 +16,9 @@ STRIP_MAX_UM = 10.0
 COUPLING_MAX = 0.01
 
 IND = (27, 0)
+IND_PIN = (27, 2)
+IND_TEXT = (27, 25)
+TOPVIA2 = (133, 0)
 TEXT = (63, 0)
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -33,6 +36,7 @@ METALS = [
 ]
 
 GND = "gnd"
+PORTS = ("LA", "LB")
 LENGTH_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
 
@@ -54,6 +58,7 @@ class Site:
     name: str
     params: Params | None
     spiral: db.Region
+    nets: int
 
 
 def parse_params(label):
@@ -309,20 +314,135 @@ def _check_ring(name, region, pdiff, gnd_pdiff, missing, failures):
     return hull.merged()
 
 
-def _check_loops(name, region, hull, metals, dbu, failures):
-    for metal_name, metal in metals:
-        pieces = metal & hull
-        if metal_name == "TopMetal2":
-            pieces -= region
-        holes = [polygon for polygon in pieces.merged().each() if polygon.holes()]
-        if holes:
-            where = _hull(db.Polygon(list(holes[0].each_point_hole(0)))).bbox().center()
-            count = sum(polygon.holes() for polygon in holes)
-            loops = "a closed loop" if count == 1 else f"{count} closed loops"
+def _holes(metal):
+    """Every hole of the merged metal, each as a region."""
+    holes = []
+    for polygon in metal.merged().each():
+        for index in range(polygon.holes()):
+            holes.append(db.Region(db.Polygon(list(polygon.each_point_hole(index)))))
+    return holes
+
+
+def _check_loops(name, hull, holes, dbu, failures):
+    # polygons are taken whole, because a loop clipped at the ring's edge no longer looks closed
+    for metal_name, metal_holes in holes:
+        found = [hole for hole in metal_holes if not (hole & hull).is_empty()]
+        if found:
+            where = found[0].bbox().center()
+            loops = "a closed loop" if len(found) == 1 else f"{len(found)} closed loops"
             failures.append(
-                f"{name}: {metal_name} forms {loops} inside the guard ring "
+                f"{name}: {metal_name} forms {loops} around or inside the guard ring "
                 f"(around {_point(where, dbu)}), none allowed"
             )
+
+
+def _port_pins(polygon, pins, texts):
+    """Pin shapes of LA and LB in the region, found under their IND texts."""
+    found = {}
+    for text in texts:
+        port = text.string.strip().upper()
+        if port in PORTS and polygon.inside(text.position()):
+            shapes = [pin for pin in pins.each() if pin.inside(text.position())]
+            found.setdefault(port, []).extend(shapes)
+    return found
+
+
+def _union_find(count, links):
+    parent = list(range(count))
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in links:
+        parent[root(first)] = root(second)
+    return [root(node) for node in range(count)]
+
+
+def _path(count, links, start, end):
+    """Nodes on the path from start to end through a tree of links."""
+    neighbours = [[] for _ in range(count)]
+    for first, second in links:
+        neighbours[first].append(second)
+        neighbours[second].append(first)
+    before = {start: None}
+    queue = [start]
+    while queue:
+        node = queue.pop(0)
+        for other in neighbours[node]:
+            if other not in before:
+                before[other] = node
+                queue.append(other)
+    path = set()
+    node = end
+    while node is not None:
+        path.add(node)
+        node = before[node]
+    return path
+
+
+def _check_winding(name, polygon, shapes, failures):
+    """Count the nets of TopMetal2, TopVia2 and TopMetal1 inside the region and follow them from LA to LB."""
+    region = db.Region(polygon)
+    upper_polygons = list((shapes["TopMetal2"] & region).merged().each())
+    upper = [db.Region(piece) for piece in upper_polygons]
+    lower = [db.Region(piece) for piece in (shapes["TopMetal1"] & region).merged().each()]
+    cuts = shapes["TopVia2"] & region
+    if not upper:
+        return 0
+
+    # one link per landing that holds a cut, so two landings between the same pieces close a loop
+    links = []
+    for top_index, top in enumerate(upper):
+        for bottom_index, bottom in enumerate(lower):
+            for landing in (top & bottom).each():
+                if not (cuts & db.Region(landing)).is_empty():
+                    links.append((top_index, len(upper) + bottom_index))
+
+    pieces = upper + lower
+    roots = _union_find(len(pieces), links)
+    nets = len(set(roots))
+
+    pins = _port_pins(polygon, shapes["pins"], shapes["port_texts"])
+    reached = {}
+    for port in PORTS:
+        if port not in pins:
+            failures.append(f"{name}: no {port} text on IND text 27/25 in the region")
+            continue
+        if not pins[port]:
+            failures.append(f"{name}: the {port} text has no pin shape on IND pin 27/2 under it")
+            continue
+        pin = db.Region()
+        for shape in pins[port]:
+            pin.insert(shape)
+        touching = [index for index, piece in enumerate(pieces) if not piece.interacting(pin).is_empty()]
+        if not touching:
+            failures.append(f"{name}: the winding does not reach the {port} pin")
+            continue
+        reached[port] = touching[0]
+
+    if nets != 1:
+        failures.append(
+            f"{name}: TopMetal2, TopVia2 and TopMetal1 form {nets} nets in the region, "
+            f"one from LA to LB needed (the winding is open)"
+        )
+        return nets
+
+    loops = len(links) - (len(pieces) - 1) + sum(piece.holes() for piece in upper_polygons)
+    if loops:
+        failures.append(f"{name}: the winding closes {loops} loop{'s' if loops > 1 else ''} (turns shorted)")
+        return nets
+
+    if len(reached) == len(PORTS):
+        path = _path(len(pieces), links, reached["LA"], reached["LB"])
+        stubs = len(pieces) - len(path)
+        if stubs:
+            failures.append(
+                f"{name}: {stubs} piece{'s' if stubs > 1 else ''} of the winding hang off the path from LA to LB"
+            )
+    return nets
 
 
 def _run(path, top):
@@ -335,6 +455,18 @@ def _run(path, top):
         raise RuleError(f"{path}: no IND 27/0 region in cell {cell.name}")
 
     metal = {name: shapes.region(key) for name, key, _, _ in METALS}
+    winding = {
+        "TopMetal2": metal["TopMetal2"],
+        "TopMetal1": metal["TopMetal1"],
+        "TopVia2": shapes.region(TOPVIA2),
+        "pins": shapes.region(IND_PIN),
+        "port_texts": shapes.texts(IND_TEXT),
+    }
+    # the spirals themselves are judged by the winding check
+    holes = [
+        (name, _holes(metal[name] - ind if name == "TopMetal2" else metal[name]))
+        for name, _, _, _ in METALS
+    ]
     pdiff = (shapes.region(ACTIV) & shapes.region(PSD)).merged()
     missing = " or ".join(
         f"{layer} {key[0]}/{key[1]}"
@@ -356,13 +488,14 @@ def _run(path, top):
 
         _check_shield(name, region, metal["Metal1"], gnd_metal1, dbu, failures)
         hull = _check_ring(name, region, pdiff, gnd_pdiff, missing, failures)
-        _check_loops(name, region, hull, list(metal.items()), dbu, failures)
+        _check_loops(name, hull, holes, dbu, failures)
 
         spiral = metal["TopMetal2"] & region
         if spiral.is_empty():
             failures.append(f"{name}: no TopMetal2 spiral in the region")
+        nets = _check_winding(name, polygon, winding, failures)
         params = _label_params(name, polygon, labels, failures)
-        sites.append(Site(name, params, spiral))
+        sites.append(Site(name, params, spiral, nets))
 
     # spacing
     usable = [site for site in sites if site.params and not site.spiral.is_empty()]
@@ -376,7 +509,7 @@ def _run(path, top):
                     f"below the {COUPLING_MAX:.0%} coupling spacing of {bound:.3f} um"
                 )
 
-    return failures, len(sites)
+    return failures, sites
 
 
 def check(path, top=None):
@@ -388,10 +521,15 @@ def check(path, top=None):
     return _run(path, top)[0]
 
 
+def winding_nets(path, top=None):
+    """Net count of TopMetal2, TopVia2 and TopMetal1 in each IND region, left to right."""
+    return [site.nets for site in _run(path, top)[1]]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m layout.rules",
-        description="Check the shield, guard ring, metal loops and spacing of every spiral (IND region).",
+        description="Check the shield, guard ring, winding, metal loops and spacing of every spiral (IND region).",
         epilog="Exit status: 0 when every region passes, 1 when a rule fails, "
         "2 when the file cannot be judged (missing or unreadable file, no top cell, "
         "no IND region, no usable coupling model, or the check stopped).",
@@ -401,7 +539,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        failures, count = _run(args.layout, args.top)
+        failures, sites = _run(args.layout, args.top)
     except RuleError as exc:
         print(f"rules: cannot judge: {exc}", file=sys.stderr)
         return 2
@@ -409,12 +547,14 @@ def main(argv=None):
         print(f"rules: cannot judge {args.layout}: the check stopped ({exc!r})", file=sys.stderr)
         return 2
 
+    for site in sites:
+        print(f"{site.name}: winding of {site.nets} net{'' if site.nets == 1 else 's'}")
     if failures:
         for line in failures:
             print(line)
         return 1
 
-    print(f"rules: {count} regions checked, all pass")
+    print(f"rules: {len(sites)} regions checked, all pass")
     return 0
 
 

@@ -240,38 +240,40 @@ def bridge(geometry, k, side, rising):
 
 
 def landing_windows(geometry, k, side, rising):
-    """Windows on the two turn ends that the TopMetal1 underpass lands on."""
+    """Windows on the two turn ends that the path from bridge(geometry, k, side, rising) joins.
+
+    A rising path reaches turn k on the right and turn k+1 on the left.
+    """
     cut = geometry.cut
     reach = cut + geometry.landing_length(k)
     top_k = geometry.ring_half(k)
     top_inner = top_k - geometry.pitch
-    sign = -1 if rising else 1
+    sign = 1 if rising else -1
     outer_window = box(sign * cut, side * top_k, sign * reach, side * (top_k - geometry.w))
     inner_window = box(-sign * cut, side * top_inner, -sign * reach, side * (top_inner - geometry.w))
     return outer_window, inner_window
 
 
-def via_array(window_region, layout_cell, via_layer):
+def via_array(window_region):
+    """TopVia2 cuts on the via pitch that fit inside the window with their enclosure."""
     bbox = window_region.bbox()
     pitch = VIA_SIZE + VIA_SPACE
     inside = window_region.sized(-VIA_ENCLOSURE)
-    count = 0
+    cuts = kdb.Region()
     y = bbox.bottom + VIA_ENCLOSURE
     while y + VIA_SIZE <= bbox.top - VIA_ENCLOSURE:
         x = bbox.left + VIA_ENCLOSURE
         while x + VIA_SIZE <= bbox.right - VIA_ENCLOSURE:
             cut = kdb.Region(kdb.Box(x, y, x + VIA_SIZE, y + VIA_SIZE))
             if (cut - inside).is_empty():
-                layout_cell.shapes(via_layer).insert(cut)
-                count += 1
+                cuts += cut
             x += pitch
         y += pitch
-    return count
+    return cuts
 
 
-def draw_spiral(layout, name, geometry):
-    """Draws the spiral cell with its origin at the centre; ports LA and LB at the bottom edge of IND."""
-    cell = layout.create_cell(name)
+def winding(geometry, lead_bottom):
+    """TopMetal2, TopMetal1 and TopVia2 of the spiral centred at the origin, leads ending at lead_bottom."""
     g = geometry
     tm2 = kdb.Region()
     tm1 = kdb.Region()
@@ -300,20 +302,25 @@ def draw_spiral(layout, name, geometry):
             vias.append(landing)
         tm1 += underpass
 
-    # leads from the outer turn to the IND edge
-    lead_bottom = -g.ind_half - LEAD_STUB
+    # leads from the outer turn down to lead_bottom
     lead_top = -g.half + g.w
-    lead_a = box(-half_gap - g.w, lead_bottom, -half_gap, lead_top)
-    lead_b = box(half_gap, lead_bottom, half_gap + g.w, lead_top)
-    tm2.insert(lead_a)
-    tm2.insert(lead_b)
-    tm2.merge()
-    tm1.merge()
+    tm2.insert(box(-half_gap - g.w, lead_bottom, -half_gap, lead_top))
+    tm2.insert(box(half_gap, lead_bottom, half_gap + g.w, lead_top))
 
+    cuts = kdb.Region()
+    for window in vias:
+        cuts += via_array(window.merged())
+    return tm2.merged(), tm1.merged(), cuts
+
+
+def draw_spiral(layout, name, geometry):
+    """Draws the spiral cell with its origin at the centre; ports LA and LB at the bottom edge of IND."""
+    cell = layout.create_cell(name)
+    g = geometry
+    tm2, tm1, cuts = winding(g, -g.ind_half - LEAD_STUB)
     cell.shapes(layer(layout, "topmetal2")).insert(tm2)
     cell.shapes(layer(layout, "topmetal1")).insert(tm1)
-    for window in vias:
-        via_array(window.merged(), cell, layer(layout, "topvia2"))
+    cell.shapes(layer(layout, "topvia2")).insert(cuts)
 
     # markers
     marker = octagon(g.ind_half, g.ind_diagonal)
@@ -323,7 +330,7 @@ def draw_spiral(layout, name, geometry):
         cell.shapes(layer(layout, name_)).insert(marker)
 
     # ports
-    for port, lead in (("LA", lead_a), ("LB", lead_b)):
+    for port, lead in zip(("LA", "LB"), port_boxes(g)):
         pin = box(lead.left, -g.ind_half - PIN_DEPTH, lead.right, -g.ind_half + PIN_DEPTH)
         cell.shapes(layer(layout, "ind_pin")).insert(pin)
         cell.shapes(layer(layout, "topmetal2_pin")).insert(pin)

@@ -13,7 +13,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from layout import rules  # noqa: E402
+from layout import spiral as gen  # noqa: E402
 from tests.cases.rule_layouts import Spiral, outer_diameter, write_layout, write_pair  # noqa: E402
+from tests.cases.winding_layouts import write_lone_spiral  # noqa: E402
 
 
 # coupling stand-in
@@ -68,7 +70,10 @@ def test_good_spiral_passes(tmp_path):
 def test_good_spiral_cli(tmp_path, capsys):
     path, _ = single(tmp_path)
     assert rules.main([str(path)]) == 0
-    assert capsys.readouterr().out.strip() == "rules: 1 regions checked, all pass"
+    assert capsys.readouterr().out.strip().splitlines() == [
+        "IND at (0.0, 0.0): winding of 1 net",
+        "rules: 1 regions checked, all pass",
+    ]
 
 
 def test_gnd_through_via_stack_passes(tmp_path):
@@ -169,10 +174,73 @@ def test_no_gnd_label_fails(tmp_path):
     ({"spine_both_sides": True}, "Metal1"),
     ({"extra_loop": "metal3"}, "Metal3"),
     ({"extra_loop": "topmetal2"}, "TopMetal2"),
+    ({"extra_loop": "metal1_across_ring_edge"}, "Metal1"),
+    ({"extra_loop": "metal1_outside_ring"}, "Metal1"),
 ])
 def test_closed_loop_fails(tmp_path, changes, layer):
     path, _ = single(tmp_path, **changes)
     assert_one_failure(rules.check(path), f"{layer} forms a closed loop")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: loops are found layer by layer, so a loop closed through a via is not seen")
+def test_loop_closed_through_a_via_fails(tmp_path):
+    path, _ = single(tmp_path, extra_loop="metal1_metal2_outside_ring")
+    assert_one_failure(rules.check(path), "closed loop")
+
+
+# winding
+
+LONE = {
+    1: gen.Geometry.from_um(14.0, 2.1, 70.71, 1),
+    2: gen.Geometry.from_um(10.0, 2.1, 62.87, 2),
+    3: gen.Geometry.from_um(8.0, 2.1, 50.8, 3),
+}
+
+
+@pytest.mark.parametrize("turns", [1, 2, 3])
+def test_generator_spiral_is_one_net(tmp_path, turns):
+    path = write_lone_spiral(tmp_path / "lone.gds", LONE[turns])
+    assert rules.check(path) == []
+    assert rules.winding_nets(path) == [1]
+
+
+@pytest.mark.parametrize("turns, nets", [(2, 3), (3, 5)])
+def test_spiral_as_drawn_before_the_fix_fails(tmp_path, turns, nets):
+    path = write_lone_spiral(tmp_path / "open.gds", LONE[turns], fault="open")
+    assert_one_failure(rules.check(path), f"form {nets} nets in the region", "the winding is open")
+
+
+@pytest.mark.parametrize("turns", [2, 3])
+def test_turns_shorted_by_a_topmetal1_bar_fail(tmp_path, turns):
+    path = write_lone_spiral(tmp_path / "shorted.gds", LONE[turns], fault="shorted")
+    assert_one_failure(rules.check(path), "the winding closes 1 loop", "turns shorted")
+
+
+@pytest.mark.parametrize("turns, nets", [(2, 3), (3, 5)])
+def test_spiral_without_topvia2_fails(tmp_path, turns, nets):
+    path = write_lone_spiral(tmp_path / "novia.gds", LONE[turns], fault="no_topvia2")
+    assert_one_failure(rules.check(path), f"form {nets} nets in the region")
+
+
+def test_stub_off_the_winding_fails(tmp_path):
+    path = write_lone_spiral(tmp_path / "stub.gds", LONE[2], fault="stub")
+    assert_one_failure(rules.check(path), "1 piece of the winding hang off the path from LA to LB")
+
+
+def test_spiral_without_lb_text_fails(tmp_path):
+    path = write_lone_spiral(tmp_path / "nolb.gds", LONE[2], fault="no_lb_text")
+    assert_one_failure(rules.check(path), "no LB text on IND text 27/25")
+
+
+def test_one_turn_shorted_in_topmetal2_fails(tmp_path):
+    path = write_lone_spiral(tmp_path / "lone.gds", LONE[1])
+    layout = db.Layout()
+    layout.read(str(path))
+    g = LONE[1]
+    bridge = db.Box(-g.s, -g.ind_half, g.s, -g.half + g.w)
+    layout.cell("lone").shapes(layout.layer(134, 0)).insert(bridge)
+    layout.write(str(path))
+    assert_one_failure(rules.check(path), "the winding closes 1 loop")
 
 
 # parameter label
@@ -234,7 +302,7 @@ def test_equal_spirals_spacing(tmp_path, stand_in, delta, passes):
         assert_one_failure(failures, f"{bound + delta:.3f} um apart", f"{bound:.3f} um")
 
 
-SMALL = Spiral(w=8.0, s=2.1, d=30.0, turns=3)
+SMALL = Spiral(w=8.0, s=2.1, d=48.0, turns=3)
 LARGE = Spiral(w=10.0, s=2.1, d=60.0, turns=2)
 
 
@@ -349,4 +417,5 @@ def test_cli_prints_failures(tmp_path, capsys):
     path, _ = single(tmp_path, diffusion_gap=True)
     assert rules.main([str(path), "--top", "spirals"]) == 1
     lines = capsys.readouterr().out.strip().splitlines()
-    assert len(lines) == 1 and "no closed p+ guard ring" in lines[0]
+    assert len(lines) == 2 and lines[0] == "IND at (0.0, 0.0): winding of 1 net"
+    assert "no closed p+ guard ring" in lines[1]

@@ -141,6 +141,33 @@ def test_outer_extent(w, s, d, turns):
     assert bottom
 
 
+def winding_nets(layout, cell):
+    """Nets of TopMetal2, TopVia2 and TopMetal1 by klayout's own connectivity extraction."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    tm2, tv2, tm1 = (l2n.make_layer(gen.layer(layout, name), name) for name in ("topmetal2", "topvia2", "topmetal1"))
+    for conductor in (tm2, tv2, tm1):
+        l2n.connect(conductor)
+    l2n.connect(tm2, tv2)
+    l2n.connect(tv2, tm1)
+    l2n.extract_netlist()
+    return list(l2n.netlist().circuit_by_name(cell.name).each_net())
+
+
+@pytest.mark.parametrize("w, s, d, turns", GEOMETRIES)
+def test_winding_is_one_net(w, s, d, turns):
+    layout, cell = drawn(gen.Geometry.from_um(w, s, d, turns))
+    assert len(winding_nets(layout, cell)) == 1
+
+
+@pytest.mark.parametrize("w, s, d, turns", GEOMETRIES)
+def test_every_topvia2_joins_both_metals(w, s, d, turns):
+    layout, cell = drawn(gen.Geometry.from_um(w, s, d, turns))
+    cuts = region(layout, cell, "topvia2")
+    assert cuts.count() >= 8 * (turns - 1)
+    for name in ("topmetal2", "topmetal1"):
+        assert (cuts - region(layout, cell, name)).is_empty(), name
+
+
 @pytest.mark.parametrize("w, s, d, turns", GEOMETRIES[:3])
 def test_port_boxes_are_the_lead_ends(w, s, d, turns):
     geometry = gen.Geometry.from_um(w, s, d, turns)
@@ -182,7 +209,20 @@ def test_build_returns_the_written_geometries(written):
 def test_test_cell_passes_the_layout_rule(written, capsys):
     folder, _ = written
     assert rules.main([str(folder / "gds" / "spirals.gds")]) == 0
-    assert capsys.readouterr().out.strip() == "rules: 3 regions checked, all pass"
+    assert capsys.readouterr().out.strip().splitlines() == [
+        "IND at (150.0, 0.0): winding of 1 net",
+        "IND at (450.0, 0.0): winding of 1 net",
+        "IND at (750.0, 0.0): winding of 1 net",
+        "rules: 3 regions checked, all pass",
+    ]
+
+
+@pytest.mark.parametrize("name", ["spiral1", "spiral2", "spiral3"])
+def test_test_cell_spirals_are_one_net_each(written, name):
+    folder, _ = written
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / "spirals.gds"))
+    assert len(winding_nets(layout, layout.cell(name))) == 1
 
 
 def test_schematic_diameters_give_the_targets():

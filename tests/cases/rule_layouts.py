@@ -132,20 +132,14 @@ def draw_spiral(cell, cx, cy, spec):
     ind = octagon(cx, cy, outer + 2 * spec.margin)
     put("ind", ind)
 
-    # spiral on TopMetal2 with a TopMetal1 underpass
-    gap = 4.0
-    turns = db.Region()
-    for turn in range(spec.turns):
-        across = outer - 2 * turn * (spec.w + spec.s)
-        turns += octagon(cx, cy, across) - octagon(cx, cy, across - 2 * spec.w)
-    turns -= box(cx - gap / 2, cy - outer / 2 - 1, cx + gap / 2, cy)
-    leads = (box(cx - gap / 2 - spec.w, cy - half - 1, cx - gap / 2, cy - outer / 2 + spec.w)
-             + box(cx + gap / 2, cy - half - 1, cx + gap / 2 + spec.w, cy - outer / 2 + spec.w))
-    put("topmetal2", (turns + leads).merged())
-    if spec.turns > 1:
-        put("topmetal1", box(cx - gap / 2 - spec.w, cy - outer / 2 + spec.w,
-                             cx - gap / 2, cy - outer / 2 + spec.turns * (spec.w + spec.s)))
-    for name, x in (("LA", cx - gap / 2 - spec.w / 2), ("LB", cx + gap / 2 + spec.w / 2)):
+    # the generator's winding, with its leads ending 1 um below the IND edge
+    geometry = spiral.Geometry.from_um(spec.w, spec.s, spec.d, spec.turns)
+    tm2, tm1, cuts = spiral.winding(geometry, -dbu(half + 1))
+    centre = db.Trans(dbu(cx), dbu(cy))
+    put("topmetal2", tm2.transformed(centre))
+    put("topmetal1", tm1.transformed(centre))
+    put("topvia2", cuts.transformed(centre))
+    for name, x in (("LA", cx - spec.s / 2 - spec.w / 2), ("LB", cx + spec.s / 2 + spec.w / 2)):
         put("ind_pin", box(x - spec.w / 2, cy - half, x + spec.w / 2, cy - half + 1))
         label("ind_text", name, x, cy - half + 0.5)
 
@@ -208,11 +202,23 @@ def draw_spiral(cell, cx, cy, spec):
     for x1, y1, x2, y2 in spec.plates:
         put("metal1", box(cx + x1, cy + y1, cx + x2, cy + y2))
 
-    # closed loops inside the ring that must be caught
+    # closed loops around or inside the ring that must be caught
     if spec.extra_loop == "metal3":
         put("metal3", octagon(cx, cy, 40) - octagon(cx, cy, 36))
     elif spec.extra_loop == "topmetal2":
         put("topmetal2", square(cx, cy, half + 1.5) - square(cx, cy, half + 0.5))
+    elif spec.extra_loop == "metal1_across_ring_edge":
+        # its left side lies across the ring's outer edge, the rest well outside the ring
+        put("metal1", box(cx - ring_outer - 1, cy - ring_outer - 8, cx + ring_outer + 8, cy + ring_outer + 8)
+            - box(cx - ring_outer + 1, cy - ring_outer - 6, cx + ring_outer + 6, cy + ring_outer + 6))
+    elif spec.extra_loop == "metal1_outside_ring":
+        put("metal1", square(cx, cy, ring_outer + 4) - square(cx, cy, ring_outer + 2))
+    elif spec.extra_loop == "metal1_metal2_outside_ring":
+        # a Metal1 frame opened on the right and closed by a Metal2 bar through Via1 at each end
+        frame = square(cx, cy, ring_outer + 4) - square(cx, cy, ring_outer + 2)
+        put("metal1", frame - box(cx + ring_outer + 1, cy - 3, cx + ring_outer + 5, cy + 3))
+        put("metal2", box(cx + ring_outer + 2, cy - ring_outer - 4, cx + ring_outer + 4, cy + ring_outer + 4))
+        put("via1", square(cx + ring_outer + 3, cy + ring_outer + 3, 0.1) + square(cx + ring_outer + 3, cy - ring_outer - 3, 0.1))
 
     return coverage
 
