@@ -1,7 +1,10 @@
 PYTHON := .venv/bin/python
 SETUP := .venv/.installed
+EM_SETUP := .venv/.em-installed
+SPIRAL ?=
+MESH ?=
 
-.PHONY: all setup spirals model signoff test clean
+.PHONY: all setup spirals model fit signoff test em clean
 
 all: spirals
 	signoff run signoff/spirals.toml
@@ -15,6 +18,10 @@ $(SETUP): pyproject.toml
 	touch $@
 
 model: $(SETUP)
+	$(PYTHON) -m sieve_sizer.spiral models/spiral.lib
+
+fit: $(SETUP)
+	$(PYTHON) -m sieve_sizer.spiral_fit
 	$(PYTHON) -m sieve_sizer.spiral models/spiral.lib
 
 # layout, schematics, Magic's extraction of the core and the composed netlist
@@ -31,6 +38,17 @@ signoff: spirals
 test: spirals
 	$(PYTHON) -m pytest -q
 	signoff run signoff/spirals.toml
+
+$(EM_SETUP): pyproject.toml $(SETUP)
+	$(PYTHON) -m pip install --quiet -e ".[em]"
+	touch $@
+
+# field solution of the spirals, one Palace run at a time because each needs up to 9 GB;
+# the palace-solver wheel carries its own MPI launcher, so nothing comes from apt
+em: $(EM_SETUP)
+	for name in $(or $(SPIRAL),$$($(PYTHON) -m layout.em --list)); do \
+		$(PYTHON) -m layout.em $$name $(if $(MESH),--mesh $(MESH)) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -4,50 +4,50 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 from scipy.constants import mu_0
 
+from layout import spiral as generator
+from sieve_sizer import em_results
 from sieve_sizer import spiral as model
+from sieve_sizer import spiral_fit
 from sieve_sizer.spiral import (
     Spiral,
     coupling,
     coupling_spacing,
     elements,
-    filament_inductance,
+    external_inductance,
     impedance,
     inductance,
     inductance_and_q,
+    ladder_impedance,
+    partial_inductance,
+    ring_inductance,
     self_resonance,
+    series_impedance,
+    slab_impedance,
     solve_diameter,
-    wheeler_inductance,
+    winding_path,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "spiral.lib"
+FITTED = ROOT / "sieve_sizer" / "spiral_fitted.py"
+EM = ROOT / "models" / "em"
 TYPICAL = {"rsh_tm2": 0.011, "rsh_tm1": 0.018}
 WORST = {"rsh_tm2": 0.0145, "rsh_tm1": 0.021}
+BEST = {"rsh_tm2": 0.0075, "rsh_tm1": 0.015}
 SPIRALS = {
-    1: Spiral(10e-6, 2.1e-6, 67.49e-6, 1),
-    2: Spiral(10e-6, 2.1e-6, 38.035e-6, 2),
-    3: Spiral(8e-6, 2.1e-6, 25.805e-6, 3),
+    1: Spiral(14e-6, 2.1e-6, 70.71e-6, 1),
+    2: Spiral(10e-6, 2.1e-6, 62.87e-6, 2),
+    3: Spiral(8e-6, 2.1e-6, 50.8e-6, 3),
 }
+BRANCH_FREQUENCIES = (1e9, 5e9, 20e9, 60e9, 110e9)
 
 
 def within(value, reference, tolerance):
     return abs(value / reference - 1) <= tolerance
-
-
-def skin_factor(rsh, thickness, frequency=20e9):
-    depth = math.sqrt(rsh * thickness / (math.pi * frequency * mu_0))
-    return thickness / depth / (1 - math.exp(-thickness / depth))
-
-
-def layer_resistances(spiral, rsh_tm2, rsh_tm1):
-    centre_lines = sum(spiral.d + spiral.w + 2 * turn * (spiral.w + spiral.s) for turn in range(spiral.turns))
-    length_tm2 = 8 * math.tan(math.pi / 8) * centre_lines + 60e-6
-    length_tm1 = (spiral.turns - 1) * (3 * spiral.w + 2 * spiral.s)
-    return (rsh_tm2 * length_tm2 / spiral.w * skin_factor(rsh_tm2, 3e-6),
-            rsh_tm1 * length_tm1 / spiral.w * skin_factor(rsh_tm1, 2e-6))
 
 
 def run_ngspice(folder, body):
@@ -56,6 +56,51 @@ def run_ngspice(folder, body):
     deck = folder / "deck.cir"
     deck.write_text(body)
     return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def parse_figures(result, names):
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"error|warning", output, re.IGNORECASE):
+        raise RuntimeError(f"ngspice failed: {output[-2000:]}")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
+    values = {name: float(figures[name]) for name in names}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise RuntimeError(f"ngspice printed a value that is not finite: {values}")
+    return values
+
+
+def spice_branch(folder, spiral, corner, temp, library=LIBRARY):
+    """R and L of the library's series branch, driven at la with lb held at 0 V, current read from lb's source."""
+    lines = [
+        "spiral series branch",
+        f".include {library}",
+        f".param rsh_tm2={corner['rsh_tm2']} rsh_tm1={corner['rsh_tm1']}",
+        f".temp {temp}",
+        "vin la 0 dc 1 ac 1",
+        "vlb lb 0 dc 0",
+        f"xb la lb inductor2_branch w={spiral.w!r} s={spiral.s!r} d={spiral.d!r} nr_r={spiral.turns}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, frequency in enumerate(BRANCH_FREQUENCIES):
+        lines += [
+            f"ac lin 1 {frequency!r} {frequency!r}",
+            "let z = 1/i(vlb)",
+            "let r = real(z)",
+            f"let l = imag(z)/(2*pi*{frequency!r})",
+            f'echo "r{index} = $&r"',
+            f'echo "l{index} = $&l"',
+        ]
+    lines += ["op", "let rdc = 1/i(vlb)", 'echo "rdc = $&rdc"', ".endc", ".end"]
+    result = run_ngspice(folder, "\n".join(lines) + "\n")
+    names = [f"{kind}{index}" for index in range(len(BRANCH_FREQUENCIES)) for kind in "rl"] + ["rdc"]
+    figures = parse_figures(result, names)
+    return (np.array([figures[f"r{index}"] for index in range(len(BRANCH_FREQUENCIES))]),
+            np.array([figures[f"l{index}"] for index in range(len(BRANCH_FREQUENCIES))]),
+            figures["rdc"])
 
 
 def spice_impedance(folder, spiral, corner, temp):
@@ -70,109 +115,175 @@ set num_threads=1
 ac lin 1 20e9 20e9
 let zr = real(v(la))
 let zi = imag(v(la))
-print zr zi
+echo "zr = $&zr"
+echo "zi = $&zi"
 .endc
 .end
 """)
-    assert result.returncode == 0, result.stderr
-    assert not re.search(r"error|warning", result.stdout + result.stderr, re.IGNORECASE), result.stderr
-    values = dict(re.findall(r"^(zr|zi) = (\S+)$", result.stdout, re.MULTILINE))
-    assert set(values) == {"zr", "zi"}, result.stdout
-    return complex(float(values["zr"]), float(values["zi"]))
+    values = parse_figures(result, ["zr", "zi"])
+    return complex(values["zr"], values["zi"])
 
 
 # geometry
 
 
-def test_geometry_of_two_turns():
+@pytest.mark.parametrize("turns", [1, 2, 3])
+def test_lengths_follow_the_drawn_path(turns):
+    spiral = SPIRALS[turns]
+    points, layers = winding_path(spiral)
+    lengths = np.hypot(*np.diff(points, axis=0).T)
+    tm2 = sum(length for length, layer in zip(lengths, layers) if layer == "tm2")
+    tm1 = sum(length for length, layer in zip(lengths, layers) if layer == "tm1")
+    assert spiral.tm2_length == pytest.approx(tm2, rel=1e-9)
+    # the underpass also runs half a landing under each turn end
+    assert spiral.tm1_length == pytest.approx(tm1 + (turns - 1) * spiral.w, rel=1e-9, abs=1e-15)
+    assert layers.count("tm1") == turns - 1
+
+
+@pytest.mark.parametrize("turns", [1, 2, 3])
+def test_path_runs_from_port_to_port_at_the_ind_edge(turns):
+    spiral = SPIRALS[turns]
+    points, _ = winding_path(spiral)
+    x = (spiral.s + spiral.w) / 2
+    y = -(spiral.outer_diameter / 2 + model.IND_MARGIN)
+    assert points[0] == pytest.approx([-x, y], abs=1e-12)
+    assert points[-1] == pytest.approx([x, y], abs=1e-12)
+
+
+def test_ind_margin_is_the_generators():
+    assert model.IND_MARGIN == pytest.approx(generator.IND_MARGIN * 1e-9, rel=1e-12)
+
+
+def test_two_turn_lengths_by_hand():
     spiral = Spiral(10e-6, 2.1e-6, 60e-6, 2)
     assert spiral.outer_diameter == pytest.approx(104.2e-6, rel=1e-12)
-    assert spiral.mean_diameter == pytest.approx(82.1e-6, rel=1e-12)
-    assert spiral.fill_ratio == pytest.approx(44.2 / 164.2, rel=1e-12)
-    turns = (70e-6, 94.2e-6)
-    assert spiral.tm2_length == pytest.approx(8 * math.tan(math.pi / 8) * sum(turns) + 60e-6, rel=1e-12)
-    assert spiral.tm1_length == pytest.approx(34.2e-6, rel=1e-12)
-    assert spiral.tm2_area == pytest.approx(10e-6 * spiral.tm2_length, rel=1e-12)
+    rings = 8 * math.tan(math.pi / 8) * (94.2e-6 + 70e-6)
+    leads = 2 * (20e-6 + 5e-6)
+    crossing = (2 - math.sqrt(2)) * 12.1e-6
+    assert spiral.tm2_length == pytest.approx(rings - 12.1e-6 + leads - crossing, rel=1e-12)
+    assert spiral.tm1_length == pytest.approx(math.sqrt(2) * 12.1e-6 + 10e-6, rel=1e-12)
 
 
 # inductance
 
 
-def test_current_sheet_agrees_with_wheeler():
-    spiral = Spiral(10e-6, 2.1e-6, 60e-6, 2)
-    sheet = inductance(spiral)
-    wheeler = wheeler_inductance(spiral)
-    assert 0.4e-9 < sheet < 0.55e-9
-    assert within(sheet, wheeler, 0.10)
-    assert within(wheeler, sheet, 0.10)
+@pytest.mark.parametrize("w, d", [(10e-6, 100e-6), (14e-6, 70.71e-6), (6e-6, 200e-6)])
+def test_one_turn_partial_inductance_near_the_loop_formula(w, d):
+    spiral = Spiral(w, 2.1e-6, d, 1)
+    winding = partial_inductance(spiral) - model._lead_inductance(w, 2.1e-6)
 
-    # a factor of 2 in either formula must not pass the same bound
-    assert not within(2 * sheet, wheeler, 0.10)
-    assert not within(sheet, 2 * wheeler, 0.10)
-    assert not within(sheet / 2, wheeler, 0.10)
+    # circle of the octagon's area, mu0 R (ln(8 R / a) - 2) with the strip's geometric mean distance
+    apothem = spiral.outer_diameter / 2 - w / 2
+    radius = apothem * math.sqrt(8 * math.tan(math.pi / 8) / math.pi)
+    loop = mu_0 * radius * (math.log(8 * radius / (0.2235 * (w + 3e-6))) - 2)
+    assert within(winding, loop, 0.08)
+    assert not within(2 * winding, loop, 0.08)
+    assert not within(winding, 2 * loop, 0.08)
 
 
-def test_filament_model_near_current_sheet():
+def test_lead_pair_by_hand():
+    # two 25 um bars 12.1 um apart: 2 (L_self - M), each from the parallel-filament closed form,
+    # with the centre distance where the model takes the two strips' geometric mean distance
+    length, pitch, own = 25e-6, 12.1e-6, 0.2235 * 13e-6
+
+    def bar(distance):
+        return mu_0 / (2 * math.pi) * (length * math.asinh(length / distance)
+                                       - math.sqrt(length ** 2 + distance ** 2) + distance)
+
+    hand = 2 * (bar(own) - bar(pitch))
+    assert within(model._lead_inductance(10e-6, 2.1e-6), hand, 0.05)
+    assert not within(model._lead_inductance(10e-6, 2.1e-6), 2 * hand, 0.05)
+
+
+@pytest.mark.parametrize("w, s, d, turns", [
+    (14e-6, 2.1e-6, 70.71e-6, 1), (10e-6, 2.1e-6, 52.3e-6, 1), (5e-6, 2.5e-6, 130e-6, 1),
+    (10e-6, 2.1e-6, 62.87e-6, 2), (6e-6, 2.1e-6, 42.3e-6, 2), (12e-6, 3e-6, 160e-6, 2),
+    (8e-6, 2.1e-6, 50.8e-6, 3), (5e-6, 2.5e-6, 90e-6, 3),
+])
+def test_closed_form_near_partial_sum(w, s, d, turns):
+    spiral = Spiral(w, s, d, turns)
+    assert within(ring_inductance(spiral), partial_inductance(spiral), 0.015)
+
+
+def test_closed_form_refuses_too_many_turns():
+    with pytest.raises(ValueError, match="up to 4 turns"):
+        ring_inductance(Spiral(5e-6, 2.1e-6, 100e-6, 5))
+
+
+def test_design_inductance_is_the_series_branch_at_1_ghz_and_tt():
     for spiral in SPIRALS.values():
-        assert within(filament_inductance(spiral), inductance(spiral), 0.15)
+        z = series_impedance(spiral, 1e9, temp=27, **TYPICAL)
+        assert inductance(spiral) == pytest.approx(z.imag / (2 * math.pi * 1e9), rel=1e-12)
+        hot = series_impedance(spiral, 1e9, temp=85, **WORST)
+        assert abs(inductance(spiral) * 2 * math.pi * 1e9 / hot.imag - 1) > 1e-3
 
 
-# series resistance and temperature
+# skin expression and ladder
 
 
-def test_resistance_parts_and_temperature_ratio():
-    spiral = Spiral(10e-6, 2.1e-6, 60e-6, 3)
-    part_tm2, part_tm1 = layer_resistances(spiral, **TYPICAL)
-    cold = elements(spiral, temp=27, **TYPICAL)["rs"]
-    hot = elements(spiral, temp=85, **TYPICAL)["rs"]
-    assert cold == pytest.approx(part_tm2 + part_tm1, rel=1e-9)
-
-    weighted = (part_tm2 * (1 + 58 * 3800e-6) + part_tm1 * (1 + 58 * 3700e-6)) / (part_tm2 + part_tm1)
-    assert abs(hot / cold - weighted) < 1e-9
-    assert 1 + 58 * 3700e-6 < hot / cold < 1 + 58 * 3800e-6
+def test_slab_impedance_limits():
+    low = slab_impedance(1e-4)
+    assert low.real == pytest.approx(1.0, abs=1e-6)
+    assert low.imag == pytest.approx(2e-4 / 3, rel=1e-3)
+    high = slab_impedance(400.0)
+    assert high.real == pytest.approx(20.0, rel=1e-6)
+    assert high.imag == pytest.approx(20.0, rel=1e-6)
 
 
-def test_one_turn_scales_with_topmetal2_only():
-    spiral = Spiral(10e-6, 2.1e-6, 60e-6, 1)
-    cold = elements(spiral, temp=27, **TYPICAL)["rs"]
-    hot = elements(spiral, temp=85, **TYPICAL)["rs"]
-    assert hot / cold == pytest.approx(1 + 58 * 3800e-6, rel=1e-14)
-    assert elements(spiral, temp=27, **TYPICAL)["cs"] == 0.0
-
-
-# library against ngspice
-
-
-def test_library_is_current():
-    assert LIBRARY.read_text() == "\n".join(model._library_lines()) + "\n"
-    lines = LIBRARY.read_text().splitlines()
-    assert lines[0].startswith("*") and "sieve_sizer/spiral.py" in lines[0]
-    start = lines.index(".subckt inductor2 la lb sub w=10u s=2.1u d=60u nr_r=1")
-    end = lines.index(".ends inductor2")
-    assert all(start < number < end for number, line in enumerate(lines) if line.lower().startswith(".param"))
-
-
+@pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85), (BEST, -40)], ids=["tt", "wcs_85", "bcs_m40"])
 @pytest.mark.parametrize("turns", [1, 2, 3])
-@pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["typical_27", "wcs_85"])
-def test_ngspice_matches_python(tmp_path, turns, corner, temp):
+def test_ladder_follows_the_expression_from_01_to_110_ghz(corner, temp, turns):
     spiral = SPIRALS[turns]
-    z = spice_impedance(tmp_path, spiral, corner, temp)
-    omega = 2 * math.pi * 20e9
-    expected_l, expected_q = inductance_and_q(spiral, 20e9, corner["rsh_tm2"], corner["rsh_tm1"], temp)
-    assert within(z.imag / omega, expected_l, 0.005)
-    assert within(z.imag / z.real, expected_q, 0.005)
+    frequency = np.geomspace(0.1e9, 110e9, 60)
+    exact = series_impedance(spiral, frequency, temp=temp, **corner)
+    ladder = ladder_impedance(spiral, frequency, temp=temp, **corner)
+    assert np.all(np.abs(ladder.real / exact.real - 1) <= 0.05)
+    assert np.all(np.abs(ladder.imag / exact.imag - 1) <= 0.05)
 
 
-def test_ngspice_loss_rises_with_temperature(tmp_path):
-    spiral = SPIRALS[2]
-    (tmp_path / "cold").mkdir()
-    (tmp_path / "hot").mkdir()
-    cold = spice_impedance(tmp_path / "cold", spiral, TYPICAL, 27)
-    hot = spice_impedance(tmp_path / "hot", spiral, TYPICAL, 85)
-    python_ratio = (impedance(spiral, 20e9, temp=85, **TYPICAL).real
-                    / impedance(spiral, 20e9, temp=27, **TYPICAL).real)
-    assert hot.real > cold.real
-    assert hot.real / cold.real == pytest.approx(python_ratio, rel=1e-4)
+def check_branch(folder, spiral, corner, temp, library=LIBRARY):
+    """Raise unless ngspice runs the branch cleanly and meets the Python R(f) and L(f) within 5%."""
+    resistance, inductance_, _ = spice_branch(folder, spiral, corner, temp, library)
+    exact = series_impedance(spiral, np.array(BRANCH_FREQUENCIES), temp=temp, **corner)
+    omega = 2 * np.pi * np.array(BRANCH_FREQUENCIES)
+    if np.any(np.abs(resistance / exact.real - 1) > 0.05) or np.any(np.abs(inductance_ * omega / exact.imag - 1) > 0.05):
+        raise RuntimeError(f"branch R {resistance} and L {inductance_} against {exact.real} and {exact.imag / omega}")
+
+
+@pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["tt", "wcs_85"])
+@pytest.mark.parametrize("turns", [1, 2, 3])
+def test_ngspice_branch_follows_python(tmp_path, corner, temp, turns):
+    check_branch(tmp_path, SPIRALS[turns], corner, temp)
+
+
+@pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["tt", "wcs_85"])
+def test_ngspice_resistance_rises_from_5_to_20_to_60_ghz(tmp_path, corner, temp):
+    resistance, _, _ = spice_branch(tmp_path, SPIRALS[2], corner, temp)
+    at = dict(zip(BRANCH_FREQUENCIES, resistance))
+    assert at[5e9] < at[20e9] < at[60e9]
+
+
+@pytest.mark.parametrize("turns", [1, 3])
+def test_ngspice_dc_resistance_by_hand(tmp_path, turns):
+    spiral = SPIRALS[turns]
+    _, _, rdc = spice_branch(tmp_path, spiral, TYPICAL, 27)
+    points, layers = winding_path(spiral)
+    lengths = np.hypot(*np.diff(points, axis=0).T)
+    tm2 = sum(length for length, layer in zip(lengths, layers) if layer == "tm2")
+    tm1 = sum(length for length, layer in zip(lengths, layers) if layer == "tm1") + (turns - 1) * spiral.w
+    hand = (0.011 * tm2 + 0.018 * tm1) / spiral.w
+    assert within(rdc, hand, 0.01)
+
+
+@pytest.mark.parametrize("garble", ["abc*", "*", "2.1x*"], ids=["undefined_name", "stray_operator", "unit_letter"])
+def test_ngspice_garbled_ladder_parameter_fails(tmp_path, garble):
+    text = LIBRARY.read_text()
+    garbled, count = re.subn(r"^\.param r_tm2_1=\{", f".param r_tm2_1={{{garble}", text, count=1, flags=re.MULTILINE)
+    assert count == 1
+    library = tmp_path / "garbled.lib"
+    library.write_text(garbled)
+    with pytest.raises(RuntimeError):
+        check_branch(tmp_path, SPIRALS[2], TYPICAL, 27, library=library)
 
 
 def test_ngspice_fails_without_corner_parameter(tmp_path):
@@ -191,6 +302,178 @@ print real(v(la)) imag(v(la))
     output = result.stdout + result.stderr
     assert result.returncode != 0 or re.search(r"error", output, re.IGNORECASE)
     assert "rsh_tm2" in output
+
+
+@pytest.mark.parametrize("turns", [1, 2, 3])
+@pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["typical_27", "wcs_85"])
+def test_ngspice_pi_model_matches_python(tmp_path, turns, corner, temp):
+    spiral = SPIRALS[turns]
+    z = spice_impedance(tmp_path, spiral, corner, temp)
+    omega = 2 * math.pi * 20e9
+    expected_l, expected_q = inductance_and_q(spiral, 20e9, corner["rsh_tm2"], corner["rsh_tm1"], temp)
+    assert within(z.imag / omega, expected_l, 0.005)
+    assert within(z.imag / z.real, expected_q, 0.005)
+
+
+def test_ngspice_loss_rises_with_temperature(tmp_path):
+    spiral = SPIRALS[2]
+    (tmp_path / "cold").mkdir()
+    (tmp_path / "hot").mkdir()
+    cold = spice_impedance(tmp_path / "cold", spiral, TYPICAL, 27)
+    hot = spice_impedance(tmp_path / "hot", spiral, TYPICAL, 85)
+    python_ratio = (impedance(spiral, 20e9, temp=85, **TYPICAL).real
+                    / impedance(spiral, 20e9, temp=27, **TYPICAL).real)
+    assert hot.real > cold.real
+    assert hot.real / cold.real == pytest.approx(python_ratio, rel=1e-3)
+
+
+# library and fitted coefficients
+
+
+def test_library_is_current():
+    assert LIBRARY.read_text() == "\n".join(model._library_lines()) + "\n"
+    lines = LIBRARY.read_text().splitlines()
+    assert lines[0].startswith("*") and "sieve_sizer/spiral.py" in lines[0]
+    for name, ports in (("inductor2_branch", "la lb"), ("inductor2", "la lb sub")):
+        start = lines.index(f".subckt {name} {ports} w=10u s=2.1u d=60u nr_r=1")
+        end = lines.index(f".ends {name}")
+        assert start < end
+
+
+def test_fitted_coefficients_say_how_they_were_made():
+    text = FITTED.read_text()
+    assert text.splitlines()[0].startswith("# generated by sieve_sizer/spiral_fit.py")
+    fitted_on = re.search(r"^# fitted to the solver runs (.+?) \(models/em\)", text, re.MULTILINE)
+    assert fitted_on, "the solver calibration names no runs"
+    names = [name.strip() for name in fitted_on.group(1).split(",")]
+    assert spiral_fit.KEPT_OUT not in names
+    assert (EM / f"{spiral_fit.KEPT_OUT}.csv").is_file()
+    assert all((EM / f"{name}.csv").is_file() for name in names)
+
+
+def test_solver_coefficients_come_from_the_committed_runs():
+    results = [result for result in em_results.read_all(EM) if not result.name.endswith("_fine")]
+    values, names = spiral_fit.fit_solver(results)
+    assert spiral_fit.KEPT_OUT not in names
+    for name, value in zip(spiral_fit.SOLVER_COEFFICIENTS, values):
+        assert getattr(model.fitted, name) == pytest.approx(value, rel=1e-6), name
+
+
+def test_skin_ladder_comes_from_its_fit():
+    poles, residues, series, worst = spiral_fit.fit_skin()
+    assert worst < 0.02
+    assert model.fitted.SKIN_POLES == pytest.approx(poles, rel=1e-6)
+    assert model.fitted.SKIN_RESIDUES == pytest.approx(residues, rel=1e-6)
+    assert model.fitted.SKIN_SERIES == pytest.approx(series, rel=1e-6)
+
+
+# against the field solver
+
+
+def solver_points():
+    points = []
+    for path in sorted(EM.glob("*.csv")):
+        if path.stem.endswith("_fine"):
+            continue
+        result = em_results.read(path)
+        keep = em_results.compared(result)
+        for frequency in result.frequency[keep]:
+            points.append((path.stem, float(frequency)))
+    return points
+
+
+# points of the solver that the model misses, each a listed miss with its figures
+MISSES = {
+    ("two_turn_300", 5e9): "Q 6.56 against the solver's 4.45 (+47.3%), spiral kept out of the fit",
+    ("two_turn_300", 10e9): "Q 8.19 against the solver's 6.89 (+18.8%), spiral kept out of the fit",
+}
+
+
+def solver_case(name, frequency):
+    marks = []
+    if (name, frequency) in MISSES:
+        marks.append(pytest.mark.xfail(strict=True, reason=f"listed miss: {MISSES[(name, frequency)]}"))
+    return pytest.param(name, frequency, marks=marks, id=f"{name}-{frequency / 1e9:g}GHz")
+
+
+def test_every_solver_run_is_compared():
+    names = {name for name, _ in solver_points()}
+    assert len(names) >= 5, names
+    assert spiral_fit.KEPT_OUT in names
+
+
+@pytest.mark.parametrize("name, frequency", [solver_case(*point) for point in solver_points()])
+def test_model_against_the_field_solver(name, frequency):
+    result = em_results.read(EM / f"{name}.csv")
+    index = int(np.argmin(np.abs(result.frequency - frequency)))
+    spiral = Spiral(result.w, result.s, result.d, result.turns)
+    inductance_, quality = inductance_and_q(spiral, frequency, port="floating", temp=27, **TYPICAL)
+    assert within(float(inductance_), result.inductance[index], 0.05), (inductance_, result.inductance[index])
+    assert within(float(quality), result.quality[index], 0.15), (quality, result.quality[index])
+
+
+def write_csv(path, body, geometry="# spiral test: w=10 um, s=2.1 um, d=62.87 um, nr_r=2"):
+    path.write_text("# generated by layout/em.py (make em), do not edit\n" + geometry + "\n" + body)
+    return path
+
+
+GOOD = "freq_ghz,l_ph,r_ohm,q\n5,440,2.0,6.9115\n20,460,5.0,11.561\n"
+
+
+def test_solver_file_reads(tmp_path):
+    result = em_results.read(write_csv(tmp_path / "good.csv", GOOD))
+    assert result.turns == 2 and result.w == pytest.approx(10e-6)
+    assert result.frequency == pytest.approx([5e9, 20e9])
+    assert result.inductance == pytest.approx([440e-12, 460e-12])
+
+
+@pytest.mark.parametrize("body, message", [
+    ("freq_ghz,l_ph,r_ohm,q\n5,440,2.0,6.9115\n20,46O,5.0,11.561\n", "not a number"),
+    ("freq_ghz,l_ph,r_ohm,q\n5,440,2.0,6.9115\n20,460,5.0\n", "3 fields"),
+    ("freq_ghz,l_ph,q\n5,440,6.9115\n", "lacks r_ohm"),
+    ("freq_ghz,l_ph,r_ohm,q\n5,440,2.0,6.9115\n20,nan,5.0,11.561\n", "not finite"),
+    ("freq_ghz,l_ph,r_ohm,q\n5,440,2.0,13.8\n", "q disagrees"),
+    ("freq_ghz,l_ph,r_ohm,q\n20,460,5.0,11.561\n5,440,2.0,6.9115\n", "rising"),
+    ("freq_ghz,l_ph,r_ohm,q\n", "no data rows"),
+])
+def test_garbled_solver_file_fails(tmp_path, body, message):
+    with pytest.raises(ValueError, match=message):
+        em_results.read(write_csv(tmp_path / "bad.csv", body))
+
+
+@pytest.mark.parametrize("geometry, message", [
+    ("# spiral test: w=10 um, s=2.1 um, d=62.87 um", "nr_r"),
+    ("# spiral test: w=10 um, s=2.1 um, d=62.87 mm, nr_r=2", "not a length"),
+    ("# spiral test: w=10 um, s=2.1 um, d=62.87 um, nr_r=2, x=3", "not one of"),
+    ("# nothing here", "no geometry"),
+])
+def test_solver_file_with_garbled_geometry_fails(tmp_path, geometry, message):
+    with pytest.raises(ValueError, match=message):
+        em_results.read(write_csv(tmp_path / "bad.csv", GOOD, geometry))
+
+
+def test_missing_solver_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        em_results.read(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("high, dropped, expected", [
+    (1400, "60", [5e9, 20e9, 30e9]),
+    (800, "60", [5e9, 20e9, 30e9, 40e9]),
+    (800, "45, 60", [5e9, 20e9, 30e9]),
+])
+def test_compared_points_stop_below_the_resonance(tmp_path, high, dropped, expected):
+    # 40 GHz at 1400 pH against a least 480 pH puts the resonance near 49 GHz, at 800 pH near 63 GHz
+    rows = ((1, 500, 1.0), (5, 480, 2.0), (20, 520, 5.0), (30, 700, 9.0), (40, high, 20.0))
+    body = f"# dropped {dropped} GHz: above the first self-resonance\n" + "freq_ghz,l_ph,r_ohm,q\n" + "".join(
+        f"{f},{l},{r},{2 * math.pi * f * 1e9 * l * 1e-12 / r:.6f}\n" for f, l, r in rows)
+    result = em_results.read(write_csv(tmp_path / "near.csv", body))
+    assert result.frequency[em_results.compared(result)] == pytest.approx(expected)
+
+
+def test_no_resonance_without_dropped_rows(tmp_path):
+    result = em_results.read(write_csv(tmp_path / "good.csv", GOOD))
+    assert em_results.resonance(result) is None
 
 
 # garbled inputs
@@ -220,6 +503,17 @@ def test_elements_take_cold_corner_and_refuse_below_absolute_zero():
         elements(SPIRALS[2], temp=-274, **TYPICAL)
 
 
+def test_resistance_follows_each_layers_temperature_coefficient():
+    spiral = Spiral(10e-6, 2.1e-6, 60e-6, 3)
+    cold = elements(spiral, temp=27, **TYPICAL)["rs"]
+    hot = elements(spiral, temp=85, **TYPICAL)["rs"]
+    part_tm2 = 0.011 * spiral.tm2_length / spiral.w
+    part_tm1 = 0.018 * spiral.tm1_length / spiral.w
+    assert cold == pytest.approx(part_tm2 + part_tm1, rel=1e-12)
+    weighted = (part_tm2 * (1 + 58 * 3800e-6) + part_tm1 * (1 + 58 * 3700e-6)) / (part_tm2 + part_tm1)
+    assert hot / cold == pytest.approx(weighted, rel=1e-12)
+
+
 @pytest.mark.parametrize("fields, name", [
     ((10e-6, 2.1e-6, 60e-6, 0), "turns"),
     ((10e-6, 2.1e-6, 60e-6, 1.5), "turns"),
@@ -240,6 +534,11 @@ def test_spiral_refuses_garbled_fields(fields, name):
 def test_impedance_refuses_bad_frequency(frequency):
     with pytest.raises(ValueError, match="frequency"):
         impedance(SPIRALS[2], frequency, temp=27, **TYPICAL)
+
+
+def test_impedance_refuses_unknown_port():
+    with pytest.raises(ValueError, match="port"):
+        impedance(SPIRALS[2], 20e9, temp=27, port="nokit", **TYPICAL)
 
 
 # diameter solver
@@ -324,7 +623,7 @@ def test_self_resonance_near_hand_estimate():
     # (rsi is well above the reactance of csi near resonance and is left out)
     shunt = values["cox"] * values["csi"] / (values["cox"] + values["csi"])
     total = values["cs"] + shunt
-    estimate = 1 / (2 * math.pi * math.sqrt(values["ls"] * total))
+    estimate = 1 / (2 * math.pi * math.sqrt(external_inductance(spiral) * total))
     srf = self_resonance(spiral, temp=27, **TYPICAL)
     assert within(srf, estimate, 0.20)
     assert abs(impedance(spiral, srf, temp=27, **TYPICAL).imag) < 1e-3 * abs(

@@ -1,0 +1,365 @@
+"""Field solution of the octagonal spirals with Palace, written as L, R and Q over frequency."""
+
+import argparse
+import cmath
+import contextlib
+import csv
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from layout import spiral as gen
+
+# w, s, d in um and turns
+SPIRALS = {
+    "one_turn_150": (14.0, 2.1, 70.71, 1),
+    "two_turn_500": (10.0, 2.1, 62.87, 2),
+    "three_turn_900": (8.0, 2.1, 50.8, 3),
+    "one_turn_100": (10.0, 2.1, 52.3, 1),
+    "two_turn_300": (6.0, 2.1, 42.3, 2),
+}
+
+FREQUENCIES_GHZ = (1, 5, 10, 20, 30, 40, 60)
+MESH_UM = 2.5
+ORDER = 2
+RANKS = 6
+Z0 = 50.0
+STACK = "SG13G2_FEM_200um.xml"
+PORT_LAYER = 201
+MARGIN_UM = 100
+AIR_UM = 50
+
+BUILD = Path("build/em")
+MODELS = Path("models/em")
+
+
+class EmError(RuntimeError):
+    pass
+
+
+def geometry(name):
+    w, s, d, turns = SPIRALS[name]
+    return gen.Geometry.from_um(w, s, d, turns)
+
+
+def port_box(g):
+    la, lb = gen.port_boxes(g)
+    return gen.box(la.right, la.bottom, lb.left, la.top)
+
+
+def draw(name, g, path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(f"em_{name}")
+    spiral = gen.draw_spiral(layout, f"{name}_spiral", g)
+    top.insert(kdb.CellInstArray(spiral.cell_index(), kdb.Trans()))
+    gen.draw_shield(layout, top, g, 0, 0)
+    gen.draw_guard_ring(layout, top, g, 0, 0)
+
+    # port sheet in the gap between the lead ends, on TopMetal2's level
+    top.shapes(layout.layer(PORT_LAYER, 0)).insert(port_box(g))
+
+    options = kdb.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(str(path), options)
+    return top.name
+
+
+@contextlib.contextmanager
+def output_to(path):
+    """Sends this process's stdout and stderr, including gmsh's own, to a file."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = os.dup(1), os.dup(2)
+    with open(path, "w") as log:
+        os.dup2(log.fileno(), 1)
+        os.dup2(log.fileno(), 2)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            sys.stderr.flush()
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            os.close(saved[0])
+            os.close(saved[1])
+
+
+def check_tools():
+    try:
+        import gds2palace  # noqa: F401
+        import gmsh  # noqa: F401
+        import palace_solver
+    except ImportError as error:
+        raise EmError(f"{error.name} is not installed, run make em to install the em extra") from None
+    try:
+        palace_solver.binary_path()
+    except FileNotFoundError as error:
+        raise EmError(str(error)) from None
+
+
+def stack_path():
+    from gds2palace import utilities
+
+    return Path(utilities.get_stackup_path(STACK))
+
+
+def mesh(name, gds, cell, run_dir, mesh_um, frequencies):
+    from gds2palace import gds_reader, simulation_setup, stackup_reader
+
+    materials, dielectrics, metals = stackup_reader.read_substrate(str(stack_path()))
+    layers = metals.getlayernumbers()
+
+    ports = simulation_setup.all_simulation_ports()
+    ports.add_port(simulation_setup.simulation_port(
+        portnumber=1, voltage=1, port_Z0=Z0, source_layernum=PORT_LAYER,
+        target_layername="TopMetal2", direction="x"))
+    layers.extend(ports.portlayers)
+
+    polygons = gds_reader.read_gds(
+        str(gds), layers, purposelist=[0], metals_list=metals, merge_polygon_size=0,
+        gds_boundary_layers=dielectrics.get_boundary_layers(), cellname=cell)
+
+    settings = {
+        "unit": 1e-6,
+        "margin": MARGIN_UM,
+        "air_around": AIR_UM,
+        "fpoint": [f * 1e9 for f in frequencies],
+        "adaptive_sweep": False,
+        "refined_cellsize": mesh_um,
+        "conductor_model": "surface",
+        "order": ORDER,
+        "cells_per_wavelength": 10,
+        "meshsize_max": 70,
+        "no_gui": True,
+        "simulation_ports": ports,
+        "materials_list": materials,
+        "dielectrics_list": dielectrics,
+        "metals_list": metals,
+        "layernumbers": layers,
+        "allpolygons": polygons,
+        "sim_path": str(run_dir),
+        "model_basename": name,
+    }
+    config, output = simulation_setup.create_palace(ports.all_active_excitations(), settings)
+    return Path(config), run_dir / output
+
+
+def prepare_config(config, run_dir, name):
+    msh = run_dir / f"{name}.msh"
+    if not config.is_file() or not msh.is_file() or msh.stat().st_size == 0:
+        raise EmError(f"gds2palace wrote no config or mesh in {run_dir}")
+    with open(config) as handle:
+        data = json.load(handle)
+    boundaries = data["Boundaries"]
+    ports = boundaries.get("LumpedPort", [])
+    if len(ports) != 1 or not ports[0]["Attributes"]:
+        raise EmError(f"{config}: expected exactly one lumped port, found {len(ports)}")
+    if not boundaries.get("Conductivity"):
+        raise EmError(f"{config}: no conductor surfaces, so the metals were not meshed")
+
+    # The error indicator only steers adaptive refinement, which is off. Its flux projection is
+    # solved loosely, which saves about 80 s per frequency and leaves S11 unchanged.
+    data["Solver"]["Linear"].update({"EstimatorTol": 1e-2, "EstimatorMG": True})
+    with open(config, "w") as handle:
+        json.dump(data, handle, indent=2)
+
+
+def solve(config, run_dir, ranks):
+    import palace_solver
+
+    command = [str(palace_solver.executable_path()), "--np", str(ranks), config.name]
+    start = time.monotonic()
+    with open(run_dir / "palace.log", "w") as log:
+        result = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        raise EmError(f"Palace exited with {result.returncode}, see {run_dir / 'palace.log'}")
+    with open(run_dir / "palace.log") as log:
+        text = log.read()
+    if "GMRES solver did NOT converge" in text or "Linear solver did not converge" in text:
+        raise EmError(f"the linear solver did not converge, see {run_dir / 'palace.log'}")
+    return seconds
+
+
+def column(header, *words):
+    for index, title in enumerate(header):
+        if all(word in title for word in words):
+            return index
+    raise EmError(f"no column with {' '.join(words)} in {header}")
+
+
+def read_s11(output):
+    path = output / "port-S.csv"
+    if not path.is_file():
+        raise EmError(f"Palace wrote no {path}")
+    with open(path) as handle:
+        rows = [row for row in csv.reader(handle) if row]
+    header = [title.strip() for title in rows[0]]
+    f_col = column(header, "f (GHz)")
+    mag_col = column(header, "|S[1][1]|", "(dB)")
+    arg_col = column(header, "arg(S[1][1])", "(deg.)")
+    result = {}
+    for row in rows[1:]:
+        try:
+            f, mag_db, arg_deg = (float(row[i]) for i in (f_col, mag_col, arg_col))
+        except (ValueError, IndexError) as error:
+            raise EmError(f"{path}: unparsable row {row}") from error
+        if not all(math.isfinite(value) for value in (f, mag_db, arg_deg)):
+            raise EmError(f"{path}: non-finite value in row {row}")
+        result[round(f, 6)] = cmath.rect(10.0 ** (mag_db / 20.0), math.radians(arg_deg))
+    return result
+
+
+def impedances(s11, frequencies):
+    rows = []
+    for f in frequencies:
+        s = s11.get(round(float(f), 6))
+        if s is None:
+            raise EmError(f"no result at {f} GHz")
+        if s == 1:
+            raise EmError(f"S11 = 1 at {f} GHz, the port sees an open")
+        z = Z0 * (1 + s) / (1 - s)
+        if not (math.isfinite(z.real) and math.isfinite(z.imag)):
+            raise EmError(f"non-finite impedance at {f} GHz")
+        rows.append((f, z))
+    return rows
+
+
+def significant(value):
+    return f"{value:.5g}"
+
+
+def write_csv(path, name, g, mesh_um, rows, versions):
+    w, s, d, turns = SPIRALS[name]
+    lines = [
+        "# generated by layout/em.py (make em), do not edit",
+        f"# spiral {name}: w={w:g} um, s={s:g} um, d={d:g} um, nr_r={turns}",
+        f"# mesh {mesh_um:g} um at the metal edges, order {ORDER}",
+        "# conductor model surface (impedance boundary on every metal face)",
+        f"# port: one lumped port from LA to LB across the lead ends at the IND edge, {Z0:g} ohm reference",
+        f"# solver Palace {versions['palace']} (palace-solver {versions['wheel']}), gds2palace {versions['gds2palace']}",
+        f"# stack {STACK}",
+        "# the shield and guard ring are not grounded, and the ring's closed p+ diffusion and its contacts are in the model",
+    ]
+
+    # a spiral is inductive up to its first self-resonance, so rows from there on are dropped
+    kept = []
+    for f, z in rows:
+        if z.imag <= 0:
+            dropped = ", ".join(f"{f_:g}" for f_, _ in rows[len(kept):])
+            lines.append(f"# dropped {dropped} GHz: above the first self-resonance (Im Z = {z.imag:.5g} ohm at {f:g} GHz)")
+            break
+        if z.real <= 0:
+            raise EmError(f"Re Z = {z.real:.5g} ohm at {f} GHz, not a passive result")
+        kept.append((f, z))
+    if not kept:
+        raise EmError("no frequency below the first self-resonance")
+
+    lines.append("freq_ghz,l_ph,r_ohm,q")
+    for f, z in kept:
+        l_ph = z.imag / (2 * math.pi * f * 1e9) * 1e12
+        lines.append(",".join(significant(value) for value in (f, l_ph, z.real, z.imag / z.real)))
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".csv.tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+    return lines
+
+
+def versions():
+    import gds2palace
+    import palace_solver
+
+    return {"palace": palace_solver.PALACE_VERSION, "wheel": palace_solver.__version__, "gds2palace": gds2palace.__version__}
+
+
+def peak_memory(output):
+    try:
+        with open(output / "palace.json") as handle:
+            return json.load(handle)["PeakMemoryMegabytes"]["Total"]
+    except (OSError, KeyError, ValueError):
+        return None
+
+
+def run(name, mesh_um, frequencies, ranks):
+    check_tools()
+    g = geometry(name)
+    fine = mesh_um < MESH_UM
+    partial = frequencies != FREQUENCIES_GHZ
+    run_dir = BUILD / name / f"mesh{mesh_um:g}"
+    if partial:
+        run_dir = run_dir.with_name(run_dir.name + "_f" + "_".join(f"{f:g}" for f in frequencies))
+    csv_name = f"{name}_fine.csv" if fine else f"{name}.csv"
+    csv_path = run_dir / csv_name if partial else MODELS / csv_name
+
+    # results of an earlier run must never be read as this run's
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+    gds = run_dir / f"{name}.gds"
+    cell = draw(name, g, gds)
+
+    print(f"em: {name} {g.label()}, meshing ({run_dir / 'mesh.log'})", flush=True)
+    start = time.monotonic()
+    try:
+        with output_to(run_dir / "mesh.log"):
+            config, output = mesh(name, gds, cell, run_dir, mesh_um, frequencies)
+    except SystemExit as error:
+        raise EmError(f"gds2palace stopped with {error.code}, see {run_dir / 'mesh.log'}") from None
+    prepare_config(config, run_dir, name)
+    print(f"em: {name} meshed in {time.monotonic() - start:.0f} s, solving on {ranks} ranks ({run_dir / 'palace.log'})", flush=True)
+
+    seconds = solve(config, run_dir, ranks)
+    rows = impedances(read_s11(output), frequencies)
+    lines = write_csv(csv_path, name, g, mesh_um, rows, versions())
+
+    peak = peak_memory(output)
+    memory = f", peak {peak / 1024:.1f} GB" if peak else ""
+    print(f"em: {name} solved {len(frequencies)} frequencies in {seconds:.0f} s{memory}, wrote {csv_path}")
+    for line in lines:
+        if not line.startswith("#"):
+            print("    " + line)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Solves the spirals with Palace and writes L, R and Q to models/em.")
+    parser.add_argument("names", nargs="*", help=f"spirals to solve, from: {', '.join(SPIRALS)}")
+    parser.add_argument("--list", action="store_true", help="print the spiral names and stop")
+    parser.add_argument("--mesh", type=float, default=MESH_UM, help="mesh size at the metal edges in um; below 2.5 writes NAME_fine.csv")
+    parser.add_argument("--freq", type=float, nargs="+", help="solve only these frequencies in GHz; the CSV then stays in the run directory")
+    parser.add_argument("--ranks", type=int, default=RANKS)
+    args = parser.parse_args(argv)
+
+    if args.list:
+        print(" ".join(SPIRALS))
+        return 0
+    unknown = [name for name in args.names if name not in SPIRALS]
+    if unknown or not args.names:
+        parser.error(f"name one or more spirals from: {', '.join(SPIRALS)}")
+    if args.mesh > MESH_UM:
+        parser.error(f"--mesh must be {MESH_UM} um or finer")
+    if not 1 <= args.ranks <= RANKS:
+        parser.error(f"--ranks must be 1 to {RANKS}, because a run at more ranks does not fit in memory")
+
+    frequencies = tuple(args.freq) if args.freq else FREQUENCIES_GHZ
+    for name in args.names:
+        try:
+            run(name, args.mesh, frequencies, args.ranks)
+        except EmError as error:
+            print(f"em: {name}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
