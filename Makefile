@@ -36,7 +36,7 @@ signoff: spirals
 	signoff run signoff/spirals.toml
 
 test: spirals
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 
 $(EM_SETUP): pyproject.toml $(SETUP)

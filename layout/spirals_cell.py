@@ -11,7 +11,7 @@ from sieve_sizer import spiral as model
 SPIRALS = [
     {"w": 14.0, "s": 2.1, "turns": 1, "target": 150e-12},
     {"w": 10.0, "s": 2.1, "turns": 2, "target": 500e-12},
-    {"w": 7.5, "s": 2.1, "turns": 3, "target": 900e-12},
+    {"w": 8.0, "s": 2.1, "turns": 3, "target": 900e-12},
 ]
 
 # distances in nm

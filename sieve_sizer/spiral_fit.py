@@ -16,8 +16,8 @@ GRID_D_MAX = 250e-6
 GRID_STEPS = 8
 
 # range of f / f_skin that the skin ladder must cover: 0.1 to 110 GHz at every corner and temperature
-SKIN_RANGE = (0.02, 600.0)
-SKIN_SECTIONS = 4
+SKIN_RANGE = (0.005, 5000.0)
+SKIN_SECTIONS = 6
 
 # solver points that are fitted and compared
 EM_FOLDER = Path(__file__).resolve().parents[1] / "models" / "em"

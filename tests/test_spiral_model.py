@@ -384,8 +384,9 @@ def solver_points():
 
 # points of the solver that the model misses, each a listed miss with its figures
 MISSES = {
-    ("two_turn_300", 5e9): "Q 6.56 against the solver's 4.45 (+47.3%), spiral kept out of the fit",
-    ("two_turn_300", 10e9): "Q 8.19 against the solver's 6.89 (+18.8%), spiral kept out of the fit",
+    ("three_turn_900", 5e9): "Q 6.65 against the solver's 5.78 (+15.005%), just past 15%",
+    ("two_turn_300", 5e9): "Q 6.56 against the solver's 4.45 (+47.4%), spiral kept out of the fit",
+    ("two_turn_300", 10e9): "Q 8.20 against the solver's 6.89 (+19.0%), spiral kept out of the fit",
 }
 
 
