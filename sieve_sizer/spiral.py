@@ -39,7 +39,7 @@ TYPICAL_SHEET = (0.011, 0.018)
 IND_MARGIN = 20e-6
 
 # the closed-form inductance holds for these turns
-MAX_TURNS = 4
+MAX_TURNS = 3
 
 # corner of the guard ring's loss section; above 100 GHz the solver points cannot tell the
 # corner from the section's share, so it is set rather than fitted

@@ -1,5 +1,4 @@
 import argparse
-import math
 from pathlib import Path
 
 import numpy as np

@@ -1,5 +1,4 @@
 import importlib
-import inspect
 import sys
 import types
 from dataclasses import dataclass

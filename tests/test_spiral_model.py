@@ -206,8 +206,8 @@ def test_closed_form_near_partial_sum(w, s, d, turns):
 
 
 def test_closed_form_refuses_too_many_turns():
-    with pytest.raises(ValueError, match="up to 4 turns"):
-        ring_inductance(Spiral(5e-6, 2.1e-6, 100e-6, 5))
+    with pytest.raises(ValueError, match="up to 3 turns"):
+        ring_inductance(Spiral(5e-6, 2.1e-6, 100e-6, 4))
 
 
 def test_design_inductance_is_the_series_branch_at_1_ghz_and_tt():
