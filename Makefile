@@ -43,8 +43,8 @@ $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"
 	touch $@
 
-# field solution of the spirals, one Palace run at a time because each needs up to 9 GB;
-# the palace-solver wheel carries its own MPI launcher, so nothing comes from apt
+# Palace runs one spiral at a time because a run peaks at up to 15 GB (19 GB at MESH=1.5).
+# The palace-solver wheel carries its own MPICH launcher, so nothing is needed from apt.
 em: $(EM_SETUP)
 	for name in $(or $(SPIRAL),$$($(PYTHON) -m layout.em --list)); do \
 		$(PYTHON) -m layout.em $$name $(if $(MESH),--mesh $(MESH)) || exit 1; \

@@ -36,7 +36,7 @@ make test     # the tests, then the sign-off of the spirals test cell
 | `test` | `spirals`, pytest, then `signoff run signoff/spirals.toml` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
-`make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 8 to 15 minutes for seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
+`make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter and prints its pi model's inductance, Q and self-resonance at three corners.
 
