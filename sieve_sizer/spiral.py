@@ -179,18 +179,30 @@ def _ring_mutual(perimeter_a, perimeter_b, distance):
     return mu_0 * mean / (2 * math.pi) * (_ln(mean / distance) + c[2] + c[3] * distance / mean)
 
 
+def _parallel_term(u, distance):
+    return u * _asinh(u / distance) - _sqrt(u * u + distance * distance)
+
+
 def _bar(length, distance):
-    return mu_0 / (2 * math.pi) * (length * _asinh(length / distance) - _sqrt(length * length + distance * distance) + distance)
+    """Partial inductance of two equal parallel filaments side by side, or of one bar at its own distance."""
+    return mu_0 / (2 * math.pi) * (_parallel_term(length, distance) + distance)
+
+
+def _strip_gmd(distance, width):
+    # geometric mean distance of two thin coplanar strips of equal width, centres distance apart;
+    # the near term vanishes where the strips touch
+    gap = distance - width
+    near = gap * gap * _ln(gap) if isinstance(gap, _Expression) or gap > 0 else 0.0
+    log_gmd = ((distance + width) * (distance + width) * _ln(distance + width) + near
+               - 2 * distance * distance * _ln(distance)) / (2 * width * width) - 1.5
+    return _exp(log_gmd)
 
 
 def _lead_inductance(w, s):
     # the two leads as a pair of parallel bars carrying opposite currents
     length = IND_MARGIN + w / 2
     own = 0.2235 * (w + TM2_THICKNESS)
-    pitch = s + w
-    log_gmd = ((pitch + w) * (pitch + w) * _ln(pitch + w) + s * s * _ln(s)
-               - 2 * pitch * pitch * _ln(pitch)) / (2 * w * w) - 1.5
-    return 2 * (_bar(length, own) - _bar(length, _exp(log_gmd)))
+    return 2 * (_bar(length, own) - _bar(length, _strip_gmd(s + w, w)))
 
 
 def _ring_inductance(w, s, d, turns):
@@ -362,18 +374,6 @@ def winding_path(spiral):
     points.append((lead_x, port_y))
     layers.append("tm2")
     return np.array(points), layers
-
-
-def _strip_gmd(distance, width):
-    # geometric mean distance of two thin coplanar strips of equal width
-    near = (distance - width) ** 2 * math.log(distance - width) if distance > width else 0.0
-    log_gmd = ((distance + width) ** 2 * math.log(distance + width) + near
-               - 2 * distance ** 2 * math.log(distance)) / (2 * width ** 2) - 1.5
-    return math.exp(log_gmd)
-
-
-def _parallel_term(u, distance):
-    return u * np.arcsinh(u / distance) - np.sqrt(u * u + distance * distance)
 
 
 _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(16)

@@ -25,7 +25,7 @@ BAND = (5e9, 40e9)
 RESONANCE_SHARE = 0.8
 L_TOLERANCE = 0.05
 Q_TOLERANCE = 0.15
-TYPICAL = {"rsh_tm2": 0.011, "rsh_tm1": 0.018, "temp": 27.0}
+TYPICAL = {"rsh_tm2": model.TYPICAL_SHEET[0], "rsh_tm1": model.TYPICAL_SHEET[1], "temp": model.TNOM}
 
 
 def grid():

@@ -241,32 +241,51 @@ def test_ladder_follows_the_expression_from_01_to_110_ghz(corner, temp, turns):
     assert np.all(np.abs(ladder.imag / exact.imag - 1) <= 0.05)
 
 
-def check_branch(folder, spiral, corner, temp, library=LIBRARY):
-    """Raise unless ngspice runs the branch cleanly and meets the Python R(f) and L(f) within 5%."""
-    resistance, inductance_, _ = spice_branch(folder, spiral, corner, temp, library)
+@pytest.fixture(scope="module")
+def committed_branch(tmp_path_factory):
+    """spice_branch on the committed library, each spiral, corner and temperature run once for the module."""
+    runs = {}
+
+    def run(turns, corner, temp):
+        key = (turns, tuple(sorted(corner.items())), temp)
+        if key not in runs:
+            runs[key] = spice_branch(tmp_path_factory.mktemp("branch"), SPIRALS[turns], corner, temp)
+        return runs[key]
+
+    return run
+
+
+def compare_branch(spiral, corner, temp, resistance, inductance_):
     exact = series_impedance(spiral, np.array(BRANCH_FREQUENCIES), temp=temp, **corner)
     omega = 2 * np.pi * np.array(BRANCH_FREQUENCIES)
     if np.any(np.abs(resistance / exact.real - 1) > 0.05) or np.any(np.abs(inductance_ * omega / exact.imag - 1) > 0.05):
         raise RuntimeError(f"branch R {resistance} and L {inductance_} against {exact.real} and {exact.imag / omega}")
 
 
+def check_branch(folder, spiral, corner, temp, library=LIBRARY):
+    """Raise unless ngspice runs the branch cleanly and meets the Python R(f) and L(f) within 5%."""
+    resistance, inductance_, _ = spice_branch(folder, spiral, corner, temp, library)
+    compare_branch(spiral, corner, temp, resistance, inductance_)
+
+
 @pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["tt", "wcs_85"])
 @pytest.mark.parametrize("turns", [1, 2, 3])
-def test_ngspice_branch_follows_python(tmp_path, corner, temp, turns):
-    check_branch(tmp_path, SPIRALS[turns], corner, temp)
+def test_ngspice_branch_follows_python(committed_branch, corner, temp, turns):
+    resistance, inductance_, _ = committed_branch(turns, corner, temp)
+    compare_branch(SPIRALS[turns], corner, temp, resistance, inductance_)
 
 
 @pytest.mark.parametrize("corner, temp", [(TYPICAL, 27), (WORST, 85)], ids=["tt", "wcs_85"])
-def test_ngspice_resistance_rises_from_5_to_20_to_60_ghz(tmp_path, corner, temp):
-    resistance, _, _ = spice_branch(tmp_path, SPIRALS[2], corner, temp)
+def test_ngspice_resistance_rises_from_5_to_20_to_60_ghz(committed_branch, corner, temp):
+    resistance, _, _ = committed_branch(2, corner, temp)
     at = dict(zip(BRANCH_FREQUENCIES, resistance))
     assert at[5e9] < at[20e9] < at[60e9]
 
 
 @pytest.mark.parametrize("turns", [1, 3])
-def test_ngspice_dc_resistance_by_hand(tmp_path, turns):
+def test_ngspice_dc_resistance_by_hand(committed_branch, turns):
     spiral = SPIRALS[turns]
-    _, _, rdc = spice_branch(tmp_path, spiral, TYPICAL, 27)
+    _, _, rdc = committed_branch(turns, TYPICAL, 27)
     points, layers = winding_path(spiral)
     lengths = np.hypot(*np.diff(points, axis=0).T)
     tm2 = sum(length for length, layer in zip(lengths, layers) if layer == "tm2")
