@@ -1,7 +1,11 @@
 import argparse
+import math
 import sys
+from pathlib import Path
 
-from sieve_sizer import spiral
+from sieve_sizer import evaluate, render, spiral
+from sieve_sizer.spec import SpecError, load_point, load_spec, row_table
+from sieve_sizer.worst import Row, worst_case
 
 CORNERS = {
     "tt": (0.011, 0.018, 27.0),
@@ -28,6 +32,150 @@ def library_command(args):
     return 0
 
 
+def _shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def netlist_command(args):
+    spec = load_spec(args.spec)
+    point = load_point(spec, args.point)
+    text = render.netlist_text(spec, point, render.relative(args.point, spec.root))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
+    return 0
+
+
+class Progress:
+    def __init__(self, stream):
+        self.stream = stream
+        self.live = stream.isatty()
+        self.shown = -1
+
+    def __call__(self, done, total):
+        if self.live:
+            end = "\n" if done == total else ""
+            print(f"\rruns {done}/{total}", end=end, file=self.stream, flush=True)
+            return
+        tenth = 10 * done // max(total, 1)
+        if tenth != self.shown or done == total:
+            self.shown = tenth
+            print(f"runs {done}/{total}", file=self.stream, flush=True)
+
+
+def _value(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def _limit(row):
+    parts = []
+    if row.minimum is not None:
+        parts.append(f">= {row.minimum:g}")
+    if row.maximum is not None:
+        parts.append(f"<= {row.maximum:g}")
+    return (", ".join(parts) + f" {row.unit}").strip()
+
+
+def _table(header, lines):
+    widths = [max(len(str(line[column])) for line in [header, *lines]) for column in range(len(header))]
+    text = ["  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip()]
+    for line in lines:
+        text.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
+    return "\n".join(text)
+
+
+def judge_rows(spec, results):
+    """(row, Worst or None, result text) for every row of the limits file."""
+    judged = []
+    for table in spec.rows:
+        row = Row.from_spec(row_table(table))
+        bench = spec.row_bench(table)
+        if row.samples is not None:
+            judged.append((row, None, "not run (mismatch rows: sieve-sizer mc)"))
+            continue
+        if bench is None:
+            owner, figure = table["figure"].split(".", 1)
+            reason = "no layout" if figure.startswith(("area", "width", "height")) else f"no bench {owner}"
+            judged.append((row, None, f"not built ({reason})"))
+            continue
+        chosen = evaluate.row_corners(spec, table)
+        subset = {}
+        for key, figures in results.items():
+            corner = key.split()[0]
+            if corner in chosen:
+                subset[key] = figures
+        worst = worst_case([row], subset)[0]
+        verdict = "pass" if worst.passed else "FAIL"
+        judged.append((row, worst, verdict + (" (stretch)" if row.stretch else "")))
+    return judged
+
+
+def check_command(args):
+    spec = load_spec(args.spec)
+    point = load_point(spec, args.point)
+    render.render(spec, point)
+    runs = evaluate.plan(spec)
+    jobs = args.jobs or evaluate.default_jobs(spec)
+    print(f"check {spec.name} at {_shown(args.point)}: {len(runs)} runs on {jobs} workers")
+    outcome = evaluate.evaluate(spec, point, runs, jobs=jobs, progress=Progress(sys.stderr))
+
+    judged = judge_rows(spec, outcome.results)
+    lines = []
+    passed = True
+    for row, worst, verdict in judged:
+        if worst is None:
+            lines.append((row.name, _limit(row), "", "", "", verdict))
+            continue
+        margin = "" if not math.isfinite(worst.margin) else f"{worst.margin:.4g}"
+        note = "" if worst.passed else f"  {worst.reason}"
+        lines.append((row.name, _limit(row), _value(worst.value), worst.condition or "", margin, verdict + note))
+        if not worst.passed and not row.stretch:
+            passed = False
+    print()
+    print(_table(("row", "limit", "worst", "condition", "margin", "result"), lines))
+
+    print()
+    counts = {}
+    for bench, _ in runs:
+        counts[bench] = counts.get(bench, 0) + 1
+    print(_table(("bench", "runs", "cpu s"),
+                 [(bench, counts[bench], f"{outcome.cpu.get(bench, 0.0):.2f}") for bench in counts]))
+
+    for bench in counts:
+        names = sorted({key.split(".", 1)[1] for figures in outcome.results.values() for key in figures
+                        if key.split(".", 1)[0] == bench})
+        failed = {failure.condition: failure for failure in outcome.failures if failure.bench == bench}
+        lines = []
+        for name, condition in runs:
+            if name != bench:
+                continue
+            if condition.name in failed:
+                lines.append((condition.name, *(["failed"] * len(names))) if names else (condition.name, "failed"))
+                continue
+            figures = outcome.results.get(condition.name, {})
+            lines.append((condition.name, *[_value(figures.get(f"{bench}.{figure}")) for figure in names]))
+        print()
+        print(_table((bench, *names) if names else (bench, ""), lines))
+
+    if outcome.failures:
+        passed = False
+        print()
+        print(_table(("failed run", "condition", "reason", "log"),
+                     [(failure.bench, failure.condition, failure.reason, _shown(failure.log))
+                      for failure in outcome.failures]))
+    return 0 if passed else 1
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, got {text}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sieve-sizer", description="Sizes RF blocks on IHP SG13G2 against a specification file.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,9 +191,25 @@ def main(argv=None):
     library.add_argument("output", nargs="?", default="models/spiral.lib")
     library.set_defaults(handler=library_command)
 
+    check = commands.add_parser("check", help="simulate one point at every corner and print the worst-case table")
+    check.add_argument("spec")
+    check.add_argument("--point", required=True)
+    check.add_argument("--jobs", type=positive, default=None, help="worker processes (default: the batch size, "
+                       "at most the number of cores)")
+    check.set_defaults(handler=check_command)
+
+    netlist = commands.add_parser("netlist", help="write the plain netlist of a point")
+    netlist.add_argument("spec")
+    netlist.add_argument("--point", required=True)
+    netlist.add_argument("-o", "--output", required=True)
+    netlist.set_defaults(handler=netlist_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
+    except SpecError as error:
+        print(f"sieve-sizer: {error}", file=sys.stderr)
+        return 2
     except ValueError as error:
         print(f"sieve-sizer: {error}", file=sys.stderr)
         return 2

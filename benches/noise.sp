@@ -1,0 +1,51 @@
+* noise: noise figure of lna20 over the band, fed directly and through the greatest supply impedance
+xdut rfin rfout vcc 0 lna20
+xdutz rfinz rfoutz vccz 0 lna20
+vsupply vcc 0 dc {vdd}
+rsupply vcc supply 0.5 noisy=0
+lsupply supply vccz 250p
+
+* the source's own 4kTR at 290 K is added in the control script, because a resistor
+* given temp=16.85 was measured in ngspice 45 to be as noisy as one at 317 K
+vsource source 0 dc 0 ac 1
+rsource source rfin 50 noisy=0
+rload rfout 0 50 noisy=0
+vsourcez sourcez 0 dc 0 ac 1
+rsourcez sourcez rfinz 50 noisy=0
+rloadz rfoutz 0 50 noisy=0
+
+.control
+set num_threads=1
+set numdgt=10
+let source_psd = 4*1.380649e-23*290*50
+
+* element 0 is the direct end, element 1 the end behind the supply impedance; an element
+* keeps its start value when its analysis fails, and the figure is then withheld
+let nf_max_by_end = vector(2)*0 - 1e30
+
+foreach end 0 1
+  if $end = 0
+    noise v(rfout) vsource lin 27 19.7e9 21e9
+  else
+    noise v(rfoutz) vsourcez lin 27 19.7e9 21e9
+  end
+
+  * the spectra are the plot before the integrated noise; below -100 dB of transfer from the
+  * source to the output the path is open and the input-referred noise is numerical noise
+  setplot previous
+  let transfer = 0
+  let transfer = onoise_spectrum/inoise_spectrum
+  if (length(inoise_spectrum) = 27) & (vecmin(transfer) > 1e-5)
+    let nf_max_by_end[$end] = vecmax(10*log10(1 + inoise_spectrum^2/source_psd))
+  else
+    echo "noise: no noise figure at supply end $end"
+  end
+  destroy all
+end
+
+if vecmin(nf_max_by_end) > -1e29
+  let nf_max_db = vecmax(nf_max_by_end)
+  print nf_max_db
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+lna20: 19.7 to 21.0 GHz low-noise amplifier
+============================================
+
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the thesis's LNA (the thesis, chapter 5, low noise amplifier) and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The layout and the figures after extraction do not exist yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - 50 ohm RF input, DC blocked by xc1
+   * - rfout
+     - output
+     - 50 ohm RF output, DC blocked by xc4
+   * - vcc
+     - supply
+     - 2.5 V, 5%
+   * - gnd
+     - ground
+     - ground and substrate
+
+Circuit
+-------
+
+The netlist is rendered from ``blocks/lna20/lna20.spice.j2`` in two levels. ``lna20_core`` holds every device but the spirals, and ``lna20`` places the core and the six ``inductor2`` spirals (model in ``models/spiral.lib``, datasheet ``doc/spirals.rst``).
+
+Signal path
+~~~~~~~~~~~
+
+The input is matched by the series MIM xc1, which is also the DC block, and the series spiral L1. The first stage is xq1 under the cascode xq2, with L2 from the emitter to gnd. A MIM xcbe1 across the base and emitter of xq1 lowers the device's effective transit frequency, so that the real part of the input, about rb plus gm L2 over the base-emitter capacitance, reaches 50 ohm with an L2 of about 100 pH and a device current of a few mA, and so that L1 resonates the input at the band centre. The first collector load is the two-turn spiral L4 in series with the rppd xrl1, which lowers its Q for stability.
+
+The interstage MIM xc2 feeds the second stage, xq3 under xq4, with L3 from the emitter to gnd. xq3 is drawn m times so that the second stage carries about twice the current of the first, for output compression. The series pair xcfb and xrfb feeds the collector of xq4 back to the base of xq3. The second collector load is L5 in series with xrl2.
+
+The output is matched by the series MIM xc3 and the grounded spiral L6, and the second series MIM xc4 keeps rfout free of any DC path. L6 cannot sit on the collector side of xc3, where it would short vcc through L5.
+
+Bias
+~~~~
+
+The reference xqr carries a current set by a Widlar bandgap cell: xqr and the eight-emitter xqp share a base, xrp sets their delta-VBE as a current proportional to absolute temperature, xr1 and xr2 hold the two branch currents in a 2 to 1 ratio, and xqg closes the loop. xrc feeds the cell from vcc. Both input devices mirror xqr through the feeds xrf1 and xrf3, with ratios of q1_nx and q3_nx times q3_m. xrb between the reference's collector and base drops as much base current as the feeds do, so the mirror ratio holds when the current gain moves with corner and temperature. A reference set by a resistor from vcc was found in the plan's review to spread the gain by about 10 dB between slow_hot and fast_cold.
+
+The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
+
+vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm, and the sp, noise and p1db benches run at both ends and print the worse figure.
+
+Starting point
+--------------
+
+The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the thesis's LNA and the npn13G2 model, and checked with small ngspice runs at tt, slow_hot and fast_cold. It is not sized, and it misses rows (see the worst-case table below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Start
+     - Reason
+   * - xq1
+     - Nx = 10, about 3.5 mA
+     - the largest npn13G2, so that its base resistance adds the least noise; its base-emitter capacitance (about 50 fF at that current) and xcbe1 (70 fF) give about 120 fF to resonate
+   * - L1, L2
+     - 500 pH one turn, 100 pH
+     - L2 sets the real part of the input; L1 with L2, xc1 and the input capacitance resonates at about 20 GHz
+   * - xq2, xq4
+     - Nx = 5 and 8
+     - a cascode smaller than its input device adds less capacitance at the cascode node
+   * - L4, xrl1
+     - 600 pH two turns, 25 ohm
+     - resonates the capacitance of the cascode collector and of the second stage's input near the band
+   * - xq3
+     - Nx = 10, m = 2, about 7 mA
+     - output compression: about +2 dBm of output 1 dB compression needs a few mA of swing in the load
+   * - L3, L5, L6
+     - 60, 200, 250 pH
+     - L5 with the output pair xc3, xc4 and L6 matches the collector to 50 ohm
+   * - xrp, xrc
+     - 450 ohm, 1200 ohm
+     - xrp sets the reference current; xrc feeds the cell with enough current for xqg at 2.375 V and 85 C
+   * - xrdt, xrdb
+     - 1300 ohm, 5700 ohm
+     - a ratio of 0.81 puts about 1.2 V across each device of the cascode, and with xcvb (1.8 pF) a time constant of 1.9 ns
+   * - xcrf, xcdec, xrdec
+     - 2 pF, 10 pF, 6 ohm
+     - the damping resistor is close to the characteristic impedance of 250 pH with 10 pF

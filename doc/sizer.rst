@@ -1,0 +1,281 @@
+Sizer reference
+===============
+
+The sizer renders a block's netlist template at a point of its design space, runs the block's benches with batch ngspice at every corner of its limits file, and holds each figure against its row. The block is described by a specification file, and a point by a point file. Both are TOML. The corners and rows are read from the block's signoff limits file, so every limit is written once, and the benches are the same decks that signoff runs.
+
+Specification file
+------------------
+
+A specification file contains the tables below. Every table and key is known to the sizer, and a file that names anything else is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Content
+   * - ``[block]``
+     - the block, its template, its kit devices and its limits file
+   * - ``[[variable]]``
+     - one sized quantity
+   * - ``[[derived]]``
+     - a quantity computed from variables, either a spiral or an expression
+   * - ``[[bench]]``
+     - one ngspice deck
+   * - ``[[stage]]``
+     - one stage of the sieve
+   * - ``[objective]``
+     - the rows that are minimized or maximized once every binding row is met
+   * - ``[margins]``
+     - the sizing margin of a row, in the row's unit
+
+Paths of the template are relative to the specification file's folder. The limits file, libraries and decks are relative to the project root, which is the nearest folder above the specification file that holds ``pyproject.toml``.
+
+Block
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Required
+     - Meaning
+   * - ``name``
+     - yes
+     - the block's subcircuit, which must be one of ``cells``
+   * - ``ports``
+     - yes
+     - the block's ports in order, which must equal those of its rendered subcircuit
+   * - ``template``
+     - yes
+     - the jinja2 template of the schematic netlist
+   * - ``cells``
+     - yes
+     - the subcircuits that the rendered netlist must define
+   * - ``devices``
+     - yes
+     - the kit's model families that the block uses: ``hbt``, ``res``, ``cap`` and ``mos``
+   * - ``libraries``
+     - no
+     - model files included after the corner's libraries, such as ``models/spiral.lib``
+   * - ``batch``
+     - yes
+     - candidates per batch, which also sets the default number of workers
+   * - ``limits``
+     - yes
+     - the signoff limits file
+
+The corner libraries cornerHBT, cornerRES and cornerCAP are loaded only for the families that are listed. cornerMOSlv and the kit's MOS models (psp103, psp103_nqs and mosvar) are loaded only when ``mos`` is listed, because parsing them costs about 0.15 s of every run.
+
+Variables
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Required
+     - Meaning
+   * - ``name``
+     - yes
+     - the name used in the template and in point files
+   * - ``low``, ``high``
+     - yes
+     - the range, where ``low`` must not be above ``high``
+   * - ``grid``
+     - yes
+     - the step to which a value is snapped, above zero
+   * - ``scale``
+     - no
+     - ``linear`` (default) or ``log``, for the drivers
+   * - ``start``
+     - no
+     - a starting value inside the range
+   * - ``unit``
+     - no
+     - text for tables
+
+A value is snapped to the nearest multiple of its grid that lies in the range. A value outside the range is refused and never clipped.
+
+Derived quantities
+~~~~~~~~~~~~~~~~~~
+
+A spiral (``kind = "spiral"``) gives ``inductance`` in pH and ``width`` in um, each as the name of a variable or as a number, ``spacing`` in um and ``turns`` from 1 to 3. Its inner diameter is solved from the spiral model and snapped to 5 nm.
+
+An expression (``kind = "expression"``) gives ``value``, an arithmetic expression of numbers, variables and earlier expressions. It may use ``+``, ``-``, ``*``, ``/``, ``**``, parentheses, ``min`` and ``max``, and nothing else. The expression is read as a syntax tree and evaluated by the sizer, so no code is run.
+
+Benches and stages
+~~~~~~~~~~~~~~~~~~
+
+A bench has a ``name`` and a ``deck``. A figure ``NAME`` printed by bench ``BENCH`` is the figure ``BENCH.NAME`` of the limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage key
+     - Required
+     - Meaning
+   * - ``name``
+     - yes
+     - the stage's name
+   * - ``benches``
+     - yes
+     - the benches that the stage runs
+   * - ``corners``
+     - yes
+     - corner names of the limits file, or ``"all"``
+   * - ``rows``
+     - yes
+     - the rows that the stage decides, each printed by one of its benches
+   * - ``conditions``
+     - no
+     - ``true`` also runs every combination of the ``at`` values of those rows at each listed corner
+   * - ``samples``
+     - no
+     - mismatch samples of the stage
+
+``[objective]`` takes ``minimize`` or ``maximize`` (one row) and ``front`` (a list of rows). ``[margins]`` maps row names to margins of zero or more. A margin never changes a limit.
+
+Limits file
+~~~~~~~~~~~
+
+The limits file must name the kit ``ihp-sg13g2``. Each ``[[corner]]`` gives ``name``, ``process`` (tt, ss, ff, sf or fs), ``hbt``, ``res`` and ``cap`` (``wcs`` or ``bcs``, typical when absent), ``vdd``, ``temp`` and ``params``. Each ``[[spec]]`` row gives ``name``, ``figure``, ``min`` or ``max`` or both, and may give ``unit``, ``stretch``, ``at``, ``samples``, ``statistic``, ``about``, ``cell``, ``corners`` and ``out_of_reach``. The sizer can set ``vdd`` and ``temp`` only, so an ``at`` table with any other key is refused.
+
+Point file
+----------
+
+A point file holds one ``name = value`` line for every variable and nothing else. For example, blocks/lna20/start.toml is the starting point of lna20.
+
+Errors
+------
+
+Every error in a specification, limits, point or template file is reported on one line that names the file, the line and the key, and the command then exits with status 2.
+
+.. code-block:: text
+
+   sieve-sizer: tests/cases/spec_tiny.toml:74: benches: unknown bench 'noise'
+
+The line is found by searching the file for the key, so it is the line of the key's table when the key is missing. The errors are an unknown table or key, an unknown bench, corner, row or variable, a duplicate name, ``low`` above ``high`` or ``min`` above ``max``, a start or point value outside its range, a missing file, a kit other than ``ihp-sg13g2``, an undefined name in the template, and a device value out of the kit's range.
+
+Template
+--------
+
+The template is rendered by jinja2 in strict mode, so an undefined name is an error. Its context holds every variable (snapped), every derived quantity and three functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Result
+     - Example
+   * - ``rppd(ohms, w_um)``
+     - an rppd of width ``w_um`` with the given resistance at tt and 27 C, l snapped to 5 nm and at least 0.5 um
+     - ``w=1u l=11.52u``
+   * - ``cmim(ff)``
+     - a square cap_cmim of the given capacitance at cap_typ, side snapped to 5 nm, from 5 to 150 um
+     - ``w=14.1u l=14.1u``
+   * - ``spiral(x)``
+     - the parameters of a derived spiral
+     - ``w=14u s=2.1u d=71.5u nr_r=1``
+
+The rppd length is ``(R - 70 / w) (w + 0.012) / 260`` in ohm and um. It uses 260 ohm per square, 35 ohm um at each end and a width widened by 12 nm, as measured on the kit's model with ngspice 45. The cmim side solves ``1.5 a^2 + 0.16 a = C`` (1.5 fF/um2 and 40 aF/um). A value out of range is an error that names the variable passed to the function.
+
+The rendered netlist may contain only ``.subckt``, ``.ends``, ``.param`` and ``.end`` lines and subcircuit instances. Every instance must name a subcircuit of the kit, ``inductor2`` or a subcircuit of the netlist itself. An ideal element (an R, C, L, V, I, E, G, F, H or B line, or any other element letter) is refused, as are ``.model``, ``.include`` and ``.lib``. Every cell must be defined, and the block's ports must equal ``ports``.
+
+Runs
+----
+
+Each run is one bench at one condition. A condition is a corner, or a corner whose supply and temperature are set by an ``at`` combination (``fast_cold vdd=2.625 temp=85``). An ``at`` combination equal to the corner's own supply and temperature is the corner itself and is run once.
+
+Each run has its own folder under build/runs/w<worker>/, which holds the following files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - ``.spiceinit``
+     - ``set num_threads=1``, ``set ng_nomodcheck`` and the kit's compiled models
+   * - ``home/``
+     - an empty folder that is HOME for ngspice, so no user start-up file is read
+   * - ``netlist.spice``
+     - the rendered netlist
+   * - ``run.sp``
+     - the composed deck
+   * - ``run.log``
+     - the output of ``ngspice -b run.sp``, standard output and error together
+
+The composed deck starts with a title line naming the bench, corner, libraries, supply and temperature. The corner's model sections, ``.temp``, ``.param vdd`` and the corner's ``params`` follow, then the libraries, the netlist and the bench deck less its title line and its own ``.include`` and ``.lib`` lines.
+
+The deck also holds a control block with ``stop after 2000000``, placed ahead of the bench. ngspice then pauses any single analysis after two million time or frequency points, which ends a hung transient by a count and not by a clock, and the run fails. A bench that deletes all breakpoints (``delete all``) also deletes this bound.
+
+Runs are spread over a pool of worker processes, one ngspice process each. A run's CPU time is the user and system time of its ngspice process.
+
+Failed runs
+-----------
+
+A run fails, and gives no figures at all, in each of the cases below. A failed run is never read as a pass or as zero, so every row that needs its figures fails at that condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Recognized by
+   * - crash
+     - a signal, or a non-zero exit status with no other reason
+   * - no convergence
+     - ``Timestep too small``, ``singular matrix``, ``source stepping failed``, ``Transient op failed``, ``simulation(s) aborted``, ``iteration limit reached``, or a failed gmin stepping that no later stepping method completes
+   * - ngspice error
+     - a line starting ``Error``, a failed measurement, an unknown subcircuit, model or vector, an undefined parameter, or a model definition that cannot be found
+   * - step limit reached
+     - the bound of two million points
+   * - missing figure
+     - a figure of a row that the bench did not print
+   * - not finite
+     - a figure printed as nan or inf
+   * - printed twice
+     - a figure printed twice with different values
+   * - garbled figure line
+     - a line ``name = ...`` whose value is not a number, optionally followed by ngspice's ``at=`` or ``from=`` fields
+
+An operating point found only by ngspice's transient operating point, after source stepping has failed, is not taken. ngspice 45 reports that fallback as finished successfully even for a singular circuit.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Action
+   * - ``sieve-sizer check SPEC --point POINT [--jobs N]``
+     - simulate the point at every corner and condition and print the worst-case table
+   * - ``sieve-sizer netlist SPEC --point POINT -o FILE``
+     - write the rendered plain netlist
+
+``check`` runs every bench at every corner, and the bench of every row with an ``at`` table at every combination of its supply and temperature values at each corner. The number of workers is ``--jobs``, by default the batch size or the number of cores, whichever is smaller. While runs are under way a progress line (``runs 37/108``) is written to standard error.
+
+The worst-case table has one line for every row of the limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - row
+     - the row's name
+   * - limit
+     - its minimum or maximum and unit
+   * - worst
+     - the worst value over the row's conditions
+   * - condition
+     - the condition of the worst value
+   * - margin
+     - the distance to the limit in the row's unit, positive when met
+   * - result
+     - ``pass`` or ``FAIL`` with the reason, ``(stretch)`` for a stretch row, ``not run (mismatch rows: sieve-sizer mc)`` for a row with samples, and ``not built`` for a row of a cell's area or of a bench that the specification does not list
+
+A table of the runs and CPU seconds of each bench follows. Then each bench has a table of its figures at every condition at which it ran, so that a figure can be read at all nine corners. Failed runs are listed last with their reason and log.
+
+``check`` exits with 0 when every binding row that was run passes and no run failed, with 1 otherwise, and with 2 on an error in its input files. A stretch row never decides the status.
+
+``netlist`` writes the netlist that ``check`` simulates. Its first line says that it was generated by sieve-sizer from the template and the point.

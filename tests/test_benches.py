@@ -1,0 +1,556 @@
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from sieve_sizer import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "lna20.limits.toml"
+
+BOLTZMANN = 1.380649e-23
+VDD = 2.5
+BAND = np.linspace(19.7e9, 21.0e9, 27)
+SWEEP = 10e6 * 10 ** (np.arange(203) / 50)
+P1DB_FREQUENCIES = (19.7e9, 20.35e9, 21.0e9)
+SUPPLY_R = 0.5
+SUPPLY_L = 250e-12
+ENDS = ("direct", "supply")
+SP_FIGURES = ("gain_min_db", "gain_max_db", "s11_max_db", "s22_max_db", "mu_min")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def ngspice_on_path():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+
+def tt():
+    return next(corner for corner in tomllib.loads(LIMITS.read_text())["corner"] if corner["name"] == "tt")
+
+
+def run(tmp_path, bench, cell, params=None, temp=None, devices=(), expected=None):
+    header = ngspice.header(tt(), list(devices), [], ROOT, temp=temp, bench=bench)
+    header += "".join(f".param {name}={float(value):.12g}\n" for name, value in (params or {}).items())
+    text = ngspice.compose(header, CASES / cell, BENCHES / f"{bench}.sp")
+    folder = tmp_path / bench
+    folder.mkdir(exist_ok=True)
+    return ngspice.run_deck(text, folder, list(devices), expected=expected)
+
+
+def printed(result, name):
+    return re.search(rf"(?m)^\s*{name}\s*=", result.log.read_text(errors="replace")) is not None
+
+
+def assert_near(result, name, hand, tolerance):
+    assert result.failure is None, f"{result.failure}; see {result.log}"
+    assert abs(result.figures[name] - hand) <= tolerance, f"{name} = {result.figures[name]}, hand value {hand}"
+
+
+# small-signal hand model of a test cell
+
+class Network:
+    """Nodal model of admittances and transconductances, with gnd as reference."""
+
+    def __init__(self):
+        self.branches = []
+        self.sources = []
+
+    def admittance(self, a, b, value, ohms=None):
+        self.branches.append((a, b, value, ohms))
+        return self
+
+    def resistor(self, a, b, ohms):
+        return self.admittance(a, b, lambda frequency: 1 / ohms + 0j, ohms)
+
+    def capacitor(self, a, b, farads):
+        return self.admittance(a, b, lambda frequency: 2j * np.pi * frequency * farads)
+
+    def inductor(self, a, b, henries):
+        return self.admittance(a, b, lambda frequency: 1 / (2j * np.pi * frequency * henries))
+
+    def vccs(self, a, b, plus, minus, siemens):
+        """Current siemens * v(plus, minus) from a through the source to b, as a SPICE G element."""
+        self.sources.append((a, b, plus, minus, siemens))
+        return self
+
+    def matrix(self, frequency):
+        names = [name for branch in self.branches for name in branch[:2]]
+        names += [name for source in self.sources for name in source[:4]]
+        nodes = [name for name in dict.fromkeys(names) if name != "gnd"]
+        index = {name: number for number, name in enumerate(nodes)}
+        y = np.zeros((len(nodes), len(nodes)), complex)
+
+        def stamp(a, b, plus, minus, value):
+            for row, row_sign in ((a, 1), (b, -1)):
+                for column, column_sign in ((plus, 1), (minus, -1)):
+                    if row in index and column in index:
+                        y[index[row], index[column]] += row_sign * column_sign * value
+
+        for a, b, value, _ in self.branches:
+            stamp(a, b, a, b, value(frequency))
+        for a, b, plus, minus, siemens in self.sources:
+            stamp(a, b, plus, minus, siemens)
+        return index, y
+
+    def s(self, frequency):
+        index, y = self.matrix(frequency)
+        ports = [index["rfin"], index["rfout"]]
+        inner = [number for number in range(len(y)) if number not in ports]
+        reduced = y[np.ix_(ports, ports)]
+        if inner:
+            reduced = reduced - y[np.ix_(ports, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, ports)])
+        one = np.eye(2)
+        return (one - 50 * reduced) @ np.linalg.inv(one + 50 * reduced)
+
+    def response(self, frequency):
+        """Node voltages for 1 V at rfin."""
+        index, y = self.matrix(frequency)
+        driven = index["rfin"]
+        inner = [number for number in range(len(y)) if number != driven]
+        voltages = np.linalg.solve(y[np.ix_(inner, inner)], -y[np.ix_(inner, [driven])])[:, 0]
+        found = {name: voltages[inner.index(number)] for name, number in index.items() if number != driven}
+        return found | {"rfin": 1.0, "gnd": 0.0}
+
+    def noise_figure(self, frequency, temp):
+        """From a noiseless 50 ohm source into a noiseless 50 ohm load; every resistor at temp."""
+        index, y = self.matrix(frequency)
+        source, load = index["rfin"], index["rfout"]
+        y[source, source] += 1 / 50
+        y[load, load] += 1 / 50
+        z = np.linalg.inv(y)
+        kelvin = temp + 273.15
+        output = 0.0
+        for a, b, _, ohms in self.branches:
+            if ohms is None:
+                continue
+            transfer = (z[load, index[a]] if a in index else 0) - (z[load, index[b]] if b in index else 0)
+            output += 4 * BOLTZMANN * kelvin / ohms * abs(transfer) ** 2
+        gain = abs(z[load, source]) / 50
+        return 10 * math.log10(1 + output / gain**2 / (4 * BOLTZMANN * 290 * 50))
+
+
+def at_end(build, end):
+    """The cell as fed directly (vcc is AC ground) or through the supply impedance."""
+    if end == "direct":
+        return build("gnd")
+    network = build("vcc")
+    return network.admittance("vcc", "gnd", lambda frequency: 1 / (SUPPLY_R + 2j * np.pi * frequency * SUPPLY_L))
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def mu(s):
+    delta = s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0]
+    return (1 - abs(s[0, 0]) ** 2) / (abs(s[1, 1] - delta * np.conj(s[0, 0])) + abs(s[0, 1] * s[1, 0]))
+
+
+def sp_hand(build):
+    """Each sp figure at each supply end."""
+    hand = {}
+    for end in ENDS:
+        network = at_end(build, end)
+        band = [network.s(frequency) for frequency in BAND]
+        gains = [db(s[1, 0]) for s in band]
+        hand[end] = {
+            "gain_min_db": min(gains),
+            "gain_max_db": max(gains),
+            "s11_max_db": max(db(s[0, 0]) for s in band),
+            "s22_max_db": max(db(s[1, 1]) for s in band),
+            "mu_min": min(mu(network.s(frequency)) for frequency in SWEEP),
+        }
+    return hand
+
+
+def worse(name, hand):
+    pick = min if name in ("gain_min_db", "mu_min") else max
+    return pick(hand[end][name] for end in ENDS)
+
+
+# test cells
+
+def tee(c3):
+    def build(vcc):
+        network = Network().resistor("rfin", "mid", 20).resistor("mid", "rfout", 40).resistor("mid", "arm", 15)
+        network.inductor("arm", "tank", 0.5e-9).capacitor("tank", vcc, c3)
+        return network.resistor(vcc, "gnd", 1e3)
+    return build
+
+
+def lossy_pi(values):
+    def build(vcc):
+        network = Network().resistor("rfin", "gnd", values["pi_ra"]).resistor("rfin", "mid", values["pi_rs"])
+        network.inductor("mid", "rfout", values["pi_ls"]).resistor("rfout", "arm", values["pi_rb"])
+        network.capacitor("arm", "gnd", values["pi_cb_gnd"]).capacitor("arm", vcc, values["pi_cb_vcc"])
+        return network.resistor(vcc, "gnd", 1e3)
+    return build
+
+
+def feedback(vcc):
+    network = Network().resistor("rfin", "gnd", 100).resistor("rfin", "rfout", 200).resistor("rfout", "gnd", 100)
+    return network.vccs("gnd", "rfout", "rfin", "gnd", 0.05).resistor(vcc, "gnd", 1e3)
+
+
+def supply_cell(params):
+    def build(vcc):
+        network = Network().resistor("rfin", "gnd", params["supply_rin_a"]).resistor("rfin", vcc, params["supply_rin_b"])
+        network.vccs("inj", "gnd", "rfin", "gnd", params["supply_gm"])
+        network.resistor("inj", vcc, 30).resistor("inj", "local", 30).capacitor("local", "gnd", 10e-12)
+        network.vccs("gnd", "rfout", "inj", vcc, params["supply_k_port"])
+        network.vccs("gnd", "rfout", "inj", "local", params["supply_k_local"])
+        return network.resistor("rfout", "gnd", params["supply_rout_a"]).resistor("rfout", vcc, params["supply_rout_b"])
+    return build
+
+
+def attenuator(loss):
+    k = math.sqrt(loss)
+    shunt, series = 50 * (k + 1) / (k - 1), 50 * (k * k - 1) / (2 * k)
+
+    def build(vcc):
+        network = Network().resistor("rfin", "gnd", shunt).resistor("rfin", "rfout", series)
+        return network.resistor("rfout", "gnd", shunt).resistor(vcc, "gnd", 1e3)
+    return build
+
+
+# the supply cell in two sizings; the worse end of each figure is named, and each figure
+# has its worse end at the direct supply in one sizing and at the supply impedance in the other
+SUPPLY_SIZINGS = {
+    "direct_worse": (
+        {"supply_rin_a": 100, "supply_rin_b": 500, "supply_rout_a": 500, "supply_rout_b": 40,
+         "supply_gm": 0.02, "supply_k_port": 0.02, "supply_k_local": 0},
+        {"gain_min_db": "direct", "gain_max_db": "supply", "s11_max_db": "direct", "s22_max_db": "direct",
+         "mu_min": "direct", "nf_max_db": "direct"},
+    ),
+    "supply_worse": (
+        {"supply_rin_a": 100, "supply_rin_b": 80, "supply_rout_a": 40, "supply_rout_b": 100,
+         "supply_gm": 0.05, "supply_k_port": 0.1, "supply_k_local": 0},
+        {"gain_min_db": "supply", "gain_max_db": "direct", "s11_max_db": "supply", "s22_max_db": "supply",
+         "mu_min": "supply", "nf_max_db": "supply"},
+    ),
+}
+
+
+# op
+
+OP_DEVICES = {"xq1": ("c1", "e1"), "xq2": ("c2", "c1"), "xq3": ("c3", "e3"), "xq4": ("c4", "c3"),
+              "xqr": ("ref", None), "xqp": ("pc", "pe"), "xqg": ("bg", None)}
+
+
+def vce(volts):
+    return {device: volts[c] - (volts[e] if e else 0.0) for device, (c, e) in OP_DEVICES.items()}
+
+
+# divider ratios (v/vdd); the greatest VCE is the cascode xq2 in one and the bandgap device xqg
+# in the other, the two ends of the deck's list
+OP_ORDERS = {
+    "cascode_greatest": ({"c1": 0.36, "e1": 0.02, "c2": 0.88, "c3": 0.38, "e3": 0.03, "c4": 0.86,
+                          "ref": 0.33, "pc": 0.30, "pe": 0.05, "bg": 0.50}, "xq2"),
+    "bandgap_greatest": ({"c1": 0.30, "e1": 0.04, "c2": 0.78, "c3": 0.31, "e3": 0.05, "c4": 0.76,
+                          "ref": 0.47, "pc": 0.40, "pe": 0.03, "bg": 0.55}, "xqg"),
+}
+
+
+@pytest.mark.parametrize("order", OP_ORDERS)
+def test_op_greatest_vce_and_supply_current(tmp_path, order):
+    ratios, greatest = OP_ORDERS[order]
+    hand = vce({net: VDD * ratio for net, ratio in ratios.items()})
+    first, second = sorted(hand.values(), reverse=True)[:2]
+    assert max(hand, key=hand.get) == greatest and first - second > 0.05
+
+    result = run(tmp_path, "op", "bench_op_dividers.spice", {f"ratio_{net}": ratio for net, ratio in ratios.items()},
+                 expected=["vce_max_v", "idd_ma"])
+    assert_near(result, "vce_max_v", first, 1e-3)
+
+    # ten dividers of 10 kOhm across the supply
+    assert_near(result, "idd_ma", 10 * VDD / 10e3 * 1e3, 1e-6)
+
+
+def test_op_reads_collector_and_emitter_nets_of_kit_devices(tmp_path):
+    volts = {"c1": 0.9, "e1": 0.1, "c2": 2.1, "c3": 0.95, "e3": 0.12, "c4": 2.3, "ref": 0.86, "pc": 0.5,
+             "pe": 0.06, "bg": 1.3}
+    hand = vce(volts)
+    result = run(tmp_path, "op", "bench_op_npn.spice", {f"v_{net}": value for net, value in volts.items()},
+                 devices=["hbt"], expected=["vce_max_v"])
+    assert_near(result, "vce_max_v", max(hand.values()), 1e-3)
+
+
+def test_op_missing_device_net_gives_no_vce(tmp_path):
+    result = run(tmp_path, "op", "bench_op_no_bandgap.spice", expected=["vce_max_v"])
+    assert result.failure is not None
+    assert not printed(result, "vce_max_v")
+    assert "could not be read" in result.log.read_text()
+
+
+# sp
+
+# tank capacitors of the tee; between them every figure has its worse end at either supply
+# end, and its extreme at either edge of the band
+TEE_TANKS = {"75f": 75e-15, "96f": 96e-15, "110f": 110e-15, "175f": 175e-15}
+TEE_FIGURES = ("gain_min_db", "gain_max_db", "s11_max_db", "s22_max_db", "nf_max_db")
+
+
+def tee_curves(c3):
+    curves = {}
+    for end in ENDS:
+        network = at_end(tee(c3), end)
+        band = [network.s(frequency) for frequency in BAND]
+        gains = [db(s[1, 0]) for s in band]
+        curves[end] = {"gain_min_db": gains, "gain_max_db": gains, "s11_max_db": [db(s[0, 0]) for s in band],
+                       "s22_max_db": [db(s[1, 1]) for s in band],
+                       "nf_max_db": [network.noise_figure(frequency, 27) for frequency in BAND]}
+    return curves
+
+
+def tee_worst(c3, name):
+    """The worse supply end, the band edge of its extreme, and the value."""
+    curves = tee_curves(c3)
+    pick = np.argmin if name == "gain_min_db" else np.argmax
+    extremes = {end: curves[end][name][pick(curves[end][name])] for end in ENDS}
+    end = min(extremes, key=extremes.get) if name == "gain_min_db" else max(extremes, key=extremes.get)
+    position = int(pick(curves[end][name]))
+    edge = {0: "low", len(BAND) - 1: "high"}.get(position, "inside")
+    return end, edge, extremes[end], abs(extremes["direct"] - extremes["supply"])
+
+
+def test_tee_tanks_cover_both_ends_and_both_edges():
+    for name in TEE_FIGURES:
+        found = [tee_worst(c3, name) for c3 in TEE_TANKS.values()]
+        assert {end for end, *_ in found} == set(ENDS), name
+        assert {"low", "high"} <= {edge for _, edge, *_ in found}, name
+        assert min(margin for *_, margin in found) > 0.3, name
+
+
+@pytest.mark.parametrize("c3", TEE_TANKS.values(), ids=TEE_TANKS.keys())
+def test_sp_figures_of_a_tee(tmp_path, c3):
+    result = run(tmp_path, "sp", "bench_tee.spice", {"tee_c3": c3}, expected=SP_FIGURES)
+    for name in ("gain_min_db", "gain_max_db", "s11_max_db", "s22_max_db"):
+        assert_near(result, name, tee_worst(c3, name)[2], 0.05)
+    assert_near(result, "mu_min", worse("mu_min", sp_hand(tee(c3))), 0.01)
+
+
+# the worse end of mu (none where both ends agree) and the sweep point of its least value
+PI_CELLS = {
+    "direct_at_110ghz": ({"pi_ra": 100, "pi_rs": 40, "pi_ls": 1e-12, "pi_rb": 20, "pi_cb_gnd": 1e-21,
+                          "pi_cb_vcc": 5e-14}, "direct", len(SWEEP) - 1),
+    "supply_at_110ghz": ({"pi_ra": 200, "pi_rs": 10, "pi_ls": 0.3e-9, "pi_rb": 150, "pi_cb_gnd": 1e-21,
+                          "pi_cb_vcc": 1e-6}, "supply", len(SWEEP) - 1),
+    "both_at_10mhz": ({"pi_ra": 200, "pi_rs": 10, "pi_ls": 0.3e-9, "pi_rb": 150, "pi_cb_gnd": 1e-6,
+                       "pi_cb_vcc": 1e-21}, None, 0),
+}
+
+
+@pytest.mark.parametrize("name", PI_CELLS)
+def test_sp_mu_of_a_lossy_pi(tmp_path, name):
+    values, worse_end, position = PI_CELLS[name]
+    mus = {end: [mu(at_end(lossy_pi(values), end).s(frequency)) for frequency in SWEEP] for end in ENDS}
+    least = {end: min(mus[end]) for end in ENDS}
+    if worse_end:
+        assert min(least, key=least.get) == worse_end
+        assert abs(least["direct"] - least["supply"]) > 0.05
+    else:
+        assert abs(least["direct"] - least["supply"]) < 1e-6
+    end = worse_end or "direct"
+    assert int(np.argmin(mus[end])) == position
+    assert max(mus[end]) - least[end] > 0.2
+
+    result = run(tmp_path, "sp", "bench_pi.spice", values, expected=SP_FIGURES)
+    assert_near(result, "mu_min", least[end], 0.01)
+    assert result.figures["mu_min"] > 1
+
+
+def test_sp_mu_of_an_unstable_feedback_stage(tmp_path):
+    hand = sp_hand(feedback)
+    assert worse("mu_min", hand) < 0.8
+    result = run(tmp_path, "sp", "bench_feedback.spice", expected=SP_FIGURES)
+    assert_near(result, "mu_min", worse("mu_min", hand), 0.01)
+    assert_near(result, "gain_min_db", worse("gain_min_db", hand), 0.05)
+
+
+@pytest.mark.parametrize("sizing", SUPPLY_SIZINGS)
+def test_sp_takes_the_worse_supply_end(tmp_path, sizing):
+    params, worse_end = SUPPLY_SIZINGS[sizing]
+    hand = sp_hand(supply_cell(params))
+    result = run(tmp_path, "sp", "bench_supply.spice", params, expected=SP_FIGURES)
+    for name in SP_FIGURES:
+        other = next(end for end in ENDS if end != worse_end[name])
+        assert worse(name, hand) == hand[worse_end[name]][name]
+        assert abs(hand["direct"][name] - hand["supply"][name]) > (0.2 if name == "mu_min" else 0.4), name
+        tolerance = 0.01 if name == "mu_min" else 0.05
+        assert_near(result, name, hand[worse_end[name]][name], tolerance)
+        assert abs(result.figures[name] - hand[other][name]) > tolerance
+
+
+@pytest.mark.parametrize("cell", ["bench_open.spice", "bench_through_vcc.spice"])
+def test_sp_cell_without_transmission_gives_no_gain_or_mu(tmp_path, cell):
+    # the second cell transmits only behind the supply impedance, and one end is not enough
+    result = run(tmp_path, "sp", cell, expected=SP_FIGURES)
+    assert result.failure is not None
+    for name in ("gain_min_db", "gain_max_db", "mu_min"):
+        assert not printed(result, name), name
+
+
+# noise
+
+def attenuator_nf(loss, kelvin, source_kelvin=290):
+    return 10 * math.log10(1 + (loss - 1) * kelvin / source_kelvin)
+
+
+@pytest.mark.parametrize("temp", [27, 85])
+@pytest.mark.parametrize("loss_db", [3, 10])
+def test_noise_of_a_matched_attenuator(tmp_path, loss_db, temp):
+    loss = 10 ** (loss_db / 10)
+    result = run(tmp_path, "noise", "bench_attenuator.spice", {"loss": loss}, temp=temp, expected=["nf_max_db"])
+    assert_near(result, "nf_max_db", attenuator_nf(loss, temp + 273.15), 0.01)
+
+
+def test_noise_is_not_read_at_another_temperature(tmp_path):
+    loss = 10.0
+    result = run(tmp_path, "noise", "bench_attenuator.spice", {"loss": loss}, temp=85, expected=["nf_max_db"])
+    reading = result.figures["nf_max_db"]
+    assert abs(reading - attenuator_nf(loss, 358.15)) <= 0.01
+
+    # the attenuator at 27 C, and the source held at 317 K instead of 290 K, each read differently
+    assert abs(reading - attenuator_nf(loss, 300.15)) > 0.5
+    assert abs(reading - attenuator_nf(loss, 358.15, source_kelvin=317)) > 0.3
+
+
+@pytest.mark.parametrize("c3", TEE_TANKS.values(), ids=TEE_TANKS.keys())
+def test_noise_greatest_over_the_band_and_supply_ends(tmp_path, c3):
+    result = run(tmp_path, "noise", "bench_tee.spice", {"tee_c3": c3}, expected=["nf_max_db"])
+    assert_near(result, "nf_max_db", tee_worst(c3, "nf_max_db")[2], 0.01)
+
+
+@pytest.mark.parametrize("sizing", SUPPLY_SIZINGS)
+def test_noise_takes_the_worse_supply_end(tmp_path, sizing):
+    params, worse_end = SUPPLY_SIZINGS[sizing]
+    hand = {end: max(at_end(supply_cell(params), end).noise_figure(frequency, 27) for frequency in BAND) for end in ENDS}
+    assert max(hand, key=hand.get) == worse_end["nf_max_db"]
+    assert abs(hand["direct"] - hand["supply"]) > 0.2
+    result = run(tmp_path, "noise", "bench_supply.spice", params, expected=["nf_max_db"])
+    assert_near(result, "nf_max_db", max(hand.values()), 0.01)
+
+
+@pytest.mark.parametrize("cell", ["bench_open.spice", "bench_through_vcc.spice"])
+def test_noise_cell_without_transmission_gives_no_figure(tmp_path, cell):
+    result = run(tmp_path, "noise", cell, expected=["nf_max_db"])
+    assert result.failure is not None
+    assert not printed(result, "nf_max_db")
+    assert "no noise figure at supply end 0" in result.log.read_text()
+
+
+# p1db
+
+def fundamental(x):
+    """First Fourier sine coefficient of tanh(x sin t)."""
+    return 2 / math.pi * quad(lambda t: math.tanh(x * math.sin(t)) * math.sin(t), 0, math.pi,
+                              epsabs=1e-13, epsrel=1e-12)[0]
+
+
+def emf(dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def tanh_p1db(scale):
+    """Input 1 dB point in dBm of tanh(scale * source emf), referred to the gain at -40 dBm."""
+    def gain(dbm):
+        x = scale * emf(dbm)
+        return fundamental(x) / x
+
+    reference = gain(-40)
+    return brentq(lambda dbm: 20 * math.log10(gain(dbm) / reference) + 1, -40, 40, xtol=1e-6)
+
+
+def test_tanh_hand_value_against_its_series():
+    # tanh u = u - u^3/3 + 2 u^5/15 - ..., and sin^3 and sin^5 hold 3/4 and 5/8 of sin
+    x = 0.05
+    assert abs(fundamental(x) - (x - x**3 / 4 + x**5 / 12)) < 1e-9
+
+
+@pytest.mark.parametrize("v0", [0.05, 0.2])
+def test_p1db_of_a_tanh_stage(tmp_path, v0):
+    hand = tanh_p1db(1 / (2 * v0))
+    assert -30 < hand < 5
+    result = run(tmp_path, "p1db", "bench_tanh.spice", {"tanh_gain": 4, "tanh_v0": v0}, expected=["ip1db_min_dbm"])
+    assert_near(result, "ip1db_min_dbm", hand, 0.3)
+
+
+def second_order(frequency, corner, kind):
+    ratio = 1j * frequency / corner
+    section = 1 / (1 + ratio) if kind == "lowpass" else ratio / (1 + ratio)
+    return abs(section) ** 2
+
+
+# the filters put the least compression point at 19.7 GHz (low-pass) or at 21.0 GHz (high-pass)
+FILTERS = {"lowpass": 10e9, "highpass": 40e9}
+
+
+@pytest.mark.parametrize("kind", FILTERS)
+def test_p1db_least_over_frequency(tmp_path, kind):
+    corner, v0 = FILTERS[kind], 0.01
+    hand = [tanh_p1db(second_order(frequency, corner, kind) / (2 * v0)) for frequency in P1DB_FREQUENCIES]
+    assert int(np.argmin(hand)) == {"lowpass": 0, "highpass": 2}[kind]
+    assert sorted(hand)[1] - min(hand) > 0.3
+    result = run(tmp_path, "p1db", f"bench_tanh_{kind}.spice",
+                 {"filter_corner": corner, "tanh_gain": 4, "tanh_v0": v0}, expected=["ip1db_min_dbm"])
+    assert_near(result, "ip1db_min_dbm", min(hand), 0.1)
+
+
+def sense_network(port, local, gm):
+    def build(vcc):
+        network = Network().resistor("rfin", "gnd", 50).vccs("inj", "gnd", "rfin", "gnd", gm)
+        return network.resistor("inj", vcc, 30).resistor("inj", "local", 30).capacitor("local", "gnd", 10e-12)
+
+    def transfer(end, frequency):
+        volts = at_end(build, end).response(frequency)
+        vcc = volts.get("vcc", 0.0)
+        return abs(port * (volts["inj"] - vcc) + local * (volts["inj"] - volts["local"]))
+
+    return transfer
+
+
+# the sensed current is larger at the direct end when sensed in the branch to vcc, and larger
+# through the supply impedance when sensed in the local branch
+SENSES = {"port": (1, 0, "direct"), "local": (0, 1, "supply")}
+
+
+@pytest.mark.parametrize("sense", SENSES)
+def test_p1db_takes_the_worse_supply_end(tmp_path, sense):
+    port, local, worse_end = SENSES[sense]
+    gm, v0 = 0.02, 0.05
+    transfer = sense_network(port, local, gm)
+    hand = {(end, frequency): tanh_p1db(transfer(end, frequency) / (2 * v0))
+            for end in ENDS for frequency in P1DB_FREQUENCIES}
+    least = min(hand, key=hand.get)
+    assert least[0] == worse_end
+    best_other = min(value for (end, _), value in hand.items() if end != worse_end)
+    assert best_other - hand[least] > 0.5
+
+    result = run(tmp_path, "p1db", "bench_tanh_supply.spice",
+                 {"sense_gm": gm, "sense_port": port, "sense_local": local, "tanh_v0": v0}, expected=["ip1db_min_dbm"])
+    assert_near(result, "ip1db_min_dbm", hand[least], 0.1)
+
+
+def test_p1db_stage_that_never_compresses_gives_no_figure(tmp_path):
+    # at +5 dBm, the top of the staircase, the argument of tanh is below 0.006
+    result = run(tmp_path, "p1db", "bench_tanh.spice", {"tanh_gain": 4, "tanh_v0": 100}, expected=["ip1db_min_dbm"])
+    assert result.failure == "missing figure ip1db_min_dbm"
+    assert not printed(result, "ip1db_min_dbm")
+    assert "no 1 dB compression at 20.35 GHz" in result.log.read_text()
+
+
+def test_p1db_one_end_that_never_compresses_gives_no_figure(tmp_path):
+    result = run(tmp_path, "p1db", "bench_tanh_through_vcc.spice", {"tanh_v0": 0.05}, expected=["ip1db_min_dbm"])
+    assert result.failure == "missing figure ip1db_min_dbm"
+    assert not printed(result, "ip1db_min_dbm")
+    log = result.log.read_text()
+    assert "no 1 dB compression at 20.35 GHz, direct supply" in log
+    assert re.search(r"p1db: 20.35 GHz, supply impedance: -\d", log)

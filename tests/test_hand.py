@@ -1,0 +1,143 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sieve_sizer import hand, ngspice, render
+from sieve_sizer.spec import load_point, load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
+START = ROOT / "blocks" / "lna20" / "start.toml"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def device(**changes):
+    values = dict(ic=3e-3, ib=4e-6, gm=0.115, gpi=1.6e-4, cpi=60e-15, cmu=0.0, rb=7.0, re=1e-9)
+    values.update(changes)
+    return hand.Device(**values)
+
+
+def test_stage_against_closed_form():
+    # without Cmu the base impedance is rb + (1 + (Y + gm) (re + Ze)) / Y
+    q = device(re=2.0)
+    omega = 2 * math.pi * hand.F0
+    emitter = 1j * omega * 90e-12 + 1.0
+    y = q.gpi + 1j * omega * q.cpi
+    expected = q.rb + (1 + (y + q.gm) * (q.re + emitter)) / y
+    result = hand.stage(q, 1.0 / 50, 0.0, emitter)
+    assert result["impedance"] == pytest.approx(expected, rel=1e-6)
+
+    # a unit Norton current at the base, split between the source and the base
+    base_current = (1.0 / 50) ** -1 / ((1.0 / 50) ** -1 + expected)
+    assert result["signal"] == pytest.approx(q.gm / y * base_current, rel=1e-6)
+
+
+def test_stage_emitter_capacitance_lowers_real_part():
+    q = device(cmu=10e-15, re=2.85)
+    omega = 2 * math.pi * hand.F0
+    emitter = 1j * omega * 90e-12
+    bare = hand.stage(q, 1.0 / 50, 0.0, emitter)["impedance"]
+    loaded = hand.stage(q, 1.0 / 50, 0.0, emitter, cex=70e-15)["impedance"]
+    assert loaded.real < 0.75 * bare.real
+
+
+SHOW = """
+     device q.xdut.xcore.xq4.qnpn q.xdut.xcore.xq3.qnpn
+         ic  {ic4}  0.0069
+         ib  1e-05  9e-06
+         gm  0.2  0.23
+        gpi  0.0003  0.0003
+        cbe  5e-14  1e-13
+       cbep  1e-14  1e-14
+       cbex  0  0
+        cbc  3e-15  3e-15
+       cbcp  5e-15  5e-15
+       cbcx  0  0
+         gx  0.13  0.28
+     device q.xdut.xcore.xq2.qnpn q.xdut.xcore.xq1.qnpn
+         ic  0.0035  0.0035
+         ib  5e-06  5e-06
+         gm  0.1  0.116
+        gpi  0.0002  0.0002
+        cbe  3e-14  5e-14
+       cbep  1e-14  1e-14
+       cbex  0  0
+        cbc  3e-15  3e-15
+       cbcp  5e-15  5e-15
+       cbcx  0  0
+         gx  0.08  0.14
+"""
+
+
+def test_parse_show():
+    table = hand.parse_show(SHOW.format(ic4="0.0069"))
+    assert table["xq1"].gm == pytest.approx(0.116)
+    assert table["xq1"].cpi == pytest.approx(6e-14)
+    assert table["xq3"].rb == pytest.approx(1 / 0.28)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SHOW.replace("     device q.xdut.xcore.xq2.qnpn q.xdut.xcore.xq1.qnpn", "     device q.xdut.xcore.xq2.qnpn"),
+    SHOW.replace("         gx  0.08  0.14", ""),
+])
+def test_parse_show_refuses_missing(text):
+    with pytest.raises(ValueError):
+        hand.parse_show(text.format(ic4="0.0069") if "{ic4}" in text else text)
+
+
+def test_parse_show_refuses_garbled():
+    with pytest.raises(ValueError):
+        hand.parse_show(SHOW.format(ic4="x7"))
+
+
+def test_emitter_counts():
+    text = "xq1 c1 b1 e1 gnd npn13G2 Nx=10\nxq2 c2 vb c1 gnd npn13G2 Nx=5\nxq3 c3 b3 e3 gnd npn13G2 Nx=10 m=2\n"
+    with pytest.raises(ValueError, match="xq4"):
+        hand.emitter_counts(text)
+    counts = hand.emitter_counts(text + "xq4 c4 vb c3 gnd npn13G2 Nx=8\n")
+    assert counts == {"xq1": 10, "xq2": 5, "xq3": 20, "xq4": 8}
+
+
+# the hand estimate against the benches at the starting point, tt
+
+
+def simulated(spec, folder):
+    netlist = folder / "netlist.spice"
+    netlist.write_text(render.render(spec, load_point(spec, START)))
+    corner = spec.corner("tt")
+    figures = {}
+    for bench in ("sp", "noise"):
+        text = ngspice.header(corner, spec.devices, spec.libraries, spec.root, bench=bench)
+        run = ngspice.compose(text, netlist, spec.benches[bench].deck)
+        result = ngspice.run_deck(run, folder / bench, spec.devices)
+        assert result.failure is None, f"{bench}: {result.failure} ({result.log})"
+        figures.update(result.figures)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def start(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand")
+    spec = load_spec(SPEC)
+    values, devices, corner = hand.run(SPEC, START, "tt", folder)
+    return hand.estimate(values, devices, corner), simulated(spec, folder)
+
+
+@needs_ngspice
+def test_gain_within_factor_two(start):
+    estimate, figures = start
+    for name in ("gain_min_db", "gain_max_db"):
+        ratio = estimate.gain / 10 ** (figures[name] / 10)
+        assert 0.5 <= ratio <= 2.0, f"hand {estimate.gain_db:.2f} dB against {name} {figures[name]:.2f} dB"
+
+
+@needs_ngspice
+def test_noise_factor_within_factor_two(start):
+    estimate, figures = start
+    simulated_excess = 10 ** (figures["nf_max_db"] / 10) - 1
+    ratio = (estimate.noise_factor - 1) / simulated_excess
+    assert 0.5 <= ratio <= 2.0, f"hand {estimate.nf_db:.2f} dB against {figures['nf_max_db']:.2f} dB"
