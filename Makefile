@@ -3,11 +3,13 @@ SETUP := .venv/.installed
 EM_SETUP := .venv/.em-installed
 SPIRAL ?=
 MESH ?=
+POINT ?= blocks/lna20/start.toml
 
-.PHONY: all setup spirals model fit signoff test em clean
+.PHONY: all setup spirals lna20 check model fit signoff test em clean
 
-all: spirals
+all: spirals lna20
 	signoff run signoff/spirals.toml
+	signoff run signoff/lna20.toml
 
 setup: $(SETUP)
 
@@ -32,12 +34,22 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-signoff: spirals
+# the schematic of lna20 rendered at POINT; the committed copy is the start point's
+lna20: $(SETUP)
+	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
+
+# the worst-case table of POINT at every corner and supply and temperature condition
+check: $(SETUP)
+	$(PYTHON) -m sieve_sizer.cli check blocks/lna20/lna20.toml --point $(POINT)
+
+signoff: spirals lna20
 	signoff run signoff/spirals.toml
+	signoff run signoff/lna20.toml
 
 test: spirals
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
+	signoff run signoff/lna20.toml
 
 $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"

@@ -144,6 +144,18 @@ def check_command(args):
     print(_table(("bench", "runs", "cpu s"),
                  [(bench, counts[bench], f"{outcome.cpu.get(bench, 0.0):.2f}") for bench in counts]))
 
+    lines = []
+    for stage in spec.stages:
+        if stage.samples:
+            lines.append((stage.name, "", "", f"not run ({stage.samples} mismatch samples: sieve-sizer mc)"))
+            continue
+        chosen = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
+                               conditions=stage.conditions)
+        cpu = sum(outcome.run_cpu.get((bench, condition.name), 0.0) for bench, condition in chosen)
+        lines.append((stage.name, len(chosen), f"{cpu:.2f}", ""))
+    print()
+    print(_table(("stage", "runs", "cpu s", ""), lines))
+
     for bench in counts:
         names = sorted({key.split(".", 1)[1] for figures in outcome.results.values() for key in figures
                         if key.split(".", 1)[0] == bench})

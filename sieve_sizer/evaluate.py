@@ -37,6 +37,7 @@ class Evaluation:
     results: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     cpu: dict = field(default_factory=dict)
+    run_cpu: dict = field(default_factory=dict)
     runs: int = 0
     failure: str | None = None
 
@@ -163,6 +164,7 @@ def evaluate_many(spec, points, runs, jobs=None, budget=None, folder=None, progr
         evaluation = evaluations[candidate]
         evaluation.runs += 1
         evaluation.cpu[bench] = evaluation.cpu.get(bench, 0.0) + result.cpu
+        evaluation.run_cpu[(bench, condition.name)] = result.cpu
         if result.failure:
             evaluation.failures.append(Failure(bench, condition.name, result.failure, result.log))
         else:

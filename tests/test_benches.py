@@ -483,6 +483,41 @@ def test_p1db_of_a_tanh_stage(tmp_path, v0):
     assert_near(result, "ip1db_min_dbm", hand, 0.3)
 
 
+def drifting_tanh_p1db(v0, drift):
+    """Input 1 dB point in dBm of the settled stage of bench_tanh_drift.spice.
+
+    Settled, the limit is v0 (1 + drift <vin^2>), and the matched input is half the source emf,
+    so <vin^2> = emf^2 / 8. The search ends at emf^2 = 4 / |drift|, below the greatest drive
+    x = emf / (2 limit) of a rising limit and above the collapse of a falling one.
+    """
+    def gain(dbm):
+        x = emf(dbm) / (2 * v0 * (1 + drift * emf(dbm) ** 2 / 8))
+        return fundamental(x) / x
+
+    top = 10 * math.log10(4 / abs(drift) / (8 * 50 * 1e-3)) if drift else 40
+    reference = gain(-40)
+    return brentq(lambda dbm: 20 * math.log10(gain(dbm) / reference) + 1, -40, top, xtol=1e-6)
+
+
+def test_drifting_tanh_hand_value():
+    # without drift it is the plain stage; a limit that rises with drive raises the 1 dB point
+    assert abs(drifting_tanh_p1db(0.05, 0) - tanh_p1db(10)) < 1e-6
+    assert drifting_tanh_p1db(0.05, 100) - tanh_p1db(10) > 0.5
+    assert drifting_tanh_p1db(0.05, 100) < 10 * math.log10(4 / 100 / 0.4) - 5
+    assert tanh_p1db(10) - drifting_tanh_p1db(0.05, -100) > 0.5
+
+
+@pytest.mark.parametrize("drift", [100, -100], ids=["expanding", "compressing"])
+def test_p1db_of_a_stage_that_settles_slowly(tmp_path, drift):
+    # the gain of each level drifts with a 5 ns lag, about the self-heating time constant of
+    # npn13G2, so a level read before it settles gives a wrong 1 dB point
+    v0 = 0.05
+    hand = drifting_tanh_p1db(v0, drift)
+    result = run(tmp_path, "p1db", "bench_tanh_drift.spice", {"tanh_gain": 4, "tanh_v0": v0, "drift": drift},
+                 expected=["ip1db_min_dbm"])
+    assert_near(result, "ip1db_min_dbm", hand, 0.1)
+
+
 def second_order(frequency, corner, kind):
     ratio = 1j * frequency / corner
     section = 1 / (1 + ratio) if kind == "lowpass" else ratio / (1 + ratio)

@@ -162,3 +162,30 @@ def test_stretch_idd_ranks_above_every_miss():
 
     assert rank(scored({"idd": 5.8}), 5.8) < feasible
     assert rank(scored({"idd": 5.8}), math.nan) > feasible
+
+
+# finding 4 of the plan's review: stage 1 of lna20 runs op at every supply and temperature
+# condition of the vce row, and rejects a point that fails only at 2.625 V and 85 C
+
+def test_lna20_bias_stage_rejects_a_miss_at_the_hot_high_supply_condition():
+    from sieve_sizer import evaluate as evaluation
+    from sieve_sizer.spec import load_spec
+
+    spec = load_spec(ROOT / "blocks" / "lna20" / "lna20.toml")
+    bias = spec.stages[0]
+    assert bias.name == "bias" and bias.conditions
+    runs = evaluation.plan(spec, benches=bias.benches, corners=bias.corners, rows=bias.rows,
+                           conditions=bias.conditions)
+    conditions = [condition.name for _bench, condition in runs]
+    assert "tt vdd=2.625 temp=85" in conditions and "slow_hot" in conditions
+
+    rows = [ROWS[name] for name in bias.rows]
+    results = {name: {ROWS["vce"].figure: 1.3} for name in conditions}
+    stages = [(stage.name, [ROWS[name] for name in stage.rows if name in ROWS]) for stage in spec.stages]
+    # met everywhere, the point leaves stage 1 and scores the ceiling of the stage it has not reached
+    assert score(stages, {"bias": worst_case(rows, results)}) == ceiling(stages, stages[1][0])
+
+    results["tt vdd=2.625 temp=85"][ROWS["vce"].figure] = 1.4 + TINY
+    outcome = {"bias": worst_case(rows, results)}
+    assert outcome["bias"][0].condition == "tt vdd=2.625 temp=85"
+    assert ceiling(stages, stages[1][0]) < score(stages, outcome) < ceiling(stages, "bias")
