@@ -23,37 +23,37 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - The source is noiseless (``noisy=0``) and its 4kTR at 290 K is added in the control script.
      - Noise bench test. A matched attenuator of loss L at temperature T must read 10 log10(1 + (L - 1) T / 290) within 0.01 dB at 27 C and 85 C.
-     - Not built yet (release:lna20-cell)
+     - Fixed. tests/test_benches.py: test_noise_of_a_matched_attenuator at 3 and 10 dB of loss and 27 and 85 C, and test_noise_is_not_read_at_another_temperature
    * - 2
      - Stretch rows decided sieve stages. A 6.4 mA candidate that met every binding row left at stage 1, while a 5.8 mA one that failed ip1db scored better. With sigma/mean of about 0.08 to 0.14 from the 10% area mismatch, idd_mc would reject every final point, and rxsw20 has stretch rows only.
      - serious
      - Only binding rows decide a stage. Stretch rows are measured and carried, and the objective ranks feasible candidates only.
      - Sizer test. A candidate over the idd stretch limit that meets every binding row must reach stage 5 and rank above every infeasible one.
-     - Not built yet (release:sizer-drivers)
+     - Scoring fixed. tests/test_sieve.py: test_stretch_idd_ranks_above_every_miss. Reaching stage 5 needs the drivers (release:sizer-drivers)
    * - 3
      - The sizer's header loaded no compiled models. Every rppd (r3_cmc) failed with "Unable to find definition of model" and the spiral library's rsh_tm2 was undefined, so every candidate would have been a failed run.
      - serious
      - Each run folder gets a .spiceinit that loads the PDK's OSDI models, and the corner parameters are written as ``.param`` lines.
      - The op bench on a netlist with one rppd and one spiral must run at every corner from an empty HOME.
-     - Not built yet (release:lna20-cell)
+     - Fixed. tests/test_ngspice.py: test_op_bench_runs_with_rppd_and_spiral at all nine corners
    * - 4
      - The input device's VCE (k VCC less the cascode's VBE) is highest at 2.625 V and 85 C, which no corner held. A test cascode reached 1.50 V there while every listed corner stayed under 1.40 V. Stage 1 also ran op at tt only.
      - serious
      - The vce row runs at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C. Stage 1 runs the same conditions.
      - The vce row with its supply and temperature conditions, and a sizer test in which stage 1 rejects a point that fails only at 2.625 V and 85 C.
-     - Not built yet (lna20:spec:vce)
+     - Fixed. tests/test_sieve.py: test_lna20_bias_stage_rejects_a_miss_at_the_hot_high_supply_condition, and ``sieve-sizer check`` judges vce at all nine corners and their 8 other conditions
    * - 5
      - With the reference current set by a resistor from VCC, a sketch spread the gain from 8.8 dB (slow_hot) to 18.7 dB (fast_cold). At 30 dB of fast_cold gain, an ip1db of -20 dBm needs +9 dBm of output compression, which the 1.4 V VCE limit cannot give.
      - serious
      - PTAT reference current for the mirrors, and gain_max_db is printed.
      - The sizer's worst-case table of the sized point shows the gain at all nine corners.
-     - Not built yet (release:lna20-sized)
+     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.3 dB (slow_hot) and the greatest 27.8 dB (fast_cold), a spread of 10.5 dB that now comes from the devices' corners and temperature rather than from the bias. Sizing is still to narrow it (release:lna20-sized)
    * - 6
      - P1dB by bisection took 30 transients per corner of 3 to 9 s each (the npn13G2 thermal time constant is about 5 ns), so 90 to 260 s per corner against 60 s. A CI smoke run that reached stage 4 would exceed 60 minutes on 2 cores by itself.
      - serious
      - One staircase transient per frequency and bias time constants of at most 2 ns. The CI smoke run stops at stage 3 and is bounded by a run count. The budget is restated from measurement.
      - P1dB bench test on a tanh amplifier with an analytic compression point, and the CI timing recorded from the first full run.
-     - Not built yet (release:lna20-cell)
+     - P1DB_STATUS
    * - 7
      - Magic's resistance extraction can fail on a cell without MOS, and lna20_core has none. The extracted figures would then lose the strap resistance.
      - serious
@@ -65,7 +65,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - The hand estimate predicts each shift before layout, and q1_one_emitter is one entry on the predicted row. A miss is listed with its numbers and not forced.
      - The fault entries for le_half and q1_one_emitter, and the hand estimate's predictions recorded in this document.
-     - Not built yet (release:fault-le_half, release:fault-q1_one_emitter, release:lna20-hand-estimate)
+     - Predicted (table below). The fault entries are not planted yet (release:fault-le_half, release:fault-q1_one_emitter, release:fault-cascode_base_gnd)
    * - 9
      - Shortfalls were unbounded (mu and dB(S21) have no lower bound), so no fixed stage penalty kept the stage order. A failed run scored infinity, which COBYLA and pymoo cannot take.
      - minor
@@ -83,7 +83,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - minor
      - cornerMOSlv is loaded only for blocks that declare MOS devices.
      - The sizer's benchmark of CPU time per stage.
-     - Not built yet (release:sizer-drivers)
+     - Fixed. tests/test_ngspice.py: test_mos_models_only_when_declared. ``sieve-sizer check`` prints the CPU of each stage. The benchmark comes with the drivers (release:sizer-drivers)
    * - 12
      - Spirals one diameter apart cannot fit six spirals and their markers in the 250000 um² area goal (one row is 1319 by 197 um).
      - minor
@@ -109,7 +109,7 @@ Cases of the second review
      - The extracted netlist leaves out strap inductance, so sign-off could pass a detuned LNA. Magic gives lna20_core only R and C, and the composer adds only the six spirals. The 1% coupling spacing makes 50 um straps natural, at about 25 pH for 50 by 10 um. A 150 pH load with one such strap at each end is about 200 pH, which moves a 20.35 GHz tank near 17.6 GHz against a band 1.3 GHz wide.
      - Planned. The composer adds the partial inductance of every RF strap and ground return from the model's filament approximation. The sizer uses the same estimates, and every extracted row must hold with them present.
      - The extracted rows of lna20 with the strap inductances in the composed netlist.
-     - Not built yet (lna20 layout and the composer for lna20). Pending row lna20:strap-inductance.
+     - Not built yet (lna20 layout and the composer for lna20). Pending row release:lna20-cell.
    * - S2
      - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
      - The p+ diffusion ring stays closed, but its Metal1 is opened once. The shield is four combs, one per side, each joined to the ring's Metal1 by a single stub, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield, and it runs on the spirals test cell in ``make spirals``.
@@ -119,12 +119,12 @@ Cases of the second review
      - rfout is specified as DC blocked, but the grounded output inductor L6 ties rfout to gnd. A next stage biased at 0.8 V would be shorted.
      - Planned. A series MIM between L6 and rfout (or L6 returned to ground through a MIM), sized with the match, and a check that rfout has no DC path to any net.
      - The DC path check on rfout.
-     - Not built yet. Pending row lna20:rfout-dc-block.
+     - Fixed. xc4 follows L6. tests/test_netcheck.py finds no DC path from rfout to any net of the rendered schematic, and fails on a copy with L6 on rfout
    * - S4
      - The LNA relies on an ideal supply at 20 GHz. A 150 pH supply lead is about 19 ohm at 20.35 GHz, comparable with the load spirals, and couples the stages through vcc.
      - Planned. A damped MIM bypass from vcc to gnd inside the block and a stated range of supply impedance.
      - The sp, noise and p1db benches at both ends of the supply impedance range.
-     - Not built yet. Pending row lna20:supply-bypass.
+     - Fixed. xcrf and the damped pair xcdec, xrdec. The sp, noise and p1db benches run a second copy of the block through 0.5 ohm and 250 pH and print the worse end, tested by test_sp_takes_the_worse_supply_end, test_noise_takes_the_worse_supply_end and test_p1db_takes_the_worse_supply_end
 
 Findings after the first landing
 --------------------------------

@@ -42,7 +42,7 @@ The output is matched by the series MIM xc3 and the grounded spiral L6, and the 
 Bias
 ~~~~
 
-The reference xqr carries a current set by a Widlar bandgap cell: xqr and the eight-emitter xqp share a base, xrp sets their delta-VBE as a current proportional to absolute temperature, xr1 and xr2 hold the two branch currents in a 2 to 1 ratio, and xqg closes the loop. xrc feeds the cell from vcc. Both input devices mirror xqr through the feeds xrf1 and xrf3, with ratios of q1_nx and q3_nx times q3_m. xrb between the reference's collector and base drops as much base current as the feeds do, so the mirror ratio holds when the current gain moves with corner and temperature. A reference set by a resistor from vcc was found in the plan's review to spread the gain by about 10 dB between slow_hot and fast_cold.
+The reference xqr carries a current set by a Widlar bandgap cell: xqr and the eight-emitter xqp share a base, xrp sets their delta-VBE as a current proportional to absolute temperature, xr1 (1.2 kohm) and xr2 (2.4 kohm) hold the two branch currents in a 2 to 1 ratio, and xqg closes the loop. The two resistors are kept small so that the cell's output bg, which is the collector of xqg, stays near 1.2 V. With 2 and 4 kohm it sat at 1.54 V at tt and put 1.63 V across xqg at 2.625 V and 85 C, above the 1.4 V of the vce row. xrc feeds the cell from vcc. Both input devices mirror xqr through the feeds xrf1 and xrf3, with ratios of q1_nx and q3_nx times q3_m. xrb between the reference's collector and base drops as much base current as the feeds do, so the mirror ratio holds when the current gain moves with corner and temperature. A reference set by a resistor from vcc was found in the plan's review to spread the gain by about 10 dB between slow_hot and fast_cold.
 
 The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
 

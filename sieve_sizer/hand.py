@@ -336,6 +336,87 @@ def run(spec_path, point_path, corner_name="tt", folder="build/hand"):
     return values, devices, corner
 
 
+BAND = (19.7e9, 20.35e9, 21.0e9)
+
+
+def band_rows(point, devices, corner, emitter_scale=1.0):
+    """Least gain and greatest S11 over the band edges and centre, in dB."""
+    estimates = [estimate(point, devices, corner, emitter_scale, frequency) for frequency in BAND]
+    return {"gain": min(item.gain_db for item in estimates), "s11": max(item.s11_db for item in estimates),
+            "nf": max(item.nf_db for item in estimates)}
+
+
+def one_emitter_fewer(text, name="xq1"):
+    """The netlist with one emitter less on one device, its feeds and mirrors left as drawn."""
+    pattern = re.compile(rf"^({re.escape(name)}\s.*\bNx=)(\d+)", re.M)
+    found = pattern.search(text)
+    if not found or int(found.group(2)) < 2:
+        raise ValueError(f"no {name} with two emitters or more in the netlist")
+    return pattern.sub(lambda match: f"{match.group(1)}{int(match.group(2)) - 1}", text, count=1)
+
+
+def faults(spec_path, point_path, corner_name="tt", folder="build/hand"):
+    """Rows of the nominal point and of each fault that the hand model can represent.
+
+    le_half halves the emitter spiral of the first stage. q1_one_emitter draws the input device
+    with one emitter fewer, so its current follows the mirror and its size. cascode_base_grounded
+    has no path through the hand model, whose cascode bases are AC grounded by construction.
+    """
+    values, devices, corner = run(spec_path, point_path, corner_name, folder)
+    table = {"nominal": band_rows(values, devices, corner),
+             "le_half": band_rows(values, devices, corner, emitter_scale=0.5)}
+
+    faulted = Path(folder) / "q1_one_emitter"
+    faulted.mkdir(parents=True, exist_ok=True)
+    netlist = faulted / "netlist.spice"
+    netlist.write_text(one_emitter_fewer((Path(folder) / "netlist.spice").read_text()))
+    fewer = bias_point(netlist, corner, _root(spec_path), faulted)
+    table["q1_one_emitter"] = band_rows(values, fewer, corner)
+    table["cascode_base_grounded"] = None
+    return table
+
+
+def cascode_bases_grounded(text):
+    """The netlist with the cascode bases of both stages on gnd in place of the divider."""
+    changed, count = re.subn(r"^(xq[24]\s+\S+\s+)vb(\s)", r"\1gnd\2", text, flags=re.M)
+    if count != 2:
+        raise ValueError(f"expected two cascode devices on vb, found {count}")
+    return changed
+
+
+def simulated_faults(spec_path, point_path, corner_name="tt", folder="build/hand"):
+    """Least gain and greatest S11 of the sp bench, nominal and under each fault, in dB."""
+    from sieve_sizer import render, spec as specification
+
+    block = specification.load_spec(spec_path)
+    point = specification.load_point(block, point_path)
+    corner = block.corner(corner_name)
+    nominal = render.render(block, point)
+    halved = render.render(block, {**point, "l2_ph": point["l2_ph"] / 2})
+    netlists = {"nominal": nominal, "le_half": halved, "q1_one_emitter": one_emitter_fewer(nominal),
+                "cascode_base_grounded": cascode_bases_grounded(nominal)}
+
+    table = {}
+    for name, text in netlists.items():
+        run_folder = Path(folder) / "sp" / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        netlist = run_folder / "netlist.spice"
+        netlist.write_text(text)
+        header = ngspice.header(corner, block.devices, block.libraries, block.root, bench="sp")
+        deck = ngspice.compose(header, netlist.resolve(), block.benches["sp"].deck)
+        result = ngspice.run_deck(deck, run_folder, block.devices, expected=["gain_min_db", "s11_max_db"])
+        if result.failure:
+            raise RuntimeError(f"sp bench of {name} failed ({result.failure}), see {result.log}")
+        table[name] = {"gain": result.figures["gain_min_db"], "s11": result.figures["s11_max_db"]}
+    return table
+
+
+def _root(spec_path):
+    from sieve_sizer import spec as specification
+
+    return specification.load_spec(spec_path).root
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sieve_sizer.hand",
                                      description="Hand gain and Friis noise figure of lna20 at 20.35 GHz.")
@@ -343,7 +424,19 @@ def main(argv=None):
     parser.add_argument("--point", required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default="build/hand")
+    parser.add_argument("--faults", action="store_true",
+                        help="least gain, greatest S11 and NF over the band, nominal and under each fault")
     args = parser.parse_args(argv)
+
+    if args.faults:
+        table = faults(args.spec, args.point, args.corner, args.folder)
+        bench = simulated_faults(args.spec, args.point, args.corner, args.folder)
+        print(f"{'case':24}{'hand gain':>11}{'hand s11':>10}{'hand nf':>9}{'sp gain':>10}{'sp s11':>9}  (dB)")
+        for name, rows in table.items():
+            hand_part = "   no path through the hand model" if rows is None else \
+                f"{rows['gain']:11.2f}{rows['s11']:10.2f}{rows['nf']:9.2f}"
+            print(f"{name:24}{hand_part:30}{bench[name]['gain']:10.2f}{bench[name]['s11']:9.2f}")
+        return 0
 
     values, devices, corner = run(args.spec, args.point, args.corner, args.folder)
     result = estimate(values, devices, corner)

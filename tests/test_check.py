@@ -13,7 +13,13 @@ CASES = ROOT / "tests" / "cases"
 TREE = ["spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp",
         "run_tiny_pass.toml", "run_tiny_fail.toml", "run_tiny_stretch.toml"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+pytestmark = pytest.mark.usefixtures("ngspice_on_path")
+
+@pytest.fixture
+def ngspice_on_path():
+    # a missing simulator fails these tests, never skips them
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
 
 
 @pytest.fixture

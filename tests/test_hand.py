@@ -11,7 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
 START = ROOT / "blocks" / "lna20" / "start.toml"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
+
+@pytest.fixture
+def ngspice_on_path():
+    # a missing simulator fails these tests, never skips them
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
 
 
 def device(**changes):
@@ -141,3 +147,32 @@ def test_noise_factor_within_factor_two(start):
     simulated_excess = 10 ** (figures["nf_max_db"] / 10) - 1
     ratio = (estimate.noise_factor - 1) / simulated_excess
     assert 0.5 <= ratio <= 2.0, f"hand {estimate.nf_db:.2f} dB against {figures['nf_max_db']:.2f} dB"
+
+
+# faults as the hand model and the sp bench see them
+
+def test_one_emitter_fewer():
+    text = "xq1 c1 b1 e1 gnd npn13G2 Nx=10\nxq3 c3 b3 e3 gnd npn13G2 Nx=10 m=2\n"
+    assert hand.one_emitter_fewer(text) == "xq1 c1 b1 e1 gnd npn13G2 Nx=9\nxq3 c3 b3 e3 gnd npn13G2 Nx=10 m=2\n"
+
+
+@pytest.mark.parametrize("text", ["xq1 c1 b1 e1 gnd npn13G2 Nx=1\n", "xq3 c3 b3 e3 gnd npn13G2 Nx=10\n", ""])
+def test_one_emitter_fewer_refuses(text):
+    with pytest.raises(ValueError):
+        hand.one_emitter_fewer(text)
+
+
+def test_cascode_bases_grounded():
+    text = "xq2 c2 vb c1 gnd npn13G2 Nx=5\nxq4 c4 vb c3 gnd npn13G2 Nx=8\nxrdb vb gnd gnd rppd w=1u l=2u\n"
+    assert hand.cascode_bases_grounded(text) == ("xq2 c2 gnd c1 gnd npn13G2 Nx=5\nxq4 c4 gnd c3 gnd npn13G2 Nx=8\n"
+                                                 "xrdb vb gnd gnd rppd w=1u l=2u\n")
+    with pytest.raises(ValueError):
+        hand.cascode_bases_grounded(text.splitlines(keepends=True)[0])
+
+
+@needs_ngspice
+def test_fault_predictions_move_the_expected_way(tmp_path):
+    table = hand.faults(SPEC, START, "tt", tmp_path)
+    assert table["le_half"]["s11"] > table["nominal"]["s11"]
+    assert table["q1_one_emitter"]["gain"] < table["nominal"]["gain"]
+    assert table["cascode_base_grounded"] is None

@@ -13,7 +13,13 @@ LIMITS = ROOT / "signoff" / "lna20.limits.toml"
 OP_BENCH = ROOT / "benches" / "op.sp"
 LNA_DEVICES = ["hbt", "res", "cap"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+pytestmark = pytest.mark.usefixtures("ngspice_on_path")
+
+@pytest.fixture
+def ngspice_on_path():
+    # a missing simulator fails these tests, never skips them
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
 
 
 def corners():

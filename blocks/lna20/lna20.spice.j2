@@ -32,8 +32,8 @@ xc4 o1 rfout cap_cmim {{ cmim(c4_ff) }}
 xqr ref rb gnd gnd npn13G2 Nx=1
 xqp pc rb pe gnd npn13G2 Nx=8
 xrp pe gnd gnd rppd {{ rppd(rp_ohm, 1) }}
-xr1 bg ref gnd rppd {{ rppd(2000, 1) }}
-xr2 bg pc gnd rppd {{ rppd(4000, 1) }}
+xr1 bg ref gnd rppd {{ rppd(1200, 1) }}
+xr2 bg pc gnd rppd {{ rppd(2400, 1) }}
 xqg bg pc gnd gnd npn13G2 Nx=1
 xrc vcc bg gnd rppd {{ rppd(rc_ohm, 1) }}
 xcbg bg gnd cap_cmim {{ cmim(cbg_ff) }}
