@@ -5,12 +5,15 @@ vsupply vcc 0 dc {vdd}
 rsupply vcc supply 0.5
 lsupply supply vccz 250p
 
-* source emf is v(drive) times a unit sine at v(ghz); the control script sets both
+* each copy has its own source, so that each climbs its own staircase; an emf is v(drive) or
+* v(drivez) times a unit sine at v(ghz), and the control script sets all three
 vghz ghz 0 dc 20.35
 vdrive drive 0 dc 0
+vdrivez drivez 0 dc 0
 bsource emf 0 v = v(drive)*sin(2*pi*1e9*v(ghz)*time)
+bsourcez emfz 0 v = v(drivez)*sin(2*pi*1e9*v(ghz)*time)
 rsource emf rfin 50
-rsourcez emf rfinz 50
+rsourcez emfz rfinz 50
 rload rfout 0 50
 rloadz rfoutz 0 50
 
@@ -27,39 +30,68 @@ option noinit
 
 * staircase of available power in dBm, level 0 being the small-signal reference
 let levels = 36
-let power = vector(levels + 1) - 31
+let slots = levels + 1
+let power = vector(slots) - 31
 let power[0] = -40
 let emf = sqrt(8*50*1e-3*10^(power/10))
 
-* settling and measurement in cycles of the drive
+* checks in cycles of the drive
 let samples = 30
-let measure_cycles = 4
 let check_cycles = 10
+let span_checks = 2
 let settle_db = 0.003
-let climb_db = 0.02
-let settle_first = 5e-9
+let coarse_db = 0.02
+let band_db = 0.1
+let noise_db = 0.001
+let ratio_max = 0.9
+let near_db = 0
+let far_db = 0.5
+let settle_first = 0.5e-9
 let settle_limit = 40e-9
 
-* loop state lives in the constants plot, so that it outlives the transient plots
-let drop_direct = vector(levels + 1)*0
-let drop_supply = vector(levels + 1)*0
-let tight = vector(levels + 1)*0
-let reference_direct = 0
-let reference_supply = 0
-let now_direct = 0
-let now_supply = 0
-let previous_direct = 0
-let previous_supply = 0
-let drop_now = 0
-let tolerance = 0
-let needed = 0
-let steady = 0
-let steady_checks = 0
-let settled = 0
-let crossing_direct = 0
-let crossing_supply = 0
-let below = 0
+* loop state lives in the constants plot, so that it outlives the transient plots; the vectors
+* of two hold the direct end first, and drop and tight hold one staircase per end
+let k = vector(2)
+let top = vector(2)
+let start = vector(2)
+let visits = vector(2)
+let crossing = vector(2)
+let ip1db = vector(2)
+let done = vector(2)
+let reference = vector(2)
+let estimate = vector(2)
+let estimated = vector(2)
+let drop = vector(2*slots)
+let tight = vector(2*slots)
+let block = vector(2)
+let history = 0
+let limit_checks = 0
+let visits_limit = 0
+let e = 0
+let n = 0
+let level = 0
+let slot = 0
+let first = 0
+let amplitude = 0
+let reading = 0
+let quick = 0
+let decided = 0
+let value = 0
+let stride = 1
+let low = 0
+let middle = 0
+let rise_first = 0
+let rise_last = 0
+let ratio = 0
+let valid = 0
+let guess = 0
 let next = 0
+let below = 0
+let above = 0
+let under = 0
+let over = 0
+let level_emf = 0
+let failed = 0
 let ip1db_direct = 0
 let ip1db_supply = 0
 let ip1db_min = 1e30
@@ -73,181 +105,202 @@ foreach ghz 19.7 20.35 21.0
 
   let period = 1/frequency
   let tstep = period/samples
-  let limit_cycles = ceil(settle_limit*frequency)
-  let visits_limit = 2*(levels + 1)
-  let tstop = (ceil(settle_first*frequency) + visits_limit*limit_cycles)*period
-  let tight = vector(levels + 1)*0
-  let ip1db_direct = 1e30
-  let ip1db_supply = 1e30
-  let crossing_direct = -1
-  let crossing_supply = -1
-  let top = 0
-  let visits = 1
+  let limit_checks = ceil(settle_limit*frequency/check_cycles)
+  let history = limit_checks + 1
+  let visits_limit = 2*slots
+  let tstop = (ceil(settle_first*frequency) + visits_limit*limit_checks*check_cycles)*period
+  let k = vector(2)*0
+  let top = vector(2)*0
+  let start = vector(2)*0 + ceil(settle_first*frequency)
+  let visits = vector(2)*0 + 1
+  let crossing = vector(2)*0 - 1
+  let ip1db = vector(2)*0 + 1e30
+  let done = vector(2)*0
+  let estimated = vector(2)*0
+  let drop = vector(2*slots)*0
+  let tight = vector(2*slots)*0
+  let block = vector(2*history)*0
   let failed = 0
 
-  * the run pauses every check_cycles to measure, and the next level is set while it is paused
-  let k = 0
-  let level_start = 0
-  let check = ceil(settle_first*frequency) + measure_cycles
-  let previous_direct = -1
-  let previous_supply = -1
-  let steady_checks = 0
+  * the run pauses every check_cycles to read both ends, and an end steps to its next level while it is paused
+  let check = start[0] + check_cycles
   let level_emf = emf[0]
   alter vdrive dc = $&level_emf
+  alter vdrivez dc = $&level_emf
   let pause = check + 0.1
   alter vcheckpoint dc = $&pause
   tran $&tstep $&tstop 0 $&tstep
   set raw = $curplot
 
-  while visits <= visits_limit
+  while failed = 0
     if time[length(time) - 1] < check*period
-      echo "p1db: the run at $ghz GHz ended at level $&k"
+      echo "p1db: the run at $ghz GHz ended at check $&check"
       let failed = 1
       break
     end
 
-    * fundamental over the last measure_cycles, resampled onto a uniform grid; cubic,
-    * because linear resampling loses about 0.02 dB at 40 points per cycle
-    setplot new
-    set window = $curplot
-    let t = (check - measure_cycles)*period + tstep*vector(measure_cycles*samples)
-    setscale t
-    let phase = 2*pi*frequency*t
-    let direct = interpolate({$raw}.rfout)
-    let supply = interpolate({$raw}.rfoutz)
-    let now_direct = 2*sqrt(mean(direct*cos(phase))^2 + mean(direct*sin(phase))^2)
-    let now_supply = 2*sqrt(mean(supply*cos(phase))^2 + mean(supply*sin(phase))^2)
-    setplot $raw
-    destroy $window
+    let e = 0
+    while e < 2
+      if done[e] = 0
+        * fundamental over the last span_checks of the level, resampled onto a uniform grid; cubic,
+        * because linear resampling loses about 0.02 dB at 40 points per cycle
+        let first = check - span_checks*check_cycles
+        if first < start[e]
+          let first = start[e]
+        end
+        setplot new
+        set window = $curplot
+        let t = first*period + tstep*vector((check - first)*samples)
+        setscale t
+        let phase = 2*pi*frequency*t
+        if e = 0
+          let wave = interpolate({$raw}.rfout)
+        else
+          let wave = interpolate({$raw}.rfoutz)
+        end
+        let amplitude = 2*sqrt(mean(wave*cos(phase))^2 + mean(wave*sin(phase))^2)
+        setplot $raw
+        destroy $window
+        let reading = 20*log10(amplitude)
 
-    * the reference, a level visited again and a level that reads near -1 dB must move less
-    * than settle_db in three checks in a row, because bias and temperature can pull the gain
-    * in opposite directions and pass one check at the turn; the climb needs one check within climb_db
-    let tolerance = climb_db
-    let needed = 1
-    if (k = 0) | (k < top)
-      let tolerance = settle_db
-      let needed = 3
-    else
-      if ip1db_direct > 1e29
-        let drop_now = 20*log10(now_direct/reference_direct) - (power[k] - power[0])
-        if drop_now < -0.9
-          let tolerance = settle_db
-          let needed = 3
-        end
-      end
-      if ip1db_supply > 1e29
-        let drop_now = 20*log10(now_supply/reference_supply) - (power[k] - power[0])
-        if drop_now < -0.9
-          let tolerance = settle_db
-          let needed = 3
-        end
-      end
-    end
+        let n = (check - start[e])/check_cycles
+        let level = k[e]
+        let slot = e*history + n
+        let block[slot] = reading
+        let decided = 0
+        let stride = 1
 
-    * an end whose -1 dB point is found no longer has to settle
-    let steady = 0
-    if (previous_direct > 0) & (previous_supply > 0)
-      let steady = 1
-      if (ip1db_direct > 1e29) & (abs(20*log10(now_direct/previous_direct)) >= tolerance)
-        let steady = 0
-      end
-      if (ip1db_supply > 1e29) & (abs(20*log10(now_supply/previous_supply)) >= tolerance)
-        let steady = 0
-      end
-    end
-    let steady_checks = (steady_checks + 1)*steady
-    let previous_direct = now_direct
-    let previous_supply = now_supply
+        * decided is 1 for a level passed or taken coarse, 2 for a settled one
 
-    if steady_checks >= needed
-      if k = 0
-        let reference_direct = now_direct
-        let reference_supply = now_supply
-      end
-      let drop_direct[k] = 20*log10(now_direct/reference_direct) - (power[k] - power[0])
-      let drop_supply[k] = 20*log10(now_supply/reference_supply) - (power[k] - power[0])
-      let tight[k] = 0
-      if needed = 3
-        let tight[k] = 1
-      end
-      if k > top
-        let top = k
-      end
-
-      * -1 dB point of each end between its lowest tight level at or below -1 dB and the tight
-      * level under it; a level under it that settled only to climb_db is visited again
-      let next = top + 1
-      if ip1db_direct > 1e29
-        if (tight[k] = 1) & (drop_direct[k] <= -1) & ((crossing_direct < 0) | (k < crossing_direct))
-          let crossing_direct = k
-        end
-        while crossing_direct > 0
-          let below = crossing_direct - 1
-          if tight[below] = 0
-            let next = below
-            break
-          end
-          if drop_direct[below] > -1
-            let ip1db_direct = power[below] + (power[crossing_direct] - power[below])*(-1 - drop_direct[below])/(drop_direct[crossing_direct] - drop_direct[below])
-            break
-          end
-          let crossing_direct = below
-        end
-      end
-      if ip1db_supply > 1e29
-        if (tight[k] = 1) & (drop_supply[k] <= -1) & ((crossing_supply < 0) | (k < crossing_supply))
-          let crossing_supply = k
-        end
-        while crossing_supply > 0
-          let below = crossing_supply - 1
-          if tight[below] = 0
-            if below < next
-              let next = below
+        * a level visited for the first time and read far from -1 dB is passed after one check,
+        * two levels at a time while the drop is small
+        if (level > top[e]) & (n = 1)
+          let quick = reading - reference[e] - (power[level] - power[0])
+          if quick > near_db - 1
+            let decided = 1
+            let value = reading
+            if quick > -far_db
+              let stride = 2
             end
+          end
+        end
+
+        * any other level settles with the gain drift of self-heating, about 5 ns; its reading is
+        * extrapolated from three blocks a span apart as a single exponential, and is taken when two
+        * extrapolations in a row agree. Changes at noise level need no extrapolation. A level read
+        * clearly short of -1 dB on its first visit is taken to coarse_db and cannot bound the -1 dB point.
+        if (decided = 0) & (n >= 3*span_checks)
+          let low = block[slot - 2*span_checks]
+          let middle = block[slot - span_checks]
+          let rise_first = middle - low
+          let rise_last = reading - middle
+          let valid = 0
+          if (abs(rise_first) < noise_db) & (abs(rise_last) < noise_db)
+            let valid = 1
+            let guess = reading
+          else
+            if (rise_first*rise_last > 0) & (abs(rise_last) < ratio_max*abs(rise_first))
+              let ratio = rise_last/rise_first
+              let valid = 1
+              let guess = reading + rise_last*ratio/(1 - ratio)
+            end
+          end
+          if (valid = 1) & (estimated[e] = 1)
+            let quick = guess - reference[e] - (power[level] - power[0])
+            if abs(guess - estimate[e]) < settle_db
+              let decided = 2
+              let value = guess
+            else
+              if (level > top[e]) & (abs(guess - estimate[e]) < coarse_db) & (quick > band_db - 1)
+                let decided = 1
+                let value = guess
+              end
+            end
+          end
+          let estimate[e] = guess
+          let estimated[e] = valid
+        end
+
+        if decided > 0
+          if level = 0
+            let reference[e] = value
+          end
+          let slot = e*slots + level
+          let drop[slot] = value - reference[e] - (power[level] - power[0])
+          let tight[slot] = decided - 1
+          if level > top[e]
+            let top[e] = level
+          end
+          let next = top[e] + stride
+          if (next > levels) & (top[e] < levels)
+            let next = levels
+          end
+
+          * -1 dB point between the lowest tight level at or below -1 dB and the tight level under
+          * it; a level under it that was only passed is visited again
+          if (tight[slot] = 1) & (drop[slot] <= -1) & ((crossing[e] < 0) | (level < crossing[e]))
+            let crossing[e] = level
+          end
+          while crossing[e] > 0
+            let above = crossing[e]
+            let below = above - 1
+            let over = e*slots + above
+            let under = e*slots + below
+            if tight[under] = 0
+              let next = below
+              break
+            end
+            if drop[under] > -1
+              let ip1db[e] = power[below] + (power[above] - power[below])*(-1 - drop[under])/(drop[over] - drop[under])
+              break
+            end
+            let crossing[e] = below
+          end
+
+          if (ip1db[e] < 1e29) | (next > levels)
+            let done[e] = 1
+          else
+            let visits[e] = visits[e] + 1
+            if visits[e] > visits_limit
+              echo "p1db: more than $&visits_limit levels visited at $ghz GHz"
+              let failed = 1
+              break
+            end
+            let k[e] = next
+            let start[e] = check
+            let estimated[e] = 0
+            let level_emf = emf[next]
+            if e = 0
+              alter vdrive dc = $&level_emf
+            else
+              alter vdrivez dc = $&level_emf
+            end
+          end
+        else
+          if n >= limit_checks
+            echo "p1db: level $&level at $ghz GHz did not settle"
+            let failed = 1
             break
           end
-          if drop_supply[below] > -1
-            let ip1db_supply = power[below] + (power[crossing_supply] - power[below])*(-1 - drop_supply[below])/(drop_supply[crossing_supply] - drop_supply[below])
-            break
-          end
-          let crossing_supply = below
         end
       end
-      if (ip1db_direct < 1e29) & (ip1db_supply < 1e29)
-        break
-      end
-      if next > levels
-        break
-      end
-
-      let k = next
-      let visits = visits + 1
-      let level_start = check
-      let previous_direct = -1
-      let previous_supply = -1
-      let steady_checks = 0
-      let level_emf = emf[k]
-      alter vdrive dc = $&level_emf
-    else
-      if check - level_start >= limit_cycles
-        echo "p1db: level $&k at $ghz GHz did not settle"
-        let failed = 1
-        break
-      end
+      let e = e + 1
     end
 
-    let check = check + check_cycles
-    let pause = check + 0.1
-    alter vcheckpoint dc = $&pause
-    resume
-  end
-  if visits > visits_limit
-    echo "p1db: more than $&visits_limit levels visited at $ghz GHz"
-    let failed = 1
+    if done[0] + done[1] = 2
+      break
+    end
+    if failed = 0
+      let check = check + check_cycles
+      let pause = check + 0.1
+      alter vcheckpoint dc = $&pause
+      resume
+    end
   end
 
   if failed = 0
+    let ip1db_direct = ip1db[0]
+    let ip1db_supply = ip1db[1]
     if ip1db_direct < 1e29
       let measured = measured + 1
       echo "p1db: $ghz GHz, direct supply: $&ip1db_direct dBm"
