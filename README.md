@@ -1,14 +1,14 @@
 # sieve-sizer
 
-sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them.
+sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them. lna20 exists as a schematic at a starting point, with its four benches, and is judged by `signoff` on the schematic until its layout exists.
 
 ## Set-up
 
 On a fresh machine with the tools below on PATH, two commands do everything:
 
 ```
-make          # builds the default block (today the spirals test cell) and signs it off
-make test     # the tests, then the sign-off of the spirals test cell
+make          # builds the spirals test cell and the lna20 schematic and signs both off
+make test     # the tests, then the sign-off of the spirals test cell and of lna20
 ```
 
 `make setup` (run by both) creates `.venv` and installs the package with its dependencies from PyPI: numpy, scipy, optuna, pymoo, scikit-rf, jinja2, klayout, matplotlib and pytest. Every package named in the plan is served under its own name, so none had to be replaced. CI runs `.ci/run`, which checks the tools, calls `make setup` and `make test`, and prints the pending list.
@@ -30,13 +30,17 @@ make test     # the tests, then the sign-off of the spirals test cell
 | target | action |
 |---|---|
 | `spirals` | draws the test cell (`build/gds`), writes its schematics (`blocks/spirals`), runs the own layout rule, extracts `spirals_core` with `signoff extract` and composes `build/pex/spirals.spice` |
-| `signoff` | `spirals`, then `signoff run signoff/spirals.toml` |
+| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/start.toml`) |
+| `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
+| `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
-| `test` | `spirals`, pytest, then `signoff run signoff/spirals.toml` |
+| `test` | `spirals`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
 `make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
+
+`sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter and prints its pi model's inductance, Q and self-resonance at three corners.
 
@@ -46,10 +50,10 @@ The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spir
 |---|---|
 | `sieve_sizer/` | the sizer package and the spiral pi model |
 | `layout/` | spiral generator, test cell, composer and the own layout rule |
-| `blocks/` | schematics of each block |
+| `blocks/` | schematics of each block, and for lna20 its specification file, template and starting point |
 | `benches/` | ngspice decks, shared by the sizer and `signoff` |
 | `models/spiral.lib` | generated model of the spirals, a pi circuit whose series branch is an R-L ladder |
 | `models/em` | field-solver results of the spirals, generated by `make em` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review table and the spirals test cell's datasheet with the model's comparison against the solver |
+| `doc/` | design review table, the sizer's reference, the lna20 schematic's datasheet and the spirals test cell's datasheet with the model's comparison against the solver |
 | `tests/` | unit tests, `tests/cases` (inputs written here) and `tests/fixtures` (inputs taken from elsewhere) |
