@@ -93,6 +93,42 @@ Where a covering test is not built yet, the pending row that stands for it is gi
 
 Findings 2 and 4 came from more than one reviewer and are merged.
 
+Fault predictions at the starting point
+---------------------------------------
+
+Finding 8 asks for the hand estimate's prediction of each LNA fault before it is planted. The table gives the least gain and the greatest S11 over 19.7, 20.35 and 21 GHz at tt, from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/start.toml --faults`` at commit 6706ed2. The hand columns come from the nodal model of ``sieve_sizer/hand.py`` with the bias read from ngspice, and the bench columns from the sp bench on a copy of the netlist with the fault in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hand gain (dB)
+     - Hand S11 (dB)
+     - Bench gain (dB)
+     - Bench S11 (dB)
+   * - nominal
+     - 23.81
+     - -16.26
+     - 22.40
+     - -22.63
+   * - le_half
+     - 26.29
+     - -15.33
+     - 24.50
+     - -9.87
+   * - q1_one_emitter
+     - 23.45
+     - -16.53
+     - 22.18
+     - -23.59
+   * - cascode_base_grounded
+     - no path
+     - no path
+     - -114.69
+     - -3.03
+
+The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB limit, while the bench reads -9.87 dB, just outside it. The hand model lacks the series loss and the feedback capacitance that set the real part of the input when L2 is halved, and a fault that the bench catches by 0.13 dB at one corner is not a robust catch. q1_one_emitter moves the gain by -0.36 dB (hand) and -0.22 dB (bench) and the noise figure by 0.05 dB (hand), so no row catches it at the starting point, whose least gain at tt is 2.4 dB above the limit. cascode_base_grounded has no path through the hand model, whose cascode bases are AC grounded by construction, and the bench loses all gain. These are predictions and the fault entries are still to be planted.
+
 Cases of the second review
 --------------------------
 
@@ -131,10 +167,11 @@ Findings after the first landing
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 38 25 18 14
+   :widths: 5 34 7 22 18 14
 
    * - Case
      - Failing case
+     - Severity
      - Fix
      - Covering test or run
      - Status
@@ -168,6 +205,13 @@ Findings after the first landing
      - None yet. Keeping the contacts back from the opening, or a salicide block over the diffusion there, would raise the bridge's resistance. The model carries the loss as its ring section, fitted on the runs as drawn.
      - The solver runs in models/em, all with the diffusion and contacts.
      - Open
+
+   * - R4
+     - mu of lna20 tends to 1 at the low end of the sp bench's sweep, because the series MIM at the input makes the port nearly lossless there. At the starting point and tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz (sp bench at tt, run by hand with the mu vector printed). The row holds, but only as long as the input keeps some loss, and the sizing margin of 0.05 on mu cannot be met below about 6 GHz by any point.
+     - serious
+     - None yet. The drivers must not aim at the mu margin below the frequency where a DC-blocked input allows it, and the limit stays as written.
+     - ``sieve-sizer check`` prints mu_min at every corner.
+     - Open (release:sizer-drivers)
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 

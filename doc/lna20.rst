@@ -1,7 +1,7 @@
 lna20: 19.7 to 21.0 GHz low-noise amplifier
 ============================================
 
-lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the thesis's LNA (the thesis, chapter 5, low noise amplifier) and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The layout and the figures after extraction do not exist yet.
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The layout and the figures after extraction do not exist yet.
 
 Ports
 -----
@@ -86,3 +86,29 @@ The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the 
    * - xcrf, xcdec, xrdec
      - 2 pF, 10 pF, 6 ohm
      - the damping resistor is close to the characteristic impedance of 250 pH with 10 pF
+
+Benches
+-------
+
+The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. Each instantiates lna20 twice, once fed directly from the supply and once through 0.5 ohm and 250 pH, and prints the worse of the two ends. Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point
+     - vce_max_v over the seven npn13G2 (xq1 to xq4, xqr, xqp, xqg), idd_ma
+   * - sp
+     - S-parameters, 27 points from 19.7 to 21 GHz, and 50 points per decade from 10 MHz to 110 GHz for mu
+     - gain_min_db, gain_max_db, s11_max_db, s22_max_db, mu_min
+   * - noise
+     - noise analysis over the band with a noiseless 50 ohm source, its 4kTR at 290 K added in the control script
+     - nf_max_db
+   * - p1db
+     - one transient per frequency (19.7, 20.35 and 21 GHz) with a staircase of available input power
+     - ip1db_min_dbm, the input 1 dB compression point interpolated between settled levels
+
+The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value from readings 1 ns apart, and a level that does not settle within 40 ns leaves the run without a figure.
