@@ -43,11 +43,17 @@ let settle_db = 0.003
 let coarse_db = 0.02
 let band_db = 0.1
 let noise_db = 0.001
+let jitter_db = 0.004
+let jitter_checks = 10
 let ratio_max = 0.9
 let near_db = 0
 let far_db = 0.5
 let settle_first = 0.5e-9
 let settle_limit = 40e-9
+let shape_first = 7
+let shape_db = 0.01
+let shape_min_db = 0.02
+let factor_max = 4
 
 * loop state lives in the constants plot, so that it outlives the transient plots; the vectors
 * of two hold the direct end first, and drop and tight hold one staircase per end
@@ -64,6 +70,10 @@ let estimated = vector(2)
 let drop = vector(2*slots)
 let tight = vector(2*slots)
 let block = vector(2)
+let shape = vector(1)
+let shape_value = 0
+let shape_last = 0
+let calibrated = 0
 let history = 0
 let limit_checks = 0
 let visits_limit = 0
@@ -83,6 +93,11 @@ let middle = 0
 let rise_first = 0
 let rise_last = 0
 let ratio = 0
+let lag = 0
+let base = 0
+let factor = 0
+let shaped = 0
+let copy = 0
 let valid = 0
 let guess = 0
 let next = 0
@@ -99,6 +114,9 @@ let measured = 0
 save rfout rfoutz paused
 stop when v(paused) > 0.5
 
+* the drift is thermal, so the shape of one settled level serves both ends at every frequency
+let shape = vector(ceil(settle_limit*21e9/check_cycles) + 2)*0
+
 foreach ghz 19.7 20.35 21.0
   let frequency = $ghz*1e9
   alter vghz dc = $ghz
@@ -106,6 +124,7 @@ foreach ghz 19.7 20.35 21.0
   let period = 1/frequency
   let tstep = period/samples
   let limit_checks = ceil(settle_limit*frequency/check_cycles)
+  let lag = 2*span_checks
   let history = limit_checks + 1
   let visits_limit = 2*slots
   let tstop = (ceil(settle_first*frequency) + visits_limit*limit_checks*check_cycles)*period
@@ -185,6 +204,16 @@ foreach ghz 19.7 20.35 21.0
           end
         end
 
+        * a new level whose drop is short of the band and still shrinking can only settle short
+        * of it, so it is passed after a span
+        if (decided = 0) & (level > top[e]) & (n = 2*span_checks)
+          let quick = reading - reference[e] - (power[level] - power[0])
+          if (quick > band_db - 1) & (reading > block[slot - span_checks] + noise_db)
+            let decided = 1
+            let value = reading
+          end
+        end
+
         * any other level settles with the gain drift of self-heating, about 5 ns; its reading is
         * extrapolated from three blocks a span apart as a single exponential, and is taken when two
         * extrapolations in a row agree. Changes at noise level need no extrapolation. A level read
@@ -195,6 +224,7 @@ foreach ghz 19.7 20.35 21.0
           let rise_first = middle - low
           let rise_last = reading - middle
           let valid = 0
+          let shaped = 0
           if (abs(rise_first) < noise_db) & (abs(rise_last) < noise_db)
             let valid = 1
             let guess = reading
@@ -205,6 +235,29 @@ foreach ghz 19.7 20.35 21.0
               let guess = reading + rise_last*ratio/(1 - ratio)
             end
           end
+
+          * the timestep leaves a jitter of a few mdB on a reading, mostly through the supply
+          * lead, so a late level whose rises differ in sign within the jitter takes the mean of its
+          * last readings
+          if (valid = 0) & (n >= jitter_checks) & (abs(rise_first) < jitter_db) & (abs(rise_last) < jitter_db)
+            let valid = 1
+            let guess = mean(block[slot - 2*span_checks, slot])
+          end
+
+          * the drift does not decay as one exponential, so once a level has settled, later levels
+          * are extrapolated with the shape of that level's drift over the same checks
+          if (calibrated = 1) & (level > 0) & (n >= shape_first) & (n <= shape_last)
+            let base = shape[n] - shape[n - lag]
+            if abs(base) > shape_db
+              let factor = (shape_value - shape[n])/base
+              if abs(factor) < factor_max
+                let valid = 1
+                let shaped = 1
+                let guess = reading + factor*(reading - block[slot - lag])
+              end
+            end
+          end
+
           if (valid = 1) & (estimated[e] = 1)
             let quick = guess - reference[e] - (power[level] - power[0])
             if abs(guess - estimate[e]) < settle_db
@@ -228,6 +281,21 @@ foreach ghz 19.7 20.35 21.0
           let slot = e*slots + level
           let drop[slot] = value - reference[e] - (power[level] - power[0])
           let tight[slot] = decided - 1
+
+          * the first level settled from a clear drift gives the shape
+          if (decided = 2) & (shaped = 0) & (calibrated = 0) & (level > 0) & (n >= shape_first)
+            if abs(block[e*history + shape_first] - block[e*history + shape_first - lag]) > shape_min_db
+              let copy = 1
+              while copy <= n
+                let shape[copy] = block[e*history + copy]
+                let copy = copy + 1
+              end
+              let shape_value = value
+              let shape_last = n
+              let calibrated = 1
+            end
+          end
+
           if level > top[e]
             let top[e] = level
           end
@@ -278,7 +346,11 @@ foreach ghz 19.7 20.35 21.0
           end
         else
           if n >= limit_checks
-            echo "p1db: level $&level at $ghz GHz did not settle"
+            if e = 0
+              echo "p1db: level $&level at $ghz GHz did not settle, direct supply"
+            else
+              echo "p1db: level $&level at $ghz GHz did not settle, supply impedance"
+            end
             let failed = 1
             break
           end

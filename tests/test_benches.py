@@ -589,3 +589,12 @@ def test_p1db_one_end_that_never_compresses_gives_no_figure(tmp_path):
     log = result.log.read_text()
     assert "no 1 dB compression at 20.35 GHz, direct supply" in log
     assert re.search(r"p1db: 20.35 GHz, supply impedance: -\d", log)
+
+
+def test_p1db_level_that_never_settles_names_its_supply_end(tmp_path):
+    # a 0.1 A swing in 0.5 ohm moves the limit by about 5 %, far above the settling band
+    result = run(tmp_path, "p1db", "bench_tanh_wander.spice", {"tanh_gain": 4, "tanh_v0": 0.05, "swing_current": 0.1},
+                 expected=["ip1db_min_dbm"])
+    assert result.failure == "missing figure ip1db_min_dbm"
+    assert not printed(result, "ip1db_min_dbm")
+    assert re.search(r"did not settle, supply impedance", result.log.read_text())
