@@ -51,7 +51,7 @@ vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and 
 Starting point
 --------------
 
-The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the thesis's LNA and the npn13G2 model, and checked with small ngspice runs at tt, slow_hot and fast_cold. It is not sized, and it misses rows (see the worst-case table below).
+The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the thesis's LNA and the npn13G2 model, and checked with small ngspice runs at tt, slow_hot and fast_cold. It is not sized, and it misses rows (see the figures below).
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,108 @@ The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` an
      - ip1db_min_dbm, the input 1 dB compression point interpolated between settled levels
 
 The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value from readings 1 ns apart, and a level that does not settle within 40 ns leaves the run without a figure.
+
+Figures at the starting point
+-----------------------------
+
+The table gives every figure of the starting point at the nine corners, from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/start.toml`` at commit 2d3f1d8 on the schematic. mu_min is 1.000 at every corner (see below). The vce row was also run at the eight other combinations of supply and temperature at each corner, and its greatest value is 1.354 V at hw_rb_cw, 2.625 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain min (dB)
+     - Gain max (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - NF (dB)
+     - IP1dB (dBm)
+     - Idd (mA)
+     - VCE (V)
+   * - tt
+     - 22.40
+     - 23.24
+     - -22.63
+     - -13.46
+     - 2.366
+     - -21.51
+     - 12.29
+     - 1.281
+   * - slow_hot
+     - 17.62
+     - 18.71
+     - -13.92
+     - -13.04
+     - 3.496
+     - -20.76
+     - 11.28
+     - 1.295
+   * - fast_cold
+     - 25.42
+     - 28.04
+     - -17.56
+     - -9.468
+     - 1.497
+     - -22.95
+     - 12.12
+     - 1.318
+   * - hw_rw_cb
+     - 19.71
+     - 20.46
+     - -19.26
+     - -12.08
+     - 2.693
+     - -23.19
+     - 10.91
+     - 1.295
+   * - hw_rb_cw
+     - 20.83
+     - 21.74
+     - -15.92
+     - -13.75
+     - 2.746
+     - -21.56
+     - 13.24
+     - 1.302
+   * - hw_rb_cb
+     - 21.49
+     - 22.46
+     - -20.34
+     - -10.49
+     - 2.573
+     - -23.48
+     - 13.24
+     - 1.302
+   * - hb_rw_cw
+     - 23.11
+     - 23.87
+     - -24.61
+     - -11.49
+     - 2.21
+     - -18.14
+     - 11.33
+     - 1.261
+   * - hb_rw_cb
+     - 23.17
+     - 24.78
+     - -20.26
+     - -12.16
+     - 2.066
+     - -20.68
+     - 11.33
+     - 1.261
+   * - hb_rb_cw
+     - 24.83
+     - 25.75
+     - -25.67
+     - -11.84
+     - 2.088
+     - -19.81
+     - 13.8
+     - 1.263
+
+The starting point misses three binding rows. The least gain is 17.6 dB at slow_hot and 19.7 dB at hw_rw_cb against 20 dB, S22 is -9.47 dB at fast_cold against -10 dB, and the input compression point is -23.5 dBm at hw_rb_cb against -20 dBm. It meets the noise figure, S11, mu and vce rows. The supply current of 10.9 to 13.8 mA is twice the 6 mA stretch goal. The gain still spans 10.4 dB between slow_hot and fast_cold, which the PTAT reference does not remove because it comes from the current gain and transit time of the device corners and from temperature.
+
+mu is smallest at the low end of the sp sweep, where the series MIM at the input leaves the port nearly lossless. At tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz, so the row holds with a margin that only the input's loss sets.
+
+The same run took 509.7 s of CPU on 8 workers. By sieve stage, it was 2.14 s for the bias stage (27 op runs), 0.24 s for the match stage (1 sp run), 9.16 s for the corners stage (99 runs) and 505.5 s for the compression stage (9 p1db runs, 22 to 74 s each when run one per core). The mismatch stage is not run by ``check``.

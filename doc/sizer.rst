@@ -274,7 +274,7 @@ The worst-case table has one line for every row of the limits file.
    * - result
      - ``pass`` or ``FAIL`` with the reason, ``(stretch)`` for a stretch row, ``not run (mismatch rows: sieve-sizer mc)`` for a row with samples, and ``not built`` for a row of a cell's area or of a bench that the specification does not list
 
-A table of the runs and CPU seconds of each bench follows, and one of each sieve stage of the specification file, counted over the runs that the stage would make (a mismatch stage is not run by ``check``). Then each bench has a table of its figures at every condition at which it ran, so that a figure can be read at all nine corners. Failed runs are listed last with their reason and log.
+A table of the runs and CPU seconds of each bench follows, and one of each sieve stage of the specification file, counted over the runs that the stage would make (a mismatch stage is not run by ``check``). Then each bench has a table of its figures and the CPU seconds of its run at every condition at which it ran, so that a figure can be read at all nine corners. Failed runs are listed last with their reason and log.
 
 ``check`` exits with 0 when every binding row that was run passes and no run failed, with 1 otherwise, and with 2 on an error in its input files. A stretch row never decides the status.
 

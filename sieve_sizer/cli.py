@@ -141,20 +141,20 @@ def check_command(args):
     counts = {}
     for bench, _ in runs:
         counts[bench] = counts.get(bench, 0) + 1
-    print(_table(("bench", "runs", "cpu s"),
+    print(_table(("bench", "runs", "cpu_s"),
                  [(bench, counts[bench], f"{outcome.cpu.get(bench, 0.0):.2f}") for bench in counts]))
 
     lines = []
     for stage in spec.stages:
         if stage.samples:
-            lines.append((stage.name, "", "", f"not run ({stage.samples} mismatch samples: sieve-sizer mc)"))
+            lines.append((stage.name, "", f"not run ({stage.samples} mismatch samples: sieve-sizer mc)"))
             continue
         chosen = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
                                conditions=stage.conditions)
         cpu = sum(outcome.run_cpu.get((bench, condition.name), 0.0) for bench, condition in chosen)
-        lines.append((stage.name, len(chosen), f"{cpu:.2f}", ""))
+        lines.append((stage.name, len(chosen), f"{cpu:.2f}"))
     print()
-    print(_table(("stage", "runs", "cpu s", ""), lines))
+    print(_table(("stage", "runs", "cpu_s"), lines))
 
     for bench in counts:
         names = sorted({key.split(".", 1)[1] for figures in outcome.results.values() for key in figures
@@ -164,13 +164,14 @@ def check_command(args):
         for name, condition in runs:
             if name != bench:
                 continue
+            cpu = f"{outcome.run_cpu.get((bench, condition.name), 0.0):.2f}"
             if condition.name in failed:
-                lines.append((condition.name, *(["failed"] * len(names))) if names else (condition.name, "failed"))
+                lines.append((condition.name, *(["failed"] * max(1, len(names))), cpu))
                 continue
             figures = outcome.results.get(condition.name, {})
-            lines.append((condition.name, *[_value(figures.get(f"{bench}.{figure}")) for figure in names]))
+            lines.append((condition.name, *[_value(figures.get(f"{bench}.{figure}")) for figure in names], cpu))
         print()
-        print(_table((bench, *names) if names else (bench, ""), lines))
+        print(_table((bench, *(names or [""]), "cpu_s"), lines))
 
     if outcome.failures:
         passed = False

@@ -68,6 +68,9 @@ def test_check_passes(tree, capsys):
     assert row_line(out, "idd").endswith("pass (stretch)")
     assert row_line(out, "idd_mc").endswith("not run (mismatch rows: sieve-sizer mc)")
     assert row_line(out, "area").endswith("not built (no layout)")
+    assert all(float(figures["cpu_s"]) > 0 for figures in figure_table(out, "op").values())
+    stages = figure_table(out, "stage")
+    assert stages and all(int(values["runs"]) > 0 and float(values["cpu_s"]) > 0 for values in stages.values())
     assert row_line(out, "nf").endswith("not built (no bench noise)")
     assert re.search(r"^op\s+9\s+\d+\.\d\d$", out, re.M) and re.search(r"^ac\s+2\s+\d+\.\d\d$", out, re.M)
 
@@ -106,7 +109,8 @@ def test_failed_run_is_listed_with_its_log(tree, capsys):
     for line in failed:
         log = tree / line.split()[-1]
         assert log.is_file() and "nowhere" in log.read_text()
-    assert re.search(r"^tt\s+failed$", out, re.M) and re.search(r"^slow_hot\s+failed$", out, re.M)
+    assert re.search(r"^tt\s+failed\s+\d+\.\d\d$", out, re.M)
+    assert re.search(r"^slow_hot\s+failed\s+\d+\.\d\d$", out, re.M)
 
 
 def test_spec_error_exits_with_2(tree, capsys):
