@@ -53,7 +53,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - One staircase transient per frequency and bias time constants of at most 2 ns. The CI smoke run stops at stage 3 and is bounded by a run count. The budget is restated from measurement.
      - P1dB bench test on a tanh amplifier with an analytic compression point, and the CI timing recorded from the first full run.
-     - P1DB_STATUS
+     - Open. The staircase bench is built and tested on tanh stages, one of them with a gain that drifts with a 5 ns lag. Because the npn13G2 model heats itself with a time constant of 4 to 5 ns, each level near -1 dB is extrapolated to its settled value. At the starting point the nine corners took 423.4 s of CPU in ``sieve-sizer check`` at commit f7fd26d, 26.6 to 65.7 s each, so fast_cold and hb_rw_cw (60.5 s) are still at or over 60 s. ``signoff run signoff/lna20.toml`` took 265 s on 2 cores.
    * - 7
      - Magic's resistance extraction can fail on a cell without MOS, and lna20_core has none. The extracted figures would then lose the strap resistance.
      - serious

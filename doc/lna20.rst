@@ -111,12 +111,12 @@ The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` an
      - one transient per frequency (19.7, 20.35 and 21 GHz) with a staircase of available input power
      - ip1db_min_dbm, the input 1 dB compression point interpolated between settled levels
 
-The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value from readings 1 ns apart, and a level that does not settle within 40 ns leaves the run without a figure.
+The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value. The first level that settles from a clear drift is extrapolated as a single exponential, and later levels, at both supply ends and all three frequencies, with the shape of that level's drift. A late reading whose changes are within the few mdB of jitter that the time step leaves takes the mean of its last readings. A level that does not settle within 40 ns leaves the run without a figure, and its log names the level and the supply end. Two of its rules rest on what was seen at the nine corners of the starting point, and were compared with a level held for 60 ns at one point only (tt, 20.35 GHz, supply end, level -20 dBm, where the bench read -1.053 dB against -1.049 dB settled). One is that the drift has the same shape at every level. The other is that a new level whose gain is still rising while it is short of -0.9 dB will not reach -1 dB, so it is passed.
 
 Figures at the starting point
 -----------------------------
 
-The table gives every figure of the starting point at the nine corners, from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/start.toml`` at commit 2d3f1d8 on the schematic. mu_min is 1.000 at every corner (see below). The vce row was also run at the eight other combinations of supply and temperature at each corner, and its greatest value is 1.354 V at hw_rb_cw, 2.625 V and -40 C.
+The table gives every figure of the starting point at the nine corners, from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/start.toml --jobs 6`` at commit f7fd26d on the schematic. ``signoff run signoff/lna20.toml`` at the same commit read the same worst values. mu_min is 1.000 at every corner (see below). The vce row was also run at the eight other combinations of supply and temperature at each corner, and its greatest value is 1.354 V at hw_rb_cw, 2.625 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +216,4 @@ The starting point misses three binding rows. The least gain is 17.6 dB at slow_
 
 mu is smallest at the low end of the sp sweep, where the series MIM at the input leaves the port nearly lossless. At tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz, so the row holds with a margin that only the input's loss sets.
 
-The same run took 509.7 s of CPU on 8 workers. By sieve stage, it was 2.14 s for the bias stage (27 op runs), 0.24 s for the match stage (1 sp run), 9.16 s for the corners stage (99 runs) and 505.5 s for the compression stage (9 p1db runs, 22 to 74 s each when run one per core). The mismatch stage is not run by ``check``.
+The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for the bias stage (27 op runs), 0.17 s for the match stage (1 sp run), 8.00 s for the corners stage (99 runs) and 423.4 s for the compression stage (9 p1db runs of 26.6 to 65.7 s each, the longest at fast_cold). The mismatch stage is not run by ``check``. On 2 cores, ``signoff run signoff/lna20.toml`` took 265 s.
