@@ -7,7 +7,6 @@ rendered netlist and re from the kit's model card, so only the bias comes from n
 """
 
 import argparse
-import cmath
 import math
 import re
 import sys

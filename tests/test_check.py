@@ -1,17 +1,12 @@
 import io
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
 from sieve_sizer import cli, evaluate
 from sieve_sizer.spec import load_point, load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TREE = ["spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp",
-        "run_tiny_pass.toml", "run_tiny_fail.toml", "run_tiny_stretch.toml"]
 
 pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 
@@ -19,18 +14,6 @@ pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 def ngspice_on_path():
     # a missing simulator fails these tests, never skips them
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-
-
-
-@pytest.fixture
-def tree(tmp_path):
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    for name in TREE:
-        shutil.copy(CASES / name, tmp_path / "tests" / "cases" / name)
-    (tmp_path / "models").mkdir()
-    shutil.copy(ROOT / "models" / "spiral.lib", tmp_path / "models" / "spiral.lib")
-    (tmp_path / "pyproject.toml").write_text("")
-    return tmp_path
 
 
 def check(tree, point, capsys, jobs=2):

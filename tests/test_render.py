@@ -1,4 +1,3 @@
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -9,8 +8,6 @@ from sieve_sizer.spec import SpecError, Variable, load_point, load_spec, parse_e
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-TREE = ["spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp",
-        "run_tiny_pass.toml"]
 POINT = {"r1_ohm": 5000, "q1_nx": 2, "c1_ff": 300, "l1_ph": 250, "l1_w": 10}
 IDEAL = {
     "R": "r9 c gnd 1k",
@@ -29,17 +26,6 @@ IDEAL = {
 @pytest.fixture(scope="module")
 def spec():
     return load_spec(CASES / "spec_tiny.toml")
-
-
-@pytest.fixture
-def tree(tmp_path):
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    for name in TREE:
-        shutil.copy(CASES / name, tmp_path / "tests" / "cases" / name)
-    (tmp_path / "models").mkdir()
-    shutil.copy(ROOT / "models" / "spiral.lib", tmp_path / "models" / "spiral.lib")
-    (tmp_path / "pyproject.toml").write_text("")
-    return tmp_path
 
 
 def edit(root, name, old, new):

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -6,20 +5,6 @@ import pytest
 from sieve_sizer.spec import SpecError, load_point, load_spec, parse_expression
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TREE = ["spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp",
-        "run_tiny_pass.toml"]
-
-
-@pytest.fixture
-def tree(tmp_path):
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    for name in TREE:
-        shutil.copy(CASES / name, tmp_path / "tests" / "cases" / name)
-    (tmp_path / "models").mkdir()
-    shutil.copy(ROOT / "models" / "spiral.lib", tmp_path / "models" / "spiral.lib")
-    (tmp_path / "pyproject.toml").write_text("")
-    return tmp_path
 
 
 def edit(root, name, old, new):
