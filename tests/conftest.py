@@ -19,3 +19,9 @@ def tree(tmp_path):
     shutil.copy(ROOT / "models" / "spiral.lib", tmp_path / "models" / "spiral.lib")
     (tmp_path / "pyproject.toml").write_text("")
     return tmp_path
+
+
+@pytest.fixture
+def ngspice_on_path():
+    # a missing simulator fails the tests that use it, never skips them
+    assert shutil.which("ngspice"), "ngspice is not on PATH"

@@ -1,6 +1,5 @@
 import io
 import re
-import shutil
 
 import pytest
 
@@ -9,12 +8,6 @@ from sieve_sizer.spec import load_point, load_spec
 
 
 pytestmark = pytest.mark.usefixtures("ngspice_on_path")
-
-@pytest.fixture
-def ngspice_on_path():
-    # a missing simulator fails these tests, never skips them
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-
 
 def check(tree, point, capsys, jobs=2):
     code = cli.main(["check", str(tree / "tests" / "cases" / "spec_tiny.toml"),

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,12 +11,6 @@ SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
 START = ROOT / "blocks" / "lna20" / "start.toml"
 
 needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
-
-@pytest.fixture
-def ngspice_on_path():
-    # a missing simulator fails these tests, never skips them
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-
 
 
 def device(**changes):

@@ -15,12 +15,6 @@ LNA_DEVICES = ["hbt", "res", "cap"]
 
 pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 
-@pytest.fixture
-def ngspice_on_path():
-    # a missing simulator fails these tests, never skips them
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-
-
 
 def corners():
     return tomllib.loads(LIMITS.read_text())["corner"]
