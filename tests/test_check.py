@@ -6,8 +6,8 @@ import pytest
 from sieve_sizer import cli, evaluate
 from sieve_sizer.spec import load_point, load_spec
 
-
 pytestmark = pytest.mark.usefixtures("ngspice_on_path")
+
 
 def check(tree, point, capsys, jobs=2):
     code = cli.main(["check", str(tree / "tests" / "cases" / "spec_tiny.toml"),
