@@ -1,0 +1,131 @@
+import math
+from dataclasses import dataclass, field, replace
+
+from sieve_sizer import evaluate, ngspice, sieve
+from sieve_sizer.spec import row_table
+from sieve_sizer.worst import Row, worst_case
+
+
+@dataclass
+class Candidate:
+    point: dict
+    score: float = math.inf
+    objective: float = math.inf
+    left: str | None = None
+    outcome: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    runs: int = 0
+    cpu: float = 0.0
+
+    @property
+    def feasible(self):
+        return self.score == 0.0
+
+    @property
+    def rank(self):
+        return sieve.rank(self.score, self.objective)
+
+
+def spec_rows(spec, names):
+    return [Row.from_spec(row_table(spec.row(name))) for name in names]
+
+
+def margined(row, margins):
+    """The row that the drivers aim at: each limit moved inward by the row's sizing margin."""
+    margin = margins.get(row.name, 0.0)
+    if not margin:
+        return row
+    return replace(row, minimum=None if row.minimum is None else row.minimum + margin,
+                   maximum=None if row.maximum is None else row.maximum - margin)
+
+
+def stages_of(spec, mismatch=False, last=None, margins=None):
+    """(name, rows) of the sieve's stages in order, the rows carrying the sizing margins when given."""
+    chosen = []
+    for stage in spec.stages:
+        if stage.samples and not mismatch:
+            continue
+        rows = spec_rows(spec, stage.rows)
+        if margins is not None:
+            rows = [margined(row, margins) for row in rows]
+        chosen.append((stage, rows))
+        if stage.name == last:
+            break
+    else:
+        if last is not None:
+            raise ValueError(f"no stage {last!r} in {spec.path}")
+    return chosen
+
+
+def objective_row(spec):
+    name = spec.objective.get("minimize") or spec.objective.get("maximize")
+    return None if name is None else Row.from_spec(row_table(spec.row(name)))
+
+
+def objective_value(spec, results):
+    """The worst value of the objective's row over every condition run, as a number to minimize."""
+    row = objective_row(spec)
+    if row is None:
+        return 0.0
+    seen = {key: figures for key, figures in results.items() if row.figure in figures}
+    if not seen:
+        return math.inf
+    worst = worst_case([row], seen)[0]
+    if worst.value is None or not math.isfinite(worst.margin):
+        return math.inf
+    return worst.value if "minimize" in spec.objective else -worst.value
+
+
+def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, progress=None,
+              steps=ngspice.STEP_LIMIT):
+    """Every point through the sieve's stages in order, each stage run only on the points that passed the last.
+
+    The rows are judged with the specification's sizing margins unless margins is False. A
+    mismatch stage is never run here. Returns one Candidate per point, in order.
+    """
+    stages = stages_of(spec, last=last, margins=spec.margins if margins else None)
+    scoring = [(stage.name, rows) for stage, rows in stages]
+    candidates = [Candidate(dict(point)) for point in points]
+    alive = list(range(len(points)))
+    done = set()
+
+    for stage, rows in stages:
+        if not alive:
+            break
+
+        # every point still in the sieve has made the same runs, so a run of an earlier stage is not repeated
+        planned = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
+                                conditions=stage.conditions)
+        runs = [run for run in planned if run not in done]
+        done.update(runs)
+        conditions = {condition.name for _bench, condition in planned}
+        evaluations = evaluate.evaluate_many(spec, [candidates[index].point for index in alive], runs, jobs=jobs,
+                                             folder=folder, progress=progress, steps=steps)
+        survivors = []
+        for index, evaluation in zip(alive, evaluations):
+            candidate = candidates[index]
+            candidate.runs += evaluation.runs
+            candidate.cpu += sum(evaluation.cpu.values())
+            for key, figures in evaluation.results.items():
+                candidate.results.setdefault(key, {}).update(figures)
+            if evaluation.failed:
+                candidate.outcome[stage.name] = None
+                candidate.failures += evaluation.failures
+                if evaluation.failure:
+                    candidate.failures.append(evaluate.Failure("", "", evaluation.failure, None))
+                candidate.left = stage.name
+                continue
+            worsts = worst_case(rows, {key: figures for key, figures in candidate.results.items()
+                                       if key in conditions})
+            candidate.outcome[stage.name] = worsts
+            if all(worst.passed for worst in worsts if not worst.row.stretch):
+                survivors.append(index)
+            else:
+                candidate.left = stage.name
+        alive = survivors
+
+    for candidate in candidates:
+        candidate.score = sieve.score(scoring, candidate.outcome)
+        candidate.objective = objective_value(spec, candidate.results) if candidate.feasible else math.inf
+    return candidates
