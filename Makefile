@@ -4,8 +4,9 @@ EM_SETUP := .venv/.em-installed
 SPIRAL ?=
 MESH ?=
 POINT ?= blocks/lna20/start.toml
+SAMPLES ?= 300
 
-.PHONY: all setup spirals lna20 check model fit signoff test em clean
+.PHONY: all setup spirals lna20 check mc model fit signoff test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -41,6 +42,10 @@ lna20: $(SETUP)
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli check blocks/lna20/lna20.toml --point $(POINT)
+
+# mismatch samples of POINT for the rows that ask for them, seeds 1 to SAMPLES
+mc: $(SETUP)
+	$(PYTHON) -m sieve_sizer.cli mc blocks/lna20/lna20.toml --point $(POINT) --samples $(SAMPLES)
 
 signoff: spirals lna20
 	signoff run signoff/spirals.toml

@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from sieve_sizer import evaluate, render, spiral
+from sieve_sizer import evaluate, mismatch, render, spiral
 from sieve_sizer.spec import SpecError, load_point, load_spec, row_table
 from sieve_sizer.worst import Row, worst_case
 
@@ -182,6 +182,57 @@ def check_command(args):
     return 0 if passed else 1
 
 
+def mismatch_corners(spec, table):
+    """Corners of a mismatch row: its own list, else those of the sieve stage that decides it, else tt."""
+    if table.get("corners"):
+        return list(table["corners"])
+    for stage in spec.stages:
+        if stage.samples and table["name"] in stage.rows:
+            return list(stage.corners)
+    return ["tt"]
+
+
+def mc_command(args):
+    spec = load_spec(args.spec)
+    point = load_point(spec, args.point)
+    render.render(spec, point)
+    tables = [table for table in spec.rows if table.get("samples")]
+    if not tables:
+        raise ValueError(f"{spec.path} has no row with samples")
+
+    lines, passed, failures, cpu = [], True, [], {}
+    for table in tables:
+        row = Row.from_spec(row_table(table))
+        corners = mismatch_corners(spec, table)
+        runs = len(mismatch.plan(spec, [row], args.samples, corners))
+        print(f"mc {spec.name} at {_shown(args.point)}: row {row.name}, {args.samples} samples at "
+              f"{', '.join(corners)}, {runs} runs", file=sys.stderr)
+        (worst,), outcome = mismatch.run(spec, point, [row], args.samples, corners, jobs=args.jobs,
+                                         progress=Progress(sys.stderr))
+        failures += outcome.failures
+        for bench, seconds in outcome.cpu.items():
+            cpu[bench] = cpu.get(bench, 0.0) + seconds
+        values = [figures[row.figure] for figures in outcome.results.values() if row.figure in figures]
+        spread = f"{min(values):.4g} to {max(values):.4g}" if values else ""
+        margin = "" if not math.isfinite(worst.margin) else f"{worst.margin:.4g}"
+        verdict = ("pass" if worst.passed else "FAIL") + (" (stretch)" if row.stretch else "")
+        note = "" if worst.passed else f"  {worst.reason}"
+        lines.append((row.name, _limit(row), _value(worst.value), worst.condition or "", margin, spread,
+                      verdict + note))
+        if not worst.passed and not row.stretch:
+            passed = False
+
+    print(_table(("row", "limit", "worst", "where", "margin", "samples", "result"), lines))
+    print()
+    print(_table(("bench", "cpu_s"), [(bench, f"{seconds:.2f}") for bench, seconds in cpu.items()]))
+    if failures:
+        passed = False
+        print()
+        print(_table(("failed run", "sample", "reason", "log"),
+                     [(failure.bench, failure.condition, failure.reason, _shown(failure.log)) for failure in failures]))
+    return 0 if passed else 1
+
+
 def positive(text):
     value = int(text)
     if value < 1:
@@ -216,6 +267,14 @@ def main(argv=None):
     netlist.add_argument("--point", required=True)
     netlist.add_argument("-o", "--output", required=True)
     netlist.set_defaults(handler=netlist_command)
+
+    sampled = commands.add_parser("mc", help="mismatch samples of the rows that ask for them")
+    sampled.add_argument("spec")
+    sampled.add_argument("--point", required=True)
+    sampled.add_argument("--samples", type=positive, default=30, help="samples per corner, seeds 1 to N (default 30)")
+    sampled.add_argument("--jobs", type=positive, default=None, help="worker processes (default: the batch size, "
+                         "at most the number of cores)")
+    sampled.set_defaults(handler=mc_command)
 
     args = parser.parse_args(argv)
     try:

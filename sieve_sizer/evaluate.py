@@ -14,10 +14,12 @@ class Condition:
     corner: str
     vdd: float | None = None
     temp: float | None = None
+    seed: int | None = None
 
     @property
     def name(self):
-        return condition_name(self.corner, self.vdd, self.temp)
+        text = condition_name(self.corner, self.vdd, self.temp)
+        return text if self.seed is None else f"{text} seed={self.seed}"
 
     @property
     def slug(self):
@@ -115,7 +117,7 @@ def _run(task):
     netlist.write_text(task["netlist"])
     condition = task["condition"]
     text = ngspice.header(task["corner"], task["devices"], task["libraries"], task["root"],
-                          vdd=condition.vdd, temp=condition.temp, bench=task["bench"])
+                          vdd=condition.vdd, temp=condition.temp, bench=task["bench"], seed=condition.seed)
     text = ngspice.compose(text, netlist, task["deck"], steps=task["steps"])
     result = ngspice.run_deck(text, folder, task["devices"], expected=task["expected"])
     return task["candidate"], task["bench"], condition, result

@@ -93,7 +93,7 @@ def _checked_devices(devices):
     return devices
 
 
-def header(corner, devices, libraries, root, vdd=None, temp=None, bench=None):
+def header(corner, devices, libraries, root, vdd=None, temp=None, bench=None, seed=None):
     devices = _checked_devices(devices)
     name = _field(corner, "name")
     process = _field(corner, "process", "tt")
@@ -116,15 +116,24 @@ def header(corner, devices, libraries, root, vdd=None, temp=None, bench=None):
     if "mos" in devices:
         described.append(f"mos {process}")
     described += [f"{number(vdd)} V", f"{number(temp)} C"]
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise ValueError(f"mismatch seed must be a count from 1, got {seed!r}")
+        described.append(f"mismatch seed {seed}")
     lines = [f"* {bench or 'run'} at {name}: {', '.join(described)}"]
 
+    # a mismatch sample takes the kit's mismatch sections, whose instance parameters draw
+    # from the seed
     models = models_folder()
+    ending = "" if seed is None else "_mismatch"
     for family, library in CORNER_LIBRARIES:
         if family in devices:
-            lines.append(f".lib {models / library} {family}_{sections[family]}")
+            lines.append(f".lib {models / library} {family}_{sections[family]}{ending}")
     if "mos" in devices:
-        lines.append(f".lib {models / 'cornerMOSlv.lib'} mos_{process}")
+        lines.append(f".lib {models / 'cornerMOSlv.lib'} mos_{process}{ending}")
 
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {number(temp)}")
     lines.append(f".param vdd={number(vdd)}")
     for key, value in params.items():

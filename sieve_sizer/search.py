@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from sieve_sizer import evaluate, ngspice, sieve
+from sieve_sizer import evaluate, mismatch, ngspice, sieve
 from sieve_sizer.spec import row_table
 from sieve_sizer.worst import Row, worst_case
 
@@ -14,6 +14,7 @@ class Candidate:
     left: str | None = None
     outcome: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
+    samples: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     runs: int = 0
     cpu: float = 0.0
@@ -78,13 +79,14 @@ def objective_value(spec, results):
 
 
 def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, progress=None,
-              steps=ngspice.STEP_LIMIT):
+              steps=ngspice.STEP_LIMIT, mismatch_stage=False):
     """Every point through the sieve's stages in order, each stage run only on the points that passed the last.
 
     The rows are judged with the specification's sizing margins unless margins is False. A
-    mismatch stage is never run here. Returns one Candidate per point, in order.
+    mismatch stage runs only when mismatch_stage is true, on the points marked as candidates for
+    the result. Returns one Candidate per point, in order.
     """
-    stages = stages_of(spec, last=last, margins=spec.margins if margins else None)
+    stages = stages_of(spec, mismatch=mismatch_stage, last=last, margins=spec.margins if margins else None)
     scoring = [(stage.name, rows) for stage, rows in stages]
     candidates = [Candidate(dict(point)) for point in points]
     alive = list(range(len(points)))
@@ -95,8 +97,11 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
             break
 
         # every point still in the sieve has made the same runs, so a run of an earlier stage is not repeated
-        planned = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
-                                conditions=stage.conditions)
+        if stage.samples:
+            planned = mismatch.plan(spec, rows, stage.samples, stage.corners)
+        else:
+            planned = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
+                                    conditions=stage.conditions)
         runs = [run for run in planned if run not in done]
         done.update(runs)
         conditions = {condition.name for _bench, condition in planned}
@@ -107,8 +112,9 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
             candidate = candidates[index]
             candidate.runs += evaluation.runs
             candidate.cpu += sum(evaluation.cpu.values())
+            kept = candidate.samples if stage.samples else candidate.results
             for key, figures in evaluation.results.items():
-                candidate.results.setdefault(key, {}).update(figures)
+                kept.setdefault(key, {}).update(figures)
             if evaluation.failed:
                 candidate.outcome[stage.name] = None
                 candidate.failures += evaluation.failures
@@ -116,8 +122,12 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
                     candidate.failures.append(evaluate.Failure("", "", evaluation.failure, None))
                 candidate.left = stage.name
                 continue
-            worsts = worst_case(rows, {key: figures for key, figures in candidate.results.items()
-                                       if key in conditions})
+            if stage.samples:
+                grouped = mismatch.groups(rows, candidate.samples, stage.samples, stage.corners)
+                worsts = [mismatch.judge(row, grouped[row.name]) for row in rows]
+            else:
+                worsts = worst_case(rows, {key: figures for key, figures in candidate.results.items()
+                                           if key in conditions})
             candidate.outcome[stage.name] = worsts
             if all(worst.passed for worst in worsts if not worst.row.stretch):
                 survivors.append(index)

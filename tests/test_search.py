@@ -105,3 +105,19 @@ def test_point_inside_the_limit_but_not_the_margin_leaves(tree):
     held = search.run_sieve(spec, points, jobs=2, folder=tree / "runs")[0]
     assert held.left == "small_signal" and not held.feasible
     assert search.run_sieve(spec, points, jobs=2, folder=tree / "runs", margins=False)[0].feasible
+
+
+def test_mismatch_stage_runs_only_when_asked(tree):
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    path.write_text(path.read_text().replace("[objective]", '[[stage]]\nname = "mismatch"\nbenches = ["op"]\n'
+                                             'corners = ["tt"]\nsamples = 5\nrows = ["idd_mc"]\n\n[objective]'))
+    spec, points = tiny(tree, "run_tiny_pass.toml")
+    plain = search.run_sieve(spec, points, jobs=2, folder=tree / "runs")[0]
+    assert "mismatch" not in plain.outcome and not plain.samples
+
+    sampled = search.run_sieve(spec, points, jobs=2, folder=tree / "runs", mismatch_stage=True)[0]
+    (spread,) = sampled.outcome["mismatch"]
+    assert spread.row.name == "idd_mc" and spread.condition == "tt, 5 samples, sigma/mean"
+    assert sorted(sampled.samples) == [f"tt seed={seed}" for seed in range(1, 6)]
+    assert sampled.runs == plain.runs + 5
+    assert sampled.objective == plain.objective
