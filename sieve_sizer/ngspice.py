@@ -28,15 +28,16 @@ VALUE = re.compile(rf"^\s*({NUMBER})((?:\s+\w+=\s*{NUMBER})*)\s*$", re.IGNORECAS
 # ngspice 45 reports a failed operating point or time step with these, and may still go on to
 # print figures from a fallback solution or from the last good step
 NO_CONVERGENCE = re.compile(
-    r"timestep too small|singular matrix|source stepping failed|transient op failed"
+    r"timestep too small|source stepping failed|transient op failed"
     r"|operating point could not be simulated|dc solution failed|no convergence|iteration limit reached"
     r"|simulation\(s\) aborted",
     re.IGNORECASE)
 
-# a failed gmin stepping counts only when no later stepping method completes. The transient
-# operating point after a failed source stepping is not taken, because ngspice 45 reports it as
-# finished successfully even for a singular circuit.
-STEPPING_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
+# a failed gmin stepping, or a singular matrix met by the first Newton iteration of an operating
+# point, counts only when no later stepping method completes. The transient operating point
+# after a failed source stepping is not taken, because ngspice 45 reports it as finished
+# successfully even for a singular circuit.
+STEPPING_FAILED = re.compile(r"gmin stepping failed|singular matrix", re.IGNORECASE)
 STEPPING_COMPLETED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 STEP_BOUND = re.compile(r"condition met: stop\s+after", re.IGNORECASE)
 ERROR = re.compile(
@@ -209,8 +210,9 @@ def classify(text, returncode):
             return "step limit reached"
     pending = None
     for line in text.splitlines():
+        # an unresolved earlier warning names the node or method that failed first
         if NO_CONVERGENCE.search(line):
-            return f"no convergence: {line.strip()}"
+            return f"no convergence: {line.strip()}" + (f" (first: {pending})" if pending else "")
         if STEPPING_FAILED.search(line):
             pending = pending or line.strip()
         elif STEPPING_COMPLETED.search(line):

@@ -237,10 +237,15 @@ def test_modelname_and_osdi_messages_are_errors():
      "Note: Starting source stepping\nNote: Source stepping completed\n", None),
     ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
      "Warning: source stepping failed\nNote: Transient op finished successfully\n",
-     "no convergence: Warning: source stepping failed"),
+     "no convergence: Warning: source stepping failed (first: Warning: Dynamic gmin stepping failed)"),
     ("Warning: Dynamic gmin stepping failed\nvalue = 1\n", "no convergence: Warning: Dynamic gmin stepping failed"),
     ("Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n",
      "no convergence: Warning: Dynamic gmin stepping failed"),
+    ("Warning: singular matrix:  check node fb\nNote: Starting dynamic gmin stepping\n"
+     "Note: Dynamic gmin stepping completed\nvalue = 1\n", None),
+    ("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node fb\nvalue = 1\n",
+     "no convergence: Warning: singular matrix:  check node fb"),
+    ("Warning: singular matrix:  check node fb\nvalue = 1\n", "no convergence: Warning: singular matrix:  check node fb"),
 ])
 def test_gmin_stepping_that_a_later_method_completes(text, failure):
     assert ngspice.classify(text, 0) == failure
