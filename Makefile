@@ -5,8 +5,11 @@ SPIRAL ?=
 MESH ?=
 POINT ?= blocks/lna20/start.toml
 SAMPLES ?= 300
+DRIVER ?= tpe
+BUDGET ?= 3000
+SEED ?= 1
 
-.PHONY: all setup spirals lna20 check mc model fit signoff test em clean
+.PHONY: all setup spirals lna20 check mc size model fit signoff test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -46,6 +49,11 @@ check: $(SETUP)
 # mismatch samples of POINT for the rows that ask for them, seeds 1 to SAMPLES
 mc: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli mc blocks/lna20/lna20.toml --point $(POINT) --samples $(SAMPLES)
+
+# lna20 sized through the whole sieve from POINT, written to blocks/lna20/sized.toml
+size: $(SETUP)
+	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) --budget $(BUDGET) --seed $(SEED) \
+		--start $(POINT)
 
 signoff: spirals lna20
 	signoff run signoff/spirals.toml

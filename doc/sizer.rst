@@ -253,6 +253,8 @@ Commands
      - write the rendered plain netlist
    * - ``sieve-sizer mc SPEC --point POINT [--samples N] [--jobs N]``
      - simulate mismatch samples of the rows that ask for them and print their worst values
+   * - ``sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S``
+     - size the block and write the best candidate to ``sized.toml`` beside the specification
 
 ``check`` runs every bench at every corner, and the bench of every row with an ``at`` table at every combination of its supply and temperature values at each corner. The number of workers is ``--jobs``, by default the batch size or the number of cores, whichever is smaller. While runs are under way a progress line (``runs 37/108``) is written to standard error.
 
@@ -290,3 +292,54 @@ Sieve
 The sieve runs a batch of points through the stages of the specification file in order. Each stage runs its benches only on the points that met every binding row of the stages before it, and a run that an earlier stage made is not repeated. The rows are judged against limits moved inward by the sizing margins of ``[margins]``, which steer the search and never change a limit. A candidate's score is 0 when every binding row of every stage run is met. Otherwise it is the sum, over the binding rows of the stage it left at, of each shortfall s divided by the absolute value of its limit and saturated as s/(1+s), plus a penalty for every later stage of one more than the number of rows it decides. A failed run scores the sum of these penalties from its own stage on, the stage's ceiling. So a candidate that left later always scores less, and the score is always finite. Stretch rows are carried and never decide a stage. The objective is the worst value of the ``[objective]`` row over the conditions that the row is judged at, and it is compared only among points that score 0. The mismatch stage runs only on points that a driver marks as candidates for the result.
 
 lna20 has no margin on mu, because mu tends to 1 at the low end of the sp bench's sweep for any input behind a series MIM.
+
+Sizing
+------
+
+``size`` runs candidates through the sieve in batches of the specification's batch size. Each stage is run only on the candidates that met every binding row of the stage before it, with the sizing margins. The last stage is set by ``--last`` (``corners`` stops lna20 after stage 3), and a mismatch stage is never run. A candidate's score is 0 when every binding row of the stages run is met, and its objective is the worst value of the ``[objective]`` row over the conditions run. Candidates are ordered by score, then by objective, so a candidate whose only miss is a stretch row ranks above every candidate that misses a binding row.
+
+Every candidate is snapped to the grid of its variables, and a log-scale variable is searched on the logarithm of its value. The results do not depend on ``--jobs``, so a seed gives the same candidates on any number of workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--driver``
+     - ``tpe`` (default), ``nsga2`` or ``polish``
+   * - ``--budget``
+     - candidates to run, exactly (``polish`` may stop earlier when it converges)
+   * - ``--seed``
+     - seed of the driver, 1 by default
+   * - ``--last``
+     - last stage of the sieve, every stage but mismatch by default
+   * - ``--runs``
+     - bound on the ngspice runs of the command; a batch is not started when its candidates could pass it
+   * - ``--jobs``
+     - worker processes, as for ``check``
+   * - ``--start``
+     - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``
+   * - ``--storage``
+     - the Optuna storage URL of the ``tpe`` study
+   * - ``-o``
+     - the output file
+
+The bound on runs counts every run that a candidate would make if it passed every stage up to ``--last`` (99 runs for lna20 to stage 3), so a batch of 8 is started only while 792 runs remain under the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Search
+   * - ``tpe``
+     - Optuna's TPE sampler on one objective. A candidate that meets every binding row is given its objective, and any other candidate 10^6 plus its score, with the score set as the trial's constraint.
+   * - ``nsga2``
+     - pymoo's NSGA-II on the ``front`` rows of ``[objective]`` (noise figure and supply current for lna20), each the worst value over the conditions run, with the score as an inequality constraint. The population is the batch size unless a multiple is given. The non-dominated front of the candidates that meet every binding row is kept.
+   * - ``polish``
+     - SciPy's Nelder-Mead on the unit cube of the variables from the start point, on the same scalar as ``tpe``. The first simplex has an edge of 2.5 to 5 % of each range, with signs and lengths drawn from the seed.
+
+``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
+
+The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
+
+``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. ``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.

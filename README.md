@@ -32,6 +32,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `spirals` | draws the test cell (`build/gds`), writes its schematics (`blocks/spirals`), runs the own layout rule, extracts `spirals_core` with `signoff extract` and composes `build/pex/spirals.spice` |
 | `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/start.toml`) |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
+| `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml` |
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
