@@ -172,9 +172,10 @@ def _thawed(spec, last, attributes):
             Worst(rows[stage][name], number, condition, math.nan if margin is None else margin, passed, reason)
             for name, number, condition, margin, passed, reason in worsts]
     objective = attributes["objective"]
-    return search.Candidate(dict(attributes["point"]), attributes["score"],
-                            math.inf if objective is None else objective, attributes["left"], outcome,
-                            attributes["results"], [], attributes["runs"], attributes["cpu"])
+    return search.Candidate(dict(attributes["point"]), score=attributes["score"],
+                            objective=math.inf if objective is None else objective, left=attributes["left"],
+                            outcome=outcome, results=attributes["results"], runs=attributes["runs"],
+                            cpu=attributes["cpu"])
 
 
 def _suggest(trial, space):
