@@ -18,6 +18,8 @@ class Candidate:
     failures: list = field(default_factory=list)
     runs: int = 0
     cpu: float = 0.0
+    stage_runs: dict = field(default_factory=dict)
+    stage_cpu: dict = field(default_factory=dict)
 
     @property
     def feasible(self):
@@ -112,6 +114,8 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
             candidate = candidates[index]
             candidate.runs += evaluation.runs
             candidate.cpu += sum(evaluation.cpu.values())
+            candidate.stage_runs[stage.name] = evaluation.runs
+            candidate.stage_cpu[stage.name] = sum(evaluation.cpu.values())
             kept = candidate.samples if stage.samples else candidate.results
             for key, figures in evaluation.results.items():
                 kept.setdefault(key, {}).update(figures)

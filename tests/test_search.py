@@ -121,3 +121,11 @@ def test_mismatch_stage_runs_only_when_asked(tree):
     assert sorted(sampled.samples) == [f"tt seed={seed}" for seed in range(1, 6)]
     assert sampled.runs == plain.runs + 5
     assert sampled.objective == plain.objective
+
+
+def test_runs_and_cpu_of_each_stage(tree):
+    spec, points = tiny(tree, "run_tiny_pass.toml", "run_tiny_fail.toml")
+    passing, failing = search.run_sieve(spec, points, jobs=2, folder=tree / "runs")
+    assert list(passing.stage_runs) == ["bias", "small_signal"] and list(failing.stage_runs) == ["bias"]
+    assert sum(passing.stage_runs.values()) == passing.runs
+    assert math.isclose(sum(passing.stage_cpu.values()), passing.cpu) and all(passing.stage_cpu.values())
