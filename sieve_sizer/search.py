@@ -143,3 +143,36 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
         candidate.score = sieve.score(scoring, candidate.outcome)
         candidate.objective = objective_value(spec, candidate.results) if candidate.feasible else math.inf
     return candidates
+
+
+def run_mismatch(spec, candidate, jobs=None, folder=None, margins=True, progress=None):
+    """The mismatch stages on a candidate that met every other stage, updating its outcome and score."""
+    stages = stages_of(spec, mismatch=True, margins=spec.margins if margins else None)
+    scoring = [(stage.name, rows) for stage, rows in stages]
+    if not candidate.feasible:
+        raise ValueError("only a candidate that meets every binding row goes to the mismatch stage")
+    for stage, rows in stages:
+        if not stage.samples:
+            continue
+        runs = mismatch.plan(spec, rows, stage.samples, stage.corners)
+        evaluation = evaluate.evaluate(spec, candidate.point, runs, jobs=jobs, folder=folder, progress=progress)
+        candidate.runs += evaluation.runs
+        candidate.cpu += sum(evaluation.cpu.values())
+        candidate.stage_runs[stage.name] = evaluation.runs
+        candidate.stage_cpu[stage.name] = sum(evaluation.cpu.values())
+        for key, figures in evaluation.results.items():
+            candidate.samples.setdefault(key, {}).update(figures)
+        if evaluation.failed:
+            candidate.outcome[stage.name] = None
+            candidate.failures += evaluation.failures
+            candidate.left = stage.name
+            break
+        grouped = mismatch.groups(rows, candidate.samples, stage.samples, stage.corners)
+        candidate.outcome[stage.name] = [mismatch.judge(row, grouped[row.name]) for row in rows]
+        if not all(worst.passed for worst in candidate.outcome[stage.name] if not worst.row.stretch):
+            candidate.left = stage.name
+            break
+    candidate.score = sieve.score(scoring, candidate.outcome)
+    if not candidate.feasible:
+        candidate.objective = math.inf
+    return candidate

@@ -308,3 +308,30 @@ def test_size_refuses_storage_for_other_drivers(tree, capsys):
     spec = tiny(tree)
     code = cli.main(["size", str(spec.path), "--driver", "nsga2", "--budget", "2", "--storage", "sqlite:///x.db"])
     assert code == 2 and "tpe driver only" in capsys.readouterr().err
+
+
+def test_size_runs_the_mismatch_stage_on_the_best_feasible_candidate(tree, capsys):
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    path.write_text(path.read_text().replace("[objective]", '[[stage]]\nname = "mismatch"\nbenches = ["op"]\n'
+                                             'corners = ["tt"]\nsamples = 4\nrows = ["idd_mc"]\n\n[objective]'))
+    spec = tiny(tree)
+    code = cli.main(["size", str(spec.path), "--driver", "tpe", "--budget", "4", "--seed", "1", "--jobs", "2",
+                     "--storage", f"sqlite:///{tree / 'mc.db'}", "--start",
+                     str(tree / "tests" / "cases" / "run_tiny_pass.toml")])
+    lines = (tree / "tests" / "cases" / "sized.toml").read_text().splitlines()
+    assert "# mismatch stage on feasible candidate 1 in rank order: held" in lines
+    assert any(line.startswith("# idd_mc ") and "4 samples, sigma/mean" in line for line in lines)
+    assert any("stages bias, small_signal, mismatch" in line for line in lines)
+    assert code == 0
+
+
+def test_size_without_the_whole_sieve_runs_no_mismatch(tree, capsys):
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    path.write_text(path.read_text().replace("[objective]", '[[stage]]\nname = "mismatch"\nbenches = ["op"]\n'
+                                             'corners = ["tt"]\nsamples = 4\nrows = ["idd_mc"]\n\n[objective]'))
+    spec = tiny(tree)
+    cli.main(["size", str(spec.path), "--driver", "tpe", "--budget", "2", "--seed", "1", "--jobs", "2", "--last",
+              "small_signal", "--storage", f"sqlite:///{tree / 'mc.db'}", "--start",
+              str(tree / "tests" / "cases" / "run_tiny_pass.toml")])
+    text = (tree / "tests" / "cases" / "sized.toml").read_text()
+    assert "mismatch stage" not in text and "idd_mc" not in text

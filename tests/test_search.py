@@ -129,3 +129,18 @@ def test_runs_and_cpu_of_each_stage(tree):
     assert list(passing.stage_runs) == ["bias", "small_signal"] and list(failing.stage_runs) == ["bias"]
     assert sum(passing.stage_runs.values()) == passing.runs
     assert math.isclose(sum(passing.stage_cpu.values()), passing.cpu) and all(passing.stage_cpu.values())
+
+
+def test_mismatch_stage_on_a_finished_candidate(tree):
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    path.write_text(path.read_text().replace("[objective]", '[[stage]]\nname = "mismatch"\nbenches = ["op"]\n'
+                                             'corners = ["tt"]\nsamples = 4\nrows = ["idd_mc"]\n\n[objective]'))
+    spec, points = tiny(tree, "run_tiny_pass.toml", "run_tiny_fail.toml")
+    passing, failing = search.run_sieve(spec, points, jobs=2, folder=tree / "runs")
+    runs = passing.runs
+    search.run_mismatch(spec, passing, jobs=2, folder=tree / "runs")
+    assert passing.outcome["mismatch"][0].condition == "tt, 4 samples, sigma/mean"
+    assert passing.runs == runs + 4 and passing.stage_runs["mismatch"] == 4
+    assert passing.feasible
+    with pytest.raises(ValueError, match="meets every binding row"):
+        search.run_mismatch(spec, failing, jobs=2, folder=tree / "runs")
