@@ -29,7 +29,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - Only binding rows decide a stage. Stretch rows are measured and carried, and the objective ranks feasible candidates only.
      - Sizer test. A candidate over the idd stretch limit that meets every binding row must reach stage 5 and rank above every infeasible one.
-     - Scoring fixed. tests/test_sieve.py: test_stretch_idd_ranks_above_every_miss. Reaching stage 5 needs the drivers (release:sizer-drivers)
+     - Fixed. tests/test_sieve.py: test_stretch_idd_ranks_above_every_miss, and tests/test_drivers.py: test_idd_over_its_stretch_limit_ranks_above_every_miss for the drivers' ordering. The mismatch stage runs on the feasible candidates of a full sizing run in rank order (test_size_runs_the_mismatch_stage_on_the_best_feasible_candidate)
    * - 3
      - The sizer's header loaded no compiled models. Every rppd (r3_cmc) failed with "Unable to find definition of model" and the spiral library's rsh_tm2 was undefined, so every candidate would have been a failed run.
      - serious
@@ -71,7 +71,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - minor
      - The shortfall s is normalized by the limit's absolute value and saturated as s/(1+s). The stage penalty is one more than the number of rows a stage decides, and a failed run scores its stage's ceiling.
      - Sizer tests with a candidate at each stage boundary, the s11 row (a negative limit) just past its limit, and a failed run.
-     - Not built yet (release:sizer-drivers)
+     - Fixed. tests/test_sieve.py: test_stage_boundary, test_negative_limit_just_past, test_failed_run_scores_ceiling, and tests/test_search.py: test_failed_run_scores_the_ceiling_of_its_stage
    * - 10
      - The spiral model scaled both top metals by 3500 ppm/K, which is the Metal2 to Metal5 value. TopMetal2 has 3800 ppm/K and TopMetal1 3700 ppm/K (process specification, section 2.13).
      - minor
@@ -83,7 +83,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - minor
      - cornerMOSlv is loaded only for blocks that declare MOS devices.
      - The sizer's benchmark of CPU time per stage.
-     - Fixed. tests/test_ngspice.py: test_mos_models_only_when_declared. ``sieve-sizer check`` prints the CPU of each stage. The benchmark comes with the drivers (release:sizer-drivers)
+     - Fixed for cornerMOSlv. tests/test_ngspice.py: test_mos_models_only_when_declared. ``perf/sizing.py`` prints the CPU of each stage. Stages 1 to 3 still cost about 10 s of CPU for a candidate that reaches stage 3 (27 op runs in stage 1 and 72 more runs in stage 3), because the vce row alone asks for 81 op runs, so the 2 s budget is not met
    * - 12
      - Spirals one diameter apart cannot fit six spirals and their markers in the 250000 um² area goal (one row is 1319 by 197 um).
      - minor
@@ -209,9 +209,9 @@ Findings after the first landing
    * - R4
      - mu of lna20 tends to 1 at the low end of the sp bench's sweep, because the series MIM at the input makes the port nearly lossless there. At the starting point and tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz (sp bench at tt, run by hand with the mu vector printed). The row holds, but only as long as the input keeps some loss, and the sizing margin of 0.05 on mu cannot be met below about 6 GHz by any point.
      - serious
-     - None yet. The drivers must not aim at the mu margin below the frequency where a DC-blocked input allows it, and the limit stays as written.
+     - The specification file gives mu no sizing margin, and the limit stays as written.
      - ``sieve-sizer check`` prints mu_min at every corner.
-     - Open (release:sizer-drivers)
+     - Fixed in the sizing margins. The row's own margin at extraction still rests on the input's loss
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 
