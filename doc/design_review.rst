@@ -213,6 +213,13 @@ Findings after the first landing
      - ``sieve-sizer check`` prints mu_min at every corner.
      - Fixed in the sizing margins. The row's own margin at extraction still rests on the input's loss
 
+   * - R5
+     - The input compression point of lna20 is set by its bias feeds and by the supply impedance, not by the output swing alone. At hw_rb_cb the p1db bench read -26.1 dBm with the mirror feed resistor rf_ohm at 1 kohm, -24.1 dBm at 500 ohm and -28.0 dBm at 2 kohm (the point of blocks/lna20/retuned.toml with rfb_ohm 1100, cfb_ff 1000, l3_ph 51, rl2_ohm 16 and cbe1_ff 61, one run of the bench at that corner each). The rectified base current under drive drops across the feed and starves the input devices. The end behind 0.5 ohm and 250 pH of supply lead is 2 to 3 dB worse than the direct end at every frequency. A smaller feed costs noise figure (3.71 dB at slow_hot with 500 ohm against 3.22 dB, from the noise bench at the nine corners), because the feed shunts the input.
+     - serious
+     - None yet. A base bias held by an emitter follower, so that the feed's resistance can fall without loading the input, and a stiffer supply bypass are the next changes of the template.
+     - The p1db bench at every corner (``sieve-sizer check``).
+     - Open (lna20:spec:ip1db/schematic, release:lna20-sized)
+
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 
 A fault or case that the design does not catch stays listed here as a miss with its numbers. The design is never reshaped to catch it.

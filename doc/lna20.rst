@@ -217,3 +217,66 @@ The starting point misses three binding rows. The least gain is 17.6 dB at slow_
 mu is smallest at the low end of the sp sweep, where the series MIM at the input leaves the port nearly lossless. At tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz, so the row holds with a margin that only the input's loss sets.
 
 The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for the bias stage (27 op runs), 0.17 s for the match stage (1 sp run), 8.00 s for the corners stage (99 runs) and 423.4 s for the compression stage (9 p1db runs of 26.6 to 65.7 s each, the longest at fast_cold). The mismatch stage is not run by ``check``. On 2 cores, ``signoff run signoff/lna20.toml`` took 265 s.
+
+Sizing so far
+-------------
+
+No point of lna20 meets every binding row yet. The runs below were made with the drivers of ``sieve-sizer size`` and the benchmark ``perf/sizing.py`` at commits 7670b68 to 00135d2, whose sieve and drivers are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``sieve-sizer size blocks/lna20/lna20.toml --driver tpe --budget 600 --seed 1 --last corners --start blocks/lna20/start.toml``
+     - 600 candidates and 16584 ngspice runs. 206 candidates left at stage 1 (vce), 393 at stage 2 (the tt match) and 1 (the start point) at stage 3. None scored better than the start point.
+   * - ``perf/sizing.py --seeds 5 --budget 64 --jobs 6``
+     - For both tpe and random search at every seed, no candidate met every binding row of stages 1 to 3 within 64 candidates. Stage 1 cost 2.11 s of CPU a candidate, stage 2 0.25 to 0.31 s and stage 3 7.39 s.
+   * - ``sieve-sizer size blocks/lna20/lna20.toml --driver polish --budget 150 --seed 1 --last corners --start blocks/lna20/retuned.toml -o blocks/lna20/stage3.toml``
+     - 150 candidates and 12006 runs. The result meets every binding row of stages 1 to 3 with the sizing margins, at a supply current of 12.1 mA.
+
+The driver search over all 37 variables fails mostly at the first two stages, because a random point of the whole range rarely meets the vce row and the match at once. The point ``blocks/lna20/retuned.toml`` was therefore moved by hand from the starting point along the sensitivities of each row at the nine corners (cbe1_ff 55, l2_ph 80, rl1_ohm 19, q3_nx 8, l5_ph 240, l6_ph 300 and c4_ff 460), which raised the least gain from 17.6 to 21.1 dB at the cost of S22, and ``polish`` then brought S22 inside the margin.
+
+``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/stage3.toml`` at commit 76ba202 gives the table below. Every row but ip1db passes, and ip1db is 6.8 dB short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - gain
+     - at least 20 dB
+     - 20.69 dB
+     - slow_hot
+   * - nf
+     - at most 4 dB
+     - 3.14 dB
+     - slow_hot
+   * - ip1db
+     - at least -20 dBm
+     - -26.79 dBm
+     - hw_rb_cb
+   * - s11
+     - at most -10 dB
+     - -13.59 dB
+     - slow_hot
+   * - s22
+     - at most -10 dB
+     - -11.09 dB
+     - fast_cold
+   * - mu
+     - at least 1
+     - 1.000
+     - fast_cold
+   * - vce
+     - at most 1.4 V
+     - 1.343 V
+     - hw_rb_cw, 2.625 V, -40 C
+   * - idd (stretch)
+     - at most 6 mA
+     - 12.1 mA
+     - hb_rb_cw
+
+The compression point is lowest at the slow-device corners (-26.8 dBm at hw_rb_cb against -20.4 dBm at hb_rw_cw), and the gain still spans 20.7 dB (slow_hot) to 31.3 dB (fast_cold). The design review (R5) traces the compression to the mirror feeds and the supply impedance.

@@ -342,4 +342,57 @@ The bound on runs counts every run that a candidate would make if it passed ever
 
 The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
 
+When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
+
 ``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. ``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
+
+Benchmark
+---------
+
+``perf/sizing.py`` runs tpe and random search from the same start point with the same budget over several seeds, and prints the ngspice runs up to the first candidate that meets every binding row of the stages run, with the CPU of each stage. It is not run in CI. ``perf/sizing.py --seeds 5 --budget 64 --jobs 6`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 00135d2 gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tpe runs (CPU s)
+     - random runs (CPU s)
+     - Best score, both
+   * - 1
+     - 1730 (153.7)
+     - 1697 (148.9)
+     - 0.2453 (the start point)
+   * - 2
+     - 1698 (151.0)
+     - 1642 (144.1)
+     - 0.2453
+   * - 3
+     - 1754 (156.0)
+     - 1720 (141.3)
+     - 0.2453
+   * - 4
+     - 1645 (126.9)
+     - 1616 (125.3)
+     - 0.2453
+   * - 5
+     - 1787 (138.8)
+     - 1721 (157.5)
+     - 0.2453
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Candidates run (tpe, random)
+     - CPU s a candidate
+   * - bias
+     - 320, 320
+     - 2.11
+   * - match
+     - 51, 22
+     - 0.25 (tpe), 0.31 (random)
+   * - corners
+     - 5, 5
+     - 7.39
+
+tpe passed stage 1 more often than random search (51 against 22 of 320 candidates), but no candidate of either passed stage 2 other than the start point.
