@@ -207,7 +207,7 @@ Findings after the first landing
      - Open
 
    * - R4
-     - mu of lna20 tends to 1 at the low end of the sp bench's sweep, because the series MIM at the input makes the port nearly lossless there. At the starting point and tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz (sp bench at tt, run by hand with the mu vector printed). The row holds, but only as long as the input keeps some loss, and the sizing margin of 0.05 on mu cannot be met below about 6 GHz by any point.
+     - mu of lna20 tends to 1 at the low end of the sp bench's sweep, because the series MIM at the input makes the port nearly lossless there. At the starting point and tt, mu - 1 is 9.4e-8 at 10 MHz and grows tenfold per decade to 0.097 at 10 GHz (a copy of the sp bench at tt that also prints the mu vector, not kept). The row holds, but only as long as the input keeps some loss, and the sizing margin of 0.05 on mu cannot be met below about 6 GHz by any point.
      - serious
      - The specification file gives mu no sizing margin, and the limit stays as written.
      - ``sieve-sizer check`` prints mu_min at every corner.

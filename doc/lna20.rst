@@ -235,7 +235,7 @@ No point of lna20 meets every binding row yet. The runs below were made with the
    * - ``sieve-sizer size blocks/lna20/lna20.toml --driver polish --budget 150 --seed 1 --last corners --start blocks/lna20/retuned.toml -o blocks/lna20/stage3.toml``
      - 150 candidates and 12006 runs. The result meets every binding row of stages 1 to 3 with the sizing margins, at a supply current of 12.1 mA.
 
-The driver search over all 37 variables fails mostly at the first two stages, because a random point of the whole range rarely meets the vce row and the match at once. The point ``blocks/lna20/retuned.toml`` was therefore moved by hand from the starting point along the sensitivities of each row at the nine corners (cbe1_ff 55, l2_ph 80, rl1_ohm 19, q3_nx 8, l5_ph 240, l6_ph 300 and c4_ff 460), which raised the least gain from 17.6 to 21.1 dB at the cost of S22, and ``polish`` then brought S22 inside the margin.
+The driver search over all 37 variables fails mostly at the first two stages, because a random point of the whole range rarely meets the vce row and the match at once. The point ``blocks/lna20/retuned.toml`` was therefore moved from the starting point along the sensitivities of each row at the nine corners (cbe1_ff 55, l2_ph 80, rl1_ohm 19, q3_nx 8, l5_ph 240, l6_ph 300 and c4_ff 460). The sensitivities came from steps of each variable by a factor of 1.3 up and down with the op, sp and noise benches, run by a script that was not kept. The move raised the least gain from 17.6 to 21.1 dB at the cost of S22, and ``polish`` then brought S22 inside the margin.
 
 ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/stage3.toml`` at commit 76ba202 gives the table below. Every row but ip1db passes, and ip1db is 6.8 dB short.
 
