@@ -216,7 +216,7 @@ Findings after the first landing
    * - R5
      - The input compression point of lna20 is set by its bias feeds and by the supply impedance, not by the output swing alone. At hw_rb_cb the p1db bench read -26.1 dBm with the mirror feed resistor rf_ohm at 1 kohm, -24.1 dBm at 500 ohm and -28.0 dBm at 2 kohm (the point of blocks/lna20/retuned.toml with rfb_ohm 1100, cfb_ff 1000, l3_ph 51, rl2_ohm 16 and cbe1_ff 61, one run of the bench at that corner each). The rectified base current under drive drops across the feed and starves the input devices. The end behind 0.5 ohm and 250 pH of supply lead is 2 to 3 dB worse than the direct end at every frequency. A smaller feed costs noise figure (3.71 dB at slow_hot with 500 ohm against 3.22 dB, from the noise bench at the nine corners), because the feed shunts the input.
      - serious
-     - None yet. A base bias held by an emitter follower, so that the feed's resistance can fall without loading the input, and a stiffer supply bypass are the next changes of the template.
+     - In part. A larger supply bypass and more current in the second stage bring every corner but fast_cold to within 1.9 dB of the limit (lna20 datasheet, Sizing so far). A base bias held by an emitter follower, so that the feed's resistance can fall without loading the input, and a smaller gain spread over the corners are the next changes of the template.
      - The p1db bench at every corner (``sieve-sizer check``).
      - Open (lna20:spec:ip1db/schematic, release:lna20-sized)
 

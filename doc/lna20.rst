@@ -280,3 +280,51 @@ The driver search over all 37 variables fails mostly at the first two stages, be
      - hb_rb_cw
 
 The compression point is lowest at the slow-device corners (-26.8 dBm at hw_rb_cb against -20.4 dBm at hb_rw_cw), and the gain still spans 20.7 dB (slow_hot) to 31.3 dB (fast_cold). The design review (R5) traces the compression to the mirror feeds and the supply impedance.
+
+The compression was then followed at the p1db bench's worst corners with small grids of two to three variables at a time, each point run with the op, sp and noise benches at the nine corners and the p1db bench at one or two corners, by a script that was not kept. A larger supply bypass (crf_ff 5000) took the end behind the supply lead from 3.3 dB to 1.0 dB worse than the direct end at hw_rb_cb, and, as a separate change from the same point, a third device in the second stage (q3_m 3) with rl2_ohm 20 raised the compression point there by 4.5 dB (from -26.8 to -22.3 dBm). ``blocks/lna20/explored.toml`` is the best point found this way. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/explored.toml`` at commit 7239bcc gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain min (dB)
+     - Gain max (dB)
+     - IP1dB (dBm)
+   * - tt
+     - 25.29
+     - 26.25
+     - -20.56
+   * - slow_hot
+     - 20.69
+     - 21.85
+     - -19.43
+   * - fast_cold
+     - 29.40
+     - 29.93
+     - -23.47
+   * - hw_rw_cb
+     - 22.72
+     - 23.73
+     - -20.63
+   * - hw_rb_cw
+     - 23.64
+     - 24.85
+     - -19.96
+   * - hw_rb_cb
+     - 24.28
+     - 25.34
+     - -20.64
+   * - hb_rw_cw
+     - 26.23
+     - 27.04
+     - -20.58
+   * - hb_rw_cb
+     - 26.83
+     - 27.41
+     - -21.88
+   * - hb_rb_cw
+     - 27.67
+     - 28.53
+     - -21.28
+
+Every other row passes at that point (NF 3.40 dB, S11 -15.3 dB and S22 -11.4 dB at slow_hot, vce 1.382 V at hw_rb_cw, 2.625 V and 85 C, inside the limit but not its sizing margin), at 16.7 mA. The input compression point now fails mainly at fast_cold, where the gain is 8.7 dB above that of slow_hot. An output compression point of about +5 dBm would hold ip1db at every corner only if the gain spread fell below about 5.5 dB.
