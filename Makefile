@@ -3,7 +3,8 @@ SETUP := .venv/.installed
 EM_SETUP := .venv/.em-installed
 SPIRAL ?=
 MESH ?=
-POINT ?= blocks/lna20/start.toml
+# the point whose schematic is committed and signed off
+POINT ?= blocks/lna20/explored.toml
 SAMPLES ?= 300
 DRIVER ?= tpe
 BUDGET ?= 3000

@@ -47,7 +47,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - PTAT reference current for the mirrors, and gain_max_db is printed.
      - The sizer's worst-case table of the sized point shows the gain at all nine corners.
-     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.3 dB (slow_hot) and the greatest 27.8 dB (fast_cold), a spread of 10.5 dB that now comes from the devices' corners and temperature rather than from the bias. Sizing is still to narrow it (release:lna20-sized)
+     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.6 dB (slow_hot) and the greatest 28.0 dB (fast_cold), a spread of 10.4 dB that now comes from the devices' corners and temperature rather than from the bias. At the best point so far (blocks/lna20/explored.toml) it spans 20.7 to 29.9 dB, and the compression point fails at fast_cold because of it (R5, release:lna20-sized)
    * - 6
      - P1dB by bisection took 30 transients per corner of 3 to 9 s each (the npn13G2 thermal time constant is about 5 ns), so 90 to 260 s per corner against 60 s. A CI smoke run that reached stage 4 would exceed 60 minutes on 2 cores by itself.
      - serious

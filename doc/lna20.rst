@@ -1,7 +1,7 @@
 lna20: 19.7 to 21.0 GHz low-noise amplifier
 ============================================
 
-lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The layout and the figures after extraction do not exist yet.
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/explored.toml``, the best point so far (see Sizing so far). The layout and the figures after extraction do not exist yet.
 
 Ports
 -----
@@ -116,7 +116,7 @@ The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each
 Figures at the starting point
 -----------------------------
 
-The table gives every figure of the starting point at the nine corners, from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/start.toml --jobs 6`` at commit f7fd26d on the schematic. ``signoff run signoff/lna20.toml`` at the same commit read the same worst values. mu_min is 1.000 at every corner (see below). The vce row was also run at the eight other combinations of supply and temperature at each corner, and its greatest value is 1.354 V at hw_rb_cw, 2.625 V and -40 C.
+The table gives every figure of the starting point at the nine corners, from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/start.toml --jobs 6`` at commit f7fd26d on the schematic. ``signoff run signoff/lna20.toml`` at the same commit, when the committed netlist was still rendered at the starting point, read the same worst values. mu_min is 1.000 at every corner (see below). The vce row was also run at the eight other combinations of supply and temperature at each corner, and its greatest value is 1.354 V at hw_rb_cw, 2.625 V and -40 C.
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,7 @@ The limits file must name the kit ``ihp-sg13g2``. Each ``[[corner]]`` gives ``na
 Point file
 ----------
 
-A point file holds one ``name = value`` line for every variable and nothing else. For example, blocks/lna20/start.toml is the starting point of lna20.
+A point file holds one ``name = value`` line for every variable, and may hold comments. For example, blocks/lna20/start.toml is the starting point of lna20.
 
 Errors
 ------

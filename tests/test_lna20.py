@@ -8,16 +8,16 @@ from sieve_sizer.spec import load_point, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
-START = ROOT / "blocks" / "lna20" / "start.toml"
+SIGNED = ROOT / "blocks" / "lna20" / "explored.toml"
 RENDERED = ROOT / "blocks" / "lna20" / "lna20.spice"
 OP = ROOT / "benches" / "op.sp"
 PROBE = re.compile(r"^let vce\[\d+\] = v\(([\w.]+)\)(?: - v\(([\w.]+)\))?$")
 
 
-def test_committed_schematic_is_the_rendered_start():
+def test_committed_schematic_is_the_rendered_point():
     spec = load_spec(SPEC)
-    text = render.netlist_text(spec, load_point(spec, START), "blocks/lna20/start.toml")
-    assert RENDERED.read_text() == text, "run: sieve-sizer netlist blocks/lna20/lna20.toml --point blocks/lna20/start.toml -o blocks/lna20/lna20.spice"
+    text = render.netlist_text(spec, load_point(spec, SIGNED), "blocks/lna20/explored.toml")
+    assert RENDERED.read_text() == text, "run: make lna20"
 
 
 def bench_name(net, core_ports, core_nets):
