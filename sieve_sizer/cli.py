@@ -200,27 +200,31 @@ def mc_command(args):
     if not tables:
         raise ValueError(f"{spec.path} has no row with samples")
 
-    lines, passed, failures, cpu = [], True, [], {}
+    # rows at the same corners share one evaluation, so a bench that two rows read runs once a seed
+    groups = {}
     for table in tables:
-        row = Row.from_spec(row_table(table))
-        corners = mismatch_corners(spec, table)
-        runs = len(mismatch.plan(spec, [row], args.samples, corners))
-        print(f"mc {spec.name} at {_shown(args.point)}: row {row.name}, {args.samples} samples at "
-              f"{', '.join(corners)}, {runs} runs", file=sys.stderr)
-        (worst,), outcome = mismatch.run(spec, point, [row], args.samples, corners, jobs=args.jobs,
-                                         progress=Progress(sys.stderr))
+        groups.setdefault(tuple(mismatch_corners(spec, table)), []).append(Row.from_spec(row_table(table)))
+
+    lines, passed, failures, cpu = [], True, [], {}
+    for corners, rows in groups.items():
+        runs = len(mismatch.plan(spec, rows, args.samples, corners))
+        print(f"mc {spec.name} at {_shown(args.point)}: rows {', '.join(row.name for row in rows)}, "
+              f"{args.samples} samples at {', '.join(corners)}, {runs} runs", file=sys.stderr)
+        worsts, outcome = mismatch.run(spec, point, rows, args.samples, corners, jobs=args.jobs,
+                                       progress=Progress(sys.stderr))
         failures += outcome.failures
         for bench, seconds in outcome.cpu.items():
             cpu[bench] = cpu.get(bench, 0.0) + seconds
-        values = [figures[row.figure] for figures in outcome.results.values() if row.figure in figures]
-        spread = f"{min(values):.4g} to {max(values):.4g}" if values else ""
-        margin = "" if not math.isfinite(worst.margin) else f"{worst.margin:.4g}"
-        verdict = ("pass" if worst.passed else "FAIL") + (" (stretch)" if row.stretch else "")
-        note = "" if worst.passed else f"  {worst.reason}"
-        lines.append((row.name, _limit(row), _value(worst.value), worst.condition or "", margin, spread,
-                      verdict + note))
-        if not worst.passed and not row.stretch:
-            passed = False
+        for row, worst in zip(rows, worsts):
+            values = [figures[row.figure] for figures in outcome.results.values() if row.figure in figures]
+            spread = f"{min(values):.4g} to {max(values):.4g}" if values else ""
+            margin = "" if not math.isfinite(worst.margin) else f"{worst.margin:.4g}"
+            verdict = ("pass" if worst.passed else "FAIL") + (" (stretch)" if row.stretch else "")
+            note = "" if worst.passed else f"  {worst.reason}"
+            lines.append((row.name, _limit(row), _value(worst.value), worst.condition or "", margin, spread,
+                          verdict + note))
+            if not worst.passed and not row.stretch:
+                passed = False
 
     print(_table(("row", "limit", "worst", "where", "margin", "samples", "result"), lines))
     print()

@@ -6,7 +6,7 @@ import numpy as np
 
 from sieve_sizer import evaluate, render, search
 from sieve_sizer.spec import row_table
-from sieve_sizer.worst import Row, Worst, worst_case
+from sieve_sizer.worst import Row, Worst
 
 # the scalar of a candidate that misses a binding row, above any supply current
 PENALTY = 1e6
@@ -98,12 +98,11 @@ def front_values(spec, candidate, rows=None):
     """Worst value of each front row over the conditions run, negated for a row with only a minimum."""
     values = []
     for row in rows or front_rows(spec):
-        seen = {key: figures for key, figures in candidate.results.items() if row.figure in figures}
-        worst = worst_case([row], seen)[0] if seen else None
-        if not candidate.feasible or worst is None or worst.value is None or not math.isfinite(worst.margin):
+        worst = search.worst_value(row, candidate.results)
+        if not candidate.feasible or worst is None:
             values.append(math.inf)
             continue
-        values.append(worst.value if row.maximum is not None else -worst.value)
+        values.append(worst if row.maximum is not None else -worst)
     return values
 
 

@@ -1,5 +1,7 @@
 """DC connectivity of a rendered block: which ports reach each other through anything but a capacitor."""
 
+from sieve_sizer.render import statements
+
 # terminals of each kit device and of the spiral that conduct DC between each other; the
 # substrate terminals (bn, sub) sit behind a junction or an oxide and are left out
 CONDUCTING = {
@@ -11,23 +13,16 @@ CONDUCTING = {
 TERMINALS = {"cap_cmim": 2, "rppd": 3, "npn13g2": 4, "inductor2": 3}
 
 
+
 class NetlistError(ValueError):
     pass
 
 
 def _statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    try:
+        return [line for _number, line in statements(text)]
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 def subcircuits(text):

@@ -66,18 +66,26 @@ def objective_row(spec):
     return None if name is None else Row.from_spec(row_table(spec.row(name)))
 
 
+def worst_value(row, results):
+    """The worst value of a row over the conditions that printed its figure, or None."""
+    seen = {key: figures for key, figures in results.items() if row.figure in figures}
+    if not seen:
+        return None
+    worst = worst_case([row], seen)[0]
+    if worst.value is None or not math.isfinite(worst.margin):
+        return None
+    return worst.value
+
+
 def objective_value(spec, results):
     """The worst value of the objective's row over every condition run, as a number to minimize."""
     row = objective_row(spec)
     if row is None:
         return 0.0
-    seen = {key: figures for key, figures in results.items() if row.figure in figures}
-    if not seen:
+    value = worst_value(row, results)
+    if value is None:
         return math.inf
-    worst = worst_case([row], seen)[0]
-    if worst.value is None or not math.isfinite(worst.margin):
-        return math.inf
-    return worst.value if "minimize" in spec.objective else -worst.value
+    return value if "minimize" in spec.objective else -value
 
 
 def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, progress=None,

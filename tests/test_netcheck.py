@@ -36,6 +36,7 @@ def test_cap_between_ports_blocks():
     (".subckt top a\nx1 a cap_cmim w=1u\n.ends top\n", "takes 2 nets"),
     (".subckt top a\nx1 a b gnd rppd\n", "no .ends"),
     ("x1 a b gnd rppd\n", "outside a subcircuit"),
+    ("+ a b\n.subckt top a\n.ends top\n", "continuation line with nothing to continue"),
 ])
 def test_garbled_netlist_fails(text, message):
     with pytest.raises(netcheck.NetlistError, match=message):
