@@ -255,7 +255,7 @@ def estimate(point, devices, corner, emitter_scale=1.0, frequency=F0):
 
     # second stage with its shunt feedback taken as Miller admittances at b3 and c4
     feedback = 1.0 / (point["rfb_ohm"] + capacitor(point["cfb_ff"], f))
-    tank2 = 1.0 / (l5 + point["rl2_ohm"]) + 1j * omega * q4.cmu
+    tank2 = 1.0 / l5 + 1.0 / point["rd2_ohm"] + 1j * omega * q4.cmu
     load = capacitor(point["c4_ff"], f) + RS
     network = capacitor(point["c3_ff"], f) + parallel(l6, load)
     alpha4 = cascode(q4, q3.cmu, f)

@@ -1,6 +1,6 @@
 * lna20: 19.7 to 21.0 GHz two-stage cascode LNA, rendered by sieve_sizer from blocks/lna20/lna20.spice.j2
 
-.subckt lna20_core rfin rfout vcc gnd in b1 e1 e3 ld1 c2 ld2 c4 o1
+.subckt lna20_core rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1
 
 * input DC block ahead of the series spiral
 xc1 rfin in cap_cmim {{ cmim(c1_ff) }}
@@ -17,7 +17,9 @@ xc2 c2 b3 cap_cmim {{ cmim(c2_ff) }}
 * second stage
 xq3 c3 b3 e3 gnd npn13G2 Nx={{ q3_nx }} m={{ q3_m }}
 xq4 c4 vb c3 gnd npn13G2 Nx={{ q4_nx }}
-xrl2 vcc ld2 gnd rppd {{ rppd(rl2_ohm, 20) }}
+* the second load's spiral L5 takes the DC straight from vcc, and xrd2 across it lowers its Q: a
+* damping resistor in series with L5 dropped the collector's DC voltage as the current rose under drive
+xrd2 vcc c4 gnd rppd {{ rppd(rd2_ohm, 10) }}
 
 * shunt feedback around the second stage, which holds its gain against the device corners
 xcfb c4 fb cap_cmim {{ cmim(cfb_ff) }}
@@ -58,11 +60,11 @@ xrdec dec gnd gnd rppd {{ rppd(rdec_ohm, 40) }}
 .ends lna20_core
 
 .subckt lna20 rfin rfout vcc gnd
-xcore rfin rfout vcc gnd in b1 e1 e3 ld1 c2 ld2 c4 o1 lna20_core
+xcore rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1 lna20_core
 xl1 in b1 gnd inductor2 {{ spiral(l1) }}
 xl2 e1 gnd gnd inductor2 {{ spiral(l2) }}
 xl3 e3 gnd gnd inductor2 {{ spiral(l3) }}
 xl4 ld1 c2 gnd inductor2 {{ spiral(l4) }}
-xl5 ld2 c4 gnd inductor2 {{ spiral(l5) }}
+xl5 vcc c4 gnd inductor2 {{ spiral(l5) }}
 xl6 o1 gnd gnd inductor2 {{ spiral(l6) }}
 .ends lna20
