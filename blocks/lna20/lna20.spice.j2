@@ -1,6 +1,6 @@
 * lna20: 19.7 to 21.0 GHz two-stage cascode LNA, rendered by sieve_sizer from blocks/lna20/lna20.spice.j2
 
-.subckt lna20_core rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1
+.subckt lna20_core rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1 vc2
 
 * input DC block ahead of the series spiral
 xc1 rfin in cap_cmim {{ cmim(c1_ff) }}
@@ -17,9 +17,14 @@ xc2 c2 b3 cap_cmim {{ cmim(c2_ff) }}
 * second stage
 xq3 c3 b3 e3 gnd npn13G2 Nx={{ q3_nx }} m={{ q3_m }}
 xq4 c4 vb c3 gnd npn13G2 Nx={{ q4_nx }}
-* the second load's spiral L5 takes the DC straight from vcc, and xrd2 across it lowers its Q: a
-* damping resistor in series with L5 dropped the collector's DC voltage as the current rose under drive
-xrd2 vcc c4 gnd rppd {{ rppd(rd2_ohm, 10) }}
+* xrd2 across L5 lowers its Q. A damping resistor in series with L5 dropped the collector's DC
+* voltage as the current rose under drive, and the second stage compressed early.
+xrd2 vc2 c4 gnd rppd {{ rppd(rd2_ohm, 10) }}
+
+* second stage supply; xrs2 keeps the VCE of xq3 and xq4 inside the vce row at 2.625 V, and xcs2
+* holds vc2 against the supply lead
+xrs2 vcc vc2 gnd rppd {{ rppd(rs2_ohm, 40) }}
+xcs2 vc2 gnd cap_cmim {{ cmim(cs2_ff) }}
 
 * shunt feedback around the second stage, which holds its gain against the device corners
 xcfb c4 fb cap_cmim {{ cmim(cfb_ff) }}
@@ -34,8 +39,8 @@ xc4 o1 rfout cap_cmim {{ cmim(c4_ff) }}
 xqr ref rb gnd gnd npn13G2 Nx=1
 xqp pc rb pe gnd npn13G2 Nx=8
 xrp pe gnd gnd rppd {{ rppd(rp_ohm, 1) }}
-xr1 bg ref gnd rppd {{ rppd(1200, 1) }}
-xr2 bg pc gnd rppd {{ rppd(2400, 1) }}
+xr1 bg ref gnd rppd {{ rppd(1000, 1) }}
+xr2 bg pc gnd rppd {{ rppd(2000, 1) }}
 xqg bg pc gnd gnd npn13G2 Nx=1
 xrc vcc bg gnd rppd {{ rppd(rc_ohm, 1) }}
 xcbg bg gnd cap_cmim {{ cmim(cbg_ff) }}
@@ -60,11 +65,11 @@ xrdec dec gnd gnd rppd {{ rppd(rdec_ohm, 40) }}
 .ends lna20_core
 
 .subckt lna20 rfin rfout vcc gnd
-xcore rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1 lna20_core
+xcore rfin rfout vcc gnd in b1 e1 e3 ld1 c2 c4 o1 vc2 lna20_core
 xl1 in b1 gnd inductor2 {{ spiral(l1) }}
 xl2 e1 gnd gnd inductor2 {{ spiral(l2) }}
 xl3 e3 gnd gnd inductor2 {{ spiral(l3) }}
 xl4 ld1 c2 gnd inductor2 {{ spiral(l4) }}
-xl5 vcc c4 gnd inductor2 {{ spiral(l5) }}
+xl5 vc2 c4 gnd inductor2 {{ spiral(l5) }}
 xl6 o1 gnd gnd inductor2 {{ spiral(l6) }}
 .ends lna20
