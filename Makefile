@@ -9,8 +9,9 @@ SAMPLES ?= 300
 DRIVER ?= tpe
 BUDGET ?= 3000
 SEED ?= 1
+FRONT_BUDGET ?= 96
 
-.PHONY: all setup spirals lna20 check mc size model fit signoff test em clean
+.PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -55,6 +56,12 @@ mc: $(SETUP)
 size: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) --budget $(BUDGET) --seed $(SEED) \
 		--start $(POINT)
+
+# noise figure against supply current of lna20 near POINT, drawn to doc/lna20_front.svg
+front: $(SETUP)
+	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver nsga2 --budget $(FRONT_BUDGET) --seed 1 \
+		--last corners --start $(POINT) --around 0.1 -o build/front/sized.toml
+	$(PYTHON) perf/front.py build/front/sized.front.csv -o doc/lna20_front.svg
 
 signoff: spirals lna20
 	signoff run signoff/spirals.toml

@@ -321,6 +321,8 @@ Every candidate is snapped to the grid of its variables, and a log-scale variabl
      - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``
    * - ``--storage``
      - the Optuna storage URL of the ``tpe`` study
+   * - ``--around``
+     - for ``nsga2`` with ``--start``, the half width of the band around the start in which the first population is drawn, as a fraction of each variable's range (above 0, at most 0.5)
    * - ``-o``
      - the output file
 
@@ -338,13 +340,17 @@ The bound on runs counts every run that a candidate would make if it passed ever
    * - ``polish``
      - SciPy's Nelder-Mead on the unit cube of the variables from the start point, on the same scalar as ``tpe``. The first simplex has an edge of 2.5 to 5 % of each range, with signs and lengths drawn from the seed.
 
+The first population of ``nsga2`` is drawn uniformly over the unit cube of the variables, with the start point as its first member. With ``--around`` every other member is drawn within that fraction of each range from the start (on the logarithm for a log-scale variable) and clipped to the range. A random point of lna20's 37 variables almost never meets the binding rows of stages 1 to 3, so without a band the front of a short run is empty. The draw comes from the seed alone, so it does not depend on ``--jobs``.
+
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
 The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
 
 When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
 
-``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. ``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
+``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, ordered by supply current. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
+
+``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
 
 Benchmark
 ---------

@@ -270,12 +270,36 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
 
 # nsga2
 
+def first_population(space, seed, population, start=None, around=None):
+    """Unit coordinates of the first generation, member 0 being the start when one is given.
+
+    With around, the members are drawn within +-around of the start on every axis, clipped to
+    the unit cube, and otherwise over the whole cube.
+    """
+    if around is not None:
+        if not 0.0 < around <= 0.5:
+            raise ValueError(f"around must be above 0 and at most 0.5, got {around:g}")
+        if start is None:
+            raise ValueError("around needs a start point")
+    random = np.random.default_rng(seed)
+    if start is None:
+        return random.random((population, len(space)))
+
+    origin = space.unit(render.snap_point(space.spec, start))
+    if around is None:
+        sampling = random.random((population, len(space)))
+    else:
+        sampling = np.clip(origin + random.uniform(-around, around, (population, len(space))), 0.0, 1.0)
+    sampling[0] = origin
+    return sampling
+
+
 def nsga2(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, population=None, start=None,
-          progress=None):
+          around=None, progress=None):
     """pymoo NSGA-II on the front rows with the score as its one inequality constraint.
 
     Population is the batch size or a multiple of it. A last generation cut short by the budget
-    is evaluated but not told to the algorithm.
+    is evaluated but not told to the algorithm. Around draws the first generation near the start.
     """
     from pymoo.algorithms.moo.nsga2 import NSGA2
     from pymoo.core.problem import Problem
@@ -289,9 +313,7 @@ def nsga2(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, popu
     meter = Meter(spec, last, runs, progress)
     problem = Problem(n_var=len(space), n_obj=len(rows), n_ieq_constr=1, xl=0.0, xu=1.0)
 
-    sampling = np.random.default_rng(seed).random((population, len(space)))
-    if start is not None:
-        sampling[0] = space.unit(render.snap_point(spec, start))
+    sampling = first_population(space, seed, population, start, around)
     algorithm = NSGA2(pop_size=population, sampling=sampling, eliminate_duplicates=True)
     algorithm.setup(problem, seed=seed, termination=NoTermination())
 
