@@ -4,12 +4,12 @@ EM_SETUP := .venv/.em-installed
 SPIRAL ?=
 MESH ?=
 # the point whose schematic is committed and signed off
-POINT ?= blocks/lna20/explored.toml
+POINT ?= blocks/lna20/sized.toml
 SAMPLES ?= 300
 DRIVER ?= tpe
 BUDGET ?= 3000
 SEED ?= 1
-FRONT_BUDGET ?= 96
+AROUND ?=
 
 .PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
 
@@ -55,13 +55,11 @@ mc: $(SETUP)
 # lna20 sized through the whole sieve from POINT, written to blocks/lna20/sized.toml
 size: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) --budget $(BUDGET) --seed $(SEED) \
-		--start $(POINT)
+		--start $(POINT) $(if $(AROUND),--around $(AROUND))
 
-# noise figure against supply current of lna20 near POINT, drawn to doc/lna20_front.svg
+# noise figure against supply current of the last nsga2 sizing run, drawn from its front
 front: $(SETUP)
-	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver nsga2 --budget $(FRONT_BUDGET) --seed 1 \
-		--last corners --start $(POINT) --around 0.1 -o build/front/sized.toml
-	$(PYTHON) perf/front.py build/front/sized.front.csv -o doc/lna20_front.svg
+	$(PYTHON) perf/front.py blocks/lna20/sized.front.csv -o doc/lna20_front.svg
 
 signoff: spirals lna20
 	signoff run signoff/spirals.toml

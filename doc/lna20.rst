@@ -35,14 +35,14 @@ Signal path
 
 The input is matched by the series MIM xc1, which is also the DC block, and the series spiral L1. The first stage is xq1 under the cascode xq2, with L2 from the emitter to gnd. A MIM xcbe1 across the base and emitter of xq1 lowers the device's effective transit frequency, so that the real part of the input, about rb plus gm L2 over the base-emitter capacitance, reaches 50 ohm with an L2 of about 100 pH and a device current of a few mA, and so that L1 resonates the input at the band centre. The first collector load is the two-turn spiral L4 in series with the rppd xrl1, which lowers its Q for stability.
 
-The interstage MIM xc2 feeds the second stage, xq3 under xq4, with L3 from the emitter to gnd. xq3 is drawn m times so that the second stage carries about twice the current of the first, for output compression. The series pair xcfb and xrfb feeds the collector of xq4 back to the base of xq3. The second collector load is L5 in series with xrl2.
+The interstage MIM xc2 feeds the second stage, xq3 under xq4, with L3 from the emitter to gnd. xq3 is drawn m times so that the second stage carries about twice the current of the first, for output compression. The series pair xcfb and xrfb feeds the collector of xq4 back to the base of xq3. The second collector load is L5, damped by the rppd xrd2 across it. Both are fed from vc2, the second stage's own supply node, which xrs2 drops from vcc and xcs2 bypasses. A damping resistor in series with L5, as in the first stage, dropped the collector's DC voltage as the stage's current rose under drive, and that drop set the compression point. xrs2 takes the VCE of xq3 and xq4 below the vce row at 2.625 V, where the cascode's VBE at -40 C left xq4 above 1.4 V, and xcs2 holds vc2 against the supply lead.
 
 The output is matched by the series MIM xc3 and the grounded spiral L6, and the second series MIM xc4 keeps rfout free of any DC path. L6 cannot sit on the collector side of xc3, where it would short vcc through L5.
 
 Bias
 ~~~~
 
-The reference xqr carries a current set by a Widlar bandgap cell: xqr and the eight-emitter xqp share a base, xrp sets their delta-VBE as a current proportional to absolute temperature, xr1 (1.2 kohm) and xr2 (2.4 kohm) hold the two branch currents in a 2 to 1 ratio, and xqg closes the loop. The two resistors are kept small so that the cell's output bg, which is the collector of xqg, stays near 1.2 V. With 2 and 4 kohm it sat at 1.54 V at tt and put 1.63 V across xqg at 2.625 V and 85 C, above the 1.4 V of the vce row. xrc feeds the cell from vcc. Both input devices mirror xqr through the feeds xrf1 and xrf3, with ratios of q1_nx and q3_nx times q3_m. xrb between the reference's collector and base drops as much base current as the feeds do, so the mirror ratio holds when the current gain moves with corner and temperature. A reference set by a resistor from vcc was found in the plan's review to spread the gain by about 10 dB between slow_hot and fast_cold.
+The reference xqr carries a current set by a Widlar bandgap cell: xqr and the eight-emitter xqp share a base, xrp sets their delta-VBE as a current proportional to absolute temperature, xr1 (1.0 kohm) and xr2 (2.0 kohm) hold the two branch currents in a 2 to 1 ratio, and xqg closes the loop. The two resistors are kept small so that the cell's output bg, which is the collector of xqg, stays near 1.2 V. With 2 and 4 kohm it sat at 1.54 V at tt and put 1.63 V across xqg at 2.625 V and 85 C, above the 1.4 V of the vce row, and with 1.2 and 2.4 kohm it still reached 1.39 V. xrc feeds the cell from vcc. Both input devices mirror xqr through the feeds xrf1 and xrf3, with ratios of q1_nx and q3_nx times q3_m. xrb between the reference's collector and base drops as much base current as the feeds do, so the mirror ratio holds when the current gain moves with corner and temperature. A reference set by a resistor from vcc was found in the plan's review to spread the gain by about 10 dB between slow_hot and fast_cold.
 
 The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
 

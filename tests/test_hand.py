@@ -8,7 +8,7 @@ from sieve_sizer.spec import load_point, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
-START = ROOT / "blocks" / "lna20" / "start.toml"
+SIZED = ROOT / "blocks" / "lna20" / "sized.toml"
 
 needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
@@ -101,12 +101,12 @@ def test_emitter_counts():
     assert counts == {"xq1": 10, "xq2": 5, "xq3": 20, "xq4": 8}
 
 
-# the hand estimate against the benches at the starting point, tt
+# the hand estimate against the benches at the sized point, tt
 
 
 def simulated(spec, folder):
     netlist = folder / "netlist.spice"
-    netlist.write_text(render.render(spec, load_point(spec, START)))
+    netlist.write_text(render.render(spec, load_point(spec, SIZED)))
     corner = spec.corner("tt")
     figures = {}
     for bench in ("sp", "noise"):
@@ -119,24 +119,24 @@ def simulated(spec, folder):
 
 
 @pytest.fixture(scope="module")
-def start(tmp_path_factory):
+def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
     spec = load_spec(SPEC)
-    values, devices, corner = hand.run(SPEC, START, "tt", folder)
+    values, devices, corner = hand.run(SPEC, SIZED, "tt", folder)
     return hand.estimate(values, devices, corner), simulated(spec, folder)
 
 
 @needs_ngspice
-def test_gain_within_factor_two(start):
-    estimate, figures = start
+def test_gain_within_factor_two(sized):
+    estimate, figures = sized
     for name in ("gain_min_db", "gain_max_db"):
         ratio = estimate.gain / 10 ** (figures[name] / 10)
         assert 0.5 <= ratio <= 2.0, f"hand {estimate.gain_db:.2f} dB against {name} {figures[name]:.2f} dB"
 
 
 @needs_ngspice
-def test_noise_factor_within_factor_two(start):
-    estimate, figures = start
+def test_noise_factor_within_factor_two(sized):
+    estimate, figures = sized
     simulated_excess = 10 ** (figures["nf_max_db"] / 10) - 1
     ratio = (estimate.noise_factor - 1) / simulated_excess
     assert 0.5 <= ratio <= 2.0, f"hand {estimate.nf_db:.2f} dB against {figures['nf_max_db']:.2f} dB"
@@ -165,7 +165,7 @@ def test_cascode_bases_grounded():
 
 @needs_ngspice
 def test_fault_predictions_move_the_expected_way(tmp_path):
-    table = hand.faults(SPEC, START, "tt", tmp_path)
+    table = hand.faults(SPEC, SIZED, "tt", tmp_path)
     assert table["le_half"]["s11"] > table["nominal"]["s11"]
     assert table["q1_one_emitter"]["gain"] < table["nominal"]["gain"]
     assert table["cascode_base_grounded"] is None

@@ -30,7 +30,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | target | action |
 |---|---|
 | `spirals` | draws the test cell (`build/gds`), writes its schematics (`blocks/spirals`), runs the own layout rule, extracts `spirals_core` with `signoff extract` and composes `build/pex/spirals.spice` |
-| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/explored.toml`, the best point so far) |
+| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point) |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
 | `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml` |
