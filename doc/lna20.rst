@@ -1,7 +1,7 @@
 lna20: 19.7 to 21.0 GHz low-noise amplifier
 ============================================
 
-lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/explored.toml``, the best point so far (see Sizing so far). The layout and the figures after extraction do not exist yet.
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/sized.toml``, the sized point (see Sizing). The layout and the figures after extraction do not exist yet.
 
 Ports
 -----
@@ -218,10 +218,15 @@ mu is smallest at the low end of the sp sweep, where the series MIM at the input
 
 The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for the bias stage (27 op runs), 0.17 s for the match stage (1 sp run), 8.00 s for the corners stage (99 runs) and 423.4 s for the compression stage (9 p1db runs of 26.6 to 65.7 s each, the longest at fast_cold). The mismatch stage is not run by ``check``. On 2 cores, ``signoff run signoff/lna20.toml`` took 265 s.
 
-Sizing so far
--------------
+Sizing
+------
 
-No point of lna20 meets every binding row yet. The runs below were made with the drivers of ``sieve-sizer size`` and the benchmark ``perf/sizing.py`` at commits 7670b68 to 00135d2, whose sieve and drivers are the same.
+The sized point ``blocks/lna20/sized.toml`` is written by ``sieve-sizer size`` and meets every binding row on the schematic with the sizing margins of ``blocks/lna20/lna20.toml``. It was reached in three steps. The drivers first ran on the earlier template, whose second stage was damped by a resistor in series with L5, and no point met the compression row. The template was then changed where a transient showed the compression to come from. Last, a point of the new template was found by a scratch search and the nsga2 driver sized from it.
+
+Earlier template
+~~~~~~~~~~~~~~~~
+
+The runs below were made at commits 7670b68 to 00135d2, whose sieve and drivers are the same. The point files they name were removed with the template change and can be read at commit 1039d03.
 
 .. list-table::
    :header-rows: 1
@@ -235,53 +240,21 @@ No point of lna20 meets every binding row yet. The runs below were made with the
    * - ``sieve-sizer size blocks/lna20/lna20.toml --driver polish --budget 150 --seed 1 --last corners --start blocks/lna20/retuned.toml -o blocks/lna20/stage3.toml``
      - 150 candidates and 12006 runs. The result meets every binding row of stages 1 to 3 with the sizing margins, at a supply current of 12.1 mA.
 
-The driver search over all 37 variables fails mostly at the first two stages, because a random point of the whole range rarely meets the vce row and the match at once. The point ``blocks/lna20/retuned.toml`` was therefore moved from the starting point along the sensitivities of each row at the nine corners (cbe1_ff 55, l2_ph 80, rl1_ohm 19, q3_nx 8, l5_ph 240, l6_ph 300 and c4_ff 460). The sensitivities came from steps of each variable by a factor of 1.3 up and down with the op, sp and noise benches, run by a script that was not kept. The move raised the least gain from 17.6 to 21.1 dB at the cost of S22, and ``polish`` then brought S22 inside the margin.
+The driver search over all 37 variables failed mostly at the first two stages, because a random point of the whole range rarely meets the vce row and the match at once. The points were therefore moved along measured sensitivities, polished, and stepped through small grids at the p1db bench's worst corners by scripts that were not kept. The best of them, ``explored.toml`` at commit 1039d03, met every binding row but ip1db, which was -23.47 dBm at fast_cold and -19.4 to -21.9 dBm at the other corners, with the gain spread from 20.7 dB (slow_hot) to 29.9 dB (fast_cold).
 
-``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/stage3.toml`` at commit 76ba202 gives the table below. Every row but ip1db passes, and ip1db is 6.8 dB short.
+Where the second stage compressed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+A transient of that point at fast_cold, behind the supply lead, with -40 and -22 dBm of available input at 20.35 GHz read the fundamental at each node after 6 ns (a scratch deck, not kept). Against the 18 dB step of input, the base of xq1 and the base of xq3 moved within 0.2 dB of linear, while rfout lost 1.5 dB. The first stage and the bias feeds were therefore not the limit. Under drive the supply current rose from 14.8 to 25.7 mA, as the second stage left class A, and the 20 ohm damping resistor in series with L5 dropped the collector of xq4 by 0.20 V. At the trough the collector swung down to 1.54 V while the emitter of xq4 reached 0.97 V, so xq4 ran into saturation.
 
-   * - Row
-     - Limit
-     - Worst
-     - Corner
-   * - gain
-     - at least 20 dB
-     - 20.69 dB
-     - slow_hot
-   * - nf
-     - at most 4 dB
-     - 3.14 dB
-     - slow_hot
-   * - ip1db
-     - at least -20 dBm
-     - -26.79 dBm
-     - hw_rb_cb
-   * - s11
-     - at most -10 dB
-     - -13.59 dB
-     - slow_hot
-   * - s22
-     - at most -10 dB
-     - -11.09 dB
-     - fast_cold
-   * - mu
-     - at least 1
-     - 1.000
-     - fast_cold
-   * - vce
-     - at most 1.4 V
-     - 1.343 V
-     - hw_rb_cw, 2.625 V, -40 C
-   * - idd (stretch)
-     - at most 6 mA
-     - 12.1 mA
-     - hb_rb_cw
+The damping resistor was moved across L5 (xrd2), which drops no DC voltage. With the same loss at 20.35 GHz, the compression of that point at -20 dBm fell from 2.80 to 1.08 dB at fast_cold in the same transient. With no series drop, xq4 then had 1.39 V across it at 2.625 V and -40 C, so the second stage was given its own supply node vc2, dropped from vcc by xrs2 and bypassed by xcs2. The drop of about 60 mV took the VCE of xq4 to 1.32 V, and xcs2 cut the compression further at the end behind the supply lead. The bias cell's branch resistors were cut from 1.2 and 2.4 kohm to 1.0 and 2.0 kohm, because xqg had reached 1.39 V at 2.625 V and 85 C.
 
-The compression point is lowest at the slow-device corners (-26.8 dBm at hw_rb_cb against -20.4 dBm at hb_rw_cw), and the gain still spans 20.7 dB (slow_hot) to 31.3 dB (fast_cold). The design review (R5) traces the compression to the mirror feeds and the supply impedance.
+Search and sizing
+~~~~~~~~~~~~~~~~~
 
-The compression was then followed at the p1db bench's worst corners with small grids of two to three variables at a time, each point run with the op, sp and noise benches at the nine corners and the p1db bench at one or two corners, by a script that was not kept. A larger supply bypass (crf_ff 5000) took the end behind the supply lead from 3.3 dB to 1.0 dB worse than the direct end at hw_rb_cb, and, as a separate change from the same point, a third device in the second stage (q3_m 3) with rl2_ohm 20 raised the compression point there by 4.5 dB (from -26.8 to -22.3 dBm). ``blocks/lna20/explored.toml`` is the best point found this way. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/explored.toml`` at commit 7239bcc gives the figures below.
+``blocks/lna20/explored.toml`` was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. The transient read 0.16 dB less compression than the p1db bench at fast_cold, where it was compared. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
+
+``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 8233ea2 then ran 64 candidates and 4712 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote ``blocks/lna20/sized.toml``, the feasible candidate of least supply current, whose 30 mismatch samples at tt held. The same command with a budget of 24 found the same point. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit b0dfc31 gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.356 V.
 
 .. list-table::
    :header-rows: 1
@@ -289,42 +262,94 @@ The compression was then followed at the p1db bench's worst corners with small g
    * - Corner
      - Gain min (dB)
      - Gain max (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - NF (dB)
      - IP1dB (dBm)
+     - IDD (mA)
    * - tt
-     - 25.29
-     - 26.25
-     - -20.56
+     - 24.19
+     - 24.90
+     - -22.86
+     - -20.16
+     - 2.421
+     - -17.67
+     - 18.90
    * - slow_hot
-     - 20.69
-     - 21.85
-     - -19.43
+     - 20.58
+     - 21.63
+     - -16.91
+     - -12.86
+     - 3.386
+     - -17.35
+     - 16.78
    * - fast_cold
-     - 29.40
-     - 29.93
-     - -23.47
+     - 26.60
+     - 27.28
+     - -14.91
+     - -11.03
+     - 1.634
+     - -18.93
+     - 18.94
    * - hw_rw_cb
-     - 22.72
-     - 23.73
-     - -20.63
+     - 22.25
+     - 22.88
+     - -20.87
+     - -15.06
+     - 2.733
+     - -18.19
+     - 16.62
    * - hw_rb_cw
-     - 23.64
-     - 24.85
-     - -19.96
+     - 22.66
+     - 23.67
+     - -19.31
+     - -16.46
+     - 2.770
+     - -17.35
+     - 20.03
    * - hw_rb_cb
-     - 24.28
-     - 25.34
-     - -20.64
+     - 22.87
+     - 23.52
+     - -22.61
+     - -12.27
+     - 2.700
+     - -17.78
+     - 20.03
    * - hb_rw_cw
-     - 26.23
-     - 27.04
-     - -20.58
+     - 25.24
+     - 25.98
+     - -21.06
+     - -13.53
+     - 2.201
+     - -17.39
+     - 17.54
    * - hb_rw_cb
-     - 26.83
-     - 27.41
-     - -21.88
+     - 25.21
+     - 25.85
+     - -16.00
+     - -14.10
+     - 2.147
+     - -17.78
+     - 17.54
    * - hb_rb_cw
-     - 27.67
-     - 28.53
-     - -21.28
+     - 25.81
+     - 26.55
+     - -21.56
+     - -17.26
+     - 2.164
+     - -17.62
+     - 21.31
 
-Every other row passes at that point (NF 3.40 dB, S11 -15.3 dB and S22 -11.4 dB at slow_hot, vce 1.382 V at hw_rb_cw, 2.625 V and 85 C, inside the limit but not its sizing margin), at 16.7 mA. The input compression point now fails mainly at fast_cold, where the gain is 8.7 dB above that of slow_hot. An output compression point of about +5 dBm would hold ip1db at every corner only if the gain spread fell below about 5.5 dB.
+The gain now spreads from 20.58 dB (slow_hot) to 27.28 dB (fast_cold), 6.7 dB against 9.2 dB before, because the second stage's feedback and degeneration were raised (rfb_ohm 1610, l3_ph 59) and the first stage's load lowered (l4_ph 514). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 22.83 dB (seed 10). The supply current of 16.6 to 21.3 mA is more than three times the 6 mA stretch goal.
+
+The check took 385 s of CPU, 372 s of it in the nine p1db runs (27 to 52 s each, the longest at fast_cold).
+
+Front
+~~~~~
+
+The sizing run writes the feasible candidates that no other candidate betters in both noise figure and supply current to ``blocks/lna20/sized.front.csv``, and ``make front`` draws them to ``doc/lna20_front.svg``. Within 5% of the explored point the front holds seven candidates, from 3.386 dB at 21.31 mA to 3.339 dB at 21.99 mA. The noise figure is set at slow_hot by the first stage's device and input network, which the search barely moved, and the current by the reference resistor xrp. Below about 21.3 mA no candidate held the compression row.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` gives 26.39 dB of gain and 1.98 dB of noise figure at 20.35 GHz and tt. The sp bench reads 24.19 to 24.90 dB over the band and the noise bench 2.42 dB at tt, so the power gain is 1.41 to 1.66 times the simulated one and the excess noise factor 0.77 times, both within the factor of 2 that tests/test_hand.py holds.

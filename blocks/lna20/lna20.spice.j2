@@ -50,7 +50,7 @@ xcref ref gnd cap_cmim {{ cmim(cref_ff) }}
 * when the current gain of the devices moves with corner and temperature
 xrb ref rb gnd rppd {{ rppd(rf_ohm * q1_nx / 1.5, 1) }}
 xrf1 ref b1 gnd rppd {{ rppd(rf_ohm, 1) }}
-xrf3 ref b3 gnd rppd {{ rppd(rf_ohm * q1_nx / (q3_nx * q3_m), 1) }}
+xrf3 ref b3 gnd rppd {{ rppd(rf_ohm * q1_nx / (q3_nx * q3_m), 2) }}
 
 * cascode base divider and its bypass
 xrdt vcc vb gnd rppd {{ rppd(rdt_ohm, 1) }}
