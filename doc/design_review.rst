@@ -47,7 +47,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - PTAT reference current for the mirrors, and gain_max_db is printed.
      - The sizer's worst-case table of the sized point shows the gain at all nine corners.
-     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.6 dB (slow_hot) and the greatest 28.0 dB (fast_cold), a spread of 10.4 dB that now comes from the devices' corners and temperature rather than from the bias. At the best point so far (blocks/lna20/explored.toml) it spans 20.7 to 29.9 dB, and the compression point fails at fast_cold because of it (R5, release:lna20-sized)
+     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.6 dB (slow_hot) and the greatest 28.0 dB (fast_cold), a spread of 10.4 dB that now comes from the devices' corners and temperature rather than from the bias. At the best point of the earlier template it spanned 20.7 to 29.9 dB, and the compression point failed at fast_cold. At the sized point it spans 20.6 to 27.3 dB, and the compression point holds at every corner on the schematic (R5)
    * - 6
      - P1dB by bisection took 30 transients per corner of 3 to 9 s each (the npn13G2 thermal time constant is about 5 ns), so 90 to 260 s per corner against 60 s. A CI smoke run that reached stage 4 would exceed 60 minutes on 2 cores by itself.
      - serious
@@ -216,9 +216,9 @@ Findings after the first landing
    * - R5
      - The input compression point of lna20 is set by its bias feeds and by the supply impedance, not by the output swing alone. At hw_rb_cb the p1db bench read -26.1 dBm with the mirror feed resistor rf_ohm at 1 kohm, -24.1 dBm at 500 ohm and -28.0 dBm at 2 kohm (the point of blocks/lna20/retuned.toml with rfb_ohm 1100, cfb_ff 1000, l3_ph 51, rl2_ohm 16 and cbe1_ff 61, one run of the bench at that corner each). The rectified base current under drive drops across the feed and starves the input devices. The end behind 0.5 ohm and 250 pH of supply lead is 2 to 3 dB worse than the direct end at every frequency. A smaller feed costs noise figure (3.71 dB at slow_hot with 500 ohm against 3.22 dB, from the noise bench at the nine corners), because the feed shunts the input.
      - serious
-     - In part. A larger supply bypass and more current in the second stage bring every corner but fast_cold to within 1.9 dB of the limit (lna20 datasheet, Sizing so far). A base bias held by an emitter follower, so that the feed's resistance can fall without loading the input, and a smaller gain spread over the corners are the next changes of the template.
+     - Fixed on the schematic, after a second diagnosis showed that the feeds were not the main limit. A transient at fast_cold behind the supply lead, at -40 and -22 dBm, found the first stage within 0.2 dB of linear and the second stage 1.4 dB compressed. The series damping resistor of L5 dropped the collector of xq4 by 0.20 V as the current rose under drive, and xq4 neared saturation at the trough. The damping resistor now sits across L5, and the second stage has its own supply resistor and bypass. The feeds are unchanged (lna20 datasheet, Sizing).
      - The p1db bench at every corner (``sieve-sizer check``).
-     - Open (lna20:spec:ip1db/schematic, release:lna20-sized)
+     - Fixed on the schematic. At the sized point the p1db bench reads -17.4 to -18.9 dBm over the nine corners (the least at fast_cold). After extraction it stays open until the layout exists (release:lna20-cell)
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 
