@@ -47,7 +47,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - PTAT reference current for the mirrors, and gain_max_db is printed.
      - The sizer's worst-case table of the sized point shows the gain at all nine corners.
-     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.6 dB (slow_hot) and the greatest 28.0 dB (fast_cold), a spread of 10.4 dB that now comes from the devices' corners and temperature rather than from the bias. At the best point of the earlier template it spanned 20.7 to 29.9 dB, and the compression point failed at fast_cold. At the sized point it spans 20.6 to 27.3 dB, and the compression point holds at every corner on the schematic (R5)
+     - Open. The reference is PTAT and gain_max_db is printed. At the starting point the least gain is 17.6 dB (slow_hot) and the greatest 28.0 dB (fast_cold), a spread of 10.4 dB that now comes from the devices' corners and temperature rather than from the bias. At the best point of the earlier template it spanned 20.7 to 29.9 dB, and the compression point failed at fast_cold. At the sized point it spans 20.9 to 27.3 dB, and the compression point holds at every corner on the schematic (R5)
    * - 6
      - P1dB by bisection took 30 transients per corner of 3 to 9 s each (the npn13G2 thermal time constant is about 5 ns), so 90 to 260 s per corner against 60 s. A CI smoke run that reached stage 4 would exceed 60 minutes on 2 cores by itself.
      - serious
@@ -127,7 +127,48 @@ Finding 8 asks for the hand estimate's prediction of each LNA fault before it is
      - -114.69
      - -3.03
 
-The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB limit, while the bench reads -9.87 dB, just outside it. The hand model lacks the series loss and the feedback capacitance that set the real part of the input when L2 is halved, and a fault that the bench catches by 0.13 dB at one corner is not a robust catch. q1_one_emitter moves the gain by -0.36 dB (hand) and -0.22 dB (bench) and the noise figure by 0.05 dB (hand), so no row catches it at the starting point, whose least gain at tt is 2.4 dB above the limit. cascode_base_grounded has no path through the hand model, whose cascode bases are AC grounded by construction, and the bench loses all gain. These are predictions and the fault entries are still to be planted.
+The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB limit, while the bench reads -9.87 dB, just outside it. The hand model lacks the series loss and the feedback capacitance that set the real part of the input when L2 is halved, and a fault that the bench catches by 0.13 dB at one corner is not a robust catch. q1_one_emitter moves the gain by -0.36 dB (hand) and -0.22 dB (bench) and the noise figure by 0.05 dB (hand), so no row catches it at the starting point, whose least gain at tt is 2.4 dB above the limit. cascode_base_grounded has no path through the hand model, whose cascode bases are AC grounded by construction, and the bench loses all gain. These were predictions on the earlier template, made before the faults were planted at the sized point (see below).
+
+Fault predictions at the sized point
+------------------------------------
+
+The faults are planted in the sized point (le_half, q1_one_emitter) and in the template (cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults`` at commit 332b13e, and the row that signoff's fault run read at its worst corner at the same commit. The hand and bench columns of q1_one_emitter take one emitter off xq1 in the netlist, while the planted fault changes the point, so its mirror feeds follow the new emitter count too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hand gain (dB)
+     - Hand S11 (dB)
+     - Bench gain (dB)
+     - Bench S11 (dB)
+     - Signoff, worst corner
+   * - nominal
+     - 26.05
+     - -13.43
+     - 24.42
+     - -24.01
+     - gain 20.89 dB, S11 -15.48 dB
+   * - le_half
+     - 28.55
+     - -14.31
+     - 26.61
+     - -11.48
+     - S11 -9.09 dB at slow_hot, caught
+   * - q1_one_emitter
+     - 25.68
+     - -13.14
+     - 24.20
+     - -21.11
+     - gain 20.52 dB at slow_hot, not caught
+   * - cascode_base_grounded
+     - no path
+     - no path
+     - -108.48
+     - -3.58
+     - gain -52.35 dB at hw_rw_cb, caught
+
+le_half is caught at two corners only, slow_hot (-9.09 dB) and hw_rb_cw (-9.50 dB), while the other seven read -10.51 to -13.70 dB, so the catch rests on the slow devices. The hand model again predicts no catch (-14.3 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.37 dB, as the hand estimate predicted (-0.37 dB at tt), and the sized point keeps 0.89 dB above the limit at slow_hot, so no row catches it. It stays listed as a miss in the pending list, and the design is not reshaped to catch it. cascode_base_grounded removes all gain.
 
 Cases of the second review
 --------------------------
@@ -218,7 +259,7 @@ Findings after the first landing
      - serious
      - Fixed on the schematic, after a second diagnosis showed that the feeds were not the main limit. A transient at fast_cold behind the supply lead, at -40 and -22 dBm, found the first stage within 0.2 dB of linear and the second stage 1.4 dB compressed. The series damping resistor of L5 dropped the collector of xq4 by 0.20 V as the current rose under drive, and xq4 neared saturation at the trough. The damping resistor now sits across L5, and the second stage has its own supply resistor and bypass. The feeds are unchanged (lna20 datasheet, Sizing).
      - The p1db bench at every corner (``sieve-sizer check``).
-     - Fixed on the schematic. At the sized point the p1db bench reads -17.4 to -18.9 dBm over the nine corners (the least at fast_cold). After extraction it stays open until the layout exists (release:lna20-cell)
+     - Fixed on the schematic. At the sized point the p1db bench reads -16.97 to -18.21 dBm over the nine corners (the least at fast_cold). After extraction it stays open until the layout exists (release:lna20-cell)
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 

@@ -254,7 +254,7 @@ Search and sizing
 
 ``blocks/lna20/explored.toml`` was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. The transient read 0.16 dB less compression than the p1db bench at fast_cold, where it was compared. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
 
-``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 8233ea2 then ran 64 candidates and 4712 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote ``blocks/lna20/sized.toml``, the feasible candidate of least supply current, whose 30 mismatch samples at tt held. The same command with a budget of 24 found the same point. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit b0dfc31 gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.356 V.
+``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 77851f3 then ran 64 candidates and 5586 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote ``blocks/lna20/sized.toml``, the feasible candidate of least supply current, whose 30 mismatch samples at tt held. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit 332b13e gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.360 V.
 
 .. list-table::
    :header-rows: 1
@@ -268,88 +268,88 @@ Search and sizing
      - IP1dB (dBm)
      - IDD (mA)
    * - tt
-     - 24.19
-     - 24.90
-     - -22.86
-     - -20.16
-     - 2.421
-     - -17.67
-     - 18.90
+     - 24.42
+     - 25.07
+     - -24.01
+     - -14.96
+     - 2.383
+     - -17.21
+     - 19.13
    * - slow_hot
-     - 20.58
-     - 21.63
-     - -16.91
-     - -12.86
-     - 3.386
-     - -17.35
-     - 16.78
+     - 20.89
+     - 21.89
+     - -16.27
+     - -11.50
+     - 3.323
+     - -17.37
+     - 16.70
    * - fast_cold
-     - 26.60
-     - 27.28
-     - -14.91
-     - -11.03
-     - 1.634
-     - -18.93
-     - 18.94
+     - 26.84
+     - 27.33
+     - -15.48
+     - -12.51
+     - 1.613
+     - -18.21
+     - 19.27
    * - hw_rw_cb
-     - 22.25
-     - 22.88
-     - -20.87
-     - -15.06
-     - 2.733
-     - -18.19
-     - 16.62
-   * - hw_rb_cw
      - 22.66
-     - 23.67
-     - -19.31
-     - -16.46
-     - 2.770
-     - -17.35
-     - 20.03
+     - 23.27
+     - -21.35
+     - -15.08
+     - 2.683
+     - -18.09
+     - 16.78
+   * - hw_rb_cw
+     - 22.93
+     - 23.89
+     - -18.62
+     - -13.68
+     - 2.729
+     - -17.15
+     - 20.33
    * - hw_rb_cb
-     - 22.87
-     - 23.52
-     - -22.61
-     - -12.27
-     - 2.700
-     - -17.78
-     - 20.03
+     - 23.30
+     - 23.91
+     - -23.39
+     - -13.73
+     - 2.659
+     - -17.55
+     - 20.33
    * - hb_rw_cw
-     - 25.24
-     - 25.98
-     - -21.06
-     - -13.53
-     - 2.201
-     - -17.39
-     - 17.54
-   * - hb_rw_cb
-     - 25.21
-     - 25.85
-     - -16.00
-     - -14.10
-     - 2.147
-     - -17.78
-     - 17.54
-   * - hb_rb_cw
-     - 25.81
-     - 26.55
-     - -21.56
-     - -17.26
+     - 25.36
+     - 26.01
+     - -22.01
+     - -11.60
      - 2.164
-     - -17.62
-     - 21.31
+     - -16.97
+     - 17.75
+   * - hb_rw_cb
+     - 25.49
+     - 26.00
+     - -16.65
+     - -14.32
+     - 2.111
+     - -17.19
+     - 17.75
+   * - hb_rb_cw
+     - 25.89
+     - 26.55
+     - -22.49
+     - -13.77
+     - 2.134
+     - -16.97
+     - 21.70
 
-The gain now spreads from 20.58 dB (slow_hot) to 27.28 dB (fast_cold), 6.7 dB against 9.2 dB before, because the second stage's feedback and degeneration were raised (rfb_ohm 1610, l3_ph 59) and the first stage's load lowered (l4_ph 514). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 22.83 dB (seed 10). The supply current of 16.6 to 21.3 mA is more than three times the 6 mA stretch goal.
+The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB against 9.2 dB before. The second stage has stronger feedback (rfb_ohm 1780 against 2930) and more degeneration (l3_ph 69 against 50), and the first stage's load spiral is smaller (l4_ph 525 against 611). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 23.08 dB (seed 10). The supply current of 16.7 to 21.7 mA is more than three times the 6 mA stretch goal, and its spread over the mismatch samples (sigma over mean 0.14 in ``signoff run``) is nearly three times the 0.05 of its stretch row, because every mirror copies the one-emitter reference xqr.
 
-The check took 385 s of CPU, 372 s of it in the nine p1db runs (27 to 52 s each, the longest at fast_cold).
+The check took 385 s of CPU, 371 s of it in the nine p1db runs (25.6 to 66.4 s each, the longest at hb_rw_cw, above the 60 s budget of a corner).
 
 Front
 ~~~~~
 
-The sizing run writes the feasible candidates that no other candidate betters in both noise figure and supply current to ``blocks/lna20/sized.front.csv``, and ``make front`` draws them to ``doc/lna20_front.svg``. Within 5% of the explored point the front holds seven candidates, from 3.386 dB at 21.31 mA to 3.339 dB at 21.99 mA. The noise figure is set at slow_hot by the first stage's device and input network, which the search barely moved, and the current by the reference resistor xrp. Below about 21.3 mA no candidate held the compression row.
+The sizing run writes the feasible candidates that no other candidate betters in both noise figure and supply current to ``blocks/lna20/sized.front.csv``, and ``make front`` draws them to ``doc/lna20_front.svg``. Within 5% of the explored point the front holds four candidates, from 3.323 dB at 21.70 mA to 3.301 dB at 22.02 mA, so a further 0.3 mA buys only 0.02 dB of noise figure there. The current is set by the reference resistor xrp, and the first population stays near the explored point's 336.7 ohm.
 
 Hand estimate
 ~~~~~~~~~~~~~
 
-``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` gives 26.39 dB of gain and 1.98 dB of noise figure at 20.35 GHz and tt. The sp bench reads 24.19 to 24.90 dB over the band and the noise bench 2.42 dB at tt, so the power gain is 1.41 to 1.66 times the simulated one and the excess noise factor 0.77 times, both within the factor of 2 that tests/test_hand.py holds.
+``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` gives 26.12 dB of gain and 1.95 dB of noise figure at 20.35 GHz and tt. The sp bench reads 24.42 to 25.07 dB over the band and the noise bench 2.38 dB at tt, so the power gain is 1.27 to 1.48 times the simulated one and the excess noise factor 0.77 times, both within the factor of 2 that tests/test_hand.py holds.
