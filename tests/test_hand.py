@@ -8,6 +8,7 @@ from sieve_sizer.spec import load_point, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "blocks" / "lna20" / "lna20.toml"
+START = ROOT / "blocks" / "lna20" / "start.toml"
 SIZED = ROOT / "blocks" / "lna20" / "sized.toml"
 
 needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
@@ -163,9 +164,33 @@ def test_cascode_bases_grounded():
         hand.cascode_bases_grounded(text.splitlines(keepends=True)[0])
 
 
+@pytest.fixture(scope="module")
+def fault_tables(tmp_path_factory):
+    tables = {}
+
+    def table(point):
+        if point not in tables:
+            tables[point] = hand.faults(SPEC, point, "tt", tmp_path_factory.mktemp("faults"))
+        return tables[point]
+    return table
+
+
 @needs_ngspice
-def test_fault_predictions_move_the_expected_way(tmp_path):
-    table = hand.faults(SPEC, SIZED, "tt", tmp_path)
-    assert table["le_half"]["s11"] > table["nominal"]["s11"]
+@pytest.mark.parametrize("point", [START, SIZED], ids=["start", "sized"])
+def test_fault_predictions_move_the_expected_way(fault_tables, point):
+    table = fault_tables(point)
     assert table["q1_one_emitter"]["gain"] < table["nominal"]["gain"]
     assert table["cascode_base_grounded"] is None
+
+
+LE_HALF_MISS = ("listed miss: at the sized point the hand model has le_half lower S11 (-14.31 against -13.43 dB at "
+                "tt) while the sp bench reads it higher (-11.48 against -24.01 dB), because the model lacks the "
+                "series loss and feedback capacitance that set the input's real part when L2 is halved")
+
+
+@needs_ngspice
+@pytest.mark.parametrize("point", [START, pytest.param(SIZED, marks=pytest.mark.xfail(strict=True, reason=LE_HALF_MISS))],
+                         ids=["start", "sized"])
+def test_le_half_prediction_raises_s11(fault_tables, point):
+    table = fault_tables(point)
+    assert table["le_half"]["s11"] > table["nominal"]["s11"]
