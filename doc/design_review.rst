@@ -255,7 +255,7 @@ Findings after the first landing
      - Fixed in the sizing margins. The row's own margin at extraction still rests on the input's loss
 
    * - R5
-     - The input compression point of lna20 is set by its bias feeds and by the supply impedance, not by the output swing alone. At hw_rb_cb the p1db bench read -26.1 dBm with the mirror feed resistor rf_ohm at 1 kohm, -24.1 dBm at 500 ohm and -28.0 dBm at 2 kohm (the point of blocks/lna20/retuned.toml with rfb_ohm 1100, cfb_ff 1000, l3_ph 51, rl2_ohm 16 and cbe1_ff 61, one run of the bench at that corner each). The rectified base current under drive drops across the feed and starves the input devices. The end behind 0.5 ohm and 250 pH of supply lead is 2 to 3 dB worse than the direct end at every frequency. A smaller feed costs noise figure (3.71 dB at slow_hot with 500 ohm against 3.22 dB, from the noise bench at the nine corners), because the feed shunts the input.
+     - The input compression point of lna20 is set by its bias feeds and by the supply impedance, not by the output swing alone. At hw_rb_cb the p1db bench read -26.1 dBm with the mirror feed resistor rf_ohm at 1 kohm, -24.1 dBm at 500 ohm and -28.0 dBm at 2 kohm (the point of blocks/lna20/retuned.toml at commit 1039d03 with rfb_ohm 1100, cfb_ff 1000, l3_ph 51, rl2_ohm 16 and cbe1_ff 61, one run of the bench at that corner each). The rectified base current under drive drops across the feed and starves the input devices. The end behind 0.5 ohm and 250 pH of supply lead is 2 to 3 dB worse than the direct end at every frequency. A smaller feed costs noise figure (3.71 dB at slow_hot with 500 ohm against 3.22 dB, from the noise bench at the nine corners), because the feed shunts the input.
      - serious
      - Fixed on the schematic, after a second diagnosis showed that the feeds were not the main limit. A transient at fast_cold behind the supply lead, at -40 and -22 dBm, found the first stage within 0.2 dB of linear and the second stage 1.4 dB compressed. The series damping resistor of L5 dropped the collector of xq4 by 0.20 V as the current rose under drive, and xq4 neared saturation at the trough. The damping resistor now sits across L5, and the second stage has its own supply resistor and bypass. The feeds are unchanged (lna20 datasheet, Sizing).
      - The p1db bench at every corner (``sieve-sizer check``).

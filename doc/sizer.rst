@@ -355,7 +355,7 @@ When the whole sieve is run (no ``--last``) and the specification has a mismatch
 Benchmark
 ---------
 
-``perf/sizing.py`` runs tpe and random search from the same start point with the same budget over several seeds, and prints the ngspice runs up to the first candidate that meets every binding row of the stages run, with the CPU of each stage. It is not run in CI. ``perf/sizing.py --seeds 5 --budget 64 --jobs 6`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 00135d2 gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared yet.
+``perf/sizing.py`` runs tpe and random search from the same start point with the same budget over several seeds, and prints the ngspice runs up to the first candidate that meets every binding row of the stages run, with the CPU of each stage. It is not run in CI. ``perf/sizing.py --seeds 5 --budget 64 --jobs 8`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 5a3d2cb gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared, and the ratio of tpe to random search is not defined. The start point itself fails the match stage on the template of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -363,27 +363,27 @@ Benchmark
    * - Seed
      - tpe runs (CPU s)
      - random runs (CPU s)
-     - Best score, both
+     - Best score, tpe and random
    * - 1
-     - 1730 (153.7)
-     - 1697 (148.9)
-     - 0.2453 (the start point)
+     - 1461 (125.5)
+     - 1621 (140.7)
+     - 7.996, 8.247
    * - 2
-     - 1698 (151.0)
-     - 1642 (144.1)
-     - 0.2453
+     - 1571 (135.4)
+     - 1623 (137.8)
+     - 7.089, 7.837
    * - 3
-     - 1754 (156.0)
-     - 1720 (141.3)
-     - 0.2453
+     - 1676 (157.8)
+     - 1703 (157.4)
+     - 8.037, 7.330
    * - 4
-     - 1645 (126.9)
-     - 1616 (125.3)
-     - 0.2453
+     - 1740 (154.4)
+     - 1648 (136.1)
+     - 7.288, 8.365
    * - 5
-     - 1787 (138.8)
-     - 1721 (157.5)
-     - 0.2453
+     - 1621 (126.3)
+     - 1624 (134.1)
+     - 8.131, 7.877
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +393,12 @@ Benchmark
      - CPU s a candidate
    * - bias
      - 320, 320
-     - 2.11
+     - 2.16 (tpe), 2.20 (random)
    * - match
-     - 51, 22
-     - 0.25 (tpe), 0.31 (random)
+     - 23, 11
+     - 0.32 (tpe), 0.33 (random)
    * - corners
-     - 5, 5
-     - 7.39
+     - 0, 0
+     - none run
 
-tpe passed stage 1 more often than random search (51 against 22 of 320 candidates), but no candidate of either passed stage 2 other than the start point.
+tpe passed stage 1 about twice as often as random search (23 against 11 of 320 candidates), but no candidate of either passed stage 2. The same benchmark at commit 00135d2, on the template before the second stage's own supply, gave the same outcome, with 51 against 22 candidates past stage 1. A start that meets stages 1 to 3 leaves nothing to compare, because its own candidate is the first that meets them. The sized point was reached instead by nsga2 with its first population near the explored point (lna20 datasheet, Sizing).
