@@ -245,14 +245,14 @@ The driver search over all 37 variables failed mostly at the first two stages, b
 Where the second stage compressed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A transient of that point at fast_cold, behind the supply lead, with -40 and -22 dBm of available input at 20.35 GHz read the fundamental at each node after 6 ns (a scratch deck, not kept). Against the 18 dB step of input, the base of xq1 and the base of xq3 moved within 0.2 dB of linear, while rfout lost 1.5 dB. The first stage and the bias feeds were therefore not the limit. Under drive the supply current rose from 14.8 to 25.7 mA, as the second stage left class A, and the 20 ohm damping resistor in series with L5 dropped the collector of xq4 by 0.20 V. At the trough the collector swung down to 1.54 V while the emitter of xq4 reached 0.97 V, so xq4 ran into saturation.
+A transient of that point at fast_cold, behind the supply lead, with -40 and -22 dBm of available input at 20.35 GHz read the fundamental at each node after 6 ns (a scratch deck, not kept). Against the 18 dB step of input, the base of xq1 and the base of xq3 moved within 0.2 dB of linear, while rfout lost 1.5 dB. The first stage and the bias feeds were therefore not the limit. Under drive the supply current rose from 14.8 to 25.7 mA, as the second stage left class A, and the 20 ohm damping resistor in series with L5 dropped the collector of xq4 by 0.20 V. At the trough the collector swung down to 1.54 V while the emitter of xq4 reached 0.97 V, so xq4 neared saturation at the trough.
 
-The damping resistor was moved across L5 (xrd2), which drops no DC voltage. With the same loss at 20.35 GHz, the compression of that point at -20 dBm fell from 2.80 to 1.08 dB at fast_cold in the same transient. With no series drop, xq4 then had 1.39 V across it at 2.625 V and -40 C, so the second stage was given its own supply node vc2, dropped from vcc by xrs2 and bypassed by xcs2. The drop of about 60 mV took the VCE of xq4 to 1.32 V, and xcs2 cut the compression further at the end behind the supply lead. The bias cell's branch resistors were cut from 1.2 and 2.4 kohm to 1.0 and 2.0 kohm, because xqg had reached 1.39 V at 2.625 V and 85 C.
+The damping resistor was moved across L5 (xrd2), which drops no DC voltage. With the same loss at 20.35 GHz, the compression of that point at -20 dBm fell from 2.80 to 1.08 dB at fast_cold in the same transient. With no series drop, xq4 then had 1.39 V across it at 2.625 V and -40 C, so the second stage was given its own supply node vc2, dropped from vcc by xrs2 and bypassed by xcs2. The drop of about 60 mV took the VCE of xq4 to 1.32 V. With xrs2 and xcs2 in place, the compression of the searched point at -19 dBm fell from 0.94 to 0.57 dB at fast_cold, the worse of the two supply ends, in the same transient. The bias cell's branch resistors were cut from 1.2 and 2.4 kohm to 1.0 and 2.0 kohm, because xqg had reached 1.39 V at 2.625 V and 85 C.
 
 Search and sizing
 ~~~~~~~~~~~~~~~~~
 
-``blocks/lna20/explored.toml`` was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. The transient read 0.16 dB less compression than the p1db bench at fast_cold, where it was compared. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
+``blocks/lna20/explored.toml`` was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. At the earlier template's point, the transient read 0.84 dB of compression at fast_cold at -23.5 dBm, where the p1db bench puts 1 dB. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
 
 ``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 77851f3 then ran 64 candidates and 5586 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote ``blocks/lna20/sized.toml``, the feasible candidate of least supply current, whose 30 mismatch samples at tt held. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit 332b13e gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.360 V.
 
@@ -340,7 +340,7 @@ Search and sizing
      - -16.97
      - 21.70
 
-The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB against 9.2 dB before. The second stage has stronger feedback (rfb_ohm 1780 against 2930) and more degeneration (l3_ph 69 against 50), and the first stage's load spiral is smaller (l4_ph 525 against 611). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 23.08 dB (seed 10). The supply current of 16.7 to 21.7 mA is more than three times the 6 mA stretch goal, and its spread over the mismatch samples (sigma over mean 0.14 in ``signoff run``) is nearly three times the 0.05 of its stretch row, because every mirror copies the one-emitter reference xqr.
+The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB against 9.2 dB before. The second stage has stronger feedback (rfb_ohm 1780 against 2930) and more degeneration (l3_ph 69 against 50), and the first stage's load spiral is smaller (l4_ph 525 against 611). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 23.08 dB (seed 10). The supply current of 16.7 to 21.7 mA is more than three times the 6 mA stretch goal, and its spread over the mismatch samples (sigma over mean 0.14 in ``signoff run``) is nearly three times the 0.05 of its stretch row. Its cause was not traced, and every mirror copies the one-emitter reference xqr.
 
 The check took 385 s of CPU, 371 s of it in the nine p1db runs (25.6 to 66.4 s each, the longest at hb_rw_cw, above the 60 s budget of a corner).
 

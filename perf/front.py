@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Noise figure against supply current of the front that sieve-sizer size writes with nsga2.
 
-usage: .venv/bin/python perf/front.py build/front/sized.front.csv -o doc/lna20_front.svg
+usage: .venv/bin/python perf/front.py blocks/lna20/sized.front.csv -o doc/lna20_front.svg
 """
 
 import argparse
