@@ -340,7 +340,7 @@ Search and sizing
      - -16.97
      - 21.70
 
-The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB against 9.2 dB before. The second stage has stronger feedback (rfb_ohm 1780 against 2930) and more degeneration (l3_ph 69 against 50), and the first stage's load spiral is smaller (l4_ph 525 against 611). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 23.08 dB (seed 10). The supply current of 16.7 to 21.7 mA is more than three times the 6 mA stretch goal, and its spread over the mismatch samples (sigma over mean 0.14 in ``signoff run``) is nearly three times the 0.05 of its stretch row. Its cause was not traced, and every mirror copies the one-emitter reference xqr.
+The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB against 9.2 dB before. The second stage has stronger feedback (rfb_ohm 1780 against 2930) and more degeneration (l3_ph 69 against 50), and the first stage's load spiral is smaller (l4_ph 525 against 611). mu is 1.000 at every corner (see below). The least gain of the 30 mismatch samples at tt is 23.08 dB (seed 10), and ``make mc`` with 300 samples at commit 7b16719 found the same least gain, with the supply current's sigma over mean at 0.114. The supply current of 16.7 to 21.7 mA is more than three times the 6 mA stretch goal, and its spread over the mismatch samples (sigma over mean 0.14 in ``signoff run``) is nearly three times the 0.05 of its stretch row. Its cause was not traced, and every mirror copies the one-emitter reference xqr.
 
 The check took 385 s of CPU, 371 s of it in the nine p1db runs (25.6 to 66.4 s each, the longest at hb_rw_cw, above the 60 s budget of a corner).
 
