@@ -282,15 +282,13 @@ def first_population(space, seed, population, start=None, around=None):
         if start is None:
             raise ValueError("around needs a start point")
     random = np.random.default_rng(seed)
-    if start is None:
-        return random.random((population, len(space)))
-
-    origin = space.unit(render.snap_point(space.spec, start))
     if around is None:
         sampling = random.random((population, len(space)))
     else:
+        origin = space.unit(render.snap_point(space.spec, start))
         sampling = np.clip(origin + random.uniform(-around, around, (population, len(space))), 0.0, 1.0)
-    sampling[0] = origin
+    if start is not None:
+        sampling[0] = space.unit(render.snap_point(space.spec, start))
     return sampling
 
 

@@ -13,7 +13,6 @@ CONDUCTING = {
 TERMINALS = {"cap_cmim": 2, "rppd": 3, "npn13g2": 4, "inductor2": 3}
 
 
-
 class NetlistError(ValueError):
     pass
 
