@@ -8,6 +8,7 @@ import json
 import math
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -24,17 +25,44 @@ SPIRALS = {
     "three_turn_900": (8.0, 2.1, 50.8, 3),
     "one_turn_100": (10.0, 2.1, 52.3, 1),
     "two_turn_300": (6.0, 2.1, 42.3, 2),
+    "one_turn_500": (8.0, 2.1, 205.28, 1),
+    "one_turn_300": (10.0, 2.1, 133.67, 1),
+    "one_turn_70": (10.5, 2.1, 32.51, 1),
+    "one_turn_50": (8.0, 2.1, 22.0, 1),
+    "two_turn_525": (8.0, 2.1, 66.89, 2),
+    "two_turn_700": (8.0, 2.1, 85.0, 2),
+    "one_turn_600": (10.0, 2.1, 240.0, 1),
 }
 
 FREQUENCIES_GHZ = (1, 5, 10, 20, 30, 40, 60)
 MESH_UM = 2.5
 ORDER = 2
-RANKS = 6
+RANKS = 4
+MAX_RANKS = 6
 Z0 = 50.0
 STACK = "SG13G2_FEM_200um.xml"
 PORT_LAYER = 201
 MARGIN_UM = 100
 AIR_UM = 50
+
+# The shield's strips and slots and the ring's contacts hold most of the mesh, and a spiral of
+# 200 um does not fit in memory with them at the spiral's own edge size. They are meshed coarser,
+# and each via and contact array is merged into one body of the array's conductance.
+SHIELD_LAYERS = ("Metal1", "Activ", "Cont")
+SHIELD_MESH_UM = 5.0
+MERGE_UM = 2.0
+
+# MUMPS needs less memory than SuperLU for the coarse solve and gives the same result
+COARSE_SOLVER = "MUMPS"
+
+# what the plan may move a committed result by
+L_SHIFT = 0.01
+Q_SHIFT = 0.03
+
+# Palace is stopped when the machine's available memory falls below this, so that no other
+# process is taken by the kernel's out-of-memory killer in its place
+MEMORY_FLOOR_GB = 1.0
+POLL_SECONDS = 1.0
 
 BUILD = Path("build/em")
 MODELS = Path("models/em")
@@ -124,7 +152,7 @@ def mesh(name, gds, cell, run_dir, mesh_um, frequencies):
     layers.extend(ports.portlayers)
 
     polygons = gds_reader.read_gds(
-        str(gds), layers, purposelist=[0], metals_list=metals, merge_polygon_size=0,
+        str(gds), layers, purposelist=[0], metals_list=metals, merge_polygon_size=MERGE_UM,
         gds_boundary_layers=dielectrics.get_boundary_layers(), cellname=cell)
 
     settings = {
@@ -134,6 +162,7 @@ def mesh(name, gds, cell, run_dir, mesh_um, frequencies):
         "fpoint": [f * 1e9 for f in frequencies],
         "adaptive_sweep": False,
         "refined_cellsize": mesh_um,
+        "refined_cellsize_override": [[layer, SHIELD_MESH_UM] for layer in SHIELD_LAYERS],
         "conductor_model": "surface",
         "order": ORDER,
         "cells_per_wavelength": 10,
@@ -167,23 +196,86 @@ def prepare_config(config, run_dir, name):
 
     # The error indicator only steers adaptive refinement, which is off. Its flux projection is
     # solved loosely, which saves about 80 s per frequency and leaves S11 unchanged.
-    data["Solver"]["Linear"].update({"EstimatorTol": 1e-2, "EstimatorMG": True})
+    data["Solver"]["Linear"].update({"EstimatorTol": 1e-2, "EstimatorMG": True, "Type": COARSE_SOLVER})
     with open(config, "w") as handle:
         json.dump(data, handle, indent=2)
+
+
+def available_memory_gb(path="/proc/meminfo"):
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("MemAvailable:"):
+                    return int(line.split()[1]) / 1024 ** 2
+    except (OSError, ValueError, IndexError):
+        pass
+    raise EmError(f"cannot read MemAvailable from {path}, so the run's memory cannot be watched")
+
+
+# what MPICH and the C++ runtime print when a rank dies for want of memory
+OUT_OF_MEMORY = ("std::bad_alloc", "out of memory", "Out of memory", "KILLED BY SIGNAL: 9", "Cannot allocate memory")
+
+
+def ran_out_of_memory(returncode, text):
+    return returncode in (-signal.SIGKILL, 128 + signal.SIGKILL) or any(word in text for word in OUT_OF_MEMORY)
+
+
+def process_tree(pid):
+    """pid and every process below it, read from /proc."""
+    children = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    tree = [pid]
+    for parent in tree:
+        tree.extend(children.get(parent, []))
+    return tree
+
+
+def stop(process):
+    # mpiexec, its proxy and every rank each run in a session of their own, so the whole tree is
+    # killed by pid rather than by process group
+    for pid in process_tree(process.pid):
+        with contextlib.suppress(ProcessLookupError):
+            os.kill(pid, signal.SIGKILL)
+    process.wait()
 
 
 def solve(config, run_dir, ranks):
     import palace_solver
 
+    available = available_memory_gb()
+    if available < MEMORY_FLOOR_GB:
+        raise EmError(f"only {available:.1f} GB of memory is available, less than the {MEMORY_FLOOR_GB:g} GB floor")
+
     command = [str(palace_solver.executable_path()), "--np", str(ranks), config.name]
     start = time.monotonic()
+    least = available
     with open(run_dir / "palace.log", "w") as log:
-        result = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            while process.poll() is None:
+                least = min(least, available_memory_gb())
+                if least < MEMORY_FLOOR_GB:
+                    stop(process)
+                    raise EmError(f"Palace ran out of memory: the machine's available memory fell to {least:.1f} GB, "
+                                  f"below the {MEMORY_FLOOR_GB:g} GB floor, so the run was stopped "
+                                  f"(see {run_dir / 'palace.log'})")
+                time.sleep(POLL_SECONDS)
+        except BaseException:
+            if process.poll() is None:
+                stop(process)
+            raise
     seconds = time.monotonic() - start
-    if result.returncode != 0:
-        raise EmError(f"Palace exited with {result.returncode}, see {run_dir / 'palace.log'}")
-    with open(run_dir / "palace.log") as log:
+    with open(run_dir / "palace.log", errors="replace") as log:
         text = log.read()
+    if process.returncode != 0:
+        if ran_out_of_memory(process.returncode, text):
+            raise EmError(f"Palace ran out of memory (exit {process.returncode}), see {run_dir / 'palace.log'}")
+        raise EmError(f"Palace exited with {process.returncode}, see {run_dir / 'palace.log'}")
     if "GMRES solver did NOT converge" in text or "Linear solver did not converge" in text:
         raise EmError(f"the linear solver did not converge, see {run_dir / 'palace.log'}")
     return seconds
@@ -237,12 +329,14 @@ def significant(value):
     return f"{value:.5g}"
 
 
-def write_csv(path, name, g, mesh_um, rows, versions):
+def write_csv(path, name, g, mesh_um, rows, versions, ranks=RANKS):
     w, s, d, turns = SPIRALS[name]
     lines = [
         "# generated by layout/em.py (make em), do not edit",
         f"# spiral {name}: w={w:g} um, s={s:g} um, d={d:g} um, nr_r={turns}",
-        f"# mesh {mesh_um:g} um at the metal edges, order {ORDER}",
+        f"# mesh {mesh_um:g} um at the spiral's edges and {SHIELD_MESH_UM:g} um at the shield's and ring's, order {ORDER}",
+        f"# via and contact arrays merged at {MERGE_UM:g} um spacing, conductivity scaled by their fill factor",
+        f"# coarse solve {COARSE_SOLVER} on {ranks} ranks",
         "# conductor model surface (impedance boundary on every metal face)",
         f"# port: one lumped port from LA to LB across the lead ends at the IND edge, {Z0:g} ohm reference",
         f"# solver Palace {versions['palace']} (palace-solver {versions['wheel']}), gds2palace {versions['gds2palace']}",
@@ -290,7 +384,48 @@ def peak_memory(output):
         return None
 
 
-def run(name, mesh_um, frequencies, ranks):
+def plan_shift(reference, result):
+    """Change of L and Q from the committed result to this run's at each of its frequencies."""
+    rows = []
+    for index, frequency in enumerate(reference.frequency):
+        match = [other for other, value in enumerate(result.frequency) if math.isclose(value, frequency, rel_tol=1e-9)]
+        if not match:
+            raise EmError(f"{result.name}: no result at {frequency / 1e9:g} GHz, where the committed run has one")
+        other = match[0]
+        rows.append((frequency, result.inductance[other] / reference.inductance[index] - 1,
+                     result.quality[other] / reference.quality[index] - 1))
+    return rows
+
+
+def shift_problems(rows):
+    problems = []
+    for frequency, l_shift, q_shift in rows:
+        if not abs(l_shift) < L_SHIFT:
+            problems.append(f"L moved {100 * l_shift:+.2f}% at {frequency / 1e9:g} GHz, the plan may move it by less than {100 * L_SHIFT:g}%")
+        if not abs(q_shift) < Q_SHIFT:
+            problems.append(f"Q moved {100 * q_shift:+.2f}% at {frequency / 1e9:g} GHz, the plan may move it by less than {100 * Q_SHIFT:g}%")
+    return problems
+
+
+def compare_with_committed(name, csv_path):
+    from sieve_sizer import em_results
+
+    try:
+        reference = em_results.read(MODELS / f"{name}.csv")
+        result = em_results.read(csv_path)
+    except ValueError as error:
+        raise EmError(str(error)) from None
+    rows = plan_shift(reference, result)
+    print(f"em: {name} against the committed {MODELS / f'{name}.csv'}")
+    print("    freq_ghz,l_shift_pct,q_shift_pct")
+    for frequency, l_shift, q_shift in rows:
+        print(f"    {frequency / 1e9:g},{100 * l_shift:+.2f},{100 * q_shift:+.2f}")
+    problems = shift_problems(rows)
+    if problems:
+        raise EmError("; ".join(problems))
+
+
+def run(name, mesh_um, frequencies, ranks, compare=False):
     check_tools()
     g = geometry(name)
     fine = mesh_um < MESH_UM
@@ -298,8 +433,10 @@ def run(name, mesh_um, frequencies, ranks):
     run_dir = BUILD / name / f"mesh{mesh_um:g}"
     if partial:
         run_dir = run_dir.with_name(run_dir.name + "_f" + "_".join(f"{f:g}" for f in frequencies))
+    if compare:
+        run_dir = run_dir.with_name(run_dir.name + "_compare")
     csv_name = f"{name}_fine.csv" if fine else f"{name}.csv"
-    csv_path = run_dir / csv_name if partial else MODELS / csv_name
+    csv_path = run_dir / csv_name if partial or compare else MODELS / csv_name
 
     # results of an earlier run must never be read as this run's
     if run_dir.exists():
@@ -321,7 +458,7 @@ def run(name, mesh_um, frequencies, ranks):
 
     seconds = solve(config, run_dir, ranks)
     rows = impedances(read_s11(output), frequencies)
-    lines = write_csv(csv_path, name, g, mesh_um, rows, versions())
+    lines = write_csv(csv_path, name, g, mesh_um, rows, versions(), ranks)
 
     peak = peak_memory(output)
     memory = f", peak {peak / 1024:.1f} GB" if peak else ""
@@ -329,6 +466,8 @@ def run(name, mesh_um, frequencies, ranks):
     for line in lines:
         if not line.startswith("#"):
             print("    " + line)
+    if compare:
+        compare_with_committed(name, csv_path)
 
 
 def main(argv=None):
@@ -338,6 +477,8 @@ def main(argv=None):
     parser.add_argument("--mesh", type=float, default=MESH_UM, help="mesh size at the metal edges in um; below 2.5 writes NAME_fine.csv")
     parser.add_argument("--freq", type=float, nargs="+", help="solve only these frequencies in GHz; the CSV then stays in the run directory")
     parser.add_argument("--ranks", type=int, default=RANKS)
+    parser.add_argument("--compare", action="store_true",
+                        help="solve into the run directory and compare L and Q with the committed models/em/NAME.csv")
     args = parser.parse_args(argv)
 
     if args.list:
@@ -348,13 +489,13 @@ def main(argv=None):
         parser.error(f"name one or more spirals from: {', '.join(SPIRALS)}")
     if args.mesh > MESH_UM:
         parser.error(f"--mesh must be {MESH_UM} um or finer")
-    if not 1 <= args.ranks <= RANKS:
-        parser.error(f"--ranks must be 1 to {RANKS}, because a run at more ranks does not fit in memory")
+    if not 1 <= args.ranks <= MAX_RANKS:
+        parser.error(f"--ranks must be 1 to {MAX_RANKS}, because a run at more ranks does not fit in memory")
 
     frequencies = tuple(args.freq) if args.freq else FREQUENCIES_GHZ
     for name in args.names:
         try:
-            run(name, args.mesh, frequencies, args.ranks)
+            run(name, args.mesh, frequencies, args.ranks, args.compare)
         except EmError as error:
             print(f"em: {name}: {error}", file=sys.stderr)
             return 1
