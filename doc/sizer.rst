@@ -99,7 +99,7 @@ A value is snapped to the nearest multiple of its grid that lies in the range. A
 Derived quantities
 ~~~~~~~~~~~~~~~~~~
 
-A spiral (``kind = "spiral"``) gives ``inductance`` in pH and ``width`` in um, each as the name of a variable or as a number, ``spacing`` in um and ``turns`` from 1 to 3. Its inner diameter is solved from the spiral model and snapped to 5 nm.
+A spiral (``kind = "spiral"``) gives ``inductance`` in pH and ``width`` in um, each as the name of a variable or as a number, ``spacing`` in um and ``turns`` from 1 to 3. Its inner diameter is solved from the spiral model on the generator's drawing grid (Spirals test cell, Spiral geometry), and a width grid or spacing that is not a multiple of that grid is refused.
 
 An expression (``kind = "expression"``) gives ``value``, an arithmetic expression of numbers, variables and earlier expressions. It may use ``+``, ``-``, ``*``, ``/``, ``**``, parentheses, ``min`` and ``max``, and nothing else. The expression is read as a syntax tree and evaluated by the sizer, so no code is run.
 

@@ -38,7 +38,7 @@ STACK_LAYERS = [
 def geometries():
     result = []
     for item in SPIRALS:
-        d = model.solve_diameter(item["target"], item["w"] * 1e-6, item["s"] * 1e-6, item["turns"], grid=10e-9)
+        d = model.solve_diameter(item["target"], item["w"] * 1e-6, item["s"] * 1e-6, item["turns"])
         result.append(gen.Geometry.from_um(item["w"], item["s"], round(d * 1e6, 3), item["turns"]))
     return result
 

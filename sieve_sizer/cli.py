@@ -15,7 +15,7 @@ CORNERS = {
 
 
 def spiral_command(args):
-    d = spiral.solve_diameter(args.inductance * 1e-12, args.w * 1e-6, args.s * 1e-6, args.turns, grid=10e-9)
+    d = spiral.solve_diameter(args.inductance * 1e-12, args.w * 1e-6, args.s * 1e-6, args.turns)
     coil = spiral.Spiral(args.w * 1e-6, args.s * 1e-6, d, args.turns)
     print(f"w={args.w:g}u s={args.s:g}u d={d * 1e6:.3f}u nr_r={args.turns}  outer {coil.outer_diameter * 1e6:.2f} um")
     print(f"{'corner':10} {'L 20 GHz pH':>12} {'Q 20 GHz':>9} {'SRF GHz':>8}")

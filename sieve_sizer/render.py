@@ -26,7 +26,6 @@ CMIM_PERIMETER = 0.04
 CMIM_MIN = 5.0
 CMIM_MAX = 150.0
 
-SPIRAL_GRID = 5e-9
 ALLOWED_DOTS = (".subckt", ".ends", ".param", ".end")
 
 
@@ -214,8 +213,7 @@ def derive(spec, values):
             inductance = _spiral_input(item.inductance, values)
             width = _spiral_input(item.width, values)
             try:
-                d = spiral_model.solve_diameter(inductance * 1e-12, width * 1e-6, item.spacing * 1e-6, item.turns,
-                                                grid=SPIRAL_GRID)
+                d = spiral_model.solve_diameter(inductance * 1e-12, width * 1e-6, item.spacing * 1e-6, item.turns)
             except ValueError as error:
                 raise SpecError(spec.path, spec.source.line("derived", index, "inductance"), item.name,
                                 f"spiral of {inductance:g} pH at w={width:g} um: {error}") from None

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sieve_sizer.ngspice import CORNER_SECTIONS, FAMILIES, KIT, PROCESSES
+from sieve_sizer.spiral import DRAWING_GRID
 from sieve_sizer.worst import Row
 
 FUNCTIONS = ("rppd", "cmim", "spiral")
@@ -216,6 +217,11 @@ def find_root(start):
 # type checks
 
 
+def _on_drawing_grid(micrometres):
+    steps = micrometres * 1e-6 / DRAWING_GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
 def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -411,6 +417,16 @@ def _derived(source, data, variables, taken):
             spacing = _number(source, "derived", index, "spacing", entry["spacing"])
             if spacing <= 0:
                 raise source.error("derived", index, "spacing", f"must be above zero, got {spacing:g}")
+            if not _on_drawing_grid(spacing):
+                raise source.error("derived", index, "spacing", f"{spacing:g} um is not a multiple of the "
+                                   f"generator's {DRAWING_GRID * 1e9:g} nm grid")
+            width = entry["width"]
+            if isinstance(width, str) and not _on_drawing_grid(variables[width].grid):
+                raise source.error("derived", index, "width", f"the grid of {width} ({variables[width].grid:g} um) "
+                                   f"is not a multiple of the generator's {DRAWING_GRID * 1e9:g} nm grid")
+            if not isinstance(width, str) and not _on_drawing_grid(width):
+                raise source.error("derived", index, "width", f"{width:g} um is not a multiple of the "
+                                   f"generator's {DRAWING_GRID * 1e9:g} nm grid")
             turns = entry["turns"]
             if isinstance(turns, bool) or not isinstance(turns, int) or not 1 <= turns <= MAX_TURNS:
                 raise source.error("derived", index, "turns", f"must be an integer from 1 to {MAX_TURNS}, "

@@ -48,6 +48,10 @@ RING_CORNER = 100e9
 D_MIN = 15e-6
 D_MAX = 500e-6
 
+# layout/spiral.py draws w, s and d only on multiples of 10 nm, so that the symmetric spiral's
+# centre stays on the 5 nm manufacturing grid
+DRAWING_GRID = 10e-9
+
 # floors in the library, because ngspice warns on a zero resistor or inductor
 R_FLOOR = 1e-9
 L_FLOOR = 1e-18
@@ -450,7 +454,8 @@ def _proximity(w, turns):
     return _exp(fitted.WIDTH_EXPONENT * _ln(w / (fitted.WIDTH_REFERENCE * 1e-6))) * (1 + fitted.PROXIMITY * (turns - 1))
 
 
-def solve_diameter(target, w, s, turns, grid=5e-9):
+def solve_diameter(target, w, s, turns, grid=None):
+    grid = grid or DRAWING_GRID
     target = _checked("target", target, 0.0)
 
     def error(d):

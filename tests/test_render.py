@@ -130,9 +130,9 @@ def test_cmim_at_its_largest_side():
 def test_spiral_text(spec):
     names = render.context(spec, POINT)
     coil = names["l1"]
-    d = spiral.solve_diameter(250e-12, 10e-6, 2.1e-6, 2, grid=5e-9)
+    d = spiral.solve_diameter(250e-12, 10e-6, 2.1e-6, 2)
     assert coil.d_um == pytest.approx(d * 1e6, abs=1e-9)
-    assert round(coil.d_um / 0.005) * 0.005 == pytest.approx(coil.d_um, abs=1e-9)
+    assert round(coil.d_um / 0.01) * 0.01 == pytest.approx(coil.d_um, abs=1e-9)
     assert render.spiral(coil) == f"w=10u s=2.1u d={ngspice.number(round(d * 1e6, 3))}u nr_r=2"
     assert render.SpiralValue("l1", 14, 2.1, 71.5, 1, 250).text == "w=14u s=2.1u d=71.5u nr_r=1"
 
