@@ -132,7 +132,7 @@ The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB l
 Fault predictions at the sized point
 ------------------------------------
 
-The faults are planted in the sized point (le_half, q1_one_emitter) and in the template (cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults`` at commit 332b13e, and the row that signoff's fault run read at its worst corner at the same commit. The hand and bench columns of q1_one_emitter take one emitter off xq1 in the netlist, while the planted fault changes the point, so its mirror feeds follow the new emitter count too.
+The faults are planted in the sized point (le_half) and in the template (q1_one_emitter, cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. q1_one_emitter draws xq1 with one emitter fewer and leaves every other value of the point as it is, so the mirror feeds and the second stage keep their sizes. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults``, and the row that signoff's fault run read at its worst corner. The rows of le_half and cascode_base_grounded were run at commit 332b13e. The nominal and q1_one_emitter rows were run again on the point and template of commit ca1f991 (spiral diameters on the 10 nm grid), with the q1_one_emitter patch of the template.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The faults are planted in the sized point (le_half, q1_one_emitter) and in the t
      - -13.43
      - 24.42
      - -24.01
-     - gain 20.89 dB, S11 -15.48 dB
+     - gain 20.87 dB, S11 -15.48 dB
    * - le_half
      - 28.55
      - -14.31
@@ -156,11 +156,11 @@ The faults are planted in the sized point (le_half, q1_one_emitter) and in the t
      - -11.48
      - S11 -9.09 dB at slow_hot, caught
    * - q1_one_emitter
-     - 25.68
+     - 25.67
      - -13.14
      - 24.20
      - -21.11
-     - gain 20.52 dB at slow_hot, not caught
+     - gain 20.70 dB at slow_hot, not caught
    * - cascode_base_grounded
      - no path
      - no path
@@ -168,7 +168,7 @@ The faults are planted in the sized point (le_half, q1_one_emitter) and in the t
      - -3.58
      - gain -52.35 dB at hw_rw_cb, caught
 
-le_half is caught at two corners only, slow_hot (-9.09 dB) and hw_rb_cw (-9.50 dB), while the other seven read -10.51 to -13.70 dB, so the catch rests on the slow devices. The hand model again predicts no catch (-14.3 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.37 dB, as the hand estimate predicted (-0.37 dB at tt), and the sized point keeps 0.89 dB above the limit at slow_hot, so no row catches it. It stays listed as a miss in the pending list, and the design is not reshaped to catch it. cascode_base_grounded removes all gain.
+le_half is caught at two corners only, slow_hot (-9.09 dB) and hw_rb_cw (-9.50 dB), while the other seven read -10.51 to -13.70 dB, so the catch rests on the slow devices. The hand model again predicts no catch (-14.3 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.18 dB at slow_hot, against -0.38 dB from the hand estimate and -0.22 dB from the sp bench at tt, and the sized point keeps 0.87 dB above the limit at slow_hot, so no row catches it. The earlier patch, which lowered q1_nx in the point, also re-sized the mirror feeds and moved the gain by -0.37 dB. It stays listed as a miss in the pending list, and the design is not reshaped to catch it. cascode_base_grounded removes all gain.
 
 Cases of the second review
 --------------------------

@@ -23,7 +23,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | signoff | the project's sign-off |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 
-`signoff run signoff/NAME.toml` judges a block. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault of the specification that is not built yet.
+`signoff run signoff/NAME.toml` judges a block. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault of the specification that is not built yet. signoff prints a stretch row that is not reached as a note and takes no pending row under it, so each such row is listed under its own key, `release:BLOCK-stretch-ROW`, with its best figure. The row leaves the list once a signoff run reaches it.
 
 ## Make targets
 
