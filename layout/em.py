@@ -35,6 +35,10 @@ SPIRALS = {
 }
 
 FREQUENCIES_GHZ = (1, 5, 10, 20, 30, 40, 60)
+
+# The largest spiral leaves out 1 GHz, which is not compared, because each of its solves takes
+# about 7 minutes. 60 GHz stays, because only a row dropped above resonance bounds the compared points.
+OWN_FREQUENCIES_GHZ = {"one_turn_600": (5, 10, 20, 30, 40, 60)}
 MESH_UM = 2.5
 ORDER = 2
 RANKS = 4
@@ -429,7 +433,8 @@ def run(name, mesh_um, frequencies, ranks, compare=False):
     check_tools()
     g = geometry(name)
     fine = mesh_um < MESH_UM
-    partial = frequencies != FREQUENCIES_GHZ
+    frequencies = frequencies or OWN_FREQUENCIES_GHZ.get(name, FREQUENCIES_GHZ)
+    partial = frequencies != OWN_FREQUENCIES_GHZ.get(name, FREQUENCIES_GHZ)
     run_dir = BUILD / name / f"mesh{mesh_um:g}"
     if partial:
         run_dir = run_dir.with_name(run_dir.name + "_f" + "_".join(f"{f:g}" for f in frequencies))
@@ -492,7 +497,7 @@ def main(argv=None):
     if not 1 <= args.ranks <= MAX_RANKS:
         parser.error(f"--ranks must be 1 to {MAX_RANKS}, because a run at more ranks does not fit in memory")
 
-    frequencies = tuple(args.freq) if args.freq else FREQUENCIES_GHZ
+    frequencies = tuple(args.freq) if args.freq else None
     for name in args.names:
         try:
             run(name, args.mesh, frequencies, args.ranks, args.compare)
