@@ -13,10 +13,21 @@ GRID_S = (2.1e-6, 3e-6)
 GRID_TURNS = (1, 2, 3)
 GRID_D_MAX = 250e-6
 GRID_STEPS = 8
+RING_BOUNDS = (-10.0, 10.0)
 
 # range of f / f_skin that the skin ladder must cover: 0.1 to 110 GHz at every corner and temperature
 SKIN_RANGE = (0.005, 5000.0)
 SKIN_SECTIONS = 6
+SKIN_STARTS = ((0.3, 300.0), (1.0, 1000.0), (0.5, 2000.0))
+# poles stay within a decade of the range, so no section can overflow or fold into the series term
+SKIN_POLE_BOUNDS = (SKIN_RANGE[0] / 10, SKIN_RANGE[1] * 10)
+
+# worst relative error that each fit must reach
+SKIN_ACCURACY = 0.006
+RING_ACCURACY = 0.015
+
+# least_squares evaluations per fit
+EVALUATIONS = 1000
 
 # solver points that are fitted and compared
 EM_FOLDER = Path(__file__).resolve().parents[1] / "models" / "em"
@@ -37,8 +48,39 @@ def grid():
                     yield model.Spiral(w, s, float(d), turns)
 
 
-def fit_ring():
-    spirals = list(grid())
+class FitError(RuntimeError):
+    pass
+
+
+def converged(name, result):
+    """Refuse a least_squares result that stopped short or is not finite."""
+    if result.status <= 0 or not np.all(np.isfinite(result.x)) or not np.all(np.isfinite(result.fun)):
+        raise FitError(f"the {name} fit did not converge: {result.message}")
+    return result
+
+
+def worst_error(name, residuals, limit):
+    """Largest relative error, refused above limit."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise FitError(f"the {name} fit has no finite errors to judge")
+    worst = float(np.abs(residuals).max())
+    if worst > limit:
+        raise FitError(f"the {name} fit reaches a worst error of {100 * worst:.3f}%, above {100 * limit:g}%")
+    return worst
+
+
+def least_worst(name, candidates):
+    """The (worst, values) candidate with the smallest worst error, the first of equals."""
+    if not candidates:
+        raise FitError(f"the {name} fit has no candidates to choose from")
+    return min(candidates, key=lambda candidate: candidate[0])
+
+
+def fit_ring(spirals=None):
+    spirals = list(grid()) if spirals is None else list(spirals)
+    if not spirals:
+        raise FitError("the ring fit has no geometries")
     reference = np.array([model.partial_inductance(spiral) for spiral in spirals])
 
     def error(values):
@@ -47,39 +89,56 @@ def fit_ring():
 
     saved = model.fitted.CLOSED_FORM
     try:
-        result = least_squares(error, [0.0, 0.0, 0.0, 0.0, 1.0, 0.0])
+        result = converged("ring", least_squares(error, [0.0, 0.0, 0.0, 0.0, 1.0, 0.0], bounds=RING_BOUNDS,
+                                                 max_nfev=EVALUATIONS))
+    except ValueError as failure:
+        raise FitError(f"the ring fit failed: {failure}") from failure
     finally:
         model.fitted.CLOSED_FORM = saved
-    return tuple(float(value) for value in result.x), float(np.abs(result.fun).max()), len(spirals)
+    worst = worst_error("ring", result.fun, RING_ACCURACY)
+    return tuple(float(value) for value in result.x), worst, len(spirals)
+
+
+def skin_sections(x, poles):
+    """One column per section, jx / (pole + jx), and the series term jx last."""
+    x = np.asarray(x, dtype=float)
+    return np.array([1j * x / (pole + 1j * x) for pole in poles] + [1j * x]).T
+
+
+def skin_ladder(x, poles, residues, series):
+    """The ladder's impedance over its DC resistance at f / f_skin = x."""
+    return 1 + skin_sections(x, poles) @ np.array(list(residues) + [series])
 
 
 def fit_skin():
     x = np.geomspace(*SKIN_RANGE, 500)
-    target = model.slab_impedance(x) - 1
+    total = model.slab_impedance(x)
+    weights_real, weights_imag = 1 / total.real, 1 / total.imag
 
-    def columns(log_poles):
-        poles = np.exp(log_poles)
-        sections = [(1j * x / pole) / (1 + 1j * x / pole) for pole in poles]
-        return np.array(sections + [1j * x]).T
-
+    # the residues are non-negative least squares for given poles, so only the poles are searched
     def solve(log_poles):
-        matrix = columns(log_poles)
-        total = target + 1
-        weights_real, weights_imag = 1 / total.real, 1 / total.imag
+        matrix = skin_sections(x, np.exp(log_poles))
         stacked = np.vstack([matrix.real * weights_real[:, None], matrix.imag * weights_imag[:, None]])
-        wanted = np.concatenate([target.real * weights_real, target.imag * weights_imag])
+        wanted = np.concatenate([(total.real - 1) * weights_real, total.imag * weights_imag])
         coefficients, _ = nnls(stacked, wanted)
         approximation = 1 + matrix @ coefficients
         return coefficients, np.concatenate([approximation.real / total.real - 1, approximation.imag / total.imag - 1])
 
-    best = None
-    for low, high in ((0.3, 300.0), (1.0, 1000.0), (0.5, 2000.0)):
-        result = least_squares(lambda log_poles: solve(log_poles)[1], np.log(np.geomspace(low, high, SKIN_SECTIONS)))
-        worst = float(np.abs(result.fun).max())
-        if best is None or worst < best[0]:
-            best = (worst, result.x)
-    worst, log_poles = best
-    coefficients, _ = solve(log_poles)
+    bounds = np.log(SKIN_POLE_BOUNDS)
+    candidates = []
+    try:
+        for low, high in SKIN_STARTS:
+            result = least_squares(lambda log_poles: solve(log_poles)[1], np.log(np.geomspace(low, high, SKIN_SECTIONS)),
+                                   bounds=bounds, max_nfev=EVALUATIONS)
+            converged("skin", result)
+            candidates.append((float(np.abs(result.fun).max()), result.x))
+        _, log_poles = least_worst("skin", candidates)
+        coefficients, residuals = solve(log_poles)
+    except FitError:
+        raise
+    except (ValueError, RuntimeError, np.linalg.LinAlgError) as failure:
+        raise FitError(f"the skin fit failed: {failure}") from failure
+    worst = worst_error("skin", residuals, SKIN_ACCURACY)
     order = np.argsort(log_poles)
     poles = tuple(float(value) for value in np.exp(log_poles)[order])
     residues = tuple(float(value) for value in coefficients[:-1][order])
@@ -109,6 +168,8 @@ def _set(values):
 
 def fit_solver(results):
     fitted = [result for result in results if result.name != KEPT_OUT]
+    if not fitted:
+        raise FitError("the solver fit has no solver runs")
 
     def error(values):
         _set(values)
@@ -119,8 +180,11 @@ def fit_solver(results):
 
     saved = [getattr(model.fitted, name) for name in SOLVER_COEFFICIENTS]
     try:
-        result = least_squares(error, [0.8, 0.05, 0.5, 0.7, 1.0, 10.0],
-                               bounds=([0.5, 0.0, 0.0, 0.0, 0.0, 2.0], [1.5, 0.5, 5.0, 20.0, 4.0, 50.0]))
+        result = converged("solver", least_squares(error, [0.8, 0.05, 0.5, 0.7, 1.0, 10.0],
+                                                   bounds=([0.5, 0.0, 0.0, 0.0, 0.0, 2.0], [1.5, 0.5, 5.0, 20.0, 4.0, 50.0]),
+                                                   max_nfev=EVALUATIONS))
+    except ValueError as failure:
+        raise FitError(f"the solver fit failed: {failure}") from failure
     finally:
         for name, value in zip(SOLVER_COEFFICIENTS, saved):
             setattr(model.fitted, name, value)

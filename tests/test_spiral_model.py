@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.constants import mu_0
+from scipy.optimize import OptimizeResult
 
 from layout import spiral as generator
 from sieve_sizer import em_results
@@ -378,12 +379,172 @@ def test_solver_coefficients_come_from_the_committed_runs():
         assert getattr(model.fitted, name) == pytest.approx(value, rel=1e-6), name
 
 
-def test_skin_ladder_comes_from_its_fit():
+# fits
+
+
+COMMITTED_SKIN = (model.fitted.SKIN_POLES, model.fitted.SKIN_RESIDUES, model.fitted.SKIN_SERIES)
+
+
+def skin_errors(points, poles, residues, series):
+    x = np.geomspace(*spiral_fit.SKIN_RANGE, points)
+    exact = slab_impedance(x)
+    ladder = spiral_fit.skin_ladder(x, poles, residues, series)
+    return np.concatenate([ladder.real / exact.real - 1, ladder.imag / exact.imag - 1])
+
+
+def test_committed_skin_ladder_meets_its_stated_error():
+    stated = re.search(r"^# Foster ladder .*; worst error ([0-9.]+)%$", FITTED.read_text(), re.MULTILINE)
+    assert stated, "spiral_fitted.py states no error for the skin ladder"
+    assert f"{100 * np.abs(skin_errors(500, *COMMITTED_SKIN)).max():.2f}" == stated.group(1)
+
+
+def test_committed_skin_ladder_meets_the_slab_between_fit_points():
+    assert np.abs(skin_errors(5000, *COMMITTED_SKIN)).max() <= spiral_fit.SKIN_ACCURACY
+
+
+def test_committed_skin_ladder_is_the_librarys():
+    x = np.array([0.01, 1.0, 40.0, 3000.0])
+    ladder = spiral_fit.skin_ladder(x, *COMMITTED_SKIN)
+    # the library's sections are R in parallel with L, with L / R = 1 / (2 pi pole f_skin)
+    by_sections = 1 + 1j * x * COMMITTED_SKIN[2]
+    for pole, residue in zip(COMMITTED_SKIN[0], COMMITTED_SKIN[1]):
+        branch = 1j * x / pole
+        by_sections = by_sections + residue * branch / (1 + branch)
+    assert ladder == pytest.approx(by_sections, rel=1e-12)
+
+
+def test_skin_fit_reaches_the_stated_accuracy():
     poles, residues, series, worst = spiral_fit.fit_skin()
-    assert worst < 0.02
-    assert model.fitted.SKIN_POLES == pytest.approx(poles, rel=1e-6)
-    assert model.fitted.SKIN_RESIDUES == pytest.approx(residues, rel=1e-6)
-    assert model.fitted.SKIN_SERIES == pytest.approx(series, rel=1e-6)
+    assert worst <= spiral_fit.SKIN_ACCURACY
+    assert np.abs(skin_errors(500, poles, residues, series)).max() == pytest.approx(worst, rel=1e-9)
+    assert np.abs(skin_errors(5000, poles, residues, series)).max() <= spiral_fit.SKIN_ACCURACY
+    low, high = spiral_fit.SKIN_POLE_BOUNDS
+    assert all(low <= pole <= high for pole in poles)
+    assert list(poles) == sorted(poles)
+    assert min(residues) >= 0 and series >= 0
+
+
+def test_skin_fit_stopped_short_fails(monkeypatch):
+    monkeypatch.setattr(spiral_fit, "EVALUATIONS", 3)
+    with pytest.raises(spiral_fit.FitError, match="the skin fit did not converge"):
+        spiral_fit.fit_skin()
+
+
+def test_skin_fit_just_short_of_its_accuracy_fails(monkeypatch):
+    # the fit reaches 0.5696%
+    monkeypatch.setattr(spiral_fit, "SKIN_ACCURACY", 0.00569)
+    with pytest.raises(spiral_fit.FitError, match=r"the skin fit reaches a worst error of 0\.5\d\d%, above 0\.569%"):
+        spiral_fit.fit_skin()
+
+
+def test_skin_fit_with_a_start_outside_its_bounds_fails(monkeypatch):
+    monkeypatch.setattr(spiral_fit, "SKIN_STARTS", ((0.3, 300.0), (1e-5, 10.0)))
+    with pytest.raises(spiral_fit.FitError, match="the skin fit failed"):
+        spiral_fit.fit_skin()
+
+
+RING_SAMPLE = list(spiral_fit.grid())[::24]
+
+
+@pytest.fixture(scope="module")
+def ring_sample_fit():
+    return spiral_fit.fit_ring(RING_SAMPLE)
+
+
+def test_ring_fit_on_a_sample_of_its_grid(ring_sample_fit):
+    values, worst, count = ring_sample_fit
+    assert count == len(RING_SAMPLE) == 12
+    assert worst <= spiral_fit.RING_ACCURACY
+    assert all(spiral_fit.RING_BOUNDS[0] <= value <= spiral_fit.RING_BOUNDS[1] for value in values)
+    model.fitted.CLOSED_FORM, saved = values, model.fitted.CLOSED_FORM
+    try:
+        errors = [ring_inductance(spiral) / partial_inductance(spiral) - 1 for spiral in RING_SAMPLE]
+    finally:
+        model.fitted.CLOSED_FORM = saved
+    assert max(abs(error) for error in errors) == pytest.approx(worst, rel=1e-9)
+
+
+def test_ring_fit_stopped_short_fails(monkeypatch):
+    monkeypatch.setattr(spiral_fit, "EVALUATIONS", 1)
+    with pytest.raises(spiral_fit.FitError, match="the ring fit did not converge"):
+        spiral_fit.fit_ring(list(spiral_fit.grid())[:8])
+
+
+def test_ring_fit_just_short_of_its_accuracy_fails(monkeypatch, ring_sample_fit):
+    monkeypatch.setattr(spiral_fit, "RING_ACCURACY", ring_sample_fit[1] * (1 - 1e-6))
+    with pytest.raises(spiral_fit.FitError, match="the ring fit reaches"):
+        spiral_fit.fit_ring(RING_SAMPLE)
+
+
+def test_ring_fit_without_geometries_fails():
+    with pytest.raises(spiral_fit.FitError, match="the ring fit has no geometries"):
+        spiral_fit.fit_ring([])
+
+
+def test_solver_fit_stopped_short_fails(monkeypatch):
+    results = [result for result in em_results.read_all(EM) if not result.name.endswith("_fine")]
+    monkeypatch.setattr(spiral_fit, "EVALUATIONS", 1)
+    with pytest.raises(spiral_fit.FitError, match="the solver fit did not converge"):
+        spiral_fit.fit_solver(results)
+
+
+@pytest.mark.parametrize("names", [(), (spiral_fit.KEPT_OUT,)], ids=["none", "kept_out_only"])
+def test_solver_fit_without_runs_fails(names):
+    results = [em_results.read(EM / f"{name}.csv") for name in names]
+    with pytest.raises(spiral_fit.FitError, match="the solver fit has no solver runs"):
+        spiral_fit.fit_solver(results)
+
+
+def test_fits_leave_the_committed_coefficients_in_place(monkeypatch):
+    before = {name: getattr(model.fitted, name) for name in ("CLOSED_FORM", *spiral_fit.SOLVER_COEFFICIENTS)}
+    results = [result for result in em_results.read_all(EM) if not result.name.endswith("_fine")]
+    monkeypatch.setattr(spiral_fit, "EVALUATIONS", 1)
+    for fit, argument in ((spiral_fit.fit_ring, list(spiral_fit.grid())[:2]), (spiral_fit.fit_solver, results)):
+        with pytest.raises(spiral_fit.FitError):
+            fit(argument)
+    assert {name: getattr(model.fitted, name) for name in before} == before
+
+
+def outcome(status=2, x=(1.0, 2.0), fun=(0.001, -0.002)):
+    return OptimizeResult(status=status, x=np.array(x), fun=np.array(fun), message="stopped")
+
+
+def test_converged_result_passes():
+    result = outcome()
+    assert spiral_fit.converged("test", result) is result
+
+
+@pytest.mark.parametrize("fields", [
+    {"status": 0}, {"status": -1}, {"x": (1.0, float("nan"))}, {"fun": (float("inf"), 0.0)},
+], ids=["evaluations_spent", "improper_input", "nan_value", "infinite_error"])
+def test_unconverged_result_fails(fields):
+    with pytest.raises(spiral_fit.FitError, match="the test fit did not converge: stopped"):
+        spiral_fit.converged("test", outcome(**fields))
+
+
+@pytest.mark.parametrize("residuals", [(0.004, -0.006, 0.001), (0.001, 0.004, -0.006), (0.006, 0.001, -0.004)],
+                         ids=["middle", "last", "first"])
+def test_worst_error_is_the_largest_magnitude_in_any_order(residuals):
+    assert spiral_fit.worst_error("test", residuals, 0.006) == 0.006
+    with pytest.raises(spiral_fit.FitError, match="the test fit reaches a worst error of 0.600%"):
+        spiral_fit.worst_error("test", residuals, 0.005999)
+
+
+@pytest.mark.parametrize("residuals", [(), (0.001, float("nan")), (float("inf"),)], ids=["empty", "nan", "infinite"])
+def test_worst_error_refuses_garbled_residuals(residuals):
+    with pytest.raises(spiral_fit.FitError, match="no finite errors"):
+        spiral_fit.worst_error("test", residuals, 0.006)
+
+
+def test_least_worst_picks_the_smaller_in_either_order():
+    better, worse = (0.004, "better"), (0.005, "worse")
+    assert spiral_fit.least_worst("test", [better, worse]) is better
+    assert spiral_fit.least_worst("test", [worse, better]) is better
+
+
+def test_least_worst_without_candidates_fails():
+    with pytest.raises(spiral_fit.FitError, match="the test fit has no candidates"):
+        spiral_fit.least_worst("test", [])
 
 
 # against the field solver
