@@ -402,15 +402,16 @@ def test_committed_skin_ladder_meets_the_slab_between_fit_points():
     assert np.abs(skin_errors(5000, *COMMITTED_SKIN)).max() <= spiral_fit.SKIN_ACCURACY
 
 
-def test_committed_skin_ladder_is_the_librarys():
-    x = np.array([0.01, 1.0, 40.0, 3000.0])
-    ladder = spiral_fit.skin_ladder(x, *COMMITTED_SKIN)
-    # the library's sections are R in parallel with L, with L / R = 1 / (2 pi pole f_skin)
-    by_sections = 1 + 1j * x * COMMITTED_SKIN[2]
-    for pole, residue in zip(COMMITTED_SKIN[0], COMMITTED_SKIN[1]):
-        branch = 1j * x / pole
-        by_sections = by_sections + residue * branch / (1 + branch)
-    assert ladder == pytest.approx(by_sections, rel=1e-12)
+def test_skin_ladder_is_the_librarys_tm2_sections():
+    spiral = SPIRALS[2]
+    frequency = np.array([0.1e9, 5e9, 20e9, 110e9])
+    resistance, skin = model._conductors(spiral, temp=27, **TYPICAL)["tm2"]
+    x = model._proximity(spiral.w, spiral.turns) * frequency / skin
+    sections = elements(spiral, temp=27, **TYPICAL)["sections"][:len(COMMITTED_SKIN[0])]
+    omega = 2 * np.pi * frequency
+    library = sum(r * 1j * omega * l / (r + 1j * omega * l) for r, l in sections)
+    ladder = resistance * (spiral_fit.skin_ladder(x, *COMMITTED_SKIN) - 1 - 1j * x * COMMITTED_SKIN[2])
+    assert library == pytest.approx(ladder, rel=1e-12)
 
 
 def test_skin_fit_reaches_the_stated_accuracy():
