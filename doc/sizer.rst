@@ -344,7 +344,7 @@ The first population of ``nsga2`` is drawn uniformly over the unit cube of the v
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
-The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
+The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A study also carries a fingerprint of everything its scores depend on: the tables of the specification and limits files (comments do not count), the template and the templates it includes, every bench deck and library, the kit's model files, the sizer's modules that compute a score, and the stages run. A command whose inputs differ from those of the study is refused with status 2, before anything is run or written, and the message names the first input that differs. A study is never resumed in part, so another ``--seed`` or removing the study starts afresh. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
 
 When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from sieve_sizer import evaluate, render, search
+from sieve_sizer.fingerprint import difference, fingerprint
 from sieve_sizer.spec import row_table
 from sieve_sizer.worst import Row, Worst
 
@@ -147,6 +148,27 @@ def default_storage(spec, seed):
     return f"sqlite:///{folder / f'{spec.name}-tpe-{seed}.db'}"
 
 
+def study_file(storage):
+    """The SQLite file of a storage URL, or None for any other storage."""
+    prefix = "sqlite:///"
+    return Path(storage[len(prefix):]) if storage.startswith(prefix) else None
+
+
+def _refuse_other_inputs(study, inputs, storage):
+    stored = study.user_attrs.get("inputs")
+    if stored is None:
+        differs = "it carries no fingerprint of its inputs"
+    else:
+        label = difference(stored, inputs)
+        if label is None:
+            return
+        differs = f"{label} differs"
+    path = study_file(storage)
+    where = f"remove {path}" if path is not None else f"delete the study from {storage}"
+    raise ValueError(f"study {study.study_name} was run with other inputs ({differs}); start afresh with "
+                     f"another --seed or {where}")
+
+
 def _number(number):
     return number if number is not None and math.isfinite(number) else None
 
@@ -206,7 +228,7 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     """Optuna TPE over the variables' ranges, in batches of the specification's batch size.
 
     The study lives in storage (an SQLite file under build/studies by default) and is resumed when
-    it exists. Budget counts the completed candidates of the study and runs bounds the ngspice runs
+    it exists and its fingerprint equals that of the inputs, and refused otherwise. Budget counts the completed candidates of the study and runs bounds the ngspice runs
     of this call. A start point, when given, is the first candidate of a new study.
     """
     import optuna
@@ -215,8 +237,10 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     space = Space(spec)
     meter = Meter(spec, last, runs, progress)
-    study = optuna.create_study(storage=storage or default_storage(spec, seed),
-                                study_name=f"{spec.name}-tpe-{seed}", direction="minimize", load_if_exists=True)
+    inputs = [list(entry) for entry in fingerprint(spec, last)]
+    storage = storage or default_storage(spec, seed)
+    study = optuna.create_study(storage=storage, study_name=f"{spec.name}-tpe-{seed}", direction="minimize",
+                                load_if_exists=True)
 
     # a resumed study draws from a seed of its own, because the first seed would repeat the random
     # points of the first session
@@ -229,15 +253,19 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     # the score goes in with Trial.set_constraint, because constraints_func is deprecated from optuna 5
     study.sampler = optuna.samplers.TPESampler(seed=seed_of_session)
 
-    # a study is resumed only for the stages it was started with
+    # a study is resumed only for the stages and the inputs it was started with, and is refused
+    # before anything is written to it
     stages = last or ""
     if not study.get_trials(deepcopy=False):
         study.set_user_attr("last", stages)
+        study.set_user_attr("inputs", inputs)
         if start is not None:
             study.enqueue_trial(render.snap_point(spec, start))
     elif study.user_attrs.get("last", stages) != stages:
         raise ValueError(f"study {study.study_name} ran to stage {study.user_attrs['last'] or 'the end'}, "
                          f"not {last or 'the end'}")
+    else:
+        _refuse_other_inputs(study, inputs, storage)
     _recover(study)
 
     live = {}
