@@ -179,7 +179,7 @@ The template is rendered by jinja2 in strict mode, so an undefined name is an er
 
 The rppd length is ``(R - 70 / w) (w + 0.012) / 260`` in ohm and um. It uses 260 ohm per square, 35 ohm um at each end and a width widened by 12 nm, as measured on the kit's model with ngspice 45. The cmim side solves ``1.5 a^2 + 0.16 a = C`` (1.5 fF/um2 and 40 aF/um). A value out of range is an error that names the variable passed to the function.
 
-The rendered netlist may contain only ``.subckt``, ``.ends``, ``.param`` and ``.end`` lines and subcircuit instances. Every instance must name a subcircuit of the kit, ``inductor2`` or a subcircuit of the netlist itself. An ideal element (an R, C, L, V, I, E, G, F, H or B line, or any other element letter) is refused, as are ``.model``, ``.include`` and ``.lib``. Every cell must be defined, and the block's ports must equal ``ports``.
+The rendered netlist may contain only ``.subckt``, ``.ends``, ``.param`` and ``.end`` lines and subcircuit instances. Every instance must name a subcircuit of the kit, of one of the ``libraries`` (``inductor2`` is defined by ``models/spiral.lib``) or of the netlist itself. An ideal element (an R, C, L, V, I, E, G, F, H or B line, or any other element letter) is refused, as are ``.model``, ``.include`` and ``.lib``. Every cell must be defined, and the block's ports must equal ``ports``.
 
 Runs
 ----
@@ -334,9 +334,9 @@ The bound on runs counts every run that a candidate would make if it passed ever
    * - Driver
      - Search
    * - ``tpe``
-     - Optuna's TPE sampler on one objective. A candidate that meets every binding row is given its objective, and any other candidate 10^6 plus its score, with the score set as the trial's constraint.
+     - Optuna's TPE sampler on one objective. A candidate that meets every binding row is given -exp(-asinh(x)) of its objective x, which is below zero and rises with x, and any other candidate its score, which is above zero. So a miss never ranks above a feasible candidate, whatever the unit of the objective row. The score is also set as the trial's constraint.
    * - ``nsga2``
-     - pymoo's NSGA-II on the ``front`` rows of ``[objective]`` (noise figure and supply current for lna20), each the worst value over the conditions run, with the score as an inequality constraint. The population is the batch size unless a multiple is given. The non-dominated front of the candidates that meet every binding row is kept.
+     - pymoo's NSGA-II on the ``front`` rows of ``[objective]`` (noise figure and supply current for lna20), each the worst value over the conditions run, with the score as an inequality constraint, so that pymoo ranks every miss below every feasible candidate. The population is the batch size unless a multiple is given. The non-dominated front of the candidates that meet every binding row is kept.
    * - ``polish``
      - SciPy's Nelder-Mead on the unit cube of the variables from the start point, on the same scalar as ``tpe``. The first simplex has an edge of 2.5 to 5 % of each range, with signs and lengths drawn from the seed.
 
@@ -348,7 +348,7 @@ The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unles
 
 When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
 
-``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, ordered by supply current. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
+``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score, its objective as the row's sense, name and worst value (``objective maximize gain 8.703 dB``), and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, best first. The order is that of the objective row (least first for ``minimize``, greatest first for ``maximize``), or of the first ``front`` row when the objective row is not on the front. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
 
 ``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
 

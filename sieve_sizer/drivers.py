@@ -9,9 +9,6 @@ from sieve_sizer.fingerprint import difference, fingerprint
 from sieve_sizer.spec import row_table
 from sieve_sizer.worst import Row, Worst
 
-# the scalar of a candidate that misses a binding row, above any supply current
-PENALTY = 1e6
-
 
 @dataclass
 class Sizing:
@@ -77,10 +74,18 @@ def most_runs(spec, last=None):
 
 
 def value(candidate):
-    """Scalar to minimize: the objective once every binding row is met, else PENALTY plus the score."""
-    if candidate.feasible and math.isfinite(candidate.objective):
-        return candidate.objective
-    return PENALTY + candidate.score
+    """Scalar to minimize, below zero once every binding row is met and the score above zero otherwise.
+
+    A feasible objective x enters as -exp(-asinh(x)), which rises with x over all reals and keeps
+    its relative resolution, so no objective of any unit can rank above a miss.
+    """
+    if not candidate.feasible:
+        return candidate.score
+    if not math.isfinite(candidate.objective):
+        return 0.0
+    x = candidate.objective
+    root = math.hypot(x, 1.0)
+    return -1.0 / (root + x) if x >= 0 else x - root
 
 
 def best(candidates):
@@ -361,7 +366,10 @@ def nsga2(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, popu
         meter.add(candidates)
         if count < len(coordinates):
             break
-        objectives = [[PENALTY if not math.isfinite(item) else item for item in front_values(spec, candidate, rows)]
+        # pymoo ranks every candidate with a positive constraint below the feasible ones whatever
+        # its F, so F there only has to be finite, and a row that the stages run do not measure is
+        # 0 for every candidate alike
+        objectives = [[item if math.isfinite(item) else 0.0 for item in front_values(spec, candidate, rows)]
                       for candidate in candidates]
         offspring.set("F", np.array(objectives, dtype=float),
                       "G", np.array([[candidate.score] for candidate in candidates], dtype=float))

@@ -287,6 +287,26 @@ def relative(path, root):
 
 
 @functools.lru_cache(maxsize=None)
+def _subcircuits(path, stamp):
+    names = set()
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return frozenset(names)
+
+
+def library_cells(paths):
+    """Subcircuits defined by the specification's libraries, read again when a file changes."""
+    names = set()
+    for path in paths:
+        path = Path(path)
+        stamp = path.stat()
+        names |= _subcircuits(str(path), (stamp.st_mtime_ns, stamp.st_size))
+    return frozenset(names)
+
+
+@functools.lru_cache(maxsize=None)
 def kit_cells():
     folder = models_folder()
     names = set()
@@ -358,10 +378,11 @@ def check_netlist(text, spec):
             raise refuse(number, words[0], "instance without a subcircuit name")
         instances.append((number, words[0], positional[-1].lower()))
 
-    allowed = kit_cells() | {"inductor2"} | set(defined)
+    allowed = kit_cells() | library_cells(spec.libraries) | set(defined)
     for number, name, cell in instances:
         if cell not in allowed:
-            raise refuse(number, name, f"subcircuit {cell} is neither a kit device, inductor2 nor defined here")
+            raise refuse(number, name, f"subcircuit {cell} is neither a kit device nor defined here or by a "
+                         f"library of {relative(spec.path, spec.root)}")
 
     for cell in spec.cells:
         if cell.lower() not in defined:

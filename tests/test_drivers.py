@@ -335,3 +335,23 @@ def test_size_without_the_whole_sieve_runs_no_mismatch(tree, capsys):
               str(tree / "tests" / "cases" / "run_tiny_pass.toml")])
     text = (tree / "tests" / "cases" / "sized.toml").read_text()
     assert "mismatch stage" not in text and "idd_mc" not in text
+
+
+@pytest.mark.parametrize("objective", [-1e9, -1.0, 0.0, 1.0, 5e6, 1e12])
+def test_a_feasible_candidate_ranks_above_every_miss_for_any_objective(objective):
+    # an objective row in ohms or hertz can pass any fixed penalty
+    good = search.Candidate({}, 0.0, objective)
+    for score in (1e-12, 0.5, 3.0, 11.0):
+        bad = search.Candidate({}, score, math.inf)
+        assert drivers.value(good) < drivers.value(bad)
+        assert drivers.best([bad, good]) is good and drivers.best([good, bad]) is good
+
+
+def test_value_keeps_the_order_of_rank():
+    feasible = [search.Candidate({}, 0.0, objective) for objective in (5e6, -1e9, 1e12, 1.0, 1.0 + 1e-9, 0.0, -1.0)]
+    unmeasured = search.Candidate({}, 0.0, math.inf)
+    misses = [search.Candidate({}, score, math.inf) for score in (3.0, 1e-12, 0.5, 2e-12)]
+    candidates = feasible + [unmeasured] + misses
+    by_value = sorted(candidates, key=drivers.value)
+    assert by_value == sorted(candidates, key=lambda candidate: candidate.rank)
+    assert len({drivers.value(candidate) for candidate in candidates}) == len(candidates)

@@ -155,6 +155,48 @@ def test_front_csv_gives_a_minimum_row_unnegated(tree):
     assert "around none" in cli.front_text(spec, sizing_of(front))
 
 
+def maximizing(tree, front):
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    names = ", ".join(f'"{name}"' for name in front)
+    path.write_text(path.read_text().replace('minimize = "idd"', f'maximize = "gain"\nfront = [{names}]'))
+    return load_spec(path)
+
+
+@pytest.mark.parametrize("sense", ["minimize", "maximize"])
+def test_front_csv_puts_the_best_first_for_either_sense(tree, sense):
+    spec = maximizing(tree, ("gain", "idd")) if sense == "maximize" else tiny(tree, front=("gain", "idd"))
+    point = start(spec, tree)
+    loud = candidate(point, gain=-5.0, idd=0.9)
+    lean = candidate(dict(point, q1_nx=3), gain=-12.0, idd=0.3)
+    expected = [["-5", "0.9"], ["-12", "0.3"]] if sense == "maximize" else [["-12", "0.3"], ["-5", "0.9"]]
+    for front in ([loud, lean], [lean, loud]):
+        _header, *rows = table(cli.front_text(spec, sizing_of(front)))
+        assert [row[:2] for row in rows] == expected
+
+
+@pytest.mark.parametrize("front, expected", [(("idd", "gain"), ["0.3", "0.9"]), (("gain", "idd"), ["-5", "-12"])])
+def test_front_csv_without_the_objective_row_goes_by_the_first_front_row(tree, front, expected):
+    # gain has only a minimum, so its best is its greatest
+    path = tree / "tests" / "cases" / "spec_tiny.toml"
+    names = ", ".join(f'"{name}"' for name in front)
+    path.write_text(path.read_text().replace('minimize = "idd"', f'minimize = "vce"\nfront = [{names}]'))
+    spec = load_spec(path)
+    point = start(spec, tree)
+    rows = [candidate(point, gain=-5.0, idd=0.9), candidate(point, gain=-12.0, idd=0.3)]
+    _header, *lines = table(cli.front_text(spec, sizing_of(rows)))
+    assert [line[0] for line in lines] == expected
+
+
+@pytest.mark.parametrize("sense, value, unit", [("maximize", 8.703, "dB"), ("minimize", 0.812, "mA")])
+def test_sized_file_gives_the_objective_row_as_measured(tree, sense, value, unit):
+    spec = maximizing(tree, ("gain", "idd")) if sense == "maximize" else tiny(tree)
+    best = candidate(start(spec, tree), gain=8.703, idd=0.812)
+    best.objective = -8.703 if sense == "maximize" else 0.812
+    sizing = drivers.Sizing("tpe", 1, 2, None, [best], best)
+    row = "gain" if sense == "maximize" else "idd"
+    assert f"objective {sense} {row} {value:g} {unit}, stages" in cli.sized_text(spec, sizing)
+
+
 def test_size_without_a_feasible_candidate_writes_an_empty_front(tree, sent, capsys):
     spec = tiny(tree)
     output = tree / "front" / "sized.toml"
