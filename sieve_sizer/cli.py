@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,15 +15,51 @@ CORNERS = {
 }
 
 
+FREQUENCY = 20e9
+
+
+def _spiral_arguments(args):
+    for name, value, unit in (("--inductance", args.inductance, "pH"), ("--w", args.w, "um"), ("--s", args.s, "um")):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a number of {unit} above 0, got {value:g}")
+
+
 def spiral_command(args):
-    d = spiral.solve_diameter(args.inductance * 1e-12, args.w * 1e-6, args.s * 1e-6, args.turns, grid=10e-9)
-    coil = spiral.Spiral(args.w * 1e-6, args.s * 1e-6, d, args.turns)
+    _spiral_arguments(args)
+    w, s = args.w * 1e-6, args.s * 1e-6
+    try:
+        d = spiral.solve_diameter(args.inductance * 1e-12, w, s, args.turns, grid=10e-9)
+    except ValueError:
+        reach = [spiral.inductance(spiral.Spiral(w, s, bound, args.turns)) * 1e12
+                 for bound in (spiral.D_MIN, spiral.D_MAX)]
+        raise ValueError(f"{args.inductance:g} pH is out of reach at w={args.w:g} um s={args.s:g} um "
+                         f"turns={args.turns} (d from {spiral.D_MIN * 1e6:g} to {spiral.D_MAX * 1e6:g} um gives "
+                         f"{reach[0]:.4g} to {reach[1]:.4g} pH)") from None
+    coil = spiral.Spiral(w, s, d, args.turns)
     print(f"w={args.w:g}u s={args.s:g}u d={d * 1e6:.3f}u nr_r={args.turns}  outer {coil.outer_diameter * 1e6:.2f} um")
-    print(f"{'corner':10} {'L 20 GHz pH':>12} {'Q 20 GHz':>9} {'SRF GHz':>8}")
+    print(f"{args.inductance:g} pH is the series inductance at {spiral.DESIGN_FREQUENCY / 1e9:g} GHz, tt sheets and "
+          f"{spiral.TNOM:g} C. The table is the pi model with lb and sub grounded.")
+
+    lines, above = [], []
     for name, (rsh_tm2, rsh_tm1, temp) in CORNERS.items():
-        inductance, quality = spiral.inductance_and_q(coil, 20e9, rsh_tm2, rsh_tm1, temp)
-        resonance = spiral.self_resonance(coil, rsh_tm2, rsh_tm1, temp)
-        print(f"{name:10} {inductance * 1e12:12.1f} {quality:9.2f} {resonance / 1e9:8.1f}")
+        inductance, quality = spiral.inductance_and_q(coil, FREQUENCY, rsh_tm2, rsh_tm1, temp)
+        try:
+            resonance = spiral.self_resonance(coil, rsh_tm2, rsh_tm1, temp)
+            shown = f"{resonance / 1e9:.1f}"
+        except ValueError:
+            resonance = math.inf if inductance > 0 else 0.0
+            shown = "above 500" if inductance > 0 else "below 1"
+        if resonance <= FREQUENCY:
+            above.append(name)
+            lines.append((name, "above SRF", "-", shown))
+        else:
+            lines.append((name, f"{inductance * 1e12:.1f}", f"{quality:.2f}", shown))
+    widths = (10, 12, 9, 8)
+    print(f"{'corner':{widths[0]}} {'L 20 GHz pH':>{widths[1]}} {'Q 20 GHz':>{widths[2]}} {'SRF GHz':>{widths[3]}}")
+    for line in lines:
+        print(f"{line[0]:{widths[0]}} " + " ".join(f"{cell:>{width}}" for cell, width in zip(line[1:], widths[1:])))
+    if above:
+        print(f"20 GHz is above the self-resonance at {', '.join(above)}, where the spiral is capacitive.")
     return 0
 
 
@@ -353,9 +390,56 @@ class SizeProgress:
             print(text, file=self.stream, flush=True)
 
 
+def check_inputs(spec, start):
+    """The template rendered at the start point, or at the variables' starts, before any candidate runs.
+
+    Without a start of every variable only the template's syntax can be checked here, and a fault
+    that shows at a later point still stops the command instead of failing candidates.
+    """
+    if start is None and all(variable.start is not None for variable in spec.variables.values()):
+        start = {name: variable.start for name, variable in spec.variables.items()}
+    if start is None:
+        render.template_of(spec)
+    else:
+        render.render(spec, start)
+
+
+def write_safely(path, text):
+    # a stop while writing leaves the old file whole
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def infeasible_path(output):
+    return output.with_name(f"{output.stem}.infeasible{output.suffix}")
+
+
+class Interrupted(Exception):
+    pass
+
+
+def interrupted_text(spec, args, storage):
+    if args.driver != "tpe":
+        return (f"interrupted, nothing was written. {args.driver} keeps no candidates between commands, so "
+                "the same command starts it again")
+    name = f"{spec.name}-tpe-{args.seed}"
+    path = drivers.study_file(storage)
+    where = _shown(path) if path is not None else storage
+    try:
+        count = drivers.completed_candidates(name, storage)
+    except Exception:
+        count = None
+    kept = {None: "the candidates it completed", 0: "no candidates"}.get(count, f"its {count} completed candidates")
+    return (f"interrupted, no point file was written. The study {name} ({where}) keeps {kept}, and the same "
+            "command resumes it")
+
+
 def size_command(args):
     spec = load_spec(args.spec)
     start = load_point(spec, args.start) if args.start else None
+    check_inputs(spec, start)
     jobs = args.jobs or evaluate.default_jobs(spec)
     folder = spec.root / "build" / "runs" / f"{spec.name}-{args.driver}-{args.seed}"
     options = dict(jobs=jobs, folder=folder, last=args.last, runs=args.runs, start=start,
@@ -368,38 +452,51 @@ def size_command(args):
         if args.driver != "nsga2":
             raise ValueError("--around applies to the nsga2 driver only")
         options["around"] = args.around
+    storage = args.storage or (drivers.default_storage(spec, args.seed) if args.driver == "tpe" else None)
     print(f"size {spec.name} with {args.driver}, seed {args.seed}, {args.budget} candidates on {jobs} workers")
-    sizing = drivers.DRIVERS[args.driver](spec, args.seed, args.budget, **options)
-    if sizing.best is None:
-        print("sieve-sizer: no candidate was run", file=sys.stderr)
-        return 1
+    try:
+        sizing = drivers.DRIVERS[args.driver](spec, args.seed, args.budget, **options)
+        if sizing.best is None:
+            print("sieve-sizer: no candidate was run", file=sys.stderr)
+            return 1
+        run_mismatch_stage(spec, sizing, args.last, jobs, folder)
+    except KeyboardInterrupt:
+        raise Interrupted(interrupted_text(spec, args, storage)) from None
 
-    # the mismatch stage runs on the feasible candidates in rank order until one holds, at most
-    # MARKED of them, and only when the whole sieve was run
-    sizing.mismatch = []
-    if args.last is None and any(stage.samples for stage in spec.stages):
-        feasible = sorted((item for item in sizing.trajectory if item.feasible), key=lambda item: item.rank)
-        for candidate in feasible[:MARKED]:
-            search.run_mismatch(spec, candidate, jobs=jobs, folder=folder)
-            sizing.mismatch.append(candidate)
-            if candidate.feasible:
-                sizing.best = candidate
-                break
-        else:
-            if sizing.mismatch:
-                sizing.best = sizing.mismatch[0]
-
+    # a run without a feasible candidate leaves the output as it was and writes its best beside it
     output = Path(args.output) if args.output else spec.path.parent / "sized.toml"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(sized_text(spec, sizing))
-    print(f"wrote {_shown(output)}: score {sizing.best.score:.6g}, {len(sizing.trajectory)} candidates, "
+    written = output if sizing.best.feasible else infeasible_path(output)
+    write_safely(written, sized_text(spec, sizing))
+    print(f"wrote {_shown(written)}: score {sizing.best.score:.6g}, {len(sizing.trajectory)} candidates, "
           f"{sizing.runs} runs")
     if args.driver == "nsga2":
-        front = front_path(output)
+        front = front_path(written)
         text = front_text(spec, sizing, args.around)
-        front.write_text(text)
+        write_safely(front, text)
         print(f"wrote {_shown(front)}: {len(text.splitlines()) - 3} candidates on the front")
+    if not sizing.best.feasible:
+        print(f"sieve-sizer: no candidate meets every binding row, so {_shown(output)} was left as it was",
+              file=sys.stderr)
     return 0 if sizing.best.feasible else 1
+
+
+def run_mismatch_stage(spec, sizing, last, jobs, folder):
+    """The mismatch stage on the feasible candidates in rank order until one holds, at most MARKED.
+
+    It runs only when the whole sieve was run.
+    """
+    sizing.mismatch = []
+    if last is not None or not any(stage.samples for stage in spec.stages):
+        return
+    feasible = sorted((item for item in sizing.trajectory if item.feasible), key=lambda item: item.rank)
+    for candidate in feasible[:MARKED]:
+        search.run_mismatch(spec, candidate, jobs=jobs, folder=folder)
+        sizing.mismatch.append(candidate)
+        if candidate.feasible:
+            sizing.best = candidate
+            return
+    if sizing.mismatch:
+        sizing.best = sizing.mismatch[0]
 
 
 def positive(text):
@@ -409,53 +506,65 @@ def positive(text):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sieve-sizer", description="Sizes RF blocks on IHP SG13G2 against a specification file.")
+SPEC_HELP = "specification file, such as blocks/lna20/lna20.toml"
+POINT_HELP = "point file with a value of every variable, such as blocks/lna20/start.toml"
+JOBS_HELP = "worker processes (default: the batch size, at most the number of cores)"
+LNA20_STAGES = ("bias", "match", "corners", "compression")
+EXAMPLE = """example:
+  sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml
+
+The specification file, the commands and the drivers are described in doc/sizer.rst."""
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="sieve-sizer", description="Sizes RF blocks on IHP SG13G2 against a "
+                                     "specification file.", epilog=EXAMPLE,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
 
     solve = commands.add_parser("spiral", help="solve a spiral's inner diameter from its inductance and show its pi model")
-    solve.add_argument("--inductance", type=float, required=True, help="target in pH")
+    solve.add_argument("--inductance", type=float, required=True, help="target in pH, the series inductance at 1 GHz")
     solve.add_argument("--w", type=float, required=True, help="width in um")
-    solve.add_argument("--s", type=float, default=2.1, help="spacing in um")
-    solve.add_argument("--turns", type=int, required=True)
+    solve.add_argument("--s", type=float, default=2.1, help="spacing in um (default 2.1)")
+    solve.add_argument("--turns", type=int, required=True, choices=(1, 2, 3), help="turns, 1 to 3")
     solve.set_defaults(handler=spiral_command)
 
     library = commands.add_parser("library", help="write the spiral pi model library")
-    library.add_argument("output", nargs="?", default="models/spiral.lib")
+    library.add_argument("output", nargs="?", default="models/spiral.lib", help="default models/spiral.lib")
     library.set_defaults(handler=library_command)
 
     check = commands.add_parser("check", help="simulate one point at every corner and print the worst-case table")
-    check.add_argument("spec")
-    check.add_argument("--point", required=True)
-    check.add_argument("--jobs", type=positive, default=None, help="worker processes (default: the batch size, "
-                       "at most the number of cores)")
+    check.add_argument("spec", help=SPEC_HELP)
+    check.add_argument("--point", required=True, help=POINT_HELP)
+    check.add_argument("--jobs", type=positive, default=None, help=JOBS_HELP)
     check.set_defaults(handler=check_command)
 
     netlist = commands.add_parser("netlist", help="write the plain netlist of a point")
-    netlist.add_argument("spec")
-    netlist.add_argument("--point", required=True)
-    netlist.add_argument("-o", "--output", required=True)
+    netlist.add_argument("spec", help=SPEC_HELP)
+    netlist.add_argument("--point", required=True, help=POINT_HELP)
+    netlist.add_argument("-o", "--output", required=True, help="netlist file to write")
     netlist.set_defaults(handler=netlist_command)
 
     sampled = commands.add_parser("mc", help="mismatch samples of the rows that ask for them")
-    sampled.add_argument("spec")
-    sampled.add_argument("--point", required=True)
+    sampled.add_argument("spec", help=SPEC_HELP)
+    sampled.add_argument("--point", required=True, help=POINT_HELP)
     sampled.add_argument("--samples", type=positive, default=30, help="samples per corner, seeds 1 to N (default 30)")
-    sampled.add_argument("--jobs", type=positive, default=None, help="worker processes (default: the batch size, "
-                         "at most the number of cores)")
+    sampled.add_argument("--jobs", type=positive, default=None, help=JOBS_HELP)
     sampled.set_defaults(handler=mc_command)
 
     size = commands.add_parser("size", help="size the block with a driver and write sized.toml beside the "
                                "specification")
-    size.add_argument("spec")
-    size.add_argument("--driver", choices=sorted(drivers.DRIVERS), default="tpe")
+    size.add_argument("spec", help=SPEC_HELP)
+    size.add_argument("--driver", choices=sorted(drivers.DRIVERS), default="tpe", help="tpe (default), nsga2 or "
+                      "polish")
     size.add_argument("--budget", type=positive, required=True, help="candidates to run")
-    size.add_argument("--seed", type=int, default=1)
-    size.add_argument("--last", default=None, help="last stage of the sieve to run (default: every stage "
-                      "but mismatch)")
+    size.add_argument("--seed", type=int, default=1, help="seed of the driver (default 1); a tpe study is named "
+                      "after the block and the seed")
+    size.add_argument("--last", default=None, help="name of the last [[stage]] to run (lna20: "
+                      f"{', '.join(LNA20_STAGES)}; default: every stage, then the mismatch stage on the best)")
     size.add_argument("--runs", type=positive, default=None, help="bound on the count of ngspice runs; no batch "
                       "that could pass it is started")
-    size.add_argument("--jobs", type=positive, default=None)
+    size.add_argument("--jobs", type=positive, default=None, help=JOBS_HELP)
     size.add_argument("--start", default=None, help="point file; the first candidate of tpe and nsga2, the "
                       "start of polish")
     size.add_argument("--storage", default=None, help="Optuna storage URL of the tpe study (default: "
@@ -463,10 +572,13 @@ def main(argv=None):
     size.add_argument("--around", type=float, default=None, help="nsga2 only: draw the first population within "
                       "this fraction of each range of the start point (above 0, at most 0.5)")
     size.add_argument("-o", "--output", default=None, help="default: sized.toml in the folder of the "
-                      "specification")
+                      "specification, left as it was when no candidate meets every binding row")
     size.set_defaults(handler=size_command)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     try:
         return args.handler(args)
     except SpecError as error:
@@ -475,6 +587,12 @@ def main(argv=None):
     except ValueError as error:
         print(f"sieve-sizer: {error}", file=sys.stderr)
         return 2
+    except Interrupted as interruption:
+        print(f"sieve-sizer: {interruption}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("sieve-sizer: interrupted, nothing was written", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -159,6 +159,14 @@ def study_file(storage):
     return Path(storage[len(prefix):]) if storage.startswith(prefix) else None
 
 
+def completed_candidates(name, storage):
+    import optuna
+    from optuna.trial import TrialState
+
+    study = optuna.load_study(study_name=name, storage=storage)
+    return len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
+
+
 def _refuse_other_inputs(study, inputs, storage):
     stored = study.user_attrs.get("inputs")
     if stored is None:

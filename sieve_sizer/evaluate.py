@@ -1,6 +1,7 @@
 import itertools
 import multiprocessing
 import os
+import signal
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -105,9 +106,17 @@ def expected_figures(spec, bench):
 _worker = None
 
 
+def _ignore(_signal, _frame):
+    pass
+
+
 def _start(numbers):
     global _worker
     _worker = numbers.get()
+
+    # Ctrl-C reaches every process of the group, and the main process alone reports it and ends
+    # the pool. A handler that does nothing, unlike SIG_IGN, is not inherited by ngspice.
+    signal.signal(signal.SIGINT, _ignore)
 
 
 def _run(task):
@@ -144,8 +153,12 @@ def evaluate_many(spec, points, runs, jobs=None, budget=None, folder=None, progr
         if budget is not None and len(runs) > budget:
             evaluation.failure = f"budget of {budget} runs per candidate exceeded ({len(runs)} asked)"
             continue
+        # a fault of the template is the same at every point, so it stops the command and is
+        # never recorded as a failed candidate
         try:
             netlist = render.render(spec, point)
+        except render.TemplateError:
+            raise
         except SpecError as error:
             evaluation.failure = f"render: {error}"
             continue

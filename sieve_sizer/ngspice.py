@@ -242,7 +242,14 @@ def run_deck(run_text, folder, devices, expected=None):
                                        stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             return RunResult({}, log, "ngspice not found on PATH")
-        _, status, usage = os.wait4(process.pid, 0)
+
+        # ngspice -b carries on through SIGINT, so a stopped caller ends its run
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
 

@@ -30,6 +30,10 @@ SPIRAL_GRID = 5e-9
 ALLOWED_DOTS = (".subckt", ".ends", ".param", ".end")
 
 
+class TemplateError(SpecError):
+    """A fault of the template or of the netlist it renders, which no choice of point mends."""
+
+
 class Problem(ValueError):
     def __init__(self, key, message):
         self.key = key
@@ -251,21 +255,26 @@ def _template_line(error, template):
     return line
 
 
-def render(spec, point):
+def template_of(spec):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(spec.template.parent)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                      autoescape=False)
     try:
-        template = environment.get_template(spec.template.name)
+        return environment.get_template(spec.template.name)
     except jinja2.TemplateSyntaxError as error:
-        raise SpecError(spec.template, error.lineno, None, f"template syntax: {error.message}") from None
+        path = Path(error.filename) if error.filename else spec.template
+        raise TemplateError(path, error.lineno, None, f"template syntax: {error.message}") from None
+
+
+def render(spec, point):
+    template = template_of(spec)
     names = context(spec, point)
     try:
         text = template.render(names)
     except jinja2.UndefinedError as error:
         found = re.search(r"'([^']+)' is undefined", str(error))
-        raise SpecError(spec.template, _template_line(error, spec.template),
-                        found.group(1) if found else None, f"undefined name ({error})") from None
+        raise TemplateError(spec.template, _template_line(error, spec.template),
+                            found.group(1) if found else None, f"undefined name ({error})") from None
     except Problem as error:
         raise SpecError(spec.template, _template_line(error, spec.template), error.key, str(error)) from None
     except (TypeError, ValueError, ArithmeticError) as error:
@@ -341,12 +350,12 @@ def check_netlist(text, spec):
     template = spec.template
 
     def refuse(number, key, message):
-        return SpecError(template, None, key, f"rendered line {number}: {message}")
+        return TemplateError(template, None, key, f"rendered line {number}: {message}")
 
     try:
         lines = statements(text)
     except ValueError as error:
-        raise SpecError(template, None, None, str(error)) from None
+        raise TemplateError(template, None, None, str(error)) from None
 
     defined = {}
     instances = []
@@ -386,9 +395,9 @@ def check_netlist(text, spec):
 
     for cell in spec.cells:
         if cell.lower() not in defined:
-            raise SpecError(template, None, cell, "the rendered netlist does not define this cell")
+            raise TemplateError(template, None, cell, "the rendered netlist does not define this cell")
     ports = defined[spec.name.lower()]
     wanted = [port.lower() for port in spec.ports]
     if ports != wanted:
-        raise SpecError(template, None, spec.name, f"ports {' '.join(ports)} differ from the specification's "
-                        f"{' '.join(wanted)}")
+        raise TemplateError(template, None, spec.name, f"ports {' '.join(ports)} differ from the "
+                            f"specification's {' '.join(wanted)}")

@@ -57,7 +57,8 @@ def stages_of(spec, mismatch=False, last=None, margins=None):
             break
     else:
         if last is not None:
-            raise ValueError(f"no stage {last!r} in {spec.path}")
+            raise ValueError(f"no stage {last!r} in {spec.path} (its stages are "
+                             f"{', '.join(stage.name for stage in spec.stages if mismatch or not stage.samples)})")
     return chosen
 
 

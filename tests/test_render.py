@@ -252,7 +252,7 @@ def test_ports_must_match(tree):
 def test_inductor2_without_its_library_is_refused(tree):
     edit(tree, "spec_tiny.toml", 'libraries = ["models/spiral.lib"]', "libraries = []")
     spec = tree_spec(tree)
-    with pytest.raises(SpecError) as raised:
+    with pytest.raises(render.TemplateError) as raised:
         render.render(spec, POINT)
     message = str(raised.value)
     assert raised.value.path == tree / "tests" / "cases" / "spec_tiny.spice.j2"
