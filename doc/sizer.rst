@@ -350,7 +350,13 @@ When the whole sieve is run (no ``--last``) and the specification has a mismatch
 
 ``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score, its objective as the row's sense, name and worst value (``objective maximize gain 8.703 dB``), and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, best first. The order is that of the objective row (least first for ``minimize``, greatest first for ``maximize``), or of the first ``front`` row when the objective row is not on the front. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
 
-``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
+When no candidate meets every binding row, the output file is left as it was, and the best candidate is written beside it with ``.infeasible`` before the suffix (``sized.infeasible.toml``, and ``sized.infeasible.front.csv`` with ``nsga2``). The command says where it wrote and that the output was left. Every file is first written under a temporary name and then renamed, so a stop while writing never leaves a part of a file.
+
+Before its first candidate, ``size`` renders the template at ``--start``, or at the variables' starts when every variable has one, and checks the netlist as ``check`` does. An error is reported with status 2, and no study is created or changed. Without a start only the template's syntax is checked there. A fault of the template that shows only at a later point (an undefined name, or a netlist line that is refused) stops the command in the same way and is never stored as a failed candidate. A point that no device of the kit can build (an rppd or cmim out of range, or a spiral out of reach) is a failed candidate.
+
+Ctrl-C stops ``size`` with status 130 and one line that says what was kept. A ``tpe`` study keeps every candidate it completed, and the same command resumes it. ``nsga2`` and ``polish`` keep nothing between commands, so the same command starts them again. No point file is written by an interrupted command.
+
+``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, with 2 on an error in its input files, and with 130 when it is interrupted.
 
 Benchmark
 ---------

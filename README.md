@@ -7,11 +7,13 @@ sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specificati
 On a fresh machine with the tools below on PATH, two commands do everything:
 
 ```
-make          # builds the spirals test cell and the lna20 schematic and signs both off
+make          # the spirals test cell and the lna20 netlist, then signoff of both (SIGNOFF OPEN: every miss is on the pending list)
 make test     # the tests, then the sign-off of the spirals test cell and of lna20
 ```
 
-`make setup` (run by both) creates `.venv` and installs the package with its dependencies from PyPI: numpy, scipy, optuna, pymoo, scikit-rf, jinja2, klayout, matplotlib and pytest. Every package named in the plan is served under its own name, so none had to be replaced. CI runs `.ci/run`, which checks the tools, calls `make setup` and `make test`, and prints the pending list.
+`make` draws the spirals test cell (`build/gds/spirals.gds`), extracts its core (`build/extracted/spirals_core.spice`) and composes it with its spirals (`build/pex/spirals.spice`), and renders the lna20 netlist at the sized point (`blocks/lna20/lna20.spice`). It then runs `signoff` on both. A verdict of `SIGNOFF OPEN` means that nothing failed except the figures, cells and faults listed in `signoff/pending`, and only `SIGNOFF PASS` signs a block off.
+
+`make setup` (run by both) creates `.venv` and installs the package with its dependencies from PyPI: numpy, scipy, optuna, pymoo, scikit-rf, jinja2, klayout, matplotlib and pytest. CI runs `.ci/run`, which checks the tools, calls `make setup` and `make test`, and prints the pending list.
 
 ## Tools the project needs
 
@@ -33,18 +35,20 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point) |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
-| `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml` |
+| `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml`, or to `blocks/lna20/sized.infeasible.toml` when no candidate meets every binding row |
+| `front` | draws noise figure against supply current from `blocks/lna20/sized.front.csv` to `doc/lna20_front.svg` with `perf/front.py` |
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
 | `test` | `spirals`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
+| `clean` | removes `build` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
 `make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
 
-`sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S` sizes the block and writes `sized.toml`; a tpe study is kept in SQLite under `build/studies` and resumes where it stopped, and `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
+`sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S` sizes the block and writes `sized.toml`, or `sized.infeasible.toml` beside it when no candidate meets every binding row. A tpe study is named after the block and the seed and kept in SQLite (`build/studies/lna20-tpe-1.db` for seed 1). The same command resumes it where it stopped, even after Ctrl-C, as long as its inputs are unchanged, and refuses it otherwise, so that another `--seed` or removing the file starts afresh. `--storage postgresql://USER@HOST/DB` puts the study on a PostgreSQL server instead, which `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
-The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter and prints its pi model's inductance, Q and self-resonance at three corners.
+The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter for a series inductance of 500 pH at 1 GHz and prints its pi model's inductance and Q at 20 GHz and its self-resonance at three corners. A corner whose self-resonance is below 20 GHz is marked `above SRF` in place of L and Q. `sieve-sizer --help` and the help of each command give every option.
 
 ## Layout
 
