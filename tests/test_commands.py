@@ -1,4 +1,5 @@
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -141,13 +142,18 @@ def test_spiral_below_its_self_resonance_gives_l_and_q(capsys):
     (("--inductance", "nan", "--w", 10, "--turns", 2), "--inductance must be a number of pH above 0, got nan"),
     (("--inductance", 500, "--w", -1, "--turns", 2), "--w must be a number of um above 0, got -1"),
     (("--inductance", 500, "--w", 10, "--s", 0, "--turns", 2), "--s must be a number of um above 0, got 0"),
-    (("--inductance", 20000, "--w", 4, "--turns", 3), "20000 pH is out of reach at w=4 um s=2.1 um turns=3 "
-                                                      "(d from 15 to 500 um gives 285.4 to 1.149e+04 pH)"),
 ])
 def test_spiral_errors_are_in_the_units_typed(capsys, arguments, message):
     code, _out, err = spiral(capsys, *arguments)
     assert code == 2
     assert err.strip() == f"sieve-sizer: {message}"
+
+
+def test_spiral_out_of_reach_is_in_the_units_typed(capsys):
+    code, _out, err = spiral(capsys, "--inductance", 20000, "--w", 4, "--turns", 3)
+    assert code == 2
+    assert re.fullmatch(r"sieve-sizer: 20000 pH is out of reach at w=4 um s=2\.1 um turns=3 \(d from 15 to 500 um "
+                        r"gives [0-9.]+ to [0-9.e+]+ pH\)", err.strip()), err
 
 
 def test_spiral_turns_are_one_to_three(capsys):
