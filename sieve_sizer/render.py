@@ -29,6 +29,10 @@ CMIM_MAX = 150.0
 ALLOWED_DOTS = (".subckt", ".ends", ".param", ".end")
 
 
+class TemplateError(SpecError):
+    """A fault of the template or of the netlist it renders, which no choice of point mends."""
+
+
 class Problem(ValueError):
     def __init__(self, key, message):
         self.key = key
@@ -249,21 +253,26 @@ def _template_line(error, template):
     return line
 
 
-def render(spec, point):
+def template_of(spec):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(spec.template.parent)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                      autoescape=False)
     try:
-        template = environment.get_template(spec.template.name)
+        return environment.get_template(spec.template.name)
     except jinja2.TemplateSyntaxError as error:
-        raise SpecError(spec.template, error.lineno, None, f"template syntax: {error.message}") from None
+        path = Path(error.filename) if error.filename else spec.template
+        raise TemplateError(path, error.lineno, None, f"template syntax: {error.message}") from None
+
+
+def render(spec, point):
+    template = template_of(spec)
     names = context(spec, point)
     try:
         text = template.render(names)
     except jinja2.UndefinedError as error:
         found = re.search(r"'([^']+)' is undefined", str(error))
-        raise SpecError(spec.template, _template_line(error, spec.template),
-                        found.group(1) if found else None, f"undefined name ({error})") from None
+        raise TemplateError(spec.template, _template_line(error, spec.template),
+                            found.group(1) if found else None, f"undefined name ({error})") from None
     except Problem as error:
         raise SpecError(spec.template, _template_line(error, spec.template), error.key, str(error)) from None
     except (TypeError, ValueError, ArithmeticError) as error:
@@ -282,6 +291,26 @@ def relative(path, root):
         return str(Path(path).resolve().relative_to(root))
     except ValueError:
         return str(path)
+
+
+@functools.lru_cache(maxsize=None)
+def _subcircuits(path, stamp):
+    names = set()
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return frozenset(names)
+
+
+def library_cells(paths):
+    """Subcircuits defined by the specification's libraries, read again when a file changes."""
+    names = set()
+    for path in paths:
+        path = Path(path)
+        stamp = path.stat()
+        names |= _subcircuits(str(path), (stamp.st_mtime_ns, stamp.st_size))
+    return frozenset(names)
 
 
 @functools.lru_cache(maxsize=None)
@@ -319,12 +348,12 @@ def check_netlist(text, spec):
     template = spec.template
 
     def refuse(number, key, message):
-        return SpecError(template, None, key, f"rendered line {number}: {message}")
+        return TemplateError(template, None, key, f"rendered line {number}: {message}")
 
     try:
         lines = statements(text)
     except ValueError as error:
-        raise SpecError(template, None, None, str(error)) from None
+        raise TemplateError(template, None, None, str(error)) from None
 
     defined = {}
     instances = []
@@ -356,16 +385,17 @@ def check_netlist(text, spec):
             raise refuse(number, words[0], "instance without a subcircuit name")
         instances.append((number, words[0], positional[-1].lower()))
 
-    allowed = kit_cells() | {"inductor2"} | set(defined)
+    allowed = kit_cells() | library_cells(spec.libraries) | set(defined)
     for number, name, cell in instances:
         if cell not in allowed:
-            raise refuse(number, name, f"subcircuit {cell} is neither a kit device, inductor2 nor defined here")
+            raise refuse(number, name, f"subcircuit {cell} is neither a kit device nor defined here or by a "
+                         f"library of {relative(spec.path, spec.root)}")
 
     for cell in spec.cells:
         if cell.lower() not in defined:
-            raise SpecError(template, None, cell, "the rendered netlist does not define this cell")
+            raise TemplateError(template, None, cell, "the rendered netlist does not define this cell")
     ports = defined[spec.name.lower()]
     wanted = [port.lower() for port in spec.ports]
     if ports != wanted:
-        raise SpecError(template, None, spec.name, f"ports {' '.join(ports)} differ from the specification's "
-                        f"{' '.join(wanted)}")
+        raise TemplateError(template, None, spec.name, f"ports {' '.join(ports)} differ from the "
+                            f"specification's {' '.join(wanted)}")
