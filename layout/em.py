@@ -36,9 +36,10 @@ SPIRALS = {
 
 FREQUENCIES_GHZ = (1, 5, 10, 20, 30, 40, 60)
 
-# The largest spiral leaves out 1 GHz, which is not compared, because each of its solves takes
-# about 7 minutes. 60 GHz stays, because only a row dropped above resonance bounds the compared points.
-OWN_FREQUENCIES_GHZ = {"one_turn_600": (5, 10, 20, 30, 40, 60)}
+# The largest spiral is solved at three compared frequencies and 60 GHz only, because each of its
+# solves takes about 7 minutes. 60 GHz stays, because only a row dropped above resonance bounds the
+# compared points.
+OWN_FREQUENCIES_GHZ = {"one_turn_600": (5, 20, 40, 60)}
 MESH_UM = 2.5
 ORDER = 2
 RANKS = 4
