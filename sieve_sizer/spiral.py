@@ -45,6 +45,10 @@ MAX_TURNS = 3
 # corner from the section's share, so it is set rather than fitted
 RING_CORNER = 100e9
 
+# the guard ring's centre line lies this far outside the outer turn (the IND margin, the ring's
+# 5 um gap and half its 3 um width, as layout/spiral.py draws it)
+RING_DISTANCE = 26.5e-6
+
 D_MIN = 15e-6
 D_MAX = 500e-6
 
@@ -439,13 +443,21 @@ def external_inductance(spiral):
     return fitted.EXTERNAL_SCALE * ring_inductance(spiral)
 
 
-def _ring_loss(ring):
+def _ring_coupling(outer):
+    """k^2 of two coaxial loops of half-sizes r and R, (r / R)^3, for the winding and its guard ring."""
+    ratio = outer / (outer + 2 * RING_DISTANCE)
+    return ratio * ratio * ratio
+
+
+def _ring_loss(ring, outer):
     """Inductance and resistance of the section for the loss in the closed p+ guard ring.
 
     A secondary of resistance R and inductance L2 coupled by M reflects a parallel pair M^2 / L2
-    and R (M / L2)^2 into the winding, so the section's inductance is a share of the winding's.
+    and R (M / L2)^2 into the winding, so the section's inductance is a share of the winding's,
+    which grows with the coupling as the winding fills more of the ring.
     """
-    return fitted.RING_LOSS * ring, 2 * math.pi * RING_CORNER * fitted.RING_LOSS * ring
+    share = fitted.RING_LOSS * _ring_coupling(outer)
+    return share * ring, 2 * math.pi * RING_CORNER * share * ring
 
 
 def _proximity(w, turns):
@@ -519,7 +531,7 @@ def series_impedance(spiral, frequency, rsh_tm2, rsh_tm1, temp):
     for layer in ("tm2", "tm1"):
         resistance, skin = parts[layer]
         z = z + resistance * slab_impedance(proximity * frequency / skin)
-    inductance_, resistance = _ring_loss(ring_inductance(spiral))
+    inductance_, resistance = _ring_loss(ring_inductance(spiral), spiral.outer_diameter)
     branch = 1j * 2 * np.pi * frequency * inductance_
     return z + branch * resistance / (branch + resistance)
 
@@ -536,7 +548,7 @@ def elements(spiral, rsh_tm2, rsh_tm1, temp):
             section = residue * resistance
             sections.append((section, proximity * section / (2 * math.pi * pole * skin)))
         series += proximity * fitted.SKIN_SERIES * resistance / (2 * math.pi * skin)
-    sections.append(tuple(reversed(_ring_loss(ring_inductance(spiral)))))
+    sections.append(tuple(reversed(_ring_loss(ring_inductance(spiral), spiral.outer_diameter))))
 
     area = spiral.tm2_area
     return {
@@ -699,7 +711,7 @@ def _library_lines():
             steps.append((f"l_{layer}_{index}", lambda layer=layer, pole=pole, residue=residue:
                           named["prox"] * residue * named[f"len_{layer}"] * mu_0 * thickness[layer] / (2 * pole * w)))
     steps += [
-        ("l_ring_loss", lambda: _ring_loss(named["l_ring"])[0]),
+        ("l_ring_loss", lambda: _ring_loss(named["l_ring"], named["dout"])[0]),
         ("r_ring_loss", lambda: 2 * math.pi * RING_CORNER * named["l_ring_loss"]),
     ]
     shunt = [
