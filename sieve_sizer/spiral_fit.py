@@ -31,7 +31,8 @@ EVALUATIONS = 1000
 
 # solver points that are fitted and compared
 EM_FOLDER = Path(__file__).resolve().parents[1] / "models" / "em"
-KEPT_OUT = "two_turn_300"
+# lna20's L5, so that one of the design's own spirals tests the fit
+KEPT_OUT = "one_turn_300"
 BAND = (5e9, 40e9)
 RESONANCE_SHARE = 0.8
 L_TOLERANCE = 0.05

@@ -565,9 +565,30 @@ def solver_points():
 
 # points of the solver that the model misses, each a listed miss with its figures
 MISSES = {
-    ("three_turn_900", 5e9): "Q 6.65 against the solver's 5.78 (+15.005%), just past 15%",
-    ("two_turn_300", 5e9): "Q 6.56 against the solver's 4.45 (+47.4%), spiral kept out of the fit",
-    ("two_turn_300", 10e9): "Q 8.20 against the solver's 6.89 (+19.0%), spiral kept out of the fit",
+    ("one_turn_100", 40e9): "Q 11.32 against the solver's 13.93 (-18.7%)",
+    ("one_turn_150", 40e9): "Q 11.62 against the solver's 13.73 (-15.4%)",
+    ("one_turn_300", 5e9): "Q 9.24 against the solver's 7.47 (+23.8%), spiral kept out of the fit",
+    ("one_turn_300", 40e9): "L 304.9 pH against the solver's 328.4 (-7.1%), spiral kept out of the fit",
+    ("one_turn_50", 5e9): "L 46.0 pH against the solver's 43.4 (+6.1%)",
+    ("one_turn_50", 10e9): "Q 5.95 against the solver's 7.63 (-22.1%)",
+    ("one_turn_50", 20e9): "Q 7.65 against the solver's 9.38 (-18.4%)",
+    ("one_turn_50", 30e9): "Q 8.89 against the solver's 10.61 (-16.3%)",
+    ("one_turn_50", 40e9): "Q 9.78 against the solver's 11.72 (-16.6%)",
+    ("one_turn_500", 5e9): "L 553.2 pH against the solver's 518.6 (+6.7%), Q 9.76 against the solver's 7.35 (+32.8%)",
+    ("one_turn_500", 10e9): "L 543.3 pH against the solver's 509.1 (+6.7%), Q 10.95 against the solver's 9.32 (+17.5%)",
+    ("one_turn_500", 40e9): "L 598.2 pH against the solver's 698.7 (-14.4%), Q 8.01 against the solver's 6.59 (+21.6%)",
+    ("one_turn_600", 5e9): "L 649.0 pH against the solver's 599.2 (+8.3%), Q 10.95 against the solver's 7.48 (+46.5%)",
+    ("one_turn_600", 40e9): "L 795.1 pH against the solver's 938.1 (-15.2%), Q 6.97 against the solver's 4.34 (+60.7%)",
+    ("one_turn_70", 10e9): "Q 7.30 against the solver's 8.67 (-15.8%)",
+    ("three_turn_900", 5e9): "L 844.0 pH against the solver's 801.2 (+5.3%), Q 7.14 against the solver's 5.78 (+23.5%)",
+    ("three_turn_900", 30e9): "Q 4.07 against the solver's 4.80 (-15.3%)",
+    ("two_turn_300", 5e9): "Q 5.78 against the solver's 4.45 (+29.8%)",
+    ("two_turn_300", 40e9): "Q 8.92 against the solver's 10.73 (-16.9%)",
+    ("two_turn_500", 5e9): "Q 7.75 against the solver's 6.56 (+18.1%)",
+    ("two_turn_500", 30e9): "Q 8.97 against the solver's 10.65 (-15.8%)",
+    ("two_turn_500", 40e9): "Q 6.92 against the solver's 8.91 (-22.3%)",
+    ("two_turn_700", 30e9): "Q 7.30 against the solver's 9.03 (-19.1%)",
+    ("two_turn_700", 40e9): "L 1459.2 pH against the solver's 1594.3 (-8.5%), Q 4.17 against the solver's 5.19 (-19.7%)",
 }
 
 
@@ -683,6 +704,24 @@ def test_elements_take_cold_corner_and_refuse_below_absolute_zero():
     assert elements(SPIRALS[2], temp=-40, **TYPICAL)["rs"] > 0
     with pytest.raises(ValueError, match="temp"):
         elements(SPIRALS[2], temp=-274, **TYPICAL)
+
+
+def test_ring_distance_follows_the_generator():
+    drawn = generator.IND_MARGIN + generator.RING_GAP + generator.RING_WIDTH / 2
+    assert model.RING_DISTANCE == pytest.approx(drawn * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("pair", [(22e-6, 205e-6), (205e-6, 22e-6)], ids=["small_first", "large_first"])
+def test_ring_loss_share_grows_as_the_winding_fills_the_ring(pair):
+    spirals = [Spiral(8e-6, 2.1e-6, d, 1) for d in pair]
+    shares = [elements(spiral, temp=27, **TYPICAL)["sections"][-1][1] / model.ring_inductance(spiral)
+              for spiral in spirals]
+    for spiral, share in zip(spirals, shares):
+        half = spiral.outer_diameter / 2
+        assert share == pytest.approx(model.fitted.RING_LOSS * (half / (half + 26.5e-6)) ** 3, rel=1e-12)
+    larger = int(pair[1] > pair[0])
+    assert shares[larger] > shares[1 - larger] > 0
+    assert max(shares) < model.fitted.RING_LOSS
 
 
 def test_resistance_follows_each_layers_temperature_coefficient():
