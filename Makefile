@@ -74,7 +74,7 @@ $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"
 	touch $@
 
-# Palace runs one spiral at a time because a run peaks at up to 15 GB (19 GB at MESH=1.5).
+# Palace runs one spiral at a time because a run peaks at up to 15.4 GB (one_turn_600 on 5 ranks).
 # The palace-solver wheel carries its own MPICH launcher, so nothing is needed from apt.
 em: $(EM_SETUP)
 	for name in $(or $(SPIRAL),$$($(PYTHON) -m layout.em --list)); do \

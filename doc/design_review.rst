@@ -263,4 +263,24 @@ Findings after the first landing
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 
+Cases of the review of the changed plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 22 18 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - F2
+     - The box must keep every spiral where the model is compared with the field solver, but the solver runs held one-turn spirals of d 52 to 71 um only, while lna20's sized point needs one turn at d 205 um (L1) and 134 um (L5 and L6), and the box let the widths go down to 4 um.
+     - serious
+     - The solver runs were widened to the sized point's spirals and to the ends of a box around them, with a mesh plan that fits a spiral of 240 um in memory. The box of blocks/lna20/lna20.toml was narrowed to the compared range, and a test holds the box and every committed point to it.
+     - The solver runs one_turn_500 (L1), one_turn_300 (L5, kept out of the fit), one_turn_70 (L3), one_turn_50 (w 8 um, d 22 um), one_turn_600 (w 10 um, d 240 um) and two_turn_700 (two turns, w 8 um, d 85 um) in models/em, by ``make em`` with layout/em.py of commit d5dba3f (cc30e50 for one_turn_600's frequencies). tests/test_spiral_range.py: test_lna20_box_lies_inside_the_compared_range, test_committed_points_lie_inside_the_compared_range and test_copy_with_l1_w_low_at_four_um_fails, and tests/test_spiral_model.py: test_model_against_the_field_solver on every compared point.
+     - Open. The box and every committed point lie inside the compared range, but the model misses 24 of the 52 compared points, among them the sized point's L1 (Q 32.8% high at 5 GHz, L 14.4% low at 40 GHz) and the kept-out L5 (Q 23.8% high at 5 GHz) (release:spiral-model-em).
+
 A fault or case that the design does not catch stays listed here as a miss with its numbers. The design is never reshaped to catch it.

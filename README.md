@@ -44,7 +44,19 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `clean` | removes `build` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
-`make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
+`make em` solves one spiral at a time on 4 ranks, with the mesh plan described in `doc/spirals.rst` (Field solver). A run that Palace reports out of memory, or during which the machine's available memory falls below 1 GB, is stopped with a message that says so and writes no CSV. The runs of the current plan took the following on this 8-core, 24 GB machine while other work shared it.
+
+| spiral | unknowns | ranks | meshing (s) | solve (s) | frequencies | peak (GB) |
+|---|---|---|---|---|---|---|
+| one_turn_150 (`--compare`) | 411,030 | 4 | 50 | 610 | 7 | 4.5 |
+| one_turn_500 | 1,150,326 | 4 | 169 | 2375 | 7 | 12.0 |
+| one_turn_70 | 227,178 | 4 | 22 | 321 | 7 | 2.5 |
+| one_turn_50 | 170,856 | 4 | 18 | 237 | 7 | 1.9 |
+| one_turn_300 | 703,966 | 4 | 87 | 1171 | 7 | 7.4 |
+| one_turn_600 | 1,468,034 | 5 | 152 | 1346 | 4 | 15.4 |
+| two_turn_700 | 565,574 | 5 | 76 | 643 | 7 | 6.3 |
+
+CI runs no solver, and its tests read the committed results.
 
 `sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S` sizes the block and writes `sized.toml`, or `sized.infeasible.toml` beside it when no candidate meets every binding row. A tpe study is named after the block and the seed and kept in SQLite (`build/studies/lna20-tpe-1.db` for seed 1). The same command resumes it where it stopped, even after Ctrl-C, as long as its inputs are unchanged, and refuses it otherwise, so that another `--seed` or removing the file starts afresh. `--storage postgresql://USER@HOST/DB` puts the study on a PostgreSQL server instead, which `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
