@@ -238,8 +238,8 @@ Findings after the first landing
      - The pi model's inductance was 14 to 17% above the field solver at 20 GHz and its Q 20 to 50% above, and its loss was frozen at 20 GHz. A tank sized on it would sit about 7% low, more than the band.
      - serious
      - The inductance is a closed form of the partial-inductance sum, calibrated on four solver runs. The series branch is an R-L ladder of a one-face slab's internal impedance with a crowding factor, a guard-ring loss section and a sidewall capacitance. ``make em`` writes the solver results to models/em.
-     - tests/test_spiral_model.py: test_model_against_the_field_solver on every compared point of the five runs, test_ngspice_branch_follows_python.
-     - Open. Two points of the kept-out two_turn_300 miss Q by 47% and 19%, and three_turn_900 misses Q at 5 GHz by 15.005% against 15% (release:spiral-model-em).
+     - tests/test_spiral_model.py: test_model_against_the_field_solver on every compared point of the solver runs, test_ngspice_branch_follows_python.
+     - Open. Since the comparison was widened (F2), the model misses 24 of the 52 compared points of eleven runs (release:spiral-model-em).
    * - R3
      - The guard ring's Metal1 is opened once, but its p+ diffusion stays closed and is contacted on both sides of the opening, so the salicided diffusion bridges the cut and the ring still acts as a lossy secondary. Two solver runs of one_turn_150, before and after the diffusion and contacts were added to the solved structure, gave 135.3 pH and Q 14.4 against 131.2 pH and Q 12.0 at 20 GHz, a 3% loss of inductance and 17% of Q. The path through the contacts is inferred and was not isolated by a run.
      - serious
