@@ -132,7 +132,7 @@ The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB l
 Fault predictions at the sized point
 ------------------------------------
 
-The faults are planted in the sized point (le_half) and in the template (q1_one_emitter, cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. q1_one_emitter draws xq1 with one emitter fewer and leaves every other value of the point as it is, so the mirror feeds and the second stage keep their sizes. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults``, and the row that signoff's fault run read at its worst corner. The rows of le_half and cascode_base_grounded were run at commit 332b13e. The nominal and q1_one_emitter rows were run again on the point and template of commit ca1f991 (spiral diameters on the 10 nm grid), with the q1_one_emitter patch of the template.
+The faults are planted in the specification (le_half, which draws L2 at 40.5 pH, half of the sized point's 81 pH, because the box of l2_ph stops at 60 pH) and in the template (q1_one_emitter, cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. q1_one_emitter draws xq1 with one emitter fewer and leaves every other value of the point as it is, so the mirror feeds and the second stage keep their sizes. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults``, and the row that signoff's fault run read at its worst corner. The rows of le_half and cascode_base_grounded were run at commit 332b13e. The nominal and q1_one_emitter rows were run again on the point and template of commit ca1f991 (spiral diameters on the 10 nm grid), with the q1_one_emitter patch of the template.
 
 .. list-table::
    :header-rows: 1
