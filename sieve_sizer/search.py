@@ -89,20 +89,29 @@ def objective_value(spec, results):
 
 
 def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, progress=None,
-              steps=ngspice.STEP_LIMIT, mismatch_stage=False):
+              steps=ngspice.STEP_LIMIT, mismatch_stage=False, through=None):
     """Every point through the sieve's stages in order, each stage run only on the points that passed the last.
 
     The rows are judged with the specification's sizing margins unless margins is False. A
     mismatch stage runs only when mismatch_stage is true, on the points marked as candidates for
-    the result. Returns one Candidate per point, in order.
+    the result. Every stage up to the stage named by through runs on every point, so that all
+    of their figures are measured, while the outcome and the score stay those of the sieve.
+    Returns one Candidate per point, in order.
     """
     stages = stages_of(spec, mismatch=mismatch_stage, last=last, margins=spec.margins if margins else None)
     scoring = [(stage.name, rows) for stage, rows in stages]
+    names = [stage.name for stage, _rows in stages]
+    if through is not None and through not in names:
+        raise ValueError(f"no stage {through!r} among the stages run ({', '.join(names)})")
+    measured = names[:names.index(through) + 1] if through is not None else []
     candidates = [Candidate(dict(point)) for point in points]
-    alive = list(range(len(points)))
     done = set()
 
     for stage, rows in stages:
+        # points that left the sieve are run on through the measured stages for their figures, and
+        # their outcome stays as the sieve left it
+        alive = [index for index, candidate in enumerate(candidates)
+                 if candidate.left is None or stage.name in measured]
         if not alive:
             break
 
@@ -117,7 +126,6 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
         conditions = {condition.name for _bench, condition in planned}
         evaluations = evaluate.evaluate_many(spec, [candidates[index].point for index in alive], runs, jobs=jobs,
                                              folder=folder, progress=progress, steps=steps)
-        survivors = []
         for index, evaluation in zip(alive, evaluations):
             candidate = candidates[index]
             candidate.runs += evaluation.runs
@@ -127,6 +135,9 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
             kept = candidate.samples if stage.samples else candidate.results
             for key, figures in evaluation.results.items():
                 kept.setdefault(key, {}).update(figures)
+            if candidate.left is not None:
+                candidate.failures += evaluation.failures
+                continue
             if evaluation.failed:
                 candidate.outcome[stage.name] = None
                 candidate.failures += evaluation.failures
@@ -141,11 +152,8 @@ def run_sieve(spec, points, jobs=None, folder=None, last=None, margins=True, pro
                 worsts = worst_case(rows, {key: figures for key, figures in candidate.results.items()
                                            if key in conditions})
             candidate.outcome[stage.name] = worsts
-            if all(worst.passed for worst in worsts if not worst.row.stretch):
-                survivors.append(index)
-            else:
+            if not all(worst.passed for worst in worsts if not worst.row.stretch):
                 candidate.left = stage.name
-        alive = survivors
 
     for candidate in candidates:
         candidate.score = sieve.score(scoring, candidate.outcome)
