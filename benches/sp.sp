@@ -22,6 +22,7 @@ let gain_max_by_end = vector(2)*0 - 1e30
 let s11_max_by_end = vector(2)*0 - 1e30
 let s22_max_by_end = vector(2)*0 - 1e30
 let mu_min_by_end = vector(2)*0 + 1e30
+let mu_rf_by_end = vector(2)*0 + 1e30
 
 * band
 sp lin 27 19.7e9 21e9
@@ -37,13 +38,19 @@ if length(frequency) = 27
 end
 destroy all
 
-* edwards-sinsky mu of the input
+* edwards-sinsky mu of the input, over the whole sweep and from 1 GHz up; below 1 GHz mu is
+* 1/|S22| behind the output's series MIM, within about 1e-8 of 1 at 10 MHz for any sizing
 sp dec 50 10e6 110e9
 if length(frequency) = 203
+  let below_rf = 1e30*(real(frequency) lt 0.999e9)
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-  let mu_min_by_end[0] = vecmin((1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1)))
+  let mu_end = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+  let mu_min_by_end[0] = vecmin(mu_end)
+  let mu_rf_by_end[0] = vecmin(mu_end + below_rf)
   let delta = s_3_3*s_4_4 - s_3_4*s_4_3
-  let mu_min_by_end[1] = vecmin((1 - mag(s_3_3)^2)/(mag(s_4_4 - delta*conj(s_3_3)) + mag(s_3_4*s_4_3)))
+  let mu_end = (1 - mag(s_3_3)^2)/(mag(s_4_4 - delta*conj(s_3_3)) + mag(s_3_4*s_4_3))
+  let mu_min_by_end[1] = vecmin(mu_end)
+  let mu_rf_by_end[1] = vecmin(mu_end + below_rf)
 end
 destroy all
 
@@ -66,6 +73,10 @@ end
 if vecmax(mu_min_by_end) < 1e29
   let mu_min = vecmin(mu_min_by_end)
   print mu_min
+end
+if vecmax(mu_rf_by_end) < 1e29
+  let mu_min_rf = vecmin(mu_rf_by_end)
+  print mu_min_rf
 end
 .endc
 .end
