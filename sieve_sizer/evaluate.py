@@ -96,8 +96,11 @@ def plan(spec, benches=None, corners=None, rows=None, conditions=True):
 
 
 def expected_figures(spec, bench):
-    return sorted({row["figure"].split(".", 1)[1] for row in spec.rows
-                   if row_bench(row) == bench and not row.get("samples")})
+    """Figures that a run of the bench must print: those of the rows, and those read for the least margin."""
+    figures = {row["figure"].split(".", 1)[1] for row in spec.rows + spec.estimates
+               if row_bench(row) == bench and not row.get("samples")}
+    figures |= {figure.split(".", 1)[1] for figure in spec.least_margin.values() if figure.split(".", 1)[0] == bench}
+    return sorted(figures)
 
 
 # workers

@@ -20,6 +20,9 @@ EXPRESSION_KEYS = {"name", "kind", "value"}
 BENCH_KEYS = {"name", "deck"}
 STAGE_KEYS = {"name", "benches", "corners", "conditions", "rows", "samples"}
 OBJECTIVE_KEYS = {"minimize", "maximize", "front"}
+RECIPE_KEYS = {"driver", "budget", "last", "through", "runs"}
+ESTIMATE_KEYS = {"name", "figure", "min", "max", "unit", "about", "ahead_of"}
+DRIVER_NAMES = ("feasible", "nsga2", "polish", "tpe")
 LIMITS_KEYS = {"kind", "kit", "corner", "spec"}
 CORNER_KEYS = {"name", "process", "hbt", "res", "cap", "vdd", "temp", "params"}
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "stretch", "at", "samples", "statistic", "about",
@@ -151,6 +154,15 @@ class Stage:
 
 
 @dataclass(frozen=True)
+class Step:
+    driver: str
+    budget: int
+    last: str | None = None
+    through: str | None = None
+    runs: int | None = None
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -182,6 +194,9 @@ class Spec:
     margins: dict
     corners: dict
     rows: list
+    recipe: list = field(default_factory=list)
+    least_margin: dict = field(default_factory=dict)
+    estimates: list = field(default_factory=list)
     source: Source = None
     limits_source: Source = None
 
@@ -189,7 +204,7 @@ class Spec:
         return self.corners[name]
 
     def row(self, name):
-        for row in self.rows:
+        for row in self.rows + self.estimates:
             if row["name"] == name:
                 return row
         raise KeyError(name)
@@ -595,12 +610,90 @@ def _margins(source, data, rows):
     return result
 
 
+def _estimates(source, data, rows, benches):
+    """Rows of the sizer's own, each a cheaper estimate that a stage can decide ahead of a locked row."""
+    entries = _entries(source, data, "estimate")
+    _named(source, "estimate", entries, {row["name"]: "a row of the limits file" for row in rows})
+    row_names = {row["name"] for row in rows}
+    estimates = []
+    for index, entry in enumerate(entries):
+        _known(source, "estimate", index, entry, ESTIMATE_KEYS, "[[estimate]]")
+        _required(source, "estimate", index, entry, ("figure", "ahead_of"), "[[estimate]]")
+        figure = _text(source, "estimate", index, "figure", entry["figure"])
+        if not re.match(r"^\w+\.\w+$", figure) or figure.split(".", 1)[0] not in benches:
+            raise source.error("estimate", index, "figure", f"must be BENCH.NAME of a listed bench, got {figure!r}")
+        ahead = _text(source, "estimate", index, "ahead_of", entry["ahead_of"])
+        if ahead not in row_names:
+            raise source.error("estimate", index, "ahead_of", f"unknown row {ahead!r}")
+        if "min" not in entry and "max" not in entry:
+            raise source.error("estimate", index, None, "an estimate needs min or max", shown="min")
+        for key in ("min", "max"):
+            if key in entry:
+                _number(source, "estimate", index, key, entry[key])
+        table = {key: value for key, value in entry.items() if key != "ahead_of"}
+        try:
+            Row.from_spec(table)
+        except ValueError as error:
+            raise source.error("estimate", index, "name", str(error), shown=entry["name"]) from None
+        estimates.append(table)
+    return estimates
+
+
+def _recipe(source, data, stages):
+    entries = _entries(source, data, "recipe")
+    names = [stage.name for stage in stages]
+    steps = []
+    for index, entry in enumerate(entries):
+        _known(source, "recipe", index, entry, RECIPE_KEYS, "[[recipe]]")
+        _required(source, "recipe", index, entry, ("driver", "budget"), "[[recipe]]")
+        driver = _text(source, "recipe", index, "driver", entry["driver"])
+        if driver not in DRIVER_NAMES:
+            raise source.error("recipe", index, "driver", f"unknown driver {driver!r}, known are "
+                               + ", ".join(DRIVER_NAMES))
+        budget = _integer(source, "recipe", index, "budget", entry["budget"], 1)
+        chosen = {}
+        for key in ("last", "through"):
+            if key in entry:
+                chosen[key] = _text(source, "recipe", index, key, entry[key])
+                if chosen[key] not in names:
+                    raise source.error("recipe", index, key, f"unknown stage {chosen[key]!r}")
+        if "through" in chosen:
+            if driver != "feasible":
+                raise source.error("recipe", index, "through", "applies to the feasible driver only")
+            end = names.index(chosen.get("last", names[-1]))
+            if names.index(chosen["through"]) > end:
+                raise source.error("recipe", index, "through", f"stage {chosen['through']!r} comes after the "
+                                   "last stage of the step")
+        runs = None
+        if "runs" in entry:
+            runs = _integer(source, "recipe", index, "runs", entry["runs"], 1)
+        steps.append(Step(driver, budget, chosen.get("last"), chosen.get("through"), runs))
+    return steps
+
+
+def _least_margin(source, data, rows, benches):
+    table = data.get("least_margin", {})
+    if not isinstance(table, dict):
+        raise source.error(None, 0, "least_margin", "must be a table")
+    row_names = {row["name"] for row in rows}
+    figures = {}
+    for key, value in table.items():
+        if key not in row_names:
+            raise source.error("least_margin", 0, key, f"unknown row {key!r}")
+        figure = _text(source, "least_margin", 0, key, value)
+        if not re.match(r"^\w+\.\w+$", figure) or figure.split(".", 1)[0] not in benches:
+            raise source.error("least_margin", 0, key, f"must be BENCH.NAME of a listed bench, got {figure!r}")
+        figures[key] = figure
+    return figures
+
+
 def load_spec(path, root=None):
     path = Path(path).resolve()
     source = Source(path, "specification file")
     data = source.data
     for key, value in data.items():
-        if key not in ("block", "variable", "derived", "bench", "stage", "objective", "margins"):
+        if key not in ("block", "variable", "derived", "bench", "stage", "objective", "margins", "recipe",
+                       "least_margin", "estimate"):
             what = "table" if isinstance(value, (dict, list)) else "key"
             raise source.error(None, 0, key, f"unknown {what}")
 
@@ -614,12 +707,15 @@ def load_spec(path, root=None):
     variables = _variables(source, data, taken)
     derived = _derived(source, data, variables, taken)
     benches = _benches(source, data, root)
-    stages = _stages(source, data, benches, corners, rows)
+    estimates = _estimates(source, data, rows, benches)
+    stages = _stages(source, data, benches, corners, rows + estimates)
     objective = _objective(source, data, rows)
-    margins = _margins(source, data, rows)
+    margins = _margins(source, data, rows + estimates)
+    recipe = _recipe(source, data, stages)
+    least_margin = _least_margin(source, data, rows + estimates, benches)
     return Spec(path=path, root=root, variables=variables, derived=derived, benches=benches, stages=stages,
-                objective=objective, margins=margins, corners=corners, rows=rows, source=source,
-                limits_source=limits_source, **block)
+                objective=objective, margins=margins, corners=corners, rows=rows, recipe=recipe,
+                least_margin=least_margin, estimates=estimates, source=source, limits_source=limits_source, **block)
 
 
 def load_point(spec, path):
