@@ -406,4 +406,11 @@ def polish(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, sta
     return Sizing("polish", seed, budget, last, trajectory, best(trajectory), bounded=bounded)
 
 
-DRIVERS = {"tpe": tpe, "nsga2": nsga2, "polish": polish}
+def feasible(spec, seed, budget, **options):
+    """The feasibility phase of sieve_sizer.feasibility, imported here so that it can use this module."""
+    from sieve_sizer import feasibility
+
+    return feasibility.feasible(spec, seed, budget, **options)
+
+
+DRIVERS = {"tpe": tpe, "nsga2": nsga2, "polish": polish, "feasible": feasible}

@@ -1,0 +1,263 @@
+import math
+
+import numpy as np
+
+from sieve_sizer import drivers, evaluate, render, search, sieve
+
+# trust region, probe and trials, in unit coordinates of the variables
+RADIUS = 0.05
+LARGEST = 0.2
+SMALLEST = 0.002
+SHRINK = 4.0
+PROBE = 0.02
+TRIALS = (1.0, 0.5, 0.25)
+
+# normalised margin given up for each unit moved on any axis, so that an axis with no pull stays put
+MOVE_COST = 0.01
+
+
+def normalised(row, value):
+    """Least margin of a value to a row's limits, each divided by the absolute value of its limit."""
+    if value is None or not math.isfinite(value):
+        return math.nan
+    margins = []
+    if row.minimum is not None:
+        margins.append((value - row.minimum) / (abs(row.minimum) or 1.0))
+    if row.maximum is not None:
+        margins.append((row.maximum - value) / (abs(row.maximum) or 1.0))
+    return min(margins)
+
+
+def margin_table(spec, stages, candidate, names=None):
+    """Normalised margin of each binding row at each condition of the stages, keyed by (row, condition).
+
+    A row listed in the specification's [least_margin] is read from the figure given there. A
+    value that was not measured or is not finite is nan. names, when given, limits the rows.
+    """
+    table = {}
+    for stage, rows in stages:
+        planned = evaluate.plan(spec, benches=stage.benches, corners=stage.corners, rows=stage.rows,
+                                conditions=stage.conditions)
+        for row in sieve.binding(rows):
+            if names is not None and row.name not in names:
+                continue
+            figure = spec.least_margin.get(row.name, row.figure)
+            bench = figure.split(".", 1)[0]
+            corners = evaluate.row_corners(spec, spec.row(row.name))
+            for run_bench, condition in planned:
+                if run_bench != bench or condition.corner not in corners:
+                    continue
+                value = candidate.results.get(condition.name, {}).get(figure)
+                table[(row.name, condition.name)] = normalised(row, value)
+    return table
+
+
+def carried(spec):
+    """Rows that carry a sizing margin above zero, the rows of the least margin."""
+    return {name for name, margin in spec.margins.items() if margin > 0}
+
+
+def least_margin(spec, stages, candidate):
+    """Least normalised margin over the rows that carry a sizing margin, 0 with no such row, -inf when one is not measured."""
+    table = margin_table(spec, stages, candidate, names=carried(spec))
+    if not table:
+        return 0.0
+    if any(math.isnan(value) for value in table.values()):
+        return -math.inf
+    return min(table.values())
+
+
+def standing(spec, stages, candidate):
+    """Sort key of the phase: the sieve's score, then, once every binding row is met, the least margin.
+
+    The score keeps the sieve's order, so a point that left at an early stage never ranks above
+    one that reached a later stage, whatever its margins. A point that meets every row but whose
+    least margin cannot be read ranks with a failed run of the first stage.
+    """
+    if not candidate.feasible:
+        return (candidate.score, 0.0)
+    least = least_margin(spec, stages, candidate)
+    if not math.isfinite(least):
+        return (sieve.ceiling([(stage.name, rows) for stage, rows in stages], stages[0][0].name), 0.0)
+    return (0.0, -least)
+
+
+def grid_step(variable, value):
+    """One grid step of a variable at a value, in unit coordinates."""
+    if variable.high == variable.low:
+        return 0.0
+    if variable.scale == "log":
+        return math.log((value + variable.grid) / value) / math.log(variable.high / variable.low)
+    return variable.grid / (variable.high - variable.low)
+
+
+def probe_points(space, point, signs, size):
+    """One point a step away from point along each axis, and the step that each really took."""
+    origin = space.unit(point)
+    points, steps, axes = [], [], []
+    for axis, variable in enumerate(space.variables):
+        step = max(size, 1.01 * grid_step(variable, point[variable.name]))
+        if step == 0.0:
+            continue
+        sign = signs[axis]
+        if not 0.0 <= origin[axis] + sign * step <= 1.0:
+            sign = -sign
+        coordinates = origin.copy()
+        coordinates[axis] += sign * step
+        probe = space.point(coordinates)
+        taken = space.unit(probe)[axis] - origin[axis]
+        if taken == 0.0:
+            continue
+        points.append(probe)
+        steps.append(taken)
+        axes.append(axis)
+    return points, steps, axes
+
+
+def sensitivities(center, probes, steps, axes, size):
+    """Keys of the center's measured margins and their slopes along each axis (zero where a probe has none)."""
+    keys = [key for key, value in center.items() if not math.isnan(value)]
+    slopes = np.zeros((len(keys), size))
+    for probe, step, axis in zip(probes, steps, axes):
+        for row, key in enumerate(keys):
+            value = probe.get(key, math.nan)
+            if not math.isnan(value):
+                slopes[row, axis] = (value - center[key]) / step
+    return keys, np.array([center[key] for key in keys]), slopes
+
+
+def margin_step(origin, values, slopes, raised, radius):
+    """Move within radius of origin and the unit cube that raises the least linearised margin most.
+
+    A linear program in the move, split into its positive and negative parts, and the least
+    margin t of the raised rows: maximise t less MOVE_COST times the length moved, with
+    values + slopes . move >= t for a raised row and >= 0 for any other. t is bounded by 1.
+    Returns the move, or None when the program has no solution.
+    """
+    from scipy.optimize import linprog
+
+    size = len(origin)
+    if not len(values):
+        return None
+    cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0]])
+    matrix = np.hstack([-slopes, slopes, np.asarray(raised, dtype=float)[:, None]])
+    bounds = ([(0.0, max(0.0, min(radius, 1.0 - x))) for x in origin]
+              + [(0.0, max(0.0, min(radius, x))) for x in origin] + [(None, 1.0)])
+    result = linprog(cost, A_ub=matrix, b_ub=values, bounds=bounds, method="highs")
+    if result.status != 0:
+        return None
+    return result.x[:size] - result.x[size:2 * size]
+
+
+def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, start=None, through=None,
+             progress=None, radius=RADIUS, probe=PROBE):
+    """Moves a point that misses binding rows towards one that meets them all, then raises its least margin.
+
+    The slopes of every binding row at every condition are measured in one batch, a probe per
+    variable, with the stages up to through run on every probe. A linear program then gives the
+    move within the trust radius that raises the least margin most, and the moves at the
+    fractions TRIALS of it are run as one batch. The best trial by the sieve's order replaces the
+    center when it ranks above it, the radius doubles and the slopes take a secant update. When
+    no trial ranks above the center, carried slopes are measured again, and measured ones keep
+    their values while the radius shrinks. The seed sets the side of each probe.
+    """
+    if start is None:
+        missing = [variable.name for variable in spec.variables.values() if variable.start is None]
+        if missing:
+            raise ValueError(f"feasible needs a start point ({missing[0]} has no start in {spec.path})")
+        start = {variable.name: variable.start for variable in spec.variables.values()}
+    stages = search.stages_of(spec, last=last, margins=spec.margins)
+    names = [stage.name for stage, _rows in stages]
+    through = through or names[-1]
+    if through not in names:
+        raise ValueError(f"no stage {through!r} among the stages run ({', '.join(names)})")
+    measured = stages[:names.index(through) + 1]
+
+    margined = carried(spec)
+    space = drivers.Space(spec)
+    meter = drivers.Meter(spec, last, runs, progress)
+    signs = np.random.default_rng(seed).choice((-1.0, 1.0), len(space))
+    trajectory = []
+    bounded = False
+
+    def run(points, whole=False):
+        nonlocal bounded
+        count = min(len(points), budget - len(trajectory))
+        if count <= 0 or (whole and count < len(points)):
+            return None
+        if not meter.allows(count):
+            bounded = True
+            return None
+        candidates = search.run_sieve(spec, points[:count], jobs=jobs, folder=folder, last=last, through=through)
+        trajectory.extend(candidates)
+        meter.add(candidates)
+        return candidates
+
+    def key(candidate):
+        return standing(spec, stages, candidate)
+
+    first = run([render.snap_point(spec, start)])
+    if first is None:
+        return drivers.Sizing("feasible", seed, budget, last, trajectory, None, bounded=bounded)
+    center = first[0]
+
+    slopes = None
+    while radius >= SMALLEST:
+        # slopes around the center, one batch; after a move they are carried by a secant update
+        # and measured again only when the carried slopes fail to give a better trial
+        table = margin_table(spec, measured, center)
+        if slopes is None:
+            points, steps, axes = probe_points(space, center.point, signs, probe)
+            probed = run(points, whole=True)
+            if probed is None:
+                break
+            keys, values, slopes = sensitivities(table, [margin_table(spec, measured, item) for item in probed],
+                                                 steps, axes, len(space))
+            fresh = True
+        values = np.array([table.get(key, math.nan) for key in keys])
+        usable = ~np.isnan(values)
+
+        # a row without a sizing margin is only held met, and raised while it is missed
+        raised = np.array([key[0] in margined for key in keys]) | (values < 0)
+
+        # trials along the linearised move at fractions of the radius
+        origin = space.unit(center.point)
+        trials, radii = [], []
+        seen = {tuple(center.point[name] for name in space.names)}
+        for fraction in TRIALS:
+            move = margin_step(origin, values[usable], slopes[usable], raised[usable], radius * fraction)
+            if move is None:
+                continue
+            point = space.point(origin + move)
+            label = tuple(point[name] for name in space.names)
+            if label not in seen:
+                seen.add(label)
+                trials.append(point)
+                radii.append(radius * fraction)
+        if not trials:
+            if not fresh:
+                slopes = None
+            else:
+                radius /= SHRINK
+            continue
+        tried = run(trials)
+        if tried is None:
+            break
+
+        chosen = min(range(len(tried)), key=lambda index: key(tried[index]))
+        if key(tried[chosen]) < key(center):
+            moved = space.unit(tried[chosen].point) - origin
+            after = margin_table(spec, measured, tried[chosen])
+            change = np.array([after.get(item, math.nan) for item in keys]) - values
+            known = ~np.isnan(change)
+            slopes[known] += np.outer(change[known] - slopes[known] @ moved, moved) / (moved @ moved)
+            center = tried[chosen]
+            radius = min(LARGEST, 2.0 * radii[chosen])
+            fresh = False
+        elif not fresh:
+            slopes = None
+        else:
+            radius /= SHRINK
+
+    best = min(trajectory, key=key)
+    return drivers.Sizing("feasible", seed, budget, last, trajectory, best, bounded=bounded)
