@@ -11,6 +11,9 @@ pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 
 BUDGETS = {"tpe": 5, "nsga2": 6, "polish": 6}
 
+# the feasibility phase ranks by margins and steps in batches of its own, and has tests of its own
+SEARCHES = sorted(set(drivers.DRIVERS) - {"feasible"})
+
 
 def tiny(tree):
     # the tiny block lists no noise bench, so its front is gain against supply current
@@ -55,7 +58,7 @@ def counted(monkeypatch):
 
 # trajectories
 
-@pytest.mark.parametrize("name", sorted(drivers.DRIVERS))
+@pytest.mark.parametrize("name", SEARCHES)
 def test_same_seed_same_trajectory_on_one_and_three_workers(tree, name):
     spec = tiny(tree)
     one = run(name, spec, tree, jobs=1, label="one")
@@ -64,7 +67,7 @@ def test_same_seed_same_trajectory_on_one_and_three_workers(tree, name):
     assert one.best.point == three.best.point
 
 
-@pytest.mark.parametrize("name", sorted(drivers.DRIVERS))
+@pytest.mark.parametrize("name", SEARCHES)
 def test_other_seed_other_trajectory(tree, name):
     spec = tiny(tree)
     first = run(name, spec, tree, seed=1, jobs=3, label="first")
@@ -92,7 +95,7 @@ def test_polish_never_runs_more_than_its_budget(tree, counted):
     assert len({tuple(point.values()) for point in counted}) == 4
 
 
-@pytest.mark.parametrize("name", sorted(drivers.DRIVERS))
+@pytest.mark.parametrize("name", SEARCHES)
 def test_run_bound_stops_before_the_batch_that_would_pass_it(tree, name):
     spec = tiny(tree)
     most = drivers.most_runs(spec)
@@ -114,7 +117,7 @@ def test_no_bound_when_every_step_fits(tree):
 
 # best and front
 
-@pytest.mark.parametrize("name", sorted(drivers.DRIVERS))
+@pytest.mark.parametrize("name", SEARCHES)
 def test_best_is_the_feasible_candidate_of_least_objective(tree, name):
     spec = tiny(tree)
     sizing = run(name, spec, tree, jobs=3)
