@@ -6,10 +6,13 @@ MESH ?=
 # the point whose schematic is committed and signed off
 POINT ?= blocks/lna20/sized.toml
 SAMPLES ?= 300
-DRIVER ?= tpe
-BUDGET ?= 3000
+DRIVER ?= recipe
+BUDGET ?=
 SEED ?= 1
 AROUND ?=
+JOBS ?=
+# the point that make size starts from
+START ?= blocks/lna20/start.toml
 
 .PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
 
@@ -40,7 +43,7 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-# the schematic of lna20 rendered at POINT; the committed copy is the start point's
+# the schematic of lna20 rendered at POINT; the committed copy is the sized point's
 lna20: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
 
@@ -52,10 +55,11 @@ check: $(SETUP)
 mc: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli mc blocks/lna20/lna20.toml --point $(POINT) --samples $(SAMPLES)
 
-# lna20 sized through the whole sieve from POINT, written to blocks/lna20/sized.toml
+# lna20 sized through the whole sieve from START by the recipe of its specification, or by
+# DRIVER with BUDGET, written to blocks/lna20/sized.toml
 size: $(SETUP)
-	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) --budget $(BUDGET) --seed $(SEED) \
-		--start $(POINT) $(if $(AROUND),--around $(AROUND))
+	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) $(if $(BUDGET),--budget $(BUDGET)) \
+		--seed $(SEED) --start $(START) $(if $(AROUND),--around $(AROUND)) $(if $(JOBS),--jobs $(JOBS))
 
 # noise figure against supply current of the last nsga2 sizing run, drawn from its front
 front: $(SETUP)
