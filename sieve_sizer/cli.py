@@ -290,6 +290,10 @@ def recipe_lines(sizing):
         lines.append(f"# recipe step {number}: {step.driver}, {len(step.trajectory)} of {step.budget} candidates, "
                      f"{step.runs} ngspice runs, to stage {step.last or 'the end'}"
                      + (", stopped by the bound on runs" if step.bounded else ""))
+    for stage, first in getattr(sizing, "firsts", []):
+        where = f"stage {stage}" if stage else "the end"
+        lines.append(f"# first candidate meeting every binding row to {where}: "
+                     + ("none" if first is None else f"candidate {first[0]}, after {first[1]} ngspice runs"))
     return lines
 
 

@@ -23,6 +23,20 @@ def rescore(spec, candidates, last):
             candidate.objective = search.objective_value(spec, candidate.results)
 
 
+def first_meeting(spec, trajectory, last):
+    """(candidates, ngspice runs) up to and including the first candidate that meets every binding row of
+    the stages up to last, judged from its outcome, or None."""
+    scoring = [(stage.name, rows) for stage, rows in search.stages_of(spec, last=last, margins=spec.margins)]
+    names = {name for name, _rows in scoring}
+    runs = 0
+    for count, candidate in enumerate(trajectory, 1):
+        runs += candidate.runs
+        outcome = {name: worsts for name, worsts in candidate.outcome.items() if name in names}
+        if sieve.score(scoring, outcome) == 0.0:
+            return count, runs
+    return None
+
+
 def run(spec, seed, jobs=None, folder=None, last=None, runs=None, start=None, progress=None):
     """The drivers of the specification's [[recipe]] in order, each from the best point of the one before.
 
@@ -66,10 +80,15 @@ def run(spec, seed, jobs=None, folder=None, last=None, runs=None, start=None, pr
             break
         point = sizing.best.point
 
+    # stages at which the first meeting point is counted: each step's last and the run's own
+    counted = list(dict.fromkeys([sizing.last for sizing in steps] + [last]))
+    firsts = [(name, first_meeting(spec, trajectory, name)) for name in counted]
+
     rescore(spec, trajectory, last)
     result = drivers.Sizing("recipe", seed, sum(step.budget for step in spec.recipe), last, trajectory,
                             drivers.best(trajectory), bounded=bounded)
     result.steps = steps
+    result.firsts = firsts
     return result
 
 
