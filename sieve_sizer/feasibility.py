@@ -150,7 +150,7 @@ def margin_step(origin, values, slopes, raised, radius):
 
 
 def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, start=None, through=None,
-             progress=None, radius=RADIUS, probe=PROBE):
+             progress=None, radius=RADIUS, probe=PROBE, until=None):
     """Moves a point that misses binding rows towards one that meets them all, then raises its least margin.
 
     The slopes of every binding row at every condition are measured in one batch, a probe per
@@ -159,7 +159,9 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
     fractions TRIALS of it are run as one batch. The best trial by the sieve's order replaces the
     center when it ranks above it, the radius doubles and the slopes take a secant update. When
     no trial ranks above the center, carried slopes are measured again, and measured ones keep
-    their values while the radius shrinks. The seed sets the side of each probe.
+    their values while the radius shrinks. The seed sets the side of each probe. With until, the
+    phase stops after the first batch that holds a candidate meeting every binding row of the
+    stages up to that stage.
     """
     if start is None:
         missing = [variable.name for variable in spec.variables.values() if variable.start is None]
@@ -173,6 +175,9 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         raise ValueError(f"no stage {through!r} among the stages run ({', '.join(names)})")
     measured = stages[:names.index(through) + 1]
 
+    if until is not None and until not in names:
+        raise ValueError(f"no stage {until!r} among the stages run ({', '.join(names)})")
+    enough = [(stage.name, rows) for stage, rows in stages[:names.index(until) + 1]] if until else None
     margined = carried(spec)
     space = drivers.Space(spec)
     meter = drivers.Meter(spec, last, runs, progress)
@@ -191,15 +196,20 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         candidates = search.run_sieve(spec, points[:count], jobs=jobs, folder=folder, last=last, through=through)
         trajectory.extend(candidates)
         meter.add(candidates)
+        if enough and any(sieve.score(enough, {name: item.outcome[name] for name, _rows in enough
+                                               if name in item.outcome}) == 0.0 for item in candidates):
+            return None
         return candidates
 
     def key(candidate):
         return standing(spec, stages, candidate)
 
     first = run([render.snap_point(spec, start)])
-    if first is None:
+    if not trajectory:
         return drivers.Sizing("feasible", seed, budget, last, trajectory, None, bounded=bounded)
-    center = first[0]
+    center = trajectory[0]
+    if first is None:
+        radius = 0.0
 
     slopes = None
     while radius >= SMALLEST:

@@ -394,8 +394,29 @@ def test_sp_cell_without_transmission_gives_no_gain_or_mu(tmp_path, cell):
     # the second cell transmits only behind the supply impedance, and one end is not enough
     result = run(tmp_path, "sp", cell, expected=SP_FIGURES)
     assert result.failure is not None
-    for name in ("gain_min_db", "gain_max_db", "mu_min"):
+    for name in ("gain_min_db", "gain_max_db", "mu_min", "mu_min_rf"):
         assert not printed(result, name), name
+
+
+MIM_OUTPUT = {"mim_ra": 20, "mim_rb": 100, "mim_c": 2e-12}
+
+
+def mim_output(vcc):
+    network = Network().resistor("rfin", "mid", MIM_OUTPUT["mim_ra"]).resistor("mid", "gnd", MIM_OUTPUT["mim_rb"])
+    return network.capacitor("mid", "rfout", MIM_OUTPUT["mim_c"]).resistor(vcc, "gnd", 1e3)
+
+
+def test_sp_mu_from_1_ghz_against_the_whole_sweep(tmp_path):
+    # behind the series capacitor mu is 1/|S22|, which tends to 1 at 10 MHz and not above 1 GHz
+    mus = [mu(at_end(mim_output, "direct").s(frequency)) for frequency in SWEEP]
+    radio = [value for value, frequency in zip(mus, SWEEP) if frequency >= 0.999e9]
+    assert len(radio) == 103 and min(mus) == mus[0] and min(mus) - 1 < 1e-4
+    assert min(radio) - min(mus) > 0.1
+
+    result = run(tmp_path, "sp", "bench_output_mim.spice", MIM_OUTPUT, expected=SP_FIGURES + ("mu_min_rf",))
+    assert_near(result, "mu_min", min(mus), 0.01)
+    assert_near(result, "mu_min_rf", min(radio), 0.01)
+    assert result.figures["mu_min_rf"] - result.figures["mu_min"] > 0.1
 
 
 # noise

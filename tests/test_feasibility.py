@@ -13,7 +13,8 @@ pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FILES = ["spec_feas.toml", "spec_feas.spice.j2", "spec_feas.limits.toml", "run_feas_calc.sp",
-         "spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp"]
+         "spec_tiny.toml", "spec_tiny.spice.j2", "spec_tiny.limits.toml", "run_tiny_op.sp", "run_tiny_ac.sp",
+         "run_tiny_pass.toml", "run_tiny_fail.toml"]
 
 # the analytic bench's rows with their sizing margins: x + y >= 1.05 and x - y <= -0.25
 FEASIBLE = {"x": 0.4, "z": 1.0, "y": 0.7}
@@ -297,3 +298,89 @@ def test_size_refuses_a_budget_with_the_recipe_and_none_without(root, capsys):
     assert "does not apply to the recipe" in capsys.readouterr().err
     assert cli.main(["size", str(spec.path), "--driver", "tpe"]) == 2
     assert "--budget is needed" in capsys.readouterr().err
+
+
+# estimate rows and stages measured in full
+
+ESTIMATE = '''
+[[estimate]]
+name = "sum_estimate"
+figure = "calc.sum"
+min = 0.9
+ahead_of = "sum"
+about = "x plus y, read with a lower limit ahead of the sum row"
+'''
+
+
+def with_estimate(text, estimate=ESTIMATE):
+    text = text.replace("[[stage]]\nname = \"first\"", estimate.strip() + "\n\n[[stage]]\nname = \"first\"")
+    return text.replace('rows = ["diff"]', 'rows = ["diff", "sum_estimate"]')
+
+
+def test_an_estimate_decides_its_stage_and_is_no_row_of_the_limits_file(root, capsys):
+    spec = spec_of(root, with_estimate)
+    assert [row["name"] for row in spec.estimates] == ["sum_estimate"]
+    assert "sum_estimate" not in [row["name"] for row in spec.rows]
+
+    # 0.85 misses the estimate at the first stage; 1.0 meets it and misses sum at the second
+    low, high = search.run_sieve(spec, [{"x": 0.3, "z": 1.0, "y": 0.55}, {"x": 0.35, "z": 1.0, "y": 0.65}], jobs=1,
+                                 folder=root / "runs")
+    assert low.left == "first" and [worst.row.name for worst in low.outcome["first"] if not worst.passed] == \
+        ["sum_estimate"]
+    assert high.left == "second"
+
+    # check judges the rows of the limits file only
+    point = root / "point.toml"
+    point.write_text("x = 0.3\nz = 1.0\ny = 0.55\n")
+    cli.main(["check", str(spec.path), "--point", str(point), "--jobs", "1"])
+    table = capsys.readouterr().out
+    assert "sum_estimate" not in table and "\nsum " in table
+
+
+@pytest.mark.parametrize("estimate, key, message", [
+    (ESTIMATE.replace('ahead_of = "sum"', 'ahead_of = "gain"'), "ahead_of", "unknown row 'gain'"),
+    (ESTIMATE.replace('figure = "calc.sum"', 'figure = "sp.sum"'), "figure", "of a listed bench"),
+    (ESTIMATE.replace('name = "sum_estimate"', 'name = "sum"'), "name", "duplicate name 'sum'"),
+    (ESTIMATE.replace('min = 0.9\n', ''), "min", "needs min or max"),
+    (ESTIMATE.replace('ahead_of = "sum"\n', ''), "ahead_of", "has no ahead_of"),
+], ids=["unknown_row", "unlisted_bench", "name_of_a_row", "no_limit", "no_row"])
+def test_estimate_errors_name_the_file_and_key(root, estimate, key, message):
+    path = root / "tests" / "cases" / "spec_feas.toml"
+    path.write_text(with_estimate(path.read_text(), estimate))
+    with pytest.raises(SpecError) as raised:
+        load_spec(path)
+    shown = str(raised.value)
+    assert "spec_feas.toml:" in shown and f": {key}: " in shown and message in shown, shown
+
+
+def test_stages_run_in_full_keep_the_sieves_outcome(root):
+    spec = load_spec(root / "tests" / "cases" / "spec_tiny.toml")
+    points = [load_point(spec, root / "tests" / "cases" / name) for name in ("run_tiny_fail.toml",
+                                                                             "run_tiny_pass.toml")]
+    cut = search.run_sieve(spec, points, jobs=1, folder=root / "runs" / "cut")
+    whole = search.run_sieve(spec, points, jobs=1, folder=root / "runs" / "whole", through="small_signal")
+    assert cut[0].left == "bias" and cut[1].feasible
+
+    # the failing point still gets the gain of every corner, and only its runs and figures change
+    for one, other in zip(cut, whole):
+        assert (one.score, one.left, list(one.outcome)) == (other.score, other.left, list(other.outcome))
+    assert "ac.gain_db" not in cut[0].results.get("slow_hot", {})
+    assert all("ac.gain_db" in whole[0].results[corner] for corner in spec.corners)
+    assert whole[0].runs > cut[0].runs and whole[1].runs == cut[1].runs
+    with pytest.raises(ValueError, match="no stage 'small_signal' among the stages run"):
+        search.run_sieve(spec, points, jobs=1, folder=root / "runs", last="bias", through="small_signal")
+
+
+def test_until_stops_after_the_first_batch_that_meets_its_stages(root):
+    spec = spec_of(root)
+    start = {"x": 0.5, "z": 1.0, "y": 0.3}
+    whole = phase(spec, root, start, label="whole")
+    stopped = phase(spec, root, start, label="stopped", until="second")
+    count = first_feasible(whole)
+    assert trace(stopped) == trace(whole)[:len(stopped.trajectory)]
+    assert count <= len(stopped.trajectory) < len(whole.trajectory) and stopped.trajectory[-1] is not None
+    assert first_feasible(stopped) == count
+
+    # a start that meets them already is the only candidate
+    again = phase(spec, root, FEASIBLE, label="again", until="second")
+    assert len(again.trajectory) == 1 and again.best.feasible
