@@ -27,6 +27,12 @@ A specification file contains the tables below. Every table and key is known to 
      - the rows that are minimized or maximized once every binding row is met
    * - ``[margins]``
      - the sizing margin of a row, in the row's unit
+   * - ``[[estimate]]``
+     - a row of the sizer's own, which a stage can decide ahead of a row of the limits file
+   * - ``[least_margin]``
+     - the figure that the feasibility phase reads for a row in place of the row's own
+   * - ``[[recipe]]``
+     - one step of the sizing recipe
 
 Paths of the template are relative to the specification file's folder. The limits file, libraries and decks are relative to the project root, which is the nearest folder above the specification file that holds ``pyproject.toml``.
 
@@ -134,6 +140,47 @@ A bench has a ``name`` and a ``deck``. A figure ``NAME`` printed by bench ``BENC
      - mismatch samples of the stage
 
 ``[objective]`` takes ``minimize`` or ``maximize`` (one row) and ``front`` (a list of rows). ``[margins]`` maps row names to margins of zero or more. A margin never changes a limit.
+
+Estimates
+~~~~~~~~~
+
+An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, ``min`` or ``max`` or both, ``unit`` and ``about`` as a row of the limits file does, and ``ahead_of``, the row of the limits file that it estimates. Its name must differ from every row of the limits file, and its figure must be printed by a listed bench. A stage may decide an estimate, so that a cheap bench stops a candidate before an expensive one runs. An estimate never stands in for its row, which only the row's own bench decides, and ``check`` judges only the rows of the limits file. An estimate may carry a sizing margin like any row.
+
+lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, because the npn13G2 heats itself with a time constant of 4 to 5 ns and a short transient reads less compression than the settled levels of the p1db bench. One run costs about 2.4 s of CPU against 30 to 90 s for the p1db bench.
+
+Least margin
+~~~~~~~~~~~~
+
+``[least_margin]`` maps a row to a figure ``BENCH.NAME`` of a listed bench, which the feasibility phase reads for that row in place of the row's own figure. A run of that bench must then print the figure, or it fails. lna20 reads mu from ``sp.mu_min_rf``, the least mu from 1 to 110 GHz, which the sp bench prints beside ``mu_min``. Below 1 GHz mu is 1/|S22| behind the output's series MIM and within about 1e-8 of 1 at 10 MHz for any sizing, so it has no slope that a search could follow. The mu row itself is judged on the whole sweep.
+
+Recipe
+~~~~~~
+
+The recipe is the list of drivers that ``size --driver recipe`` runs in order, one ``[[recipe]]`` table each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Required
+     - Meaning
+   * - ``driver``
+     - yes
+     - ``feasible``, ``tpe``, ``nsga2`` or ``polish``
+   * - ``budget``
+     - yes
+     - candidates of the step, an integer of 1 or more
+   * - ``last``
+     - no
+     - the last stage of the step, by default that of the command
+   * - ``through``
+     - no
+     - for ``feasible`` only, the last stage run on every candidate, by default the step's last
+   * - ``runs``
+     - no
+     - a bound on the step's ngspice runs, an integer of 1 or more
+
+Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs 200 candidates to the estimate stage, with every stage run on every candidate. The second runs 43 candidates through the whole sieve from the first step's best point, with the stages up to the estimate run on every candidate. That is its start, a probe of each of the 39 variables and one batch of three trials.
 
 Limits file
 ~~~~~~~~~~~
@@ -291,7 +338,7 @@ Sieve
 
 The sieve runs a batch of points through the stages of the specification file in order. Each stage runs its benches only on the points that met every binding row of the stages before it, and a run that an earlier stage made is not repeated. The rows are judged against limits moved inward by the sizing margins of ``[margins]``, which steer the search and never change a limit. A candidate's score is 0 when every binding row of every stage run is met. Otherwise it is the sum, over the binding rows of the stage it left at, of each shortfall s divided by the absolute value of its limit and saturated as s/(1+s), plus a penalty for every later stage of one more than the number of rows it decides. A failed run scores the sum of these penalties from its own stage on, the stage's ceiling. So a candidate that left later always scores less, and the score is always finite. Stretch rows are carried and never decide a stage. The objective is the worst value of the ``[objective]`` row over the conditions that the row is judged at, and it is compared only among points that score 0. The mismatch stage runs only on points that a driver marks as candidates for the result.
 
-lna20 has no margin on mu, because mu tends to 1 at the low end of the sp bench's sweep for any input behind a series MIM.
+lna20 has no margin on mu, because mu tends to 1 at the low end of the sp bench's sweep behind the output's series MIM.
 
 Sizing
 ------
@@ -306,9 +353,9 @@ Every candidate is snapped to the grid of its variables, and a log-scale variabl
    * - Option
      - Meaning
    * - ``--driver``
-     - ``tpe`` (default), ``nsga2`` or ``polish``
+     - ``tpe`` (default), ``nsga2``, ``polish``, ``feasible``, or ``recipe`` for the steps of ``[[recipe]]``
    * - ``--budget``
-     - candidates to run, exactly (``polish`` may stop earlier when it converges)
+     - candidates to run, exactly for ``tpe`` and ``nsga2`` (``polish`` and ``feasible`` may stop earlier); refused with ``recipe``, whose steps give their own
    * - ``--seed``
      - seed of the driver, 1 by default
    * - ``--last``
@@ -318,7 +365,7 @@ Every candidate is snapped to the grid of its variables, and a log-scale variabl
    * - ``--jobs``
      - worker processes, as for ``check``
    * - ``--start``
-     - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``
+     - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``, ``feasible`` and the recipe
    * - ``--storage``
      - the Optuna storage URL of the ``tpe`` study
    * - ``--around``
@@ -339,8 +386,24 @@ The bound on runs counts every run that a candidate would make if it passed ever
      - pymoo's NSGA-II on the ``front`` rows of ``[objective]`` (noise figure and supply current for lna20), each the worst value over the conditions run, with the score as an inequality constraint. The population is the batch size unless a multiple is given. The non-dominated front of the candidates that meet every binding row is kept.
    * - ``polish``
      - SciPy's Nelder-Mead on the unit cube of the variables from the start point, on the same scalar as ``tpe``. The first simplex has an edge of 2.5 to 5 % of each range, with signs and lengths drawn from the seed.
+   * - ``feasible``
+     - the feasibility phase: steps on the slopes of every row, measured in one batch, that raise the least margin, ranked in the sieve's order
 
 The first population of ``nsga2`` is drawn uniformly over the unit cube of the variables, with the start point as its first member. With ``--around`` every other member is drawn within that fraction of each range from the start (on the logarithm for a log-scale variable) and clipped to the range. A random point of lna20's 37 variables almost never meets the binding rows of stages 1 to 3, so without a band the front of a short run is empty. The draw comes from the seed alone, so it does not depend on ``--jobs``.
+
+Feasibility phase
+~~~~~~~~~~~~~~~~~
+
+A search over the whole box rarely meets the vce row and the match of lna20 at once, so sizing starts with ``feasible`` from a starting point. It moves a point that misses binding rows towards one that meets them all, and then raises the least margin of the point. Its candidates are ranked first by the sieve's score, so a candidate that reached a later stage always ranks above one that left earlier, whatever its margins. Among candidates that meet every binding row, the one with the greater least margin ranks first. The least margin is taken over the rows whose sizing margin is above zero, at every condition of the stages run, each margin divided by the absolute value of its limit as moved by the sizing margin. A row read through ``[least_margin]`` uses its stand-in figure there. A candidate that meets every binding row but whose least margin cannot be read ranks with a failed run of the first stage.
+
+The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
+
+When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, slopes carried by updates are measured again, and measured slopes are kept while the radius shrinks fourfold. The radius starts at 5%, and the phase ends when its budget or bound on runs is spent or the radius falls under 0.2%. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
+
+Recipe runs
+~~~~~~~~~~~
+
+``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
@@ -348,7 +411,7 @@ The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unles
 
 When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
 
-``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, ordered by supply current. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
+``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. The next two give the command as it was run and the commit of the project, read when the command started and marked when the work tree differed from it. Comment lines then give the driver, seed, budget, candidates and runs, for the recipe each step's candidates, runs and last stage and the candidate and runs up to the first candidate that met every binding row of each step's stages, the best candidate's score and objective, and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, ordered by supply current. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
 
 ``size`` exits with 0 when the best candidate meets every binding row, with 1 when it does not or when no candidate was run, and with 2 on an error in its input files.
 

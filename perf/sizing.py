@@ -1,9 +1,12 @@
-"""Simulations to the first candidate that meets every binding row: tpe against random search.
+"""Candidates and ngspice runs to the first point that meets every binding row: the recipe, tpe and random search.
 
-usage: .venv/bin/python perf/sizing.py [--seeds 5] [--budget 100] [--last corners] [--jobs 6]
+usage: .venv/bin/python perf/sizing.py [--seeds 1 2 3] [--budget 100] [--last corners] [--jobs 3] [--whole]
 
-Both searches start from the same point file, take the same budget of candidates per seed, and
-run the same sieve with the sizing margins. This is a benchmark, not a test, and is not run in CI.
+Every search starts from the same point file and has the same budget of candidates a seed. The
+recipe is the feasibility phase of the specification's first [[recipe]] step, stopped at the
+first candidate that meets the stages up to --last; tpe and random search run the sieve to --last
+with the sizing margins. With --whole the recipe is also run whole, as make size runs it. This is
+a benchmark, not a test, and is not run in CI.
 """
 
 import argparse
@@ -16,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sieve_sizer import drivers, search  # noqa: E402
+from sieve_sizer import drivers, recipe, search  # noqa: E402
 from sieve_sizer.spec import load_point, load_spec  # noqa: E402
 
 
@@ -30,59 +33,64 @@ def random_search(spec, seed, budget, jobs, folder, last, start):
     return trajectory
 
 
-def to_first_feasible(trajectory):
-    """ngspice runs up to and including the first candidate that meets every binding row, or None."""
-    runs = 0
-    for candidate in trajectory:
-        runs += candidate.runs
-        if candidate.feasible:
-            return runs
-    return None
+def recipe_search(spec, seed, budget, jobs, folder, last, start):
+    step = spec.recipe[0]
+    if step.driver != "feasible":
+        raise ValueError(f"the first recipe step of {spec.path} is {step.driver}, not feasible")
+    options = dict(jobs=jobs, folder=folder, last=recipe.step_last(spec, step, None), start=start, until=last)
+    if step.through is not None:
+        options["through"] = step.through
+    return drivers.DRIVERS["feasible"](spec, seed, min(budget, step.budget), **options).trajectory
+
+
+def tpe_search(spec, seed, budget, jobs, folder, last, start):
+    import optuna
+
+    return drivers.tpe(spec, seed, budget, jobs=jobs, folder=folder, last=last,
+                       storage=optuna.storages.InMemoryStorage(), start=start).trajectory
+
+
+def shown(first):
+    return ("not reached", "not reached") if first is None else first
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default=str(ROOT / "blocks" / "lna20" / "lna20.toml"))
     parser.add_argument("--start", default=str(ROOT / "blocks" / "lna20" / "start.toml"))
-    parser.add_argument("--seeds", type=int, default=5)
+    parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     parser.add_argument("--budget", type=int, default=100)
     parser.add_argument("--last", default="corners")
+    parser.add_argument("--searches", nargs="+", default=["recipe", "tpe", "random"],
+                        choices=["recipe", "tpe", "random"])
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--whole", action="store_true", help="also run the whole recipe and count to its end")
     args = parser.parse_args(argv)
 
     spec = load_spec(args.spec)
     start = load_point(spec, args.start)
     stages = [stage.name for stage, _rows in search.stages_of(spec, last=args.last)]
-    totals = {name: {stage: [0.0, 0] for stage in stages} for name in ("tpe", "random")}
+    searches = {"recipe": recipe_search, "tpe": tpe_search, "random": random_search}
 
-    print(f"{spec.name}: {args.budget} candidates a seed, stages {', '.join(stages)}, start {args.start}")
-    print(f"{'seed':>4}  {'search':8}{'runs to first':>14}{'runs':>8}{'cpu s':>9}{'best score':>12}{'best idd':>10}")
+    print(f"{spec.name}: {args.budget} candidates a seed, first point meeting stages {', '.join(stages)}, "
+          f"start {args.start}")
+    header = f"{'seed':>4}  {'search':8}{'candidates to first':>20}{'runs to first':>15}{'candidates':>11}" \
+             f"{'runs':>8}{'cpu s':>9}"
+    print(header, flush=True)
     with tempfile.TemporaryDirectory() as scratch:
-        for seed in range(1, args.seeds + 1):
-            storage = f"sqlite:///{Path(scratch) / f'tpe-{seed}.db'}"
-            found = {
-                "tpe": drivers.tpe(spec, seed, args.budget, jobs=args.jobs, folder=Path(scratch) / "runs",
-                                   last=args.last, storage=storage, start=start).trajectory,
-                "random": random_search(spec, seed, args.budget, args.jobs, Path(scratch) / "runs", args.last, start),
-            }
-            for name, trajectory in found.items():
-                first = to_first_feasible(trajectory)
-                best = drivers.best(trajectory)
-                idd = f"{best.objective:.3g}" if best.feasible else "-"
-                print(f"{seed:>4}  {name:8}{first if first is not None else 'none':>14}"
-                      f"{sum(item.runs for item in trajectory):>8}{sum(item.cpu for item in trajectory):>9.1f}"
-                      f"{best.score:>12.4g}{idd:>10}")
-                for candidate in trajectory:
-                    for stage, seconds in candidate.stage_cpu.items():
-                        totals[name][stage][0] += seconds
-                        totals[name][stage][1] += 1
-
-    print()
-    print(f"{'search':8}{'stage':14}{'candidates':>11}{'cpu s':>10}{'cpu s each':>12}")
-    for name, table in totals.items():
-        for stage, (seconds, count) in table.items():
-            each = f"{seconds / count:.3f}" if count else "-"
-            print(f"{name:8}{stage:14}{count:>11}{seconds:>10.1f}{each:>12}")
+        for seed in args.seeds:
+            for name in args.searches:
+                folder = Path(scratch) / f"{name}-{seed}"
+                trajectory = searches[name](spec, seed, args.budget, args.jobs, folder, args.last, start)
+                count, runs = shown(recipe.first_meeting(spec, trajectory, args.last))
+                print(f"{seed:>4}  {name:8}{count:>20}{runs:>15}{len(trajectory):>11}"
+                      f"{sum(item.runs for item in trajectory):>8}{sum(item.cpu for item in trajectory):>9.1f}",
+                      flush=True)
+            if args.whole:
+                sizing = recipe.run(spec, seed, jobs=args.jobs, folder=Path(scratch) / f"whole-{seed}", start=start)
+                count, runs = shown(recipe.first_meeting(spec, sizing.trajectory, None))
+                print(f"{seed:>4}  {'whole':8}{count:>20}{runs:>15}{len(sizing.trajectory):>11}"
+                      f"{sizing.runs:>8}{sizing.cpu:>9.1f}", flush=True)
     return 0
 
 

@@ -33,7 +33,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point) |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
-| `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml` |
+| `size` | `sieve-sizer size` of lna20 through the whole sieve from `START` (default `blocks/lna20/start.toml`) by the sizing recipe of `blocks/lna20/lna20.toml` with `SEED` (default 1), or by `DRIVER` with `BUDGET` candidates, written to `blocks/lna20/sized.toml`; `JOBS` sets the workers |
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
@@ -42,7 +42,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 
 `make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
 
-`sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S` sizes the block and writes `sized.toml`; a tpe study is kept in SQLite under `build/studies` and resumes where it stopped, and `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
+`sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish|feasible --budget N --seed S` sizes the block and writes `sized.toml`, and `--driver recipe` runs the steps of the specification's `[[recipe]]` instead; a tpe study is kept in SQLite under `build/studies` and resumes where it stopped, and `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter and prints its pi model's inductance, Q and self-resonance at three corners.
 
