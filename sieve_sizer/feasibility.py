@@ -15,6 +15,11 @@ TRIALS = (1.0, 0.5, 0.25)
 # normalised margin given up for each unit moved on any axis, so that an axis with no pull stays put
 MOVE_COST = 0.01
 
+# the rows of the stages up to the one that the center left at are raised first, up to a small
+# margin, because a move that trades them for later rows ranks below the center in the sieve
+FIRST_WEIGHT = 10.0
+FIRST_ENOUGH = 0.02
+
 
 def normalised(row, value):
     """Least margin of a value to a row's limits, each divided by the absolute value of its limit."""
@@ -126,24 +131,32 @@ def sensitivities(center, probes, steps, axes, size):
     return keys, np.array([center[key] for key in keys]), slopes
 
 
-def margin_step(origin, values, slopes, raised, radius):
-    """Move within radius of origin and the unit cube that raises the least linearised margin most.
+def margin_step(origin, values, slopes, raised, first, radius):
+    """Move within radius of origin and the unit cube that raises the least linearised margins most.
 
-    A linear program in the move, split into its positive and negative parts, and the least
-    margin t of the raised rows: maximise t less MOVE_COST times the length moved, with
-    values + slopes . move >= t for a raised row and >= 0 for any other. t is bounded by 1.
-    Returns the move, or None when the program has no solution.
+    A linear program in the move, split into its positive and negative parts, the least margin
+    t of the raised rows and the least margin s of the raised rows of the first stages: maximise
+    FIRST_WEIGHT s + t less MOVE_COST times the length moved, with values + slopes . move at
+    least t on a raised row, at least s as well on one of the first stages, and at least 0 on any
+    other row. s is bounded by FIRST_ENOUGH and t by 1, so the first stages are met before the
+    later ones are raised. Returns the move, or None when the program has no solution.
     """
     from scipy.optimize import linprog
 
     size = len(origin)
     if not len(values):
         return None
-    cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0]])
-    matrix = np.hstack([-slopes, slopes, np.asarray(raised, dtype=float)[:, None]])
+    raised = np.asarray(raised, dtype=float)
+    first = np.asarray(first, dtype=float) * raised
+    cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0, -FIRST_WEIGHT]])
+    rows = np.hstack([-slopes, slopes, raised[:, None], np.zeros((len(values), 1))])
+    chosen = first > 0
+    firsts = np.hstack([-slopes[chosen], slopes[chosen], np.zeros((int(chosen.sum()), 1)),
+                        np.ones((int(chosen.sum()), 1))])
     bounds = ([(0.0, max(0.0, min(radius, 1.0 - x))) for x in origin]
-              + [(0.0, max(0.0, min(radius, x))) for x in origin] + [(None, 1.0)])
-    result = linprog(cost, A_ub=matrix, b_ub=values, bounds=bounds, method="highs")
+              + [(0.0, max(0.0, min(radius, x))) for x in origin] + [(None, 1.0), (None, FIRST_ENOUGH)])
+    result = linprog(cost, A_ub=np.vstack([rows, firsts]), b_ub=np.concatenate([values, values[chosen]]),
+                     bounds=bounds, method="highs")
     if result.status != 0:
         return None
     return result.x[:size] - result.x[size:2 * size]
@@ -229,13 +242,16 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
 
         # a row without a sizing margin is only held met, and raised while it is missed
         raised = np.array([key[0] in margined for key in keys]) | (values < 0)
+        reached = measured[:names.index(center.left) + 1] if center.left in names else measured
+        first = np.array([key in margin_table(spec, reached, center) for key in keys])
 
         # trials along the linearised move at fractions of the radius
         origin = space.unit(center.point)
         trials, radii = [], []
         seen = {tuple(center.point[name] for name in space.names)}
         for fraction in TRIALS:
-            move = margin_step(origin, values[usable], slopes[usable], raised[usable], radius * fraction)
+            move = margin_step(origin, values[usable], slopes[usable], raised[usable], first[usable],
+                               radius * fraction)
             if move is None:
                 continue
             point = space.point(origin + move)
