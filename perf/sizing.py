@@ -10,6 +10,7 @@ a benchmark, not a test, and is not run in CI.
 """
 
 import argparse
+import logging
 import sys
 import tempfile
 from pathlib import Path
@@ -66,6 +67,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--whole", action="store_true", help="also run the whole recipe and count to its end")
     args = parser.parse_args(argv)
+    logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s", stream=sys.stderr)
 
     spec = load_spec(args.spec)
     start = load_point(spec, args.start)

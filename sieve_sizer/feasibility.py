@@ -1,8 +1,11 @@
+import logging
 import math
 
 import numpy as np
 
 from sieve_sizer import drivers, evaluate, render, search, sieve
+
+log = logging.getLogger(__name__)
 
 # trust region, probe and trials, in unit coordinates of the variables
 RADIUS = 0.05
@@ -271,6 +274,8 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
             break
 
         chosen = min(range(len(tried)), key=lambda index: key(tried[index]))
+        log.info("candidate %d: center left at %s with (score, -least margin) %s, best trial %s, radius %.4g",
+                 len(trajectory), center.left or "none", key(center), key(tried[chosen]), radius)
         if key(tried[chosen]) < key(center):
             moved = space.unit(tried[chosen].point) - origin
             after = margin_table(spec, measured, tried[chosen])
