@@ -174,8 +174,8 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
     move within the trust radius that raises the least margin most, and the moves at the
     fractions TRIALS of it are run as one batch. The best trial by the sieve's order replaces the
     center when it ranks above it, the radius doubles and the slopes take a secant update. When
-    no trial ranks above the center, carried slopes are measured again, and measured ones keep
-    their values while the radius shrinks. The seed sets the side of each probe. With until, the
+    no trial ranks above the center, the radius shrinks, and slopes carried by updates that fail
+    twice in a row are measured again. The seed sets the side of each probe. With until, the
     phase stops after the first batch that holds a candidate meeting every binding row of the
     stages up to that stage.
     """
@@ -240,6 +240,7 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
             keys, values, slopes = sensitivities(table, [margin_table(spec, measured, item) for item in probed],
                                                  steps, axes, len(space))
             fresh = True
+            misses = 0
         values = np.array([table.get(key, math.nan) for key in keys])
         usable = ~np.isnan(values)
 
@@ -264,10 +265,7 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
                 trials.append(point)
                 radii.append(radius * fraction)
         if not trials:
-            if not fresh:
-                slopes = None
-            else:
-                radius /= SHRINK
+            radius /= SHRINK
             continue
         tried = run(trials)
         if tried is None:
@@ -285,9 +283,14 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
             center = tried[chosen]
             radius = min(LARGEST, 2.0 * radii[chosen])
             fresh = False
-        elif not fresh:
+            misses = 0
+        elif not fresh and misses:
             slopes = None
+            misses = 0
         else:
+            # carried slopes get one shorter try before they are measured again, because a batch
+            # of trials costs a tenth of a batch of probes
+            misses = 0 if fresh else misses + 1
             radius /= SHRINK
 
     best = min(trajectory, key=key)

@@ -65,8 +65,8 @@ def run(spec, seed, jobs=None, folder=None, last=None, runs=None, start=None, pr
         bound = step.runs if left is None else left if step.runs is None else min(step.runs, left)
         options = dict(jobs=jobs, folder=folder / f"step{number}", last=step_last(spec, step, last), runs=bound,
                        start=point, progress=_offset(progress, len(trajectory), spent))
-        if step.driver == "feasible" and step.through is not None:
-            options["through"] = step.through
+        if step.driver == "feasible":
+            options.update({key: getattr(step, key) for key in ("through", "until") if getattr(step, key)})
         if step.driver == "tpe":
             import optuna
 

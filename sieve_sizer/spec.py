@@ -20,7 +20,7 @@ EXPRESSION_KEYS = {"name", "kind", "value"}
 BENCH_KEYS = {"name", "deck"}
 STAGE_KEYS = {"name", "benches", "corners", "conditions", "rows", "samples"}
 OBJECTIVE_KEYS = {"minimize", "maximize", "front"}
-RECIPE_KEYS = {"driver", "budget", "last", "through", "runs"}
+RECIPE_KEYS = {"driver", "budget", "last", "through", "until", "runs"}
 ESTIMATE_KEYS = {"name", "figure", "min", "max", "unit", "about", "ahead_of"}
 DRIVER_NAMES = ("feasible", "nsga2", "polish", "tpe")
 LIMITS_KEYS = {"kind", "kit", "corner", "spec"}
@@ -159,6 +159,7 @@ class Step:
     budget: int
     last: str | None = None
     through: str | None = None
+    until: str | None = None
     runs: int | None = None
 
 
@@ -652,22 +653,24 @@ def _recipe(source, data, stages):
                                + ", ".join(DRIVER_NAMES))
         budget = _integer(source, "recipe", index, "budget", entry["budget"], 1)
         chosen = {}
-        for key in ("last", "through"):
+        for key in ("last", "through", "until"):
             if key in entry:
                 chosen[key] = _text(source, "recipe", index, key, entry[key])
                 if chosen[key] not in names:
                     raise source.error("recipe", index, key, f"unknown stage {chosen[key]!r}")
-        if "through" in chosen:
+        for key in ("through", "until"):
+            if key not in chosen:
+                continue
             if driver != "feasible":
-                raise source.error("recipe", index, "through", "applies to the feasible driver only")
+                raise source.error("recipe", index, key, "applies to the feasible driver only")
             end = names.index(chosen.get("last", names[-1]))
-            if names.index(chosen["through"]) > end:
-                raise source.error("recipe", index, "through", f"stage {chosen['through']!r} comes after the "
+            if names.index(chosen[key]) > end:
+                raise source.error("recipe", index, key, f"stage {chosen[key]!r} comes after the "
                                    "last stage of the step")
         runs = None
         if "runs" in entry:
             runs = _integer(source, "recipe", index, "runs", entry["runs"], 1)
-        steps.append(Step(driver, budget, chosen.get("last"), chosen.get("through"), runs))
+        steps.append(Step(driver, budget, chosen.get("last"), chosen.get("through"), chosen.get("until"), runs))
     return steps
 
 

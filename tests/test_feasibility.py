@@ -229,9 +229,12 @@ def test_recipe_is_read_in_order(root):
     ('[[recipe]]\ndriver = "feasible"\nbudget = 0\n', "budget", "at least 1, got 0"),
     ('[[recipe]]\ndriver = "feasible"\nbudget = 30\nlast = "third"\n', "last", "unknown stage 'third'"),
     ('[[recipe]]\ndriver = "tpe"\nbudget = 30\nthrough = "first"\n', "through", "feasible driver only"),
+    ('[[recipe]]\ndriver = "nsga2"\nbudget = 30\nuntil = "first"\n', "until", "feasible driver only"),
+    ('[[recipe]]\ndriver = "feasible"\nbudget = 30\nlast = "first"\nuntil = "second"\n', "until",
+     "comes after the last stage"),
     ('[[recipe]]\ndriver = "feasible"\nbudget = 30\nseed = 2\n', "seed", "unknown key"),
 ], ids=["unknown_driver", "missing_budget", "negative_budget", "zero_budget", "unknown_stage", "through_of_tpe",
-        "unknown_key"])
+        "until_of_nsga2", "until_past_last", "unknown_key"])
 def test_recipe_errors_name_the_file_and_key(root, text, key, message):
     refused(root, text, key, message)
 
