@@ -291,8 +291,7 @@ def recipe_lines(sizing):
                      f"{step.runs} ngspice runs, to stage {step.last or 'the end'}"
                      + (", stopped by the bound on runs" if step.bounded else ""))
     for stage, first in getattr(sizing, "firsts", []):
-        where = f"stage {stage}" if stage else "the end"
-        lines.append(f"# first candidate meeting every binding row to {where}: "
+        lines.append(f"# first candidate meeting every binding row to stage {stage}: "
                      + ("none" if first is None else f"candidate {first[0]}, after {first[1]} ngspice runs"))
     return lines
 

@@ -80,9 +80,8 @@ def run(spec, seed, jobs=None, folder=None, last=None, runs=None, start=None, pr
             break
         point = sizing.best.point
 
-    # stages at which the first meeting point is counted: each step's last and the run's own
-    counted = list(dict.fromkeys([sizing.last for sizing in steps] + [last]))
-    firsts = [(name, first_meeting(spec, trajectory, name)) for name in counted]
+    firsts = [(stage.name, first_meeting(spec, trajectory, stage.name)) for stage, _rows in
+              search.stages_of(spec, last=last)]
 
     rescore(spec, trajectory, last)
     result = drivers.Sizing("recipe", seed, sum(step.budget for step in spec.recipe), last, trajectory,
