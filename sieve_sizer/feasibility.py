@@ -23,6 +23,10 @@ MOVE_COST = 0.01
 FIRST_WEIGHT = 10.0
 FIRST_ENOUGH = 0.02
 
+# rows of the stages that the center passed keep this much of their margin, or all of it when
+# they have less, because a move that misses them ranks below the center
+HOLD = 0.005
+
 
 def normalised(row, value):
     """Least margin of a value to a row's limits, each divided by the absolute value of its limit."""
@@ -134,32 +138,38 @@ def sensitivities(center, probes, steps, axes, size):
     return keys, np.array([center[key] for key in keys]), slopes
 
 
-def margin_step(origin, values, slopes, raised, first, radius):
+def margin_step(origin, values, slopes, raised, first, floors, radius):
     """Move within radius of origin and the unit cube that raises the least linearised margins most.
 
     A linear program in the move, split into its positive and negative parts, the least margin
     t of the raised rows and the least margin s of the raised rows of the first stages: maximise
     FIRST_WEIGHT s + t less MOVE_COST times the length moved, with values + slopes . move at
-    least t on a raised row, at least s as well on one of the first stages, and at least 0 on any
-    other row. s is bounded by FIRST_ENOUGH and t by 1, so the first stages are met before the
-    later ones are raised. Returns the move, or None when the program has no solution.
+    least t on a raised row, at least s as well on one of the first stages, and at least its
+    floor on a row with a finite floor. s is bounded by FIRST_ENOUGH and t by 1, so the first
+    stages are met before the later ones are raised. Returns the move, or None when the program
+    has no solution.
     """
     from scipy.optimize import linprog
 
     size = len(origin)
     if not len(values):
         return None
-    raised = np.asarray(raised, dtype=float)
-    first = np.asarray(first, dtype=float) * raised
+    raised = np.asarray(raised, dtype=bool)
+    first = np.asarray(first, dtype=bool) & raised
+    floors = np.asarray(floors, dtype=float)
+    held = np.isfinite(floors)
+    blocks, bounds_of_rows = [], []
+    for chosen, t_column, s_column, limit in ((raised, 1.0, 0.0, values), (first, 0.0, 1.0, values),
+                                              (held, 0.0, 0.0, values - np.where(held, floors, 0.0))):
+        count = int(chosen.sum())
+        blocks.append(np.hstack([-slopes[chosen], slopes[chosen], np.full((count, 1), t_column),
+                                 np.full((count, 1), s_column)]))
+        bounds_of_rows.append(limit[chosen])
     cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0, -FIRST_WEIGHT]])
-    rows = np.hstack([-slopes, slopes, raised[:, None], np.zeros((len(values), 1))])
-    chosen = first > 0
-    firsts = np.hstack([-slopes[chosen], slopes[chosen], np.zeros((int(chosen.sum()), 1)),
-                        np.ones((int(chosen.sum()), 1))])
     bounds = ([(0.0, max(0.0, min(radius, 1.0 - x))) for x in origin]
               + [(0.0, max(0.0, min(radius, x))) for x in origin] + [(None, 1.0), (None, FIRST_ENOUGH)])
-    result = linprog(cost, A_ub=np.vstack([rows, firsts]), b_ub=np.concatenate([values, values[chosen]]),
-                     bounds=bounds, method="highs")
+    result = linprog(cost, A_ub=np.vstack(blocks), b_ub=np.concatenate(bounds_of_rows), bounds=bounds,
+                     method="highs")
     if result.status != 0:
         return None
     return result.x[:size] - result.x[size:2 * size]
@@ -248,6 +258,10 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         raised = np.array([key[0] in margined for key in keys]) | (values < 0)
         reached = measured[:names.index(center.left) + 1] if center.left in names else measured
         first = np.array([key in margin_table(spec, reached, center) for key in keys])
+        passed = margin_table(spec, measured[:names.index(center.left)] if center.left in names else measured,
+                              center)
+        floors = np.array([min(value, HOLD) if key in passed else 0.0 if not flag else -np.inf
+                           for key, value, flag in zip(keys, values, raised)])
 
         # trials along the linearised move at fractions of the radius
         origin = space.unit(center.point)
@@ -255,7 +269,7 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         seen = {tuple(center.point[name] for name in space.names)}
         for fraction in TRIALS:
             move = margin_step(origin, values[usable], slopes[usable], raised[usable], first[usable],
-                               radius * fraction)
+                               floors[usable], radius * fraction)
             if move is None:
                 continue
             point = space.point(origin + move)
@@ -265,7 +279,10 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
                 trials.append(point)
                 radii.append(radius * fraction)
         if not trials:
-            radius /= SHRINK
+            if fresh:
+                radius /= SHRINK
+            else:
+                slopes = None
             continue
         tried = run(trials)
         if tried is None:
