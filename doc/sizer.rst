@@ -183,7 +183,7 @@ The recipe is the list of drivers that ``size --driver recipe`` runs in order, o
      - no
      - a bound on the step's ngspice runs, an integer of 1 or more
 
-Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs to the estimate stage, with every stage run on every candidate, and ends at the first candidate that meets them all or after 200 candidates. The second runs 43 candidates through the whole sieve from the first step's best point, with the stages up to the estimate run on every candidate. That is its start, a probe of each of the 39 variables and one batch of three trials.
+Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs to the estimate stage, with every stage run on every candidate, and ends at the first candidate that meets them all or after 200 candidates. The second runs through the whole sieve from the first step's best point, with the stages up to the estimate run on every candidate. It ends at once when that point meets the whole sieve, and otherwise after at most 43 candidates, which is a probe of each of the 39 variables and one batch of three trials.
 
 Limits file
 ~~~~~~~~~~~
@@ -399,7 +399,7 @@ Feasibility phase
 
 A search over the whole box rarely meets the vce row and the match of lna20 at once, so sizing starts with ``feasible`` from a starting point. It moves a point that misses binding rows towards one that meets them all, and then raises the least margin of the point. Its candidates are ranked first by the sieve's score, so a candidate that reached a later stage always ranks above one that left earlier, whatever its margins. Among candidates that meet every binding row, the one with the greater least margin ranks first. The least margin is taken over the rows whose sizing margin is above zero, at every condition of the stages run, each margin divided by the absolute value of its limit as moved by the sizing margin. A row read through ``[least_margin]`` uses its stand-in figure there. A candidate that meets every binding row but whose least margin cannot be read ranks with a failed run of the first stage.
 
-The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
+The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The rows of the stages up to the one that the center left at are raised first, with ten times the weight, until their least margin reaches 0.02. The rows of the stages that the center passed keep a margin of 0.005, or the margin they have when it is less, because a move that misses one of them would rank below the center. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
 
 When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, the radius shrinks fourfold. Slopes carried by updates that fail twice in a row are measured again, because a batch of three trials costs about a tenth of a batch of probes. The radius starts at 5%, and the phase ends when its budget or bound on runs is spent or the radius falls under 0.2%. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
 

@@ -387,3 +387,25 @@ def test_until_stops_after_the_first_batch_that_meets_its_stages(root):
     # a start that meets them already is the only candidate
     again = phase(spec, root, FEASIBLE, label="again", until="second")
     assert len(again.trajectory) == 1 and again.best.feasible
+
+
+# the linear step
+
+def test_a_step_keeps_the_margin_of_a_passed_row_and_raises_the_missed_one():
+    import numpy as np
+
+    # moving x raises the missed row by 1 per unit and costs the passed row 0.5; y raises both a little
+    values = np.array([0.001, -0.1])
+    slopes = np.array([[-0.5, 0.1], [1.0, 0.2]])
+    origin = np.array([0.5, 0.5])
+    free = feasibility.margin_step(origin, values, slopes, [True, True], [True, True], [-np.inf, -np.inf], 0.2)
+    held = feasibility.margin_step(origin, values, slopes, [True, True], [True, True], [0.001, -np.inf], 0.2)
+    assert values[0] + slopes[0] @ free < values[0]
+    assert values[0] + slopes[0] @ held >= values[0] - 1e-9
+    assert values[1] + slopes[1] @ held > values[1]
+
+
+def test_a_step_with_no_rows_is_none():
+    import numpy as np
+
+    assert feasibility.margin_step(np.array([0.5]), np.array([]), np.zeros((0, 1)), [], [], [], 0.1) is None
