@@ -297,8 +297,8 @@ Commands
 
    * - Command
      - Action
-   * - ``sieve-sizer check SPEC --point POINT [--jobs N]``
-     - simulate the point at every corner and condition and print the worst-case table
+   * - ``sieve-sizer check SPEC --point POINT [--jobs N] [--bench NAME]``
+     - simulate the point at every corner and condition and print the worst-case table, or with ``--bench`` (repeatable) run only those benches and judge only their rows
    * - ``sieve-sizer netlist SPEC --point POINT -o FILE``
      - write the rendered plain netlist
    * - ``sieve-sizer mc SPEC --point POINT [--samples N] [--jobs N]``

@@ -87,14 +87,17 @@ def _table(header, lines):
     return "\n".join(text)
 
 
-def judge_rows(spec, results):
-    """(row, Worst or None, result text) for every row of the limits file."""
+def judge_rows(spec, results, benches=None):
+    """(row, Worst or None, result text) for every row of the limits file; rows of benches not in benches are not run."""
     judged = []
     for table in spec.rows:
         row = Row.from_spec(row_table(table))
         bench = spec.row_bench(table)
         if row.samples is not None:
             judged.append((row, None, "not run (mismatch rows: sieve-sizer mc)"))
+            continue
+        if benches is not None and bench is not None and bench not in benches:
+            judged.append((row, None, "not run (--bench)"))
             continue
         if bench is None:
             owner, figure = table["figure"].split(".", 1)
@@ -117,12 +120,16 @@ def check_command(args):
     spec = load_spec(args.spec)
     point = load_point(spec, args.point)
     render.render(spec, point)
-    runs = evaluate.plan(spec)
+    for bench in args.bench or []:
+        if bench not in spec.benches:
+            raise ValueError(f"unknown bench {bench!r} in --bench, {_shown(spec.path)} lists "
+                             + ", ".join(spec.benches))
+    runs = evaluate.plan(spec, benches=args.bench)
     jobs = args.jobs or evaluate.default_jobs(spec)
     print(f"check {spec.name} at {_shown(args.point)}: {len(runs)} runs on {jobs} workers")
     outcome = evaluate.evaluate(spec, point, runs, jobs=jobs, progress=Progress(sys.stderr))
 
-    judged = judge_rows(spec, outcome.results)
+    judged = judge_rows(spec, outcome.results, args.bench)
     lines = []
     passed = True
     for row, worst, verdict in judged:
@@ -145,7 +152,7 @@ def check_command(args):
                  [(bench, counts[bench], f"{outcome.cpu.get(bench, 0.0):.2f}") for bench in counts]))
 
     lines = []
-    for stage in spec.stages:
+    for stage in spec.stages if args.bench is None else []:
         if stage.samples:
             lines.append((stage.name, "", f"not run ({stage.samples} mismatch samples: sieve-sizer mc)"))
             continue
@@ -153,8 +160,9 @@ def check_command(args):
                                conditions=stage.conditions)
         cpu = sum(outcome.run_cpu.get((bench, condition.name), 0.0) for bench, condition in chosen)
         lines.append((stage.name, len(chosen), f"{cpu:.2f}"))
-    print()
-    print(_table(("stage", "runs", "cpu_s"), lines))
+    if lines:
+        print()
+        print(_table(("stage", "runs", "cpu_s"), lines))
 
     for bench in counts:
         names = sorted({key.split(".", 1)[1] for figures in outcome.results.values() for key in figures
@@ -466,6 +474,8 @@ def main(argv=None):
     check.add_argument("--point", required=True)
     check.add_argument("--jobs", type=positive, default=None, help="worker processes (default: the batch size, "
                        "at most the number of cores)")
+    check.add_argument("--bench", action="append", default=None, help="run only this bench, and judge only its "
+                       "rows (may be given more than once)")
     check.set_defaults(handler=check_command)
 
     netlist = commands.add_parser("netlist", help="write the plain netlist of a point")

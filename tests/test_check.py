@@ -160,3 +160,18 @@ def test_progress_lines():
     lines = stream.getvalue().splitlines()
     assert lines[0] == "runs 0/20" and lines[-1] == "runs 20/20"
     assert len(lines) == 11
+
+
+def test_bench_option_runs_and_judges_only_that_bench(tree, capsys):
+    code = cli.main(["check", str(tree / "tests" / "cases" / "spec_tiny.toml"), "--point",
+                     str(tree / "tests" / "cases" / "run_tiny_pass.toml"), "--jobs", "2", "--bench", "ac"])
+    out = capsys.readouterr().out
+    assert "not run (--bench)" in row_line(out, "vce") and "pass" in row_line(out, "gain")
+    assert figure_table(out, "ac") and "\nop " not in out and "\nstage " not in out
+    assert code == 0
+
+
+def test_bench_option_refuses_an_unknown_bench(tree, capsys):
+    code = cli.main(["check", str(tree / "tests" / "cases" / "spec_tiny.toml"), "--point",
+                     str(tree / "tests" / "cases" / "run_tiny_pass.toml"), "--bench", "noise"])
+    assert code == 2 and "unknown bench 'noise' in --bench" in capsys.readouterr().err
