@@ -146,7 +146,7 @@ Estimates
 
 An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, ``min`` or ``max`` or both, ``unit`` and ``about`` as a row of the limits file does, and ``ahead_of``, the row of the limits file that it estimates. Its name must differ from every row of the limits file, and its figure must be printed by a listed bench. A stage may decide an estimate, so that a cheap bench stops a candidate before an expensive one runs. An estimate never stands in for its row, which only the row's own bench decides, and ``check`` judges only the rows of the limits file. An estimate may carry a sizing margin like any row.
 
-lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, because the npn13G2 heats itself with a time constant of 4 to 5 ns and a short transient reads less compression than the settled levels of the p1db bench. One run costs about 2.4 s of CPU against 30 to 90 s for the p1db bench.
+lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, because the npn13G2 heats itself with a time constant of 4 to 5 ns and a short transient reads less compression than the settled levels of the p1db bench (lna20 datasheet, Search and sizing). It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
 
 Least margin
 ~~~~~~~~~~~~
@@ -421,7 +421,9 @@ When the whole sieve is run (no ``--last``) and the specification has a mismatch
 Benchmark
 ---------
 
-``perf/sizing.py`` runs tpe and random search from the same start point with the same budget over several seeds, and prints the ngspice runs up to the first candidate that meets every binding row of the stages run, with the CPU of each stage. It is not run in CI. ``perf/sizing.py --seeds 5 --budget 64 --jobs 8`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 5a3d2cb gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared, and the ratio of tpe to random search is not defined. The start point itself fails the match stage on the template of that commit.
+``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 3, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
+
+The script in this form has not been run on lna20 yet. The earlier form, which compared tpe with random search only, ran as ``perf/sizing.py --seeds 5 --budget 64 --jobs 8`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 5a3d2cb, and gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared, and the ratio of tpe to random search is not defined. The start point itself fails the match stage on the template of that commit.
 
 .. list-table::
    :header-rows: 1
