@@ -139,7 +139,8 @@ def sensitivities(center, probes, steps, axes, size):
 
 
 def margin_step(origin, values, slopes, raised, first, floors, radius):
-    """Move within radius of origin and the unit cube that raises the least linearised margins most.
+    """Move within radius of origin (a number, or one for each axis) and the unit cube that raises the least
+    linearised margins most.
 
     A linear program in the move, split into its positive and negative parts, the least margin
     t of the raised rows and the least margin s of the raised rows of the first stages: maximise
@@ -166,8 +167,10 @@ def margin_step(origin, values, slopes, raised, first, floors, radius):
                                  np.full((count, 1), s_column)]))
         bounds_of_rows.append(limit[chosen])
     cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0, -FIRST_WEIGHT]])
-    bounds = ([(0.0, max(0.0, min(radius, 1.0 - x))) for x in origin]
-              + [(0.0, max(0.0, min(radius, x))) for x in origin] + [(None, 1.0), (None, FIRST_ENOUGH)])
+    reach = np.broadcast_to(np.asarray(radius, dtype=float), origin.shape)
+    bounds = ([(0.0, max(0.0, min(width, 1.0 - x))) for x, width in zip(origin, reach)]
+              + [(0.0, max(0.0, min(width, x))) for x, width in zip(origin, reach)]
+              + [(None, 1.0), (None, FIRST_ENOUGH)])
     result = linprog(cost, A_ub=np.vstack(blocks), b_ub=np.concatenate(bounds_of_rows), bounds=bounds,
                      method="highs")
     if result.status != 0:
@@ -263,13 +266,15 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         floors = np.array([min(value, HOLD) if key in passed else 0.0 if not flag else -np.inf
                            for key, value, flag in zip(keys, values, raised)])
 
-        # trials along the linearised move at fractions of the radius
+        # trials along the linearised move at fractions of the radius; an axis may always move by
+        # one grid step, which its probe measured, so that a coarse integer variable is not frozen
         origin = space.unit(center.point)
+        grids = np.array([1.01 * grid_step(variable, center.point[variable.name]) for variable in space.variables])
         trials, radii = [], []
         seen = {tuple(center.point[name] for name in space.names)}
         for fraction in TRIALS:
             move = margin_step(origin, values[usable], slopes[usable], raised[usable], first[usable],
-                               floors[usable], radius * fraction)
+                               floors[usable], np.maximum(radius * fraction, grids))
             if move is None:
                 continue
             point = space.point(origin + move)
