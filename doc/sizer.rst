@@ -408,6 +408,8 @@ Recipe runs
 
 ``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
 
+The recipe has not yet reached a point of lna20 that meets every binding row. ``make size JOBS=3`` at commit a5a10fc ran 107 candidates and 11556 ngspice runs, 64 candidates and 6912 runs in step 1 and 43 candidates and 4644 runs in step 2. Its first candidate to meet stage 1 was candidate 35, after 3780 runs, and its first to meet stage 2 was candidate 47, after 5076 runs. None met stage 3. Step 1 ended after 64 of its 200 candidates with no bound on runs, which ends the phase only when its trust radius falls under 0.2%, and step 2 spent its 43 candidates on one round from that step's best point. The best point missed vce by 1.7 mV (1.372 V at hb_rw_cw, 2.625 V and 85 C, against 1.37 V with the sizing margin), and gain and S22 by 1.08 and 1.25 dB at slow_hot. The run at commit 99d60d5 gave the same counts, and its best point met vce by 0.16 mV and missed gain and S22 by 0.93 and 1.36 dB at slow_hot. In both runs q3_m stayed at 2 and every emitter count at its start. One grid step of q3_m is half of its range, more than the largest radius, so the phase now lets every axis move by one grid step.
+
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
 The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unless ``--storage`` names another database, such as ``postgresql://user@host/db``. The study is named ``NAME-tpe-SEED``, and a command that finds it resumes it. The budget counts the candidates that the study has completed, so a resumed study runs only the rest. A trial asked but not completed when the command was stopped is asked again with the same values, and the stale trial is marked failed. The stages of a study are fixed when it is created, and a study is refused with another ``--last``. A resumed session draws its random numbers from the seed and the count of trials already in the study, so it does not repeat the first session's points. Only one command may run a study at a time, because the stale trials are recognized by their running state.
