@@ -148,6 +148,64 @@ An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, 
 
 lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, because the npn13G2 heats itself with a time constant of 4 to 5 ns and a short transient reads less compression than the settled levels of the p1db bench (lna20 datasheet, Search and sizing). It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
 
+Its agreement with the p1db bench was measured at the nine corners of two points, the starting point and the sized point of the nsga2 run (lna20 datasheet, Sizing). The estimate is from ``sieve-sizer check blocks/lna20/lna20.toml --point POINT --bench comp --jobs 3`` at commit 3c3de20. ip1db is from ``sieve-sizer check`` of the same point at commit ddfa00d for the starting point and at commit 332b13e for the sized point, and the template, the spiral model and the p1db bench are the same at all three commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start, estimate (dB)
+     - Start, ip1db (dBm)
+     - Sized, estimate (dB)
+     - Sized, ip1db (dBm)
+   * - tt
+     - 1.069
+     - -18.93
+     - 0.713
+     - -17.21
+   * - slow_hot
+     - 1.149
+     - -19.94
+     - 0.776
+     - -17.37
+   * - fast_cold
+     - 0.746
+     - -16.79
+     - 0.787
+     - -18.21
+   * - hw_rw_cb
+     - 1.322
+     - -20.94
+     - 0.872
+     - -18.09
+   * - hw_rb_cw
+     - 1.224
+     - -20.27
+     - 0.732
+     - -17.15
+   * - hw_rb_cb
+     - 1.253
+     - -20.71
+     - 0.731
+     - -17.55
+   * - hb_rw_cw
+     - 0.840
+     - -14.50
+     - 0.665
+     - -16.97
+   * - hb_rw_cb
+     - 0.836
+     - -15.22
+     - 0.672
+     - -17.19
+   * - hb_rb_cw
+     - 0.819
+     - -15.75
+     - 0.587
+     - -16.97
+
+Of the 18 corners, ip1db misses -19 dBm at four (slow_hot and the three hw corners of the starting point), and the estimate is above 0.8 dB at each of them. It is also above 0.8 dB at five corners where ip1db meets -19 dBm, by 0.07 to 4.5 dB: tt and the three hb corners of the starting point and hw_rw_cb of the sized point. The estimate therefore never passed a corner that the p1db bench fails, but it does not rank the corners as the p1db bench does (the starting point's least estimate is at fast_cold, 0.75 dB at an ip1db of -16.79 dBm, while hb_rw_cw reads 0.84 dB at -14.50 dBm). With its limit of 0.8 dB the estimate stage rejects the sized point, which meets ip1db with 0.91 dB to spare, so the limit or the estimate must be revised before the recipe can reach a point through it.
+
 Least margin
 ~~~~~~~~~~~~
 
