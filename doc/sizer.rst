@@ -146,7 +146,7 @@ Estimates
 
 An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, ``min`` or ``max`` or both, ``unit`` and ``about`` as a row of the limits file does, and ``ahead_of``, the row of the limits file that it estimates. Its name must differ from every row of the limits file, and its figure must be printed by a listed bench. A stage may decide an estimate, so that a cheap bench stops a candidate before an expensive one runs. An estimate never stands in for its row, which only the row's own bench decides, and ``check`` judges only the rows of the limits file. An estimate may carry a sizing margin like any row.
 
-lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, because the npn13G2 heats itself with a time constant of 4 to 5 ns and a short transient reads less compression than the settled levels of the p1db bench (lna20 datasheet, Search and sizing). It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
+lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, the bound that the scratch search of the lna20 datasheet (Search and sizing) put on a 6 ns transient. It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
 
 Its agreement with the p1db bench was measured at the nine corners of two points, the starting point and the sized point of the nsga2 run (lna20 datasheet, Sizing). The estimate is from ``sieve-sizer check blocks/lna20/lna20.toml --point POINT --bench comp --jobs 3`` at commit 3c3de20. ip1db is from ``sieve-sizer check`` of the same point at commit ddfa00d for the starting point and at commit 332b13e for the sized point, and the template, the spiral model and the p1db bench are the same at all three commits.
 
