@@ -233,11 +233,11 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
     def key(candidate):
         return standing(spec, stages, candidate)
 
-    first = run([render.snap_point(spec, start)])
+    started = run([render.snap_point(spec, start)])
     if not trajectory:
         return drivers.Sizing("feasible", seed, budget, last, trajectory, None, bounded=bounded)
     center = trajectory[0]
-    if first is None:
+    if started is None:
         radius = 0.0
 
     slopes = None
@@ -260,7 +260,7 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         # a row without a sizing margin is only held met, and raised while it is missed
         raised = np.array([key[0] in margined for key in keys]) | (values < 0)
         reached = measured[:names.index(center.left) + 1] if center.left in names else measured
-        first = np.array([key in margin_table(spec, reached, center) for key in keys])
+        leading = np.array([key in margin_table(spec, reached, center) for key in keys])
         passed = margin_table(spec, measured[:names.index(center.left)] if center.left in names else measured,
                               center)
         floors = np.array([min(value, HOLD) if key in passed else 0.0 if not flag else -np.inf
@@ -273,7 +273,7 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         trials, radii = [], []
         seen = {tuple(center.point[name] for name in space.names)}
         for fraction in TRIALS:
-            move = margin_step(origin, values[usable], slopes[usable], raised[usable], first[usable],
+            move = margin_step(origin, values[usable], slopes[usable], raised[usable], leading[usable],
                                floors[usable], np.maximum(radius * fraction, grids))
             if move is None:
                 continue
