@@ -483,50 +483,45 @@ Benchmark
 
 ``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 3, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
 
-The script in this form has not been run on lna20 yet. The earlier form, which compared tpe with random search only, ran as ``perf/sizing.py --seeds 5 --budget 64 --jobs 8`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 5a3d2cb, and gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared, and the ratio of tpe to random search is not defined. The start point itself fails the match stage on the template of that commit.
+``perf/sizing.py --seeds 1 2 3 --budget 64 --searches tpe random --jobs 3`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 1d2a8ff gave the figures below. Neither search reached a candidate that meets every binding row of stages 1 to 3 within 64 candidates at any seed. The runs are equal to those of the earlier form of the script at commit 5a3d2cb for the same seeds, so the draws did not change.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - tpe runs (CPU s)
-     - random runs (CPU s)
-     - Best score, tpe and random
+     - Search
+     - To the first point of stages 1 to 3
+     - Runs of 64 candidates
+     - CPU s
    * - 1
-     - 1461 (125.5)
-     - 1621 (140.7)
-     - 7.996, 8.247
+     - tpe
+     - not reached within the budget
+     - 1461
+     - 120.3
+   * - 1
+     - random
+     - not reached within the budget
+     - 1621
+     - 127.9
    * - 2
-     - 1571 (135.4)
-     - 1623 (137.8)
-     - 7.089, 7.837
+     - tpe
+     - not reached within the budget
+     - 1571
+     - 126.7
+   * - 2
+     - random
+     - not reached within the budget
+     - 1623
+     - 137.2
    * - 3
-     - 1676 (157.8)
-     - 1703 (157.4)
-     - 8.037, 7.330
-   * - 4
-     - 1740 (154.4)
-     - 1648 (136.1)
-     - 7.288, 8.365
-   * - 5
-     - 1621 (126.3)
-     - 1624 (134.1)
-     - 8.131, 7.877
+     - tpe
+     - not reached within the budget
+     - 1676
+     - 154.6
+   * - 3
+     - random
+     - not reached within the budget
+     - 1703
+     - 156.6
 
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Candidates run (tpe, random)
-     - CPU s a candidate
-   * - bias
-     - 320, 320
-     - 2.16 (tpe), 2.20 (random)
-   * - match
-     - 23, 11
-     - 0.32 (tpe), 0.33 (random)
-   * - corners
-     - 0, 0
-     - none run
-
-tpe passed stage 1 about twice as often as random search (23 against 11 of 320 candidates), but no candidate of either passed stage 2. The same benchmark at commit 00135d2, on the template before the second stage's own supply, gave the same outcome, with 51 against 22 candidates past stage 1. A start that meets stages 1 to 3 leaves nothing to compare, because its own candidate is the first that meets them. The sized point was reached instead by nsga2 with its first population near the explored point (lna20 datasheet, Sizing).
+The recipe's first step was not run by the script. In ``make size JOBS=3`` at commit a5a10fc (see Recipe runs) it ran 64 candidates and 6912 runs at seed 1 without reaching stage 3, so it too did not reach such a point within 64 candidates, and the ratio of random search to the recipe is not defined. Seeds 2 and 3 of the recipe have not been run.
