@@ -11,7 +11,7 @@ BUDGET ?= 3000
 SEED ?= 1
 AROUND ?=
 
-.PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
+.PHONY: all setup spirals lna20 lna20-layout lna20-pex check mc size front model fit signoff test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -40,9 +40,19 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-# the schematic of lna20 rendered at POINT; the committed copy is the start point's
+# the schematic of lna20 rendered at POINT, and its layout
 lna20: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
+	$(MAKE) lna20-layout
+
+# lna20_core and lna20 drawn from the committed schematic, and the own layout rule on the top cell
+lna20-layout: $(SETUP)
+	$(PYTHON) -m layout.lna20_cell --netlist blocks/lna20/lna20.spice --gds build/gds
+	$(PYTHON) -m layout.rules build/gds/lna20.gds
+
+# Magic's extraction of lna20_core with wire resistance
+lna20-pex: lna20-layout
+	signoff extract signoff/lna20.toml lna20_core
 
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)
@@ -65,7 +75,7 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
-test: spirals
+test: spirals lna20-layout
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml

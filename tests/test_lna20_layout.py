@@ -1,0 +1,250 @@
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from layout import lna20_cell as cell  # noqa: E402
+from layout import rules  # noqa: E402
+from layout import spiral as gen  # noqa: E402
+from sieve_sizer import spiral as model  # noqa: E402
+
+NETLIST = ROOT / "blocks" / "lna20" / "lna20.spice"
+KINDS = {"npn13g2": "npn13G2", "cap_cmim": "cmim", "rppd": "rppd"}
+GROUND = cell.GROUND
+
+
+def netlist_text():
+    return NETLIST.read_text()
+
+
+def with_line(text, name, old, new):
+    """The netlist with one instance line changed, which must change exactly once."""
+    pattern = re.compile(rf"^({re.escape(name)} .*)$", re.M)
+    line = pattern.search(text).group(1)
+    assert old in line, f"{old} not on {line}"
+    return text.replace(line, line.replace(old, new, 1), 1)
+
+
+def pcells(layout, top_name):
+    """(PCell name, parameters) of every kit PCell placed under the top cell."""
+    found = []
+    top = layout.cell(top_name)
+    for index in top.each_child_cell():
+        child = layout.cell(index)
+        if child.is_pcell_variant():
+            declaration = child.pcell_declaration()
+            for _ in range(sum(1 for inst in top.each_inst() if inst.cell_index == index)):
+                found.append((declaration.name(), child.pcell_parameters_by_name()))
+    return found
+
+
+def mim_areas(parameters):
+    return [gen.to_nm(float(p["w"].rstrip("u"))) * gen.to_nm(float(p["l"].rstrip("u"))) for p in parameters]
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    text = netlist_text()
+    layout, sites = cell.build(text)
+    return text, layout, sites
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    layout, sites = cell.write(str(NETLIST), str(folder))
+    return folder, layout, sites
+
+
+# the netlist reader
+
+def test_reads_the_committed_netlist():
+    cells = cell.read_netlist(netlist_text())
+    ports, instances = cells["lna20_core"]
+    assert ports[:4] == ["rfin", "rfout", "vcc", "gnd"]
+    assert {instance.cell.lower() for instance in instances} == set(KINDS)
+    assert sum(instance.cell == "inductor2" for instance in cells["lna20"][1]) == 6
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x y\nxr1 x y gnd rppd w=1u l=2u\n", "has no .ends"),
+    ("xr1 x y gnd rppd w=1u l=2u\n", "not an instance inside a subcircuit"),
+    (".subckt a x y\nr1 x y 1k\n.ends a\n", "not an instance inside a subcircuit"),
+    (".ends a\n", ".ends with no .subckt"),
+    (".subckt a x y\nxr1\n.ends a\n", "names no cell"),
+    ("+ w=1u\n", "continuation"),
+])
+def test_garbled_netlist_is_refused(text, message):
+    with pytest.raises(cell.LayoutError, match=re.escape(message)):
+        cell.read_netlist(text)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "u", "", "1..2u"])
+def test_garbled_number_is_refused(text):
+    with pytest.raises(cell.LayoutError, match="is not a number"):
+        cell.value(text, "xr1 w")
+
+
+def test_numbers_take_their_scale():
+    assert cell.value("25.65u", "w") == pytest.approx(25.65e-6)
+    assert cell.value("3", "nx") == 3.0
+
+
+# the drawn cells
+
+def test_every_device_of_the_core_is_placed(drawn):
+    text, layout, _ = drawn
+    instances = cell.read_netlist(text)["lna20_core"][1]
+    placed = pcells(layout, "lna20_core")
+
+    npn = [int(p["Nx"]) for name, p in placed if name == "npn13G2"]
+    wanted = []
+    for instance in instances:
+        if instance.cell == "npn13G2":
+            wanted += [int(instance.params["nx"])] * int(instance.params.get("m", "1"))
+    assert sorted(npn) == sorted(wanted)
+
+    resistors = sorted((p["w"], p["l"]) for name, p in placed if name == "rppd")
+    assert resistors == sorted((i.params["w"], i.params["l"]) for i in instances if i.cell == "rppd")
+
+    # each MIM keeps its area within the 1% that LVS allows, in one piece or in equal ones
+    mims = [p for name, p in placed if name == "cmim"]
+    wanted_area = sum(gen.to_nm(cell.value(i.params["w"], "w") * 1e6) * gen.to_nm(cell.value(i.params["l"], "l") * 1e6)
+                      for i in instances if i.cell == "cap_cmim")
+    assert sum(mim_areas(mims)) == pytest.approx(wanted_area, rel=1e-4)
+    assert max(mim_areas(mims)) <= cell.MIM_AREA_MAX
+
+
+def test_top_cell_holds_the_core_and_six_spirals(drawn):
+    _, layout, sites = drawn
+    top = layout.cell("lna20")
+    children = sorted(layout.cell(inst.cell_index).name for inst in top.each_inst())
+    assert children == sorted(["lna20_core"] + [f"lna20_{site.name.lower()}" for site in sites])
+    assert [site.name for site in sites] == ["xl1", "xl2", "xl3", "xl4", "xl5", "xl6"]
+
+
+def test_ports_are_labelled_on_metal_in_the_top_cell(drawn):
+    _, layout, _ = drawn
+    top = layout.cell("lna20")
+    texts = {shape.text.string for shape in top.shapes(gen.layer(layout, "metal3_text")).each() if shape.is_text()}
+    assert texts == {"rfin", "rfout", "vcc", "gnd"}
+
+
+def test_top_cell_passes_the_own_layout_rule(written):
+    folder, _, sites = written
+    failures, found = rules._run(str(folder / "lna20.gds"), None)
+    assert failures == []
+    assert [site.nets for site in found] == [1] * len(sites)
+
+
+def test_spirals_keep_the_coupling_spacing_to_every_other(drawn):
+    _, _, sites = drawn
+    for index, first in enumerate(sites):
+        for second in sites[index + 1:]:
+            bound = model.coupling_spacing(first.model(), second.model(), k=0.01) * 1e9
+            gap = abs(second.x - first.x) - first.geometry.half - second.geometry.half
+            assert gap >= bound
+
+
+def test_spiral_sizes_are_the_netlists(drawn):
+    text, _, sites = drawn
+    lines = {instance.name: instance for instance in cell.read_netlist(text)["lna20"][1]}
+    for site in sites:
+        assert site.geometry.label() == " ".join(f"{key}={lines[site.name].params[key]}" for key in ("w", "s", "d", "nr_r"))
+
+
+# the layout follows the netlist
+
+def test_a_changed_device_size_changes_the_layout():
+    text = with_line(netlist_text(), "xq1", "Nx=10", "Nx=6")
+    text = with_line(text, "xrfb", "l=13.505u", "l=9.005u")
+    layout, _ = cell.build(text)
+    placed = pcells(layout, "lna20_core")
+    assert sorted(int(p["Nx"]) for name, p in placed if name == "npn13G2").count(6) == 1
+    assert ("2u", "9.005u") in [(p["w"], p["l"]) for name, p in placed if name == "rppd"]
+
+
+def test_a_changed_spiral_changes_the_layout():
+    text = with_line(netlist_text(), "xl2", "d=39.31u", "d=49.31u")
+    _, sites = cell.build(text)
+    assert sites[1].geometry.d == 49310
+
+
+def test_a_changed_net_is_routed():
+    # the cascode_base_grounded fault: xq2's base moves from vb to gnd
+    text = with_line(netlist_text(), "xq2", "c2 vb c1", "c2 gnd c1")
+    layout, _ = cell.build(text)
+    assert layout.cell("lna20_core") is not None
+
+
+# the largest MIM
+
+@pytest.mark.parametrize("side, pieces", [(75.0, 1), (75.01, 2), (81.16, 2), (106.06, 2), (106.07, 3)])
+def test_mim_is_split_only_past_the_largest_area(side, pieces):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    instance = cell.Instance("xc", ["a", "b"], "cap_cmim", {"w": f"{side}u", "l": f"{side}u"})
+    tiles = cell.cmim_tile(layout, instance)
+    assert len(tiles) == pieces
+    areas = [tile.cells[0][0].pcell_parameters_by_name() for tile in tiles]
+    assert max(mim_areas(areas)) <= cell.MIM_AREA_MAX
+    assert sum(mim_areas(areas)) == pytest.approx(gen.to_nm(side) ** 2, rel=1e-4)
+
+
+# refusals
+
+def test_unknown_device_is_refused():
+    text = netlist_text().replace(".ends lna20_core", "xd1 vcc gnd diodevdd_2kv\n.ends lna20_core")
+    with pytest.raises(cell.LayoutError, match="xd1: no layout for diodevdd_2kv"):
+        cell.build(text)
+
+
+def test_net_with_one_terminal_is_refused():
+    text = with_line(netlist_text(), "xrp", "pe gnd gnd", "px gnd gnd")
+    with pytest.raises(cell.LayoutError, match="nets with a single terminal: pe, px"):
+        cell.build(text)
+
+
+def test_missing_subcircuit_is_refused():
+    text = netlist_text().replace(".subckt lna20 ", ".subckt lna21 ").replace(".ends lna20\n", ".ends lna21\n")
+    with pytest.raises(cell.LayoutError, match="no subcircuit lna20$"):
+        cell.build(text)
+
+
+def test_missing_port_is_refused():
+    text = netlist_text().replace(".subckt lna20 rfin rfout vcc gnd", ".subckt lna20 rfin rfout vdd gnd")
+    with pytest.raises(cell.LayoutError, match="lna20 has no port vcc"):
+        cell.build(text)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(cell.LayoutError, match="No such file"):
+        cell.write(str(tmp_path / "none.spice"), str(tmp_path))
+
+
+# the channel
+
+def test_overlapping_spans_take_separate_rows_and_gnd_the_top_one():
+    spans = {"a": (0, 100000), "b": (50000, 150000), "c": (104000, 200000), GROUND: (0, 200000)}
+    widths = {"a": 2000, "b": 4000, "c": 2000, GROUND: 10000}
+    segments, top = cell.assign_tracks(spans, widths, 0)
+    assert segments["a"].bottom == segments["c"].bottom
+    assert segments["b"].bottom > segments["a"].top
+    assert segments[GROUND].bottom > segments["b"].top
+    assert top == segments[GROUND].top + cell.TRACK_GAP
+
+
+def test_spans_just_closer_than_the_segment_gap_take_separate_rows():
+    spans = {"a": (0, 100000), "c": (100000 + cell.SEGMENT_GAP - 5, 200000)}
+    segments, _ = cell.assign_tracks(spans, {"a": 2000, "c": 2000}, 0)
+    assert segments["a"].bottom != segments["c"].bottom
+    spans = {"a": (0, 100000), "c": (100000 + cell.SEGMENT_GAP, 200000)}
+    segments, _ = cell.assign_tracks(spans, {"a": 2000, "c": 2000}, 0)
+    assert segments["a"].bottom == segments["c"].bottom
+
