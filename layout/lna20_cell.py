@@ -33,10 +33,13 @@ RING_SPACE = 5000
 LEAD_RUN = 15000
 LEAD_SHIFT = 1500
 EDGE = 5000
-WIDTH_GROUND = 10000
-WIDTH_SUPPLY = 6000
+WIDTH_GROUND = 20000
+WIDTH_SUPPLY = 20000
 WIDTH_RF = 4000
 WIDTH_BIAS = 2000
+JUNCTION = 4000
+# Metal2 wider than 30 um would need slits (Slt.c.M2)
+STUB_MAX = 20000
 
 # npn13G2: base stub beside the emitter strip
 BASE_STUB = 600
@@ -582,9 +585,11 @@ def build(netlist_text, layout=None):
         metal3.insert(kdb.Box(segment.left, segment.bottom, segment.right, segment.top))
     for stub in stubs:
         segment = segments[stub.net]
-        metal2.insert(kdb.Box(stub.left, stub.bottom, stub.right, segment.top))
-        cuts(core, layout, "via2", kdb.Box(stub.left, segment.bottom, stub.right, segment.top),
-             margin_x=min(100, (stub.right - stub.left - VIAS["via2"][0]) // 2))
+        right = min(stub.right, stub.left + STUB_MAX)
+        metal2.insert(kdb.Box(stub.left, stub.bottom, right, segment.top))
+        # the cuts fill no more than the top JUNCTION of a wide track, which keeps Magic's resistance extraction short
+        cuts(core, layout, "via2", kdb.Box(stub.left, max(segment.bottom, segment.top - JUNCTION), right, segment.top),
+             margin_x=min(100, (right - stub.left - VIAS["via2"][0]) // 2))
 
     # spirals above the channel, rings and shields in the core
     place_spirals(sites, 0, channel_top + CHANNEL_GAP)
