@@ -59,7 +59,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - Resistance extraction is tried first on the first core layout. The fallback is parasitics "c" with the strap resistance added by the composer.
      - The first extraction of lna20_core. If the fallback is used, a strap test cell is compared with Magic's resistance.
-     - Not built yet. The spirals test cell's core has no device at all and is already extracted with capacitance only (parasitics "c").
+     - Tried, and the resistance extraction holds. ``make lna20-pex`` (``signoff extract signoff/lna20.toml lna20_core`` with parasitics "rc") at commit 0d6ada5 wrote 245 wire resistors and 475 capacitors for lna20_core, and ``signoff run signoff/lna20.toml`` passes its pex check, so the fallback is not used. Magic gives the wires to an npn13G2 no resistance (a note of signoff), so the stubs of the HBTs carry capacitance only
    * - 8
      - le_half does not fail S11 in a sound design. With rb, re and the L1 loss near 20 ohm, halving the degeneration leaves S11 at -13 to -15 dB. q1_one_emitter moves the gain by 0.1 to 0.4 dB at Nx = 8, and a fault entry names one row, so "gain or NF" cannot be written as two entries.
      - serious
@@ -89,7 +89,7 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - minor
      - The spacing follows from a coupling bound of 1% and is checked by the own layout rule.
      - tests/test_rules.py, two spirals just closer than the 1% coupling spacing must fail.
-     - Built. The six-spiral area goal is judged only with the lna20 layout, which is not built yet.
+     - Built. ``layout/lna20_cell.py`` places the six spirals of the sized point in one row at the 1% coupling spacing, and ``make lna20-layout`` runs the own layout rule on the drawn lna20. Its bounding box is 540660 um², so the area goal is missed (release:lna20-stretch-area)
 
 Findings 2 and 4 came from more than one reviewer and are merged.
 
@@ -186,7 +186,7 @@ Cases of the second review
      - The extracted netlist leaves out strap inductance, so sign-off could pass a detuned LNA. Magic gives lna20_core only R and C, and the composer adds only the six spirals. The 1% coupling spacing makes 50 um straps natural, at about 25 pH for 50 by 10 um. A 150 pH load with one such strap at each end is about 200 pH, which moves a 20.35 GHz tank near 17.6 GHz against a band 1.3 GHz wide.
      - Planned. The composer adds the partial inductance of every RF strap and ground return from the model's filament approximation. The sizer uses the same estimates, and every extracted row must hold with them present.
      - The extracted rows of lna20 with the strap inductances in the composed netlist.
-     - Not built yet (lna20 layout and the composer for lna20). Pending row release:lna20-cell.
+     - Not built yet. The lna20 layout is drawn, but the composer for lna20 does not add the strap inductances. Its straps run 38 to 78 um of TopMetal2 from each spiral lead and then 14 to 180 um of 4 um wide Metal3 track to the devices (at commit 0d6ada5). Pending row release:lna20-cell.
    * - S2
      - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
      - The p+ diffusion ring stays closed, but its Metal1 is opened once. The shield is four combs, one per side, each joined to the ring's Metal1 by a single stub, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield, and it runs on the spirals test cell in ``make spirals``.

@@ -1,13 +1,13 @@
 # sieve-sizer
 
-sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them. lna20 exists as a schematic at a starting point, with its four benches, and is judged by `signoff` on the schematic until its layout exists.
+sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them. lna20 is sized, with its four benches. Its core (every device but the spirals) is laid out and passes the kit's DRC, LVS and Magic's extraction with wire resistance, while the specification rows are still judged on the schematic, because the top cell's LVS waits on a change of the template (see `signoff/pending`).
 
 ## Set-up
 
 On a fresh machine with the tools below on PATH, two commands do everything:
 
 ```
-make          # builds the spirals test cell and the lna20 schematic and signs both off
+make          # builds the spirals test cell and the lna20 schematic and layout, and signs both off
 make test     # the tests, then the sign-off of the spirals test cell and of lna20
 ```
 
@@ -30,19 +30,23 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | target | action |
 |---|---|
 | `spirals` | draws the test cell (`build/gds`), writes its schematics (`blocks/spirals`), runs the own layout rule, extracts `spirals_core` with `signoff extract` and composes `build/pex/spirals.spice` |
-| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point) |
+| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point), then runs `lna20-layout` |
+| `lna20-layout` | draws `build/gds/lna20_core.gds` and `build/gds/lna20.gds` from the committed `blocks/lna20/lna20.spice` with `layout/lna20_cell.py`, and runs the own layout rule on `lna20` |
+| `lna20-pex` | `lna20-layout`, then Magic's extraction of `lna20_core` with wire resistance (`build/extracted/lna20_core.spice`) |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
 | `size` | `sieve-sizer size` of lna20 through the whole sieve from `POINT` with `DRIVER` (default `tpe`), `BUDGET` candidates (default 3000) and `SEED` (default 1), written to `blocks/lna20/sized.toml` |
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
-| `test` | `spirals`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
+| `test` | `spirals` and `lna20-layout`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
 `make em` needs up to 15 GB of memory at the 2.5 um mesh (9 to 14.6 GB per spiral, 10 to 18 minutes for meshing and seven frequencies on 6 ranks) and 18.7 GB at 1.5 um, so nothing else large may run beside it on a 24 GB machine. CI runs no solver, and its tests read the committed results.
 
 `sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish --budget N --seed S` sizes the block and writes `sized.toml`; a tpe study is kept in SQLite under `build/studies` and resumes where it stopped, and `--storage postgresql://USER@HOST/DB` puts it on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
+
+`layout/lna20_cell.py` draws lna20 from the rendered netlist, so a new point gives a new layout with no edit. Every device of `lna20_core` is a kit PCell (npn13G2, cmim, rppd) loaded from the PDK's SG13_dev library, and the devices stand in one row, each under the spiral leads of its nets or beside the devices that share its nets. Each terminal rises on Metal2 into a channel of Metal3 tracks, one for each net's span, and each spiral lead drops on TopMetal2 to its own track. A MIM above the kit's largest (5625 um2) is drawn as equal pieces. The spirals stand above the channel, spaced by the 1% coupling bound, and their shields and guard rings are drawn in the core. The ports are labelled on their Metal3 tracks, rfin, vcc and gnd at the left edge and rfout at the right.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter and prints its pi model's inductance, Q and self-resonance at three corners.
 
@@ -51,7 +55,7 @@ The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spir
 | path | content |
 |---|---|
 | `sieve_sizer/` | the sizer package and the spiral pi model |
-| `layout/` | spiral generator, test cell, composer and the own layout rule |
+| `layout/` | spiral generator, spirals test cell, lna20 layout generator, composer and the own layout rule |
 | `blocks/` | schematics of each block, and for lna20 its specification file, template and starting point |
 | `benches/` | ngspice decks, shared by the sizer and `signoff` |
 | `models/spiral.lib` | generated model of the spirals, a pi circuit whose series branch is an R-L ladder |
