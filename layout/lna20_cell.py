@@ -392,6 +392,8 @@ def spiral_sites(top_instances):
                                               for key in ("w", "s", "d")), int(instance.params["nr_r"]))
         except KeyError as error:
             raise LayoutError(f"{instance.name}: no {error.args[0]}") from None
+        except ValueError as error:
+            raise LayoutError(f"{instance.name}: {error}") from None
         sites.append(SpiralSite(instance.name, tuple(instance.nets[:2]), geometry))
     return sites
 

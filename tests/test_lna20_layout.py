@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -176,11 +177,22 @@ def test_a_changed_spiral_changes_the_layout():
     assert sites[1].geometry.d == 49310
 
 
-def test_a_changed_net_is_routed():
-    # the cascode_base_grounded fault: xq2's base moves from vb to gnd
-    text = with_line(netlist_text(), "xq2", "c2 vb c1", "c2 gnd c1")
-    layout, _ = cell.build(text)
-    assert layout.cell("lna20_core") is not None
+def test_a_changed_net_moves_the_stub_to_its_track(monkeypatch):
+    # the cascode_base_grounded fault: xq2's base leaves vb for gnd
+    made = []
+
+    @dataclass
+    class Recorded(cell.Stub):
+        def __post_init__(self):
+            made.append(self.net)
+
+    monkeypatch.setattr(cell, "Stub", Recorded)
+    cell.build(netlist_text())
+    before = made.copy()
+    made.clear()
+    cell.build(with_line(netlist_text(), "xq2", "c2 vb c1", "c2 gnd c1"))
+    assert made.count("vb") == before.count("vb") - 2
+    assert made.count(GROUND) == before.count(GROUND) + 2
 
 
 # the largest MIM
@@ -220,6 +232,17 @@ def test_missing_subcircuit_is_refused():
 def test_missing_port_is_refused():
     text = netlist_text().replace(".subckt lna20 rfin rfout vcc gnd", ".subckt lna20 rfin rfout vdd gnd")
     with pytest.raises(cell.LayoutError, match="lna20 has no port vcc"):
+        cell.build(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nr_r=1", "nr_r=x", "invalid literal"),
+    ("d=39.31u", "d=39.315u", "multiple of 10 nm"),
+    ("w=10u s=2.1u d=39.31u", "w=10u d=39.31u", "no s"),
+])
+def test_unusable_spiral_is_refused(old, new, message):
+    text = with_line(netlist_text(), "xl2", old, new)
+    with pytest.raises(cell.LayoutError, match=f"xl2: .*{message}"):
         cell.build(text)
 
 
