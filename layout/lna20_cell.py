@@ -238,12 +238,12 @@ class Tile:
         return [Stub(s.net, s.left + dx, s.right + dx, s.bottom + dy) for s in self.stubs]
 
 
-class Scratch:
+class TileShapes:
     """Collects shapes in tile coordinates, in the same way that cuts() and stack() draw into a cell."""
 
     def __init__(self, layout):
         self.layout = layout
-        self.cell = layout.create_cell("scratch")
+        self.cell = layout.create_cell("tile")
 
     def take(self):
         shapes = []
@@ -267,7 +267,7 @@ def npn_tile(layout, instance):
     base_box, collector_box = pins[0].bbox(), pins[1].bbox()
     emitter_box = pcell_region(layout, device, "metal2").bbox()
 
-    scratch = Scratch(layout)
+    drawing = TileShapes(layout)
     tile = Tile(instance.name, kdb.Box())
     pitch = bbox.width() + TILE_GAP
     for copy in range(copies):
@@ -280,7 +280,7 @@ def npn_tile(layout, instance):
 
         # collector, clear of the emitter strip below it
         area = kdb.Box(middle + STUB_GAP // 2 + dx, collector_box.bottom, collector_box.right + dx, collector_box.top)
-        placed = cuts(scratch.cell, layout, "via1", area, margin_y=(collector_box.height() - VIAS["via1"][0]) // 2)
+        placed = cuts(drawing.cell, layout, "via1", area, margin_y=(collector_box.height() - VIAS["via1"][0]) // 2)
         tile.stubs.append(Stub(collector, area.left, area.right, placed.bottom - CUT_OVERHANG))
         if placed.bottom - CUT_OVERHANG - emitter_box.top < METAL2_SPACE:
             raise LayoutError(f"{instance.name}: collector stub too close to the emitter strip")
@@ -288,14 +288,14 @@ def npn_tile(layout, instance):
         # base, out to the left of the emitter strip
         right = emitter_box.left - BASE_STUB_GAP + dx
         left = right - BASE_STUB
-        scratch.cell.shapes(gen.layer(layout, "metal1")).insert(
+        drawing.cell.shapes(gen.layer(layout, "metal1")).insert(
             kdb.Box(left - 100, base_box.bottom, base_box.left + dx, base_box.top))
         area = kdb.Box(left, base_box.bottom, right, base_box.top)
-        placed = cuts(scratch.cell, layout, "via1", area, margin_x=(BASE_STUB - VIAS["via1"][0]) // 2,
+        placed = cuts(drawing.cell, layout, "via1", area, margin_x=(BASE_STUB - VIAS["via1"][0]) // 2,
                       margin_y=(base_box.height() - VIAS["via1"][0]) // 2)
         tile.stubs.append(Stub(base, left, right, placed.bottom - CUT_OVERHANG))
         tile.box += bbox.moved(dx, 0)
-    tile.shapes = scratch.take()
+    tile.shapes = drawing.take()
     return tile
 
 
@@ -310,8 +310,8 @@ def cmim_tile(layout, instance):
 def cmim_piece(layout, instance, w, l):
     top_net, bottom_net = instance.nets
     device = pcell(layout, "cmim", {"w": um(w), "l": um(l)})
-    scratch = Scratch(layout)
-    cell = scratch.cell
+    drawing = TileShapes(layout)
+    cell = drawing.cell
     middle = grid(w / 2)
     plate_top = l + PLATE_MARGIN
     low = plate_top + ISLAND_GAP
@@ -332,7 +332,7 @@ def cmim_piece(layout, instance, w, l):
     tile = Tile(instance.name, kdb.Box(-PLATE_MARGIN, -PLATE_MARGIN, w + PLATE_MARGIN, high))
     tile.cells.append((device, 0, 0))
     tile.stubs = [Stub(bottom_net, left_box.left, left_box.right, low), Stub(top_net, island.left, island.right, low)]
-    tile.shapes = scratch.take()
+    tile.shapes = drawing.take()
     return tile
 
 
@@ -344,7 +344,7 @@ def rppd_tile(layout, instance):
     strips = sorted(pcell_region(layout, device, "metal1").each(), key=lambda polygon: polygon.bbox().bottom)
     if len(strips) != 2:
         raise LayoutError(f"{instance.name}: rppd PCell shows {len(strips)} Metal1 strips, two expected")
-    scratch = Scratch(layout)
+    drawing = TileShapes(layout)
     middle = grid(w / 2)
     tile = Tile(instance.name, device.bbox())
     tile.cells.append((device, 0, 0))
@@ -353,10 +353,10 @@ def rppd_tile(layout, instance):
     for net, strip, left, right in halves:
         area = kdb.Box(left, strip.bottom, right, strip.top)
         size = VIAS["via1"][0]
-        placed = cuts(scratch.cell, layout, "via1", area, margin_x=min(100, (right - left - size) // 2),
+        placed = cuts(drawing.cell, layout, "via1", area, margin_x=min(100, (right - left - size) // 2),
                       margin_y=(strip.height() - size) // 2)
         tile.stubs.append(Stub(net, left, right, placed.bottom - CUT_OVERHANG))
-    tile.shapes = scratch.take()
+    tile.shapes = drawing.take()
     return tile
 
 
