@@ -14,7 +14,7 @@ JOBS ?=
 # the point that make size starts from
 START ?= blocks/lna20/start.toml
 
-.PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
+.PHONY: all setup spirals lna20 lna20-layout lna20-pex check mc size front model fit signoff test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -43,9 +43,19 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-# the schematic of lna20 rendered at POINT; the committed copy is the sized point's
+# the schematic of lna20 rendered at POINT, and its layout; the committed copy is the sized point's
 lna20: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
+	$(MAKE) lna20-layout
+
+# lna20_core and lna20 drawn from the committed schematic, and the own layout rule on the top cell
+lna20-layout: $(SETUP)
+	$(PYTHON) -m layout.lna20_cell --netlist blocks/lna20/lna20.spice --gds build/gds
+	$(PYTHON) -m layout.rules build/gds/lna20.gds
+
+# Magic's extraction of lna20_core with wire resistance
+lna20-pex: lna20-layout
+	signoff extract signoff/lna20.toml lna20_core
 
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)
@@ -69,7 +79,7 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
-test: spirals
+test: spirals lna20-layout
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml

@@ -5,11 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from sieve_sizer import evaluate, render, search
+from sieve_sizer.fingerprint import difference, fingerprint
 from sieve_sizer.spec import row_table
 from sieve_sizer.worst import Row, Worst
-
-# the scalar of a candidate that misses a binding row, above any supply current
-PENALTY = 1e6
 
 
 @dataclass
@@ -76,10 +74,18 @@ def most_runs(spec, last=None):
 
 
 def value(candidate):
-    """Scalar to minimize: the objective once every binding row is met, else PENALTY plus the score."""
-    if candidate.feasible and math.isfinite(candidate.objective):
-        return candidate.objective
-    return PENALTY + candidate.score
+    """Scalar to minimize, below zero once every binding row is met and the score above zero otherwise.
+
+    A feasible objective x enters as -exp(-asinh(x)), which rises with x over all reals and keeps
+    its relative resolution, so no objective of any unit can rank above a miss.
+    """
+    if not candidate.feasible:
+        return candidate.score
+    if not math.isfinite(candidate.objective):
+        return 0.0
+    x = candidate.objective
+    root = math.hypot(x, 1.0)
+    return -1.0 / (root + x) if x >= 0 else x - root
 
 
 def best(candidates):
@@ -147,6 +153,35 @@ def default_storage(spec, seed):
     return f"sqlite:///{folder / f'{spec.name}-tpe-{seed}.db'}"
 
 
+def study_file(storage):
+    """The SQLite file of a storage URL, or None for any other storage."""
+    prefix = "sqlite:///"
+    return Path(storage[len(prefix):]) if storage.startswith(prefix) else None
+
+
+def completed_candidates(name, storage):
+    import optuna
+    from optuna.trial import TrialState
+
+    study = optuna.load_study(study_name=name, storage=storage)
+    return len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
+
+
+def _refuse_other_inputs(study, inputs, storage):
+    stored = study.user_attrs.get("inputs")
+    if stored is None:
+        differs = "it carries no fingerprint of its inputs"
+    else:
+        label = difference(stored, inputs)
+        if label is None:
+            return
+        differs = f"{label} differs"
+    path = study_file(storage)
+    where = f"remove {path}" if path is not None else f"delete the study from {storage}"
+    raise ValueError(f"study {study.study_name} was run with other inputs ({differs}); start afresh with "
+                     f"another --seed or {where}")
+
+
 def _number(number):
     return number if number is not None and math.isfinite(number) else None
 
@@ -206,7 +241,7 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     """Optuna TPE over the variables' ranges, in batches of the specification's batch size.
 
     The study lives in storage (an SQLite file under build/studies by default) and is resumed when
-    it exists. Budget counts the completed candidates of the study and runs bounds the ngspice runs
+    it exists and its fingerprint equals that of the inputs, and refused otherwise. Budget counts the completed candidates of the study and runs bounds the ngspice runs
     of this call. A start point, when given, is the first candidate of a new study.
     """
     import optuna
@@ -215,8 +250,10 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     space = Space(spec)
     meter = Meter(spec, last, runs, progress)
-    study = optuna.create_study(storage=storage or default_storage(spec, seed),
-                                study_name=f"{spec.name}-tpe-{seed}", direction="minimize", load_if_exists=True)
+    inputs = [list(entry) for entry in fingerprint(spec, last)]
+    storage = storage or default_storage(spec, seed)
+    study = optuna.create_study(storage=storage, study_name=f"{spec.name}-tpe-{seed}", direction="minimize",
+                                load_if_exists=True)
 
     # a resumed study draws from a seed of its own, because the first seed would repeat the random
     # points of the first session
@@ -229,15 +266,19 @@ def tpe(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, storag
     # the score goes in with Trial.set_constraint, because constraints_func is deprecated from optuna 5
     study.sampler = optuna.samplers.TPESampler(seed=seed_of_session)
 
-    # a study is resumed only for the stages it was started with
+    # a study is resumed only for the stages and the inputs it was started with, and is refused
+    # before anything is written to it
     stages = last or ""
     if not study.get_trials(deepcopy=False):
         study.set_user_attr("last", stages)
+        study.set_user_attr("inputs", inputs)
         if start is not None:
             study.enqueue_trial(render.snap_point(spec, start))
     elif study.user_attrs.get("last", stages) != stages:
         raise ValueError(f"study {study.study_name} ran to stage {study.user_attrs['last'] or 'the end'}, "
                          f"not {last or 'the end'}")
+    else:
+        _refuse_other_inputs(study, inputs, storage)
     _recover(study)
 
     live = {}
@@ -333,7 +374,10 @@ def nsga2(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, popu
         meter.add(candidates)
         if count < len(coordinates):
             break
-        objectives = [[PENALTY if not math.isfinite(item) else item for item in front_values(spec, candidate, rows)]
+        # pymoo ranks every candidate with a positive constraint below the feasible ones whatever
+        # its F, so F there only has to be finite, and a row that the stages run do not measure is
+        # 0 for every candidate alike
+        objectives = [[item if math.isfinite(item) else 0.0 for item in front_values(spec, candidate, rows)]
                       for candidate in candidates]
         offspring.set("F", np.array(objectives, dtype=float),
                       "G", np.array([[candidate.score] for candidate in candidates], dtype=float))

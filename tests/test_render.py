@@ -130,9 +130,9 @@ def test_cmim_at_its_largest_side():
 def test_spiral_text(spec):
     names = render.context(spec, POINT)
     coil = names["l1"]
-    d = spiral.solve_diameter(250e-12, 10e-6, 2.1e-6, 2, grid=5e-9)
+    d = spiral.solve_diameter(250e-12, 10e-6, 2.1e-6, 2)
     assert coil.d_um == pytest.approx(d * 1e6, abs=1e-9)
-    assert round(coil.d_um / 0.005) * 0.005 == pytest.approx(coil.d_um, abs=1e-9)
+    assert round(coil.d_um / 0.01) * 0.01 == pytest.approx(coil.d_um, abs=1e-9)
     assert render.spiral(coil) == f"w=10u s=2.1u d={ngspice.number(round(d * 1e6, 3))}u nr_r=2"
     assert render.SpiralValue("l1", 14, 2.1, 71.5, 1, 250).text == "w=14u s=2.1u d=71.5u nr_r=1"
 
@@ -247,6 +247,24 @@ def test_ports_must_match(tree):
     edit(tree, "spec_tiny.toml", '["in", "out", "vcc", "gnd"]', '["in", "out", "gnd", "vcc"]')
     with pytest.raises(SpecError, match="differ from the specification"):
         render.render(tree_spec(tree), POINT)
+
+
+def test_inductor2_without_its_library_is_refused(tree):
+    edit(tree, "spec_tiny.toml", 'libraries = ["models/spiral.lib"]', "libraries = []")
+    spec = tree_spec(tree)
+    with pytest.raises(render.TemplateError) as raised:
+        render.render(spec, POINT)
+    message = str(raised.value)
+    assert raised.value.path == tree / "tests" / "cases" / "spec_tiny.spice.j2"
+    assert "xl1: rendered line 7: subcircuit inductor2" in message
+    assert "neither a kit device nor defined here or by a library of tests/cases/spec_tiny.toml" in message
+
+
+def test_inductor2_of_another_library_is_taken(tree):
+    library = tree / "models" / "other.lib"
+    library.write_text("* one cell\n.subckt inductor2 la lb sub w=1u s=1u d=1u nr_r=1\nr1 la lb 1\n.ends\n")
+    edit(tree, "spec_tiny.toml", 'libraries = ["models/spiral.lib"]', 'libraries = ["models/other.lib"]')
+    assert "xl1 in c gnd inductor2" in render.render(tree_spec(tree), POINT)
 
 
 def test_rendered_netlist_holds_kit_devices(spec):
