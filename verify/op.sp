@@ -1,0 +1,13 @@
+* rebench op: every node voltage of @cell@ at one supply and temperature
+@header@
+xdut rfin rfout vcc 0 @cell@
+vsupply vcc 0 dc {vdd}
+rsource rfin 0 50
+rload rfout 0 50
+
+.control
+set filetype=ascii
+op
+write op.raw all
+.endc
+.end
