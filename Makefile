@@ -11,7 +11,7 @@ BUDGET ?= 3000
 SEED ?= 1
 AROUND ?=
 
-.PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
+.PHONY: all setup spirals lna20 check mc size front model fit signoff rebench test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -65,10 +65,15 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
+# the independent bench of lna20 at every corner and condition, against the last signoff run
+rebench: $(SETUP)
+	$(PYTHON) verify/rebench.py --netlist schematic=blocks/lna20/lna20.spice --report doc/lna20_rebench.rst
+
 test: spirals
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
+	$(PYTHON) verify/rebench.py --short --netlist schematic=blocks/lna20/lna20.spice
 
 $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"

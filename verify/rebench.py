@@ -740,8 +740,7 @@ def main(argv=None):
     parser.add_argument("--include", action="append", default=None, help="model library (models/spiral.lib)")
     parser.add_argument("--signoff", default="build/signoff/lna20", help="folder of the last signoff run")
     parser.add_argument("--runs", default="build/rebench", help="run folders")
-    parser.add_argument("--short", action="store_true",
-                        help="tt and signoff's worst corner of gain, every row but ip1db")
+    parser.add_argument("--short", action="store_true", help="every row but ip1db, which takes most of the time")
     parser.add_argument("--report", help="reStructuredText report to write")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -755,18 +754,10 @@ def main(argv=None):
         if not netlist:
             parser.error(f"--netlist {entry}: give LABEL=PATH")
         worst_signoff, corner_signoff = signoff_figures(arguments.signoff, label, netlist)
-        if arguments.short:
-            if "gain" not in worst_signoff:
-                raise RebenchError(f"signoff gives no worst corner of gain on the {label} netlist")
-            gain_corner = worst_signoff["gain"][1].split()[0]
-            corner_names = sorted({"tt", gain_corner})
-            rows = tuple(row for row in ROWS if row != "ip1db")
-        else:
-            corner_names = None
-            rows = ROWS
-        values, specs, _ = run_all(netlist, arguments.limits, Path(arguments.runs) / label, rows, corner_names,
-                                   includes, arguments.workers)
-        comparisons[label] = compare(values, specs, worst_signoff, corner_signoff, whole=not arguments.short)
+        rows = tuple(row for row in ROWS if row != "ip1db") if arguments.short else ROWS
+        values, specs, _ = run_all(netlist, arguments.limits, Path(arguments.runs) / label, rows, None, includes,
+                                   arguments.workers)
+        comparisons[label] = compare(values, specs, worst_signoff, corner_signoff)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     wall = time.time() - started
