@@ -408,3 +408,36 @@ Benchmark
      - none run
 
 tpe passed stage 1 about twice as often as random search (23 against 11 of 320 candidates), but no candidate of either passed stage 2. The same benchmark at commit 00135d2, on the template before the second stage's own supply, gave the same outcome, with 51 against 22 candidates past stage 1. A start that meets stages 1 to 3 leaves nothing to compare, because its own candidate is the first that meets them. The sized point was reached instead by nsga2 with its first population near the explored point (lna20 datasheet, Sizing).
+
+Independent bench
+-----------------
+
+``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
+
+Every small-signal figure, the noise figure and P1dB is taken twice, once with vcc fed directly from the supply and once through 250 pH and 0.5 ohm, and the worse of the two is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Deck
+     - Method
+   * - gain, s11, s22
+     - ``small_signal.sp``
+     - AC analysis of one copy driven at rfin and one at rfout, each by a 1 V emf behind 50 ohm with 50 ohm at the other port. S11 is 2 v(rfin) - 1 and S21 is 2 v(rfout) of the first copy, and likewise from the second. The four ports' voltages are written as an ascii raw file and read into a scikit-rf network. Gain, S11 and S22 are taken over 66 points from 19.7 to 21.0 GHz.
+   * - mu
+     - ``small_signal.sp``
+     - the same network from 10 MHz to 110 GHz at 100 points per decade. Edwards-Sinsky mu is computed from the S-parameters, and Rollett's K (from scikit-rf) and the greatest delta are reported beside it.
+   * - nf
+     - ``small_signal.sp``
+     - two noise analyses over the band, one behind a noiseless 50 ohm source and one behind a source resistor at the circuit temperature T. Their difference in output noise power is the source's share at T, which is scaled by 290/T (in kelvin), so NF = 1 + N(noiseless) T / (290 (N(noisy) - N(noiseless))). The load and the supply lead are noiseless.
+   * - ip1db
+     - ``level.sp``
+     - one transient for each level, from the operating point, at 32 steps per period. The fundamental of v(rfout) is taken by projection on a uniform grid of 20 whole periods after cubic resampling. The gain drop is taken against a level at -40 dBm, and the 1 dB point is interpolated linearly between neighbouring levels at most 1 dB apart, at 19.7, 20.35 and 21.0 GHz.
+   * - vce
+     - ``op.sp``
+     - every ``npn13G2`` instance of the netlist is found by walking its subcircuits from lna20, and VCE is the difference of the node voltages at its first and third pins. The greatest VCE is taken at every corner and every combination of supply and temperature of the vce row, 81 operating points.
+
+Each P1dB level is held 30 ns. The thermal time constant of the npn13G2 in the kit's model (rth times cth) is 4.9 ns at Nx = 1 and 5.5 ns at Nx = 10, so 30 ns is at least 5.5 time constants and leaves less than 0.5% of the self-heating drift in the gain. A level fails unless the fundamental of its last 20 periods agrees with that of the 20 periods before within 0.01 dB. The reference level at -40 dBm is held 5 ns, because at that level the signal adds no measurable dissipation and the operating point already holds the static self-heating, and the same check applies to it. Levels are placed on a 0.25 dB grid from -35 to +10 dBm, starting at -20 dBm, and each next level is aimed from the drops measured so far. A search that has no bracket after 10 levels fails. Each level is a separate run, so no level inherits the thermal or bias state of another.
+
+``make rebench`` runs every row at every corner and condition on the schematic netlist ``blocks/lna20/lna20.spice``, with at most two ngspice runs at once, and writes ``doc/lna20_rebench.rst``. Each figure is compared with signoff's figure at the same corner and condition, and each row's worst value and corner, picked by the bench itself, with signoff's. The tolerances are 0.2 dB for gain, NF, S11 and S22, 0.5 dB for ip1db, 0.02 for mu and 10 mV for vce. A worst corner that differs from signoff's counts as a miss unless the bench's own values at the two corners agree within the tolerance. The bench refuses a signoff report that records another netlist than the one it is given, and it exits with 1 on any miss. ``make test`` runs the short form (``--short``), which is every row but ip1db at every corner and condition, after the signoff run of lna20.

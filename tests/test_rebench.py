@@ -220,6 +220,10 @@ def test_failed_ngspice_run_fails(tmp_path, ngspice_on_path):
     with pytest.raises(rebench.RebenchError, match="gmin"):
         rebench.check_log("Warning: gmin stepping failed\n", 0)
     rebench.check_log("Warning: gmin stepping failed\nNote: source stepping completed\n", 0)
+    with pytest.raises(rebench.RebenchError, match="singular"):
+        rebench.check_log("Warning: singular matrix:  check node xdut.xcore.fb\n", 0)
+    rebench.check_log("Warning: singular matrix:  check node xdut.xcore.fb\n"
+                      "Note: Dynamic gmin stepping completed\n", 0)
 
 
 # worst-case pick and comparison

@@ -55,12 +55,13 @@ TOLERANCE = {"gain": 0.2, "nf": 0.2, "s11": 0.2, "s22": 0.2, "mu": 0.02, "ip1db"
 UNITS = {"gain": "dB", "nf": "dB", "s11": "dB", "s22": "dB", "mu": "", "ip1db": "dBm", "vce": "V"}
 
 FAILED_RUN = re.compile(
-    r"\berror\b|timestep too small|no convergence|singular matrix|aborted|unknown subckt"
+    r"\berror\b|timestep too small|no convergence|aborted|unknown subckt"
     r"|could not find|can't find|unable to find|undefined|not found",
     re.IGNORECASE)
-# ngspice names a fallback that worked after a failed gmin stepping
+# a singular first iteration or a failed gmin stepping of an operating point counts only when no
+# later stepping method completes
 RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
-STEPPING = re.compile(r"gmin stepping failed", re.IGNORECASE)
+STEPPING = re.compile(r"gmin stepping failed|singular matrix", re.IGNORECASE)
 
 
 class RebenchError(RuntimeError):
@@ -321,6 +322,7 @@ def subcircuits(text):
 def npn_terminals(text, cell="lna20", instance="xdut", ports=PORTS):
     """(device, collector node, emitter node) of every npn13G2 under one instance of cell."""
     cells = subcircuits(text)
+    cell = cell.lower()
     if cell not in cells:
         raise RebenchError(f"the netlist defines no subcircuit {cell}")
     devices = []
