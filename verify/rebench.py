@@ -265,17 +265,20 @@ def small_signal(netlist, corner, folder, cell="lna20", includes=()):
             "nf": float(noise_figure(quiet["onoise_spectrum"], noisy["onoise_spectrum"], corner["temp"]).max()),
             **stability(wide),
         }
-    return {
-        "gain": min(figures[feed]["gain"] for feed in FEEDS),
-        "s11": max(figures[feed]["s11"] for feed in FEEDS),
-        "s22": max(figures[feed]["s22"] for feed in FEEDS),
-        "nf": max(figures[feed]["nf"] for feed in FEEDS),
-        "mu": min(figures[feed]["mu_min"] for feed in FEEDS),
-        "k_min": min(figures[feed]["k_min"] for feed in FEEDS),
-        "delta_max": max(figures[feed]["delta_max"] for feed in FEEDS),
-        "potentially_unstable": any(figures[feed]["potentially_unstable"] for feed in FEEDS),
-        "by_feed": figures,
-    }
+    return combine(figures)
+
+
+def combine(figures):
+    """The worse feed of each small-signal figure."""
+    if set(figures) != set(FEEDS):
+        raise RebenchError(f"small-signal figures of {sorted(figures)} where {FEEDS} were run")
+    least = {"gain": "gain", "mu": "mu_min", "k_min": "k_min"}
+    greatest = {"s11": "s11", "s22": "s22", "nf": "nf", "delta_max": "delta_max"}
+    result = {row: min(figures[feed][key] for feed in FEEDS) for row, key in least.items()}
+    result.update({row: max(figures[feed][key] for feed in FEEDS) for row, key in greatest.items()})
+    result["potentially_unstable"] = any(figures[feed]["potentially_unstable"] for feed in FEEDS)
+    result["by_feed"] = figures
+    return result
 
 
 # collector-emitter voltage of every npn13G2
@@ -414,15 +417,20 @@ def level_gain(netlist, corner, ghz, feed, dbm, hold, folder, cell="lna20", incl
         "step": f"{period / SAMPLES:.12g}", "stop": f"{stop:.12g}", "start": f"{start - 4 * period / SAMPLES:.12g}",
         "header": header(corner, corner["vdd"], corner["temp"], includes, netlist)})
     raw = simulate(deck, folder, ["level.raw"])["level.raw"]
-    time_points, wave = raw["time"], raw["v(rfout)"]
+    return settled_gain(raw["time"], raw["v(rfout)"], frequency, start, dbm)
+
+
+def settled_gain(time_points, wave, frequency, start, dbm):
+    """Transducer gain in dB over the last window from start, once it agrees with the window before."""
+    period = 1 / frequency
     earlier = fundamental(time_points, wave, frequency, start, WINDOW_PERIODS)
     later = fundamental(time_points, wave, frequency, start + WINDOW_PERIODS * period, WINDOW_PERIODS)
     if earlier <= 0 or later <= 0:
-        raise RebenchError(f"no fundamental at {dbm:g} dBm, {ghz:g} GHz")
+        raise RebenchError(f"no fundamental at {dbm:g} dBm, {frequency / 1e9:g} GHz")
     drift = 20 * math.log10(later / earlier)
-    if abs(drift) > SETTLE_DB:
-        raise RebenchError(f"{dbm:g} dBm at {ghz:g} GHz ({feed}) moved {drift:.4f} dB over its last "
-                           f"{WINDOW_PERIODS} periods, so it has not settled after {hold * 1e9:g} ns")
+    if not abs(drift) <= SETTLE_DB:
+        raise RebenchError(f"{dbm:g} dBm at {frequency / 1e9:g} GHz moved {drift:.4f} dB between its last two "
+                           f"windows of {WINDOW_PERIODS} periods, so it has not settled")
     return 10 * math.log10(later ** 2 / 100 / (1e-3 * 10 ** (dbm / 10)))
 
 
@@ -537,13 +545,8 @@ def worst(values, spec):
     return values[key], key
 
 
-def run_all(netlist, limits, folder, rows=ROWS, corner_names=None, includes=(), workers=2, cell="lna20"):
+def run_all(netlist, limits, folder, rows=ROWS, includes=(), workers=2, cell="lna20"):
     corners, specs, conditions = load_limits(limits)
-    if corner_names is not None:
-        missing = set(corner_names) - {corner["name"] for corner in corners}
-        if missing:
-            raise RebenchError(f"no corner {sorted(missing)[0]} in {limits}")
-        corners = [corner for corner in corners if corner["name"] in corner_names]
     folder = Path(folder)
     jobs = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -573,7 +576,6 @@ def run_all(netlist, limits, folder, rows=ROWS, corner_names=None, includes=(), 
         if key[0] == "ip1db":
             _, name, ghz, feed = key
             details["ip1db"][(name, ghz, feed)] = result
-            values["ip1db"][name] = min(values["ip1db"].get(name, math.inf), result["ip1db"])
         elif key[0] == "small":
             details["small"][key[1]] = result
             for row in SMALL_SIGNAL_ROWS:
@@ -583,7 +585,18 @@ def run_all(netlist, limits, folder, rows=ROWS, corner_names=None, includes=(), 
             _, name, vdd, temp = key
             details["vce"][where(name, vdd, temp)] = result
             values["vce"][where(name, vdd, temp)] = result["vce"]
+    if "ip1db" in rows:
+        values["ip1db"] = least_ip1db(details["ip1db"])
     return values, specs, details
+
+
+def least_ip1db(searches):
+    """The least 1 dB point of each corner over its frequencies and feeds."""
+    least = {}
+    for (name, ghz, feed), result in searches.items():
+        if name not in least or result["ip1db"] < least[name]:
+            least[name] = result["ip1db"]
+    return least
 
 
 def signoff_figures(folder, label, netlist):
@@ -706,14 +719,14 @@ def number(value, row):
     return f"{value:.3f}" if row != "mu" else f"{value:.5f}"
 
 
-def write_report(path, comparisons, command, cpu, wall):
-    lines = [f".. generated by {command} at commit {commit()}; do not edit",
+def write_report(path, comparisons, command, revision, cpu, wall, workers):
+    lines = [f".. generated by {command} at commit {revision}; do not edit",
              "",
              "Independent bench of lna20",
              "==========================",
              "",
-             f"The figures below were made by ``{command}`` at commit {commit()}.",
-             f"It took {cpu:.0f} s of CPU and {wall:.0f} s of wall time with at most two ngspice runs at once.",
+             f"The figures below were made by ``{command}`` at commit {revision}.",
+             f"It took {cpu:.0f} s of CPU and {wall:.0f} s of wall time with at most {workers} ngspice runs at once.",
              "Each row compares the figure of the last sign-off run with the independent bench's own figure.",
              "Tolerances are 0.2 dB for gain, NF, S11 and S22, 0.5 dB for ip1db, 0.02 for mu and 10 mV for vce.",
              ""]
@@ -748,6 +761,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     includes = arguments.include if arguments.include is not None else ["models/spiral.lib"]
 
+    revision = commit()
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     comparisons = {}
@@ -757,7 +771,7 @@ def main(argv=None):
             parser.error(f"--netlist {entry}: give LABEL=PATH")
         worst_signoff, corner_signoff = signoff_figures(arguments.signoff, label, netlist)
         rows = tuple(row for row in ROWS if row != "ip1db") if arguments.short else ROWS
-        values, specs, _ = run_all(netlist, arguments.limits, Path(arguments.runs) / label, rows, None, includes,
+        values, specs, _ = run_all(netlist, arguments.limits, Path(arguments.runs) / label, rows, includes,
                                    arguments.workers)
         comparisons[label] = compare(values, specs, worst_signoff, corner_signoff)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -774,7 +788,7 @@ def main(argv=None):
     print(f"rebench: {cpu:.1f} s of CPU, {wall:.1f} s of wall time")
     if arguments.report:
         command = "make rebench" if not arguments.short else "verify/rebench.py --short"
-        write_report(arguments.report, comparisons, command, cpu, wall)
+        write_report(arguments.report, comparisons, command, revision, cpu, wall, arguments.workers)
     return 1 if any(comparison.misses for comparison in comparisons.values()) else 0
 
 
