@@ -441,3 +441,5 @@ Every small-signal figure, the noise figure and P1dB is taken twice, once with v
 Each P1dB level is held 30 ns. The thermal time constant of the npn13G2 in the kit's model (rth times cth) is 4.9 ns at Nx = 1 and 5.5 ns at Nx = 10, so 30 ns is at least 5.5 time constants and leaves less than 0.5% of the self-heating drift in the gain. A level fails unless the fundamental of its last 20 periods agrees with that of the 20 periods before within 0.01 dB. The reference level at -40 dBm is held 5 ns, because at that level the signal adds no measurable dissipation and the operating point already holds the static self-heating, and the same check applies to it. Levels are placed on a 0.25 dB grid from -35 to +10 dBm, starting at -20 dBm, and each next level is aimed from the drops measured so far. A search that has no bracket after 10 levels fails. Each level is a separate run, so no level inherits the thermal or bias state of another.
 
 ``make rebench`` runs every row at every corner and condition on the schematic netlist ``blocks/lna20/lna20.spice``, with at most two ngspice runs at once, and writes ``doc/lna20_rebench.rst``. Each figure is compared with signoff's figure at the same corner and condition, and each row's worst value and corner, picked by the bench itself, with signoff's. The tolerances are 0.2 dB for gain, NF, S11 and S22, 0.5 dB for ip1db, 0.02 for mu and 10 mV for vce. A worst corner that differs from signoff's counts as a miss unless the bench's own values at the two corners agree within the tolerance. The bench refuses a signoff report that records another netlist than the one it is given, and it exits with 1 on any miss. ``make test`` runs the short form (``--short``), which is every row but ip1db at every corner and condition, after the signoff run of lna20.
+
+``make rebench`` at commit 570bb86 took 2023 s of CPU and 24.4 minutes of wall time on two cores, almost all of it in the 54 P1dB searches (9 corners, 3 frequencies, 2 feeds), and its largest process peaked at 90 MB. A search took 37 s of CPU on average. The short form took 20.4 s of CPU and 16 s of wall time on two cores (``verify/rebench.py --short`` at commit 570bb86). Every figure of the schematic agreed with the sign-off run of the same netlist (``doc/lna20_rebench.rst``). The small-signal rows and vce agreed within 0.0001 dB and 0.1 mV, and ip1db read 0.01 to 0.09 dB higher than the p1db bench at every corner.
