@@ -258,10 +258,13 @@ def small_signal(netlist, corner, folder, cell="lna20", includes=()):
         noisy = raw[f"noise_noisy_{feed}.raw"]
         if not np.allclose(quiet["frequency"], noisy["frequency"]):
             raise RebenchError("the two noise sweeps differ in frequency")
+        # a port matched exactly reads minus infinity in dB, which is a valid figure
+        with np.errstate(divide="ignore"):
+            decibels = band.s_db
         figures[feed] = {
-            "gain": float(band.s_db[:, 1, 0].min()),
-            "s11": float(band.s_db[:, 0, 0].max()),
-            "s22": float(band.s_db[:, 1, 1].max()),
+            "gain": float(decibels[:, 1, 0].min()),
+            "s11": float(decibels[:, 0, 0].max()),
+            "s22": float(decibels[:, 1, 1].max()),
             "nf": float(noise_figure(quiet["onoise_spectrum"], noisy["onoise_spectrum"], corner["temp"]).max()),
             **stability(wide),
         }
@@ -460,7 +463,8 @@ def next_level(points):
     if not compressed:
         top = max(points)
         drop = points[top]
-        # a drop in dB that grows with input power aims just past -1 dB, so the next level brackets it
+        # the drop in dB is taken to grow in proportion to the input power, and the next level aims just
+        # past -1 dB so that it brackets the point
         step = 10 * math.log10(1 / -drop) + GRID_DB if drop < -0.02 else 6.0
         return snap(top + min(max(step, GRID_DB), 6.0))
     lowest = min(compressed)
