@@ -213,6 +213,18 @@ def test_garbled_raw_fails(tmp_path, ngspice_on_path):
         assert text != good, name
 
 
+def test_short_sweep_fails():
+    band = np.linspace(19.7e9, 21e9, rebench.BAND_POINTS)
+    rebench.check_sweep("band.raw", band)
+    for short in (band[:-1], band[:5], band[:0]):
+        with pytest.raises(rebench.RebenchError, match="points"):
+            rebench.check_sweep("band.raw", short)
+    wide = np.logspace(7, np.log10(110e9), 405)
+    rebench.check_sweep("wide.raw", wide)
+    with pytest.raises(rebench.RebenchError):
+        rebench.check_sweep("wide.raw", wide[:200])
+
+
 def test_failed_ngspice_run_fails(tmp_path, ngspice_on_path):
     with pytest.raises(rebench.RebenchError):
         rebench.small_signal(CASES / "rebench_attenuator.spice", corner(), tmp_path, cell="nocell")
@@ -221,6 +233,8 @@ def test_failed_ngspice_run_fails(tmp_path, ngspice_on_path):
     with pytest.raises(rebench.RebenchError, match="gmin"):
         rebench.check_log("Warning: gmin stepping failed\n", 0)
     rebench.check_log("Warning: gmin stepping failed\nNote: source stepping completed\n", 0)
+    with pytest.raises(rebench.RebenchError, match="stop"):
+        rebench.check_log("1 : condition met: stop  after 2000000\n", 0)
     with pytest.raises(rebench.RebenchError, match="singular"):
         rebench.check_log("Warning: singular matrix:  check node xdut.xcore.fb\n", 0)
     rebench.check_log("Warning: singular matrix:  check node xdut.xcore.fb\n"

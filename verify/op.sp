@@ -7,6 +7,8 @@ rload rfout 0 50
 
 .control
 set filetype=ascii
+* a run that passes this many points is stopped and then fails, which bounds a hung run by a count
+stop after 2000000
 op
 write op.raw all
 .endc

@@ -55,7 +55,7 @@ TOLERANCE = {"gain": 0.2, "nf": 0.2, "s11": 0.2, "s22": 0.2, "mu": 0.02, "ip1db"
 UNITS = {"gain": "dB", "nf": "dB", "s11": "dB", "s22": "dB", "mu": "", "ip1db": "dBm", "vce": "V"}
 
 FAILED_RUN = re.compile(
-    r"\berror\b|timestep too small|no convergence|aborted|unknown subckt"
+    r"\berror\b|timestep too small|no convergence|aborted|unknown subckt|condition met"
     r"|could not find|can't find|unable to find|undefined|not found",
     re.IGNORECASE)
 # a singular first iteration or a failed gmin stepping of an operating point counts only when no
@@ -250,6 +250,8 @@ def small_signal(netlist, corner, folder, cell="lna20", includes=()):
         "header": header(corner, corner["vdd"], corner["temp"], includes, netlist)})
     names = ["band.raw", "wide.raw"] + [f"noise_{kind}_{feed}.raw" for kind in ("quiet", "noisy") for feed in FEEDS]
     raw = simulate(deck, folder, names)
+    for name, table in raw.items():
+        check_sweep(name, table["frequency"].real)
     figures = {}
     for feed in FEEDS:
         band = two_port(raw["band.raw"], feed)
@@ -269,6 +271,15 @@ def small_signal(netlist, corner, folder, cell="lna20", includes=()):
             **stability(wide),
         }
     return combine(figures)
+
+
+def check_sweep(name, frequency):
+    """A sweep that stopped short or ran over another span fails."""
+    low, high = (10e6, 110e9) if name == "wide.raw" else (19.7e9, 21e9)
+    if frequency.size < 2 or name != "wide.raw" and frequency.size != BAND_POINTS or not (
+            math.isclose(frequency[0], low, rel_tol=1e-9) and math.isclose(frequency[-1], high, rel_tol=1e-3)):
+        span = f"from {frequency[0]:g} to {frequency[-1]:g} Hz" if frequency.size else ""
+        raise RebenchError(f"{name}: the sweep holds {frequency.size} points {span}")
 
 
 def combine(figures):

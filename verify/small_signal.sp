@@ -43,6 +43,8 @@ rnz_load nz_out 0 50 noisy=0
 
 .control
 set filetype=ascii
+* a run that passes this many points is stopped and then fails, which bounds a hung run by a count
+stop after 2000000
 
 ac lin @band_points@ 19.7e9 21e9
 write band.raw v(fd_in) v(fd_out) v(rd_in) v(rd_out) v(fz_in) v(fz_out) v(rz_in) v(rz_out)
