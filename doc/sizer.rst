@@ -412,7 +412,7 @@ tpe passed stage 1 about twice as often as random search (23 against 11 of 320 c
 Independent bench
 -----------------
 
-``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
+``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. Every deck stops after two million points, and a run that is stopped there fails, as does an ngspice error, a failed operating point, a sweep that stopped short, or a raw file that is missing or cannot be read. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
 
 Every small-signal figure, the noise figure and P1dB is taken twice, once with vcc fed directly from the supply and once through 250 pH and 0.5 ohm, and the worse of the two is kept.
 
