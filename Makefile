@@ -14,7 +14,7 @@ JOBS ?=
 # the point that make size starts from
 START ?= blocks/lna20/start.toml
 
-.PHONY: all setup spirals lna20 lna20-layout lna20-pex check mc size front model fit signoff test em clean
+.PHONY: all setup spirals lna20 lna20-layout lna20-pex check mc size front model fit signoff rebench test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -79,10 +79,15 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
+# the independent bench of lna20 at every corner and condition, against the last signoff run
+rebench: $(SETUP)
+	$(PYTHON) verify/rebench.py --netlist schematic=blocks/lna20/lna20.spice --report doc/lna20_rebench.rst
+
 test: spirals lna20-layout
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
+	$(PYTHON) verify/rebench.py --short --netlist schematic=blocks/lna20/lna20.spice
 
 $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"
