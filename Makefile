@@ -6,12 +6,15 @@ MESH ?=
 # the point whose schematic is committed and signed off
 POINT ?= blocks/lna20/sized.toml
 SAMPLES ?= 300
-DRIVER ?= tpe
-BUDGET ?= 3000
+DRIVER ?= recipe
+BUDGET ?=
 SEED ?= 1
 AROUND ?=
+JOBS ?=
+# the point that make size starts from
+START ?= blocks/lna20/start.toml
 
-.PHONY: all setup spirals lna20 check mc size front model fit signoff test em clean
+.PHONY: all setup spirals lna20 lna20-layout lna20-pex check mc size front model fit signoff rebench test em clean
 
 all: spirals lna20
 	signoff run signoff/spirals.toml
@@ -40,9 +43,19 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-# the schematic of lna20 rendered at POINT; the committed copy is the start point's
+# the schematic of lna20 rendered at POINT, and its layout; the committed copy is the sized point's
 lna20: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
+	$(MAKE) lna20-layout
+
+# lna20_core and lna20 drawn from the committed schematic, and the own layout rule on the top cell
+lna20-layout: $(SETUP)
+	$(PYTHON) -m layout.lna20_cell --netlist blocks/lna20/lna20.spice --gds build/gds
+	$(PYTHON) -m layout.rules build/gds/lna20.gds
+
+# Magic's extraction of lna20_core with wire resistance
+lna20-pex: lna20-layout
+	signoff extract signoff/lna20.toml lna20_core
 
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)
@@ -52,10 +65,11 @@ check: $(SETUP)
 mc: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli mc blocks/lna20/lna20.toml --point $(POINT) --samples $(SAMPLES)
 
-# lna20 sized through the whole sieve from POINT, written to blocks/lna20/sized.toml
+# lna20 sized through the whole sieve from START by the recipe of its specification, or by
+# DRIVER with BUDGET, written to blocks/lna20/sized.toml
 size: $(SETUP)
-	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) --budget $(BUDGET) --seed $(SEED) \
-		--start $(POINT) $(if $(AROUND),--around $(AROUND))
+	$(PYTHON) -m sieve_sizer.cli size blocks/lna20/lna20.toml --driver $(DRIVER) $(if $(BUDGET),--budget $(BUDGET)) \
+		--seed $(SEED) --start $(START) $(if $(AROUND),--around $(AROUND)) $(if $(JOBS),--jobs $(JOBS))
 
 # noise figure against supply current of the last nsga2 sizing run, drawn from its front
 front: $(SETUP)
@@ -65,10 +79,15 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
-test: spirals
+# the independent bench of lna20 at every corner and condition, against the last signoff run
+rebench: $(SETUP)
+	$(PYTHON) verify/rebench.py --netlist schematic=blocks/lna20/lna20.spice --report doc/lna20_rebench.rst
+
+test: spirals lna20-layout
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
+	$(PYTHON) verify/rebench.py --short --netlist schematic=blocks/lna20/lna20.spice
 
 $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"

@@ -27,6 +27,12 @@ A specification file contains the tables below. Every table and key is known to 
      - the rows that are minimized or maximized once every binding row is met
    * - ``[margins]``
      - the sizing margin of a row, in the row's unit
+   * - ``[[estimate]]``
+     - a row of the sizer's own, which a stage can decide ahead of a row of the limits file
+   * - ``[least_margin]``
+     - the figure that the feasibility phase reads for a row in place of the row's own
+   * - ``[[recipe]]``
+     - one step of the sizing recipe
 
 Paths of the template are relative to the specification file's folder. The limits file, libraries and decks are relative to the project root, which is the nearest folder above the specification file that holds ``pyproject.toml``.
 
@@ -134,6 +140,108 @@ A bench has a ``name`` and a ``deck``. A figure ``NAME`` printed by bench ``BENC
      - mismatch samples of the stage
 
 ``[objective]`` takes ``minimize`` or ``maximize`` (one row) and ``front`` (a list of rows). ``[margins]`` maps row names to margins of zero or more. A margin never changes a limit.
+
+Estimates
+~~~~~~~~~
+
+An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, ``min`` or ``max`` or both, ``unit`` and ``about`` as a row of the limits file does, and ``ahead_of``, the row of the limits file that it estimates. Its name must differ from every row of the limits file, and its figure must be printed by a listed bench. A stage may decide an estimate, so that a cheap bench stops a candidate before an expensive one runs. An estimate never stands in for its row, which only the row's own bench decides, and ``check`` judges only the rows of the limits file. An estimate may carry a sizing margin like any row.
+
+lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, the bound that the scratch search of the lna20 datasheet (Search and sizing) put on a 6 ns transient. It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
+
+Its agreement with the p1db bench was measured at the nine corners of two points, the starting point and the sized point of the nsga2 run (lna20 datasheet, Sizing). The estimate is from ``sieve-sizer check blocks/lna20/lna20.toml --point POINT --bench comp --jobs 3`` at commit 3c3de20. ip1db is from ``sieve-sizer check`` of the same point at commit ddfa00d for the starting point and at commit 332b13e for the sized point, and the template, the spiral model and the p1db bench are the same at all three commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start, estimate (dB)
+     - Start, ip1db (dBm)
+     - Sized, estimate (dB)
+     - Sized, ip1db (dBm)
+   * - tt
+     - 1.069
+     - -18.93
+     - 0.713
+     - -17.21
+   * - slow_hot
+     - 1.149
+     - -19.94
+     - 0.776
+     - -17.37
+   * - fast_cold
+     - 0.746
+     - -16.79
+     - 0.787
+     - -18.21
+   * - hw_rw_cb
+     - 1.322
+     - -20.94
+     - 0.872
+     - -18.09
+   * - hw_rb_cw
+     - 1.224
+     - -20.27
+     - 0.732
+     - -17.15
+   * - hw_rb_cb
+     - 1.253
+     - -20.71
+     - 0.731
+     - -17.55
+   * - hb_rw_cw
+     - 0.840
+     - -14.50
+     - 0.665
+     - -16.97
+   * - hb_rw_cb
+     - 0.836
+     - -15.22
+     - 0.672
+     - -17.19
+   * - hb_rb_cw
+     - 0.819
+     - -15.75
+     - 0.587
+     - -16.97
+
+Of the 18 corners, ip1db misses -19 dBm at four (slow_hot and the three hw corners of the starting point), and the estimate is above 0.8 dB at each of them. It is also above 0.8 dB at five corners where ip1db meets -19 dBm, by 0.07 to 4.5 dB: tt and the three hb corners of the starting point and hw_rw_cb of the sized point. The estimate therefore never passed a corner that the p1db bench fails, but it does not rank the corners as the p1db bench does (the starting point's least estimate is at fast_cold, 0.75 dB at an ip1db of -16.79 dBm, while hb_rw_cw reads 0.84 dB at -14.50 dBm). With its limit of 0.8 dB the estimate stage rejects the sized point, which meets ip1db with 0.91 dB to spare, so the limit or the estimate must be revised before the recipe can reach a point through it.
+
+Least margin
+~~~~~~~~~~~~
+
+``[least_margin]`` maps a row to a figure ``BENCH.NAME`` of a listed bench, which the feasibility phase reads for that row in place of the row's own figure. A run of that bench must then print the figure, or it fails. lna20 reads mu from ``sp.mu_min_rf``, the least mu from 1 to 110 GHz, which the sp bench prints beside ``mu_min``. Below 1 GHz mu is 1/|S22| behind the output's series MIM and within about 1e-8 of 1 at 10 MHz for any sizing, so it has no slope that a search could follow. The mu row itself is judged on the whole sweep.
+
+Recipe
+~~~~~~
+
+The recipe is the list of drivers that ``size --driver recipe`` runs in order, one ``[[recipe]]`` table each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Required
+     - Meaning
+   * - ``driver``
+     - yes
+     - ``feasible``, ``tpe``, ``nsga2`` or ``polish``
+   * - ``budget``
+     - yes
+     - candidates of the step, an integer of 1 or more
+   * - ``last``
+     - no
+     - the last stage of the step, by default that of the command
+   * - ``through``
+     - no
+     - for ``feasible`` only, the last stage run on every candidate, by default the step's last
+   * - ``until``
+     - no
+     - for ``feasible`` only, a stage; the step ends after the first batch that holds a candidate meeting every binding row up to it
+   * - ``runs``
+     - no
+     - a bound on the step's ngspice runs, an integer of 1 or more
+
+Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs to the estimate stage, with every stage run on every candidate, and ends at the first candidate that meets them all or after 200 candidates. The second runs through the whole sieve from the first step's best point, with the stages up to the estimate run on every candidate. It ends at once when that point meets the whole sieve, and otherwise after at most 43 candidates, which is a probe of each of the 39 variables and one batch of three trials.
 
 Limits file
 ~~~~~~~~~~~
@@ -247,8 +355,8 @@ Commands
 
    * - Command
      - Action
-   * - ``sieve-sizer check SPEC --point POINT [--jobs N]``
-     - simulate the point at every corner and condition and print the worst-case table
+   * - ``sieve-sizer check SPEC --point POINT [--jobs N] [--bench NAME]``
+     - simulate the point at every corner and condition and print the worst-case table, or with ``--bench`` (repeatable) run only those benches and judge only their rows
    * - ``sieve-sizer netlist SPEC --point POINT -o FILE``
      - write the rendered plain netlist
    * - ``sieve-sizer mc SPEC --point POINT [--samples N] [--jobs N]``
@@ -291,7 +399,7 @@ Sieve
 
 The sieve runs a batch of points through the stages of the specification file in order. Each stage runs its benches only on the points that met every binding row of the stages before it, and a run that an earlier stage made is not repeated. The rows are judged against limits moved inward by the sizing margins of ``[margins]``, which steer the search and never change a limit. A candidate's score is 0 when every binding row of every stage run is met. Otherwise it is the sum, over the binding rows of the stage it left at, of each shortfall s divided by the absolute value of its limit and saturated as s/(1+s), plus a penalty for every later stage of one more than the number of rows it decides. A failed run scores the sum of these penalties from its own stage on, the stage's ceiling. So a candidate that left later always scores less, and the score is always finite. Stretch rows are carried and never decide a stage. The objective is the worst value of the ``[objective]`` row over the conditions that the row is judged at, and it is compared only among points that score 0. The mismatch stage runs only on points that a driver marks as candidates for the result.
 
-lna20 has no margin on mu, because mu tends to 1 at the low end of the sp bench's sweep for any input behind a series MIM.
+lna20 has no margin on mu, because mu tends to 1 at the low end of the sp bench's sweep behind the output's series MIM.
 
 Sizing
 ------
@@ -306,9 +414,9 @@ Every candidate is snapped to the grid of its variables, and a log-scale variabl
    * - Option
      - Meaning
    * - ``--driver``
-     - ``tpe`` (default), ``nsga2`` or ``polish``
+     - ``tpe`` (default), ``nsga2``, ``polish``, ``feasible``, or ``recipe`` for the steps of ``[[recipe]]``
    * - ``--budget``
-     - candidates to run, exactly (``polish`` may stop earlier when it converges)
+     - candidates to run, exactly for ``tpe`` and ``nsga2`` (``polish`` and ``feasible`` may stop earlier); refused with ``recipe``, whose steps give their own
    * - ``--seed``
      - seed of the driver, 1 by default
    * - ``--last``
@@ -318,7 +426,7 @@ Every candidate is snapped to the grid of its variables, and a log-scale variabl
    * - ``--jobs``
      - worker processes, as for ``check``
    * - ``--start``
-     - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``
+     - a point file, the first candidate of ``tpe`` and ``nsga2`` and the start of ``polish``, ``feasible`` and the recipe
    * - ``--storage``
      - the Optuna storage URL of the ``tpe`` study
    * - ``--around``
@@ -339,8 +447,26 @@ The bound on runs counts every run that a candidate would make if it passed ever
      - pymoo's NSGA-II on the ``front`` rows of ``[objective]`` (noise figure and supply current for lna20), each the worst value over the conditions run, with the score as an inequality constraint, so that pymoo ranks every miss below every feasible candidate. The population is the batch size unless a multiple is given. The non-dominated front of the candidates that meet every binding row is kept.
    * - ``polish``
      - SciPy's Nelder-Mead on the unit cube of the variables from the start point, on the same scalar as ``tpe``. The first simplex has an edge of 2.5 to 5 % of each range, with signs and lengths drawn from the seed.
+   * - ``feasible``
+     - the feasibility phase: steps on the slopes of every row, measured in one batch, that raise the least margin, ranked in the sieve's order
 
 The first population of ``nsga2`` is drawn uniformly over the unit cube of the variables, with the start point as its first member. With ``--around`` every other member is drawn within that fraction of each range from the start (on the logarithm for a log-scale variable) and clipped to the range. A random point of lna20's 37 variables almost never meets the binding rows of stages 1 to 3, so without a band the front of a short run is empty. The draw comes from the seed alone, so it does not depend on ``--jobs``.
+
+Feasibility phase
+~~~~~~~~~~~~~~~~~
+
+A search over the whole box rarely meets the vce row and the match of lna20 at once, so sizing starts with ``feasible`` from a starting point. It moves a point that misses binding rows towards one that meets them all, and then raises the least margin of the point. Its candidates are ranked first by the sieve's score, so a candidate that reached a later stage always ranks above one that left earlier, whatever its margins. Among candidates that meet every binding row, the one with the greater least margin ranks first. The least margin is taken over the rows whose sizing margin is above zero, at every condition of the stages run, each margin divided by the absolute value of its limit as moved by the sizing margin. A row read through ``[least_margin]`` uses its stand-in figure there. A candidate that meets every binding row but whose least margin cannot be read ranks with a failed run of the first stage.
+
+The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The rows of the stages up to the one that the center left at are raised first, with ten times the weight, until their least margin reaches 0.02. The rows of the stages that the center passed keep a margin of 0.005, or the margin they have when it is less, because a move that misses one of them would rank below the center. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
+
+When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, the radius shrinks fourfold. Slopes carried by updates that fail twice in a row are measured again, because a batch of three trials costs about a tenth of a batch of probes. The radius starts at 5%, and the phase ends when its budget or bound on runs is spent or the radius falls under 0.2%. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
+
+Recipe runs
+~~~~~~~~~~~
+
+``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
+
+The recipe has not yet reached a point of lna20 that meets every binding row. ``make size JOBS=3`` at commit a5a10fc ran 107 candidates and 11556 ngspice runs, 64 candidates and 6912 runs in step 1 and 43 candidates and 4644 runs in step 2. Its first candidate to meet stage 1 was candidate 35, after 3780 runs, and its first to meet stage 2 was candidate 47, after 5076 runs. None met stage 3. Step 1 ended after 64 of its 200 candidates with no bound on runs, which ends the phase only when its trust radius falls under 0.2%, and step 2 spent its 43 candidates on one round from that step's best point. The best point missed vce by 1.7 mV (1.372 V at hb_rw_cw, 2.625 V and 85 C, against 1.37 V with the sizing margin), and gain and S22 by 1.08 and 1.25 dB at slow_hot. The run at commit 99d60d5 gave the same counts, and its best point met vce by 0.16 mV and missed gain and S22 by 0.93 and 1.36 dB at slow_hot. In both runs q3_m stayed at 2 and every emitter count at its start. One grid step of q3_m is half of its range, more than the largest radius, so the phase now lets every axis move by one grid step.
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
@@ -348,7 +474,7 @@ The ``tpe`` study is stored in ``build/studies/NAME-tpe-SEED.db`` (SQLite) unles
 
 When the whole sieve is run (no ``--last``) and the specification has a mismatch stage, ``size`` runs that stage on the candidates that meet every other binding row, in rank order, until one holds or five have been tried. The first that holds is written. If none holds, the best of them is written with its new score.
 
-``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. Comment lines give the driver, seed, budget, candidates and runs, the best candidate's score, its objective as the row's sense, name and worst value (``objective maximize gain 8.703 dB``), and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, best first. The order is that of the objective row (least first for ``minimize``, greatest first for ``maximize``), or of the first ``front`` row when the objective row is not on the front. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
+``size`` writes the best candidate as a point file, which ``check --point`` and ``netlist --point`` read. Its first line says that it is generated and must not be edited by hand. The next two give the command as it was run and the commit of the project, read when the command started and marked when the work tree differed from it. Comment lines then give the driver, seed, budget, candidates and runs, for the recipe each step's candidates, runs and last stage and the candidate and runs up to the first candidate that met every binding row of each step's stages, the best candidate's score, its objective as the row's sense, name and worst value (``objective maximize gain 8.703 dB``), and the worst-case table of the rows of the stages run, whose limits carry the sizing margins. While candidates are run a progress line (``candidates 16/3000, runs 1604``) is written to standard error. With ``nsga2``, ``size`` also writes the front beside the point file, named after it (``sized.front.csv`` for ``sized.toml``). Its first line says that it is generated, and the second gives the driver, seed, budget and band. The table has a header line, then one line for every candidate of the front that still meets every binding row, best first. The order is that of the objective row (least first for ``minimize``, greatest first for ``maximize``), or of the first ``front`` row when the objective row is not on the front. Each line gives the worst value of every ``front`` row in the row's unit, as judged and never negated, and then every variable. A run without such a candidate writes the header alone. ``perf/front.py CSV -o SVG`` draws the noise figure against the supply current of such a file, with the ``nf`` limit of the specification (lna20 unless ``--spec`` is given) as a dashed line, and refuses a file without candidates, a missing column or a field that is not a number. ``make front`` runs both on lna20 near ``POINT`` and writes ``doc/lna20_front.svg``.
 
 When no candidate meets every binding row, the output file is left as it was, and the best candidate is written beside it with ``.infeasible`` before the suffix (``sized.infeasible.toml``, and ``sized.infeasible.front.csv`` with ``nsga2``). The command says where it wrote and that the output was left. Every file is first written under a temporary name and then renamed, so a stop while writing never leaves a part of a file.
 
@@ -361,50 +487,82 @@ Ctrl-C stops ``size`` with status 130 and one line that says what was kept. A ``
 Benchmark
 ---------
 
-``perf/sizing.py`` runs tpe and random search from the same start point with the same budget over several seeds, and prints the ngspice runs up to the first candidate that meets every binding row of the stages run, with the CPU of each stage. It is not run in CI. ``perf/sizing.py --seeds 5 --budget 64 --jobs 8`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 5a3d2cb gave the figures below. Neither search found such a candidate within 64 candidates at any seed, so the runs to the first one cannot be compared, and the ratio of tpe to random search is not defined. The start point itself fails the match stage on the template of that commit.
+``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 3, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
+
+``perf/sizing.py --seeds 1 2 3 --budget 64 --searches tpe random --jobs 3`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 1d2a8ff gave the figures below. Neither search reached a candidate that meets every binding row of stages 1 to 3 within 64 candidates at any seed. The runs are equal to those of the earlier form of the script at commit 5a3d2cb for the same seeds, so the draws did not change.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - tpe runs (CPU s)
-     - random runs (CPU s)
-     - Best score, tpe and random
+     - Search
+     - To the first point of stages 1 to 3
+     - Runs of 64 candidates
+     - CPU s
    * - 1
-     - 1461 (125.5)
-     - 1621 (140.7)
-     - 7.996, 8.247
+     - tpe
+     - not reached within the budget
+     - 1461
+     - 120.3
+   * - 1
+     - random
+     - not reached within the budget
+     - 1621
+     - 127.9
    * - 2
-     - 1571 (135.4)
-     - 1623 (137.8)
-     - 7.089, 7.837
+     - tpe
+     - not reached within the budget
+     - 1571
+     - 126.7
+   * - 2
+     - random
+     - not reached within the budget
+     - 1623
+     - 137.2
    * - 3
-     - 1676 (157.8)
-     - 1703 (157.4)
-     - 8.037, 7.330
-   * - 4
-     - 1740 (154.4)
-     - 1648 (136.1)
-     - 7.288, 8.365
-   * - 5
-     - 1621 (126.3)
-     - 1624 (134.1)
-     - 8.131, 7.877
+     - tpe
+     - not reached within the budget
+     - 1676
+     - 154.6
+   * - 3
+     - random
+     - not reached within the budget
+     - 1703
+     - 156.6
+
+The recipe's first step was not run by the script. In ``make size JOBS=3`` at commit a5a10fc (see Recipe runs) it ran 64 candidates and 6912 runs at seed 1 without reaching stage 3, so it too did not reach such a point within 64 candidates, and the ratio of random search to the recipe is not defined. Seeds 2 and 3 of the recipe have not been run.
+
+Independent bench
+-----------------
+
+``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. Every deck stops after two million points, and a run that is stopped there fails, as does an ngspice error, a failed operating point, a sweep that stopped short, or a raw file that is missing or cannot be read. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
+
+Every small-signal figure, the noise figure and P1dB is taken twice, once with vcc fed directly from the supply and once through 250 pH and 0.5 ohm, and the worse of the two is kept.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
-     - Candidates run (tpe, random)
-     - CPU s a candidate
-   * - bias
-     - 320, 320
-     - 2.16 (tpe), 2.20 (random)
-   * - match
-     - 23, 11
-     - 0.32 (tpe), 0.33 (random)
-   * - corners
-     - 0, 0
-     - none run
+   * - Row
+     - Deck
+     - Method
+   * - gain, s11, s22
+     - ``small_signal.sp``
+     - AC analysis of one copy driven at rfin and one at rfout, each by a 1 V emf behind 50 ohm with 50 ohm at the other port. S11 is 2 v(rfin) - 1 and S21 is 2 v(rfout) of the first copy, and likewise from the second. The four ports' voltages are written as an ascii raw file and read into a scikit-rf network. Gain, S11 and S22 are taken over 66 points from 19.7 to 21.0 GHz.
+   * - mu
+     - ``small_signal.sp``
+     - the same network from 10 MHz to 110 GHz at 100 points per decade. Edwards-Sinsky mu is computed from the S-parameters, and Rollett's K (from scikit-rf) and the greatest delta are reported beside it.
+   * - nf
+     - ``small_signal.sp``
+     - two noise analyses over the band, one behind a noiseless 50 ohm source and one behind a source resistor at the circuit temperature T. Their difference in output noise power is the source's share at T, which is scaled by 290/T (in kelvin), so NF = 1 + N(noiseless) T / (290 (N(noisy) - N(noiseless))). The load and the supply lead are noiseless.
+   * - ip1db
+     - ``level.sp``
+     - one transient for each level, from the operating point, at 32 steps per period. The fundamental of v(rfout) is taken by projection on a uniform grid of 20 whole periods after cubic resampling. The gain drop is taken against a level at -40 dBm, and the 1 dB point is interpolated linearly between neighbouring levels at most 1 dB apart, at 19.7, 20.35 and 21.0 GHz.
+   * - vce
+     - ``op.sp``
+     - every ``npn13G2`` instance of the netlist is found by walking its subcircuits from lna20, and VCE is the difference of the node voltages at its first and third pins. The greatest VCE is taken at every corner and every combination of supply and temperature of the vce row, 81 operating points.
 
-tpe passed stage 1 about twice as often as random search (23 against 11 of 320 candidates), but no candidate of either passed stage 2. The same benchmark at commit 00135d2, on the template before the second stage's own supply, gave the same outcome, with 51 against 22 candidates past stage 1. A start that meets stages 1 to 3 leaves nothing to compare, because its own candidate is the first that meets them. The sized point was reached instead by nsga2 with its first population near the explored point (lna20 datasheet, Sizing).
+Each P1dB level is held 30 ns. The thermal time constant of the npn13G2 in the kit's model (rth times cth) is 4.9 ns at Nx = 1 and 5.5 ns at Nx = 10, so 30 ns is at least 5.5 time constants and leaves less than 0.5% of the self-heating drift in the gain. A level fails unless the fundamental of its last 20 periods agrees with that of the 20 periods before within 0.01 dB. The reference level at -40 dBm is held 5 ns, because at that level the signal adds no measurable dissipation and the operating point already holds the static self-heating, and the same check applies to it. Levels are placed on a 0.25 dB grid from -35 to +10 dBm, starting at -20 dBm, and each next level is aimed from the drops measured so far. A search that has no bracket after 10 levels fails. Each level is a separate run, so no level inherits the thermal or bias state of another.
+
+``make rebench`` runs every row at every corner and condition on the schematic netlist ``blocks/lna20/lna20.spice``, with at most two ngspice runs at once, and writes ``doc/lna20_rebench.rst``. Each figure is compared with signoff's figure at the same corner and condition, and each row's worst value and corner, picked by the bench itself, with signoff's. The tolerances are 0.2 dB for gain, NF, S11 and S22, 0.5 dB for ip1db, 0.02 for mu and 10 mV for vce. A worst corner that differs from signoff's counts as a miss unless the bench's own values at the two corners agree within the tolerance. The bench refuses a signoff report that records another netlist than the one it is given, and it exits with 1 on any miss. ``make test`` runs the short form (``--short``), which is every row but ip1db at every corner and condition, after the signoff run of lna20.
+
+``make rebench`` at commit 570bb86 took 2023 s of CPU and 24.4 minutes of wall time on two cores, almost all of it in the 54 P1dB searches (9 corners, 3 frequencies, 2 feeds), and its largest process peaked at 90 MB. A search took 37 s of CPU on average. The short form took 20.4 s of CPU and 16 s of wall time on two cores (``verify/rebench.py --short`` at commit 570bb86). Every figure of the schematic agreed with the sign-off run of the same netlist (``doc/lna20_rebench.rst``). The small-signal rows and vce agreed within 0.0001 dB and 0.1 mV, and ip1db read 0.01 to 0.09 dB higher than the p1db bench at every corner.

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from sieve_sizer import drivers, evaluate, mismatch, render, search, spiral
+from sieve_sizer import drivers, evaluate, mismatch, recipe, render, search, spiral
 from sieve_sizer.spec import SpecError, load_point, load_spec, row_table
 from sieve_sizer.worst import Row, worst_case
 
@@ -124,14 +124,17 @@ def _table(header, lines):
     return "\n".join(text)
 
 
-def judge_rows(spec, results):
-    """(row, Worst or None, result text) for every row of the limits file."""
+def judge_rows(spec, results, benches=None):
+    """(row, Worst or None, result text) for every row of the limits file; rows of benches not in benches are not run."""
     judged = []
     for table in spec.rows:
         row = Row.from_spec(row_table(table))
         bench = spec.row_bench(table)
         if row.samples is not None:
             judged.append((row, None, "not run (mismatch rows: sieve-sizer mc)"))
+            continue
+        if benches is not None and bench is not None and bench not in benches:
+            judged.append((row, None, "not run (--bench)"))
             continue
         if bench is None:
             owner, figure = table["figure"].split(".", 1)
@@ -154,12 +157,16 @@ def check_command(args):
     spec = load_spec(args.spec)
     point = load_point(spec, args.point)
     render.render(spec, point)
-    runs = evaluate.plan(spec)
+    for bench in args.bench or []:
+        if bench not in spec.benches:
+            raise ValueError(f"unknown bench {bench!r} in --bench, {_shown(spec.path)} lists "
+                             + ", ".join(spec.benches))
+    runs = evaluate.plan(spec, benches=args.bench)
     jobs = args.jobs or evaluate.default_jobs(spec)
     print(f"check {spec.name} at {_shown(args.point)}: {len(runs)} runs on {jobs} workers")
     outcome = evaluate.evaluate(spec, point, runs, jobs=jobs, progress=Progress(sys.stderr))
 
-    judged = judge_rows(spec, outcome.results)
+    judged = judge_rows(spec, outcome.results, args.bench)
     lines = []
     passed = True
     for row, worst, verdict in judged:
@@ -182,7 +189,7 @@ def check_command(args):
                  [(bench, counts[bench], f"{outcome.cpu.get(bench, 0.0):.2f}") for bench in counts]))
 
     lines = []
-    for stage in spec.stages:
+    for stage in spec.stages if args.bench is None else []:
         if stage.samples:
             lines.append((stage.name, "", f"not run ({stage.samples} mismatch samples: sieve-sizer mc)"))
             continue
@@ -190,8 +197,9 @@ def check_command(args):
                                conditions=stage.conditions)
         cpu = sum(outcome.run_cpu.get((bench, condition.name), 0.0) for bench, condition in chosen)
         lines.append((stage.name, len(chosen), f"{cpu:.2f}"))
-    print()
-    print(_table(("stage", "runs", "cpu_s"), lines))
+    if lines:
+        print()
+        print(_table(("stage", "runs", "cpu_s"), lines))
 
     for bench in counts:
         names = sorted({key.split(".", 1)[1] for figures in outcome.results.values() for key in figures
@@ -305,6 +313,34 @@ def sized_table(spec, candidate, last):
     return _table(("row", "limit", "worst", "condition", "margin", "result"), lines)
 
 
+def provenance(spec, words):
+    """The command line as run and the commit of the project, marked when the work tree differs from it."""
+    import shlex
+    import subprocess
+
+    command = "sieve-sizer " + " ".join(shlex.quote(item) for item in words)
+    try:
+        commit = subprocess.run(["git", "-C", str(spec.root), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(spec.root), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return [f"# command {command}", "# commit unknown (no git work tree)"]
+    return [f"# command {command}", f"# commit {commit}" + (" with uncommitted changes" if changed else "")]
+
+
+def recipe_lines(sizing):
+    lines = []
+    for number, step in enumerate(getattr(sizing, "steps", []), 1):
+        lines.append(f"# recipe step {number}: {step.driver}, {len(step.trajectory)} of {step.budget} candidates, "
+                     f"{step.runs} ngspice runs, to stage {step.last or 'the end'}"
+                     + (", stopped by the bound on runs" if step.bounded else ""))
+    for stage, first in getattr(sizing, "firsts", []):
+        lines.append(f"# first candidate meeting every binding row to stage {stage}: "
+                     + ("none" if first is None else f"candidate {first[0]}, after {first[1]} ngspice runs"))
+    return lines
+
+
 def objective_text(spec, candidate):
     """The objective row's own worst value with its sense, as the row states it and never negated."""
     row = search.objective_row(spec)
@@ -322,10 +358,12 @@ def sized_text(spec, sizing):
     objective = objective_text(spec, best)
     lines = [
         "# generated by sieve-sizer size, do not edit by hand",
+        *getattr(sizing, "provenance", []),
         f"# driver {sizing.driver}, seed {sizing.seed}, budget {sizing.budget} candidates",
         f"# {len(sizing.trajectory)} candidates and {sizing.runs} ngspice runs"
         + (", stopped by the bound on runs" if sizing.bounded else ""),
     ]
+    lines += recipe_lines(sizing)
     for number, candidate in enumerate(marked, 1):
         verdict = "held" if candidate.feasible else f"missed, score {candidate.score:.6g}"
         lines.append(f"# mismatch stage on feasible candidate {number} in rank order: {verdict}")
@@ -390,6 +428,26 @@ class SizeProgress:
             print(text, file=self.stream, flush=True)
 
 
+def size_budget(spec, args):
+    """Candidates of the command: --budget for one driver, the sum of the steps' budgets for the recipe."""
+    if args.driver == "recipe":
+        if args.budget is not None:
+            raise ValueError("--budget does not apply to the recipe, whose steps give their own in "
+                             f"{_shown(spec.path)}")
+        if not spec.recipe:
+            raise ValueError(f"{_shown(spec.path)} gives no [[recipe]]")
+        return sum(step.budget for step in spec.recipe)
+    if args.budget is None:
+        raise ValueError(f"--budget is needed with the {args.driver} driver")
+    return args.budget
+
+
+def run_driver(spec, args, options):
+    if args.driver == "recipe":
+        return recipe.run(spec, args.seed, **options)
+    return drivers.DRIVERS[args.driver](spec, args.seed, args.budget, **options)
+
+
 def check_inputs(spec, start):
     """The template rendered at the start point, or at the variables' starts, before any candidate runs.
 
@@ -443,7 +501,7 @@ def size_command(args):
     jobs = args.jobs or evaluate.default_jobs(spec)
     folder = spec.root / "build" / "runs" / f"{spec.name}-{args.driver}-{args.seed}"
     options = dict(jobs=jobs, folder=folder, last=args.last, runs=args.runs, start=start,
-                   progress=SizeProgress(sys.stderr, args.budget))
+                   progress=SizeProgress(sys.stderr, size_budget(spec, args)))
     if args.storage:
         if args.driver != "tpe":
             raise ValueError("--storage applies to the tpe driver only")
@@ -453,9 +511,12 @@ def size_command(args):
             raise ValueError("--around applies to the nsga2 driver only")
         options["around"] = args.around
     storage = args.storage or (drivers.default_storage(spec, args.seed) if args.driver == "tpe" else None)
-    print(f"size {spec.name} with {args.driver}, seed {args.seed}, {args.budget} candidates on {jobs} workers")
+    print(f"size {spec.name} with {args.driver}, seed {args.seed}, {size_budget(spec, args)} candidates on {jobs} workers")
+    # the commit is read before the run, because the work tree may move on while it runs
+    origin = provenance(spec, args.words)
     try:
-        sizing = drivers.DRIVERS[args.driver](spec, args.seed, args.budget, **options)
+        sizing = run_driver(spec, args, options)
+        sizing.provenance = origin
         if sizing.best is None:
             print("sieve-sizer: no candidate was run", file=sys.stderr)
             return 1
@@ -509,7 +570,7 @@ def positive(text):
 SPEC_HELP = "specification file, such as blocks/lna20/lna20.toml"
 POINT_HELP = "point file with a value of every variable, such as blocks/lna20/start.toml"
 JOBS_HELP = "worker processes (default: the batch size, at most the number of cores)"
-LNA20_STAGES = ("bias", "match", "corners", "compression")
+LNA20_STAGES = ("bias", "match", "corners", "estimate", "compression")
 EXAMPLE = """example:
   sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml
 
@@ -537,6 +598,8 @@ def build_parser():
     check.add_argument("spec", help=SPEC_HELP)
     check.add_argument("--point", required=True, help=POINT_HELP)
     check.add_argument("--jobs", type=positive, default=None, help=JOBS_HELP)
+    check.add_argument("--bench", action="append", default=None, help="run only this bench, and judge only its "
+                       "rows (may be given more than once)")
     check.set_defaults(handler=check_command)
 
     netlist = commands.add_parser("netlist", help="write the plain netlist of a point")
@@ -555,9 +618,10 @@ def build_parser():
     size = commands.add_parser("size", help="size the block with a driver and write sized.toml beside the "
                                "specification")
     size.add_argument("spec", help=SPEC_HELP)
-    size.add_argument("--driver", choices=sorted(drivers.DRIVERS), default="tpe", help="tpe (default), nsga2 or "
-                      "polish")
-    size.add_argument("--budget", type=positive, required=True, help="candidates to run")
+    size.add_argument("--driver", choices=sorted(drivers.DRIVERS) + ["recipe"], default="tpe",
+                      help="tpe (default), nsga2, polish or feasible, or recipe for the [[recipe]] steps of the "
+                      "specification")
+    size.add_argument("--budget", type=positive, default=None, help="candidates to run (not with the recipe)")
     size.add_argument("--seed", type=int, default=1, help="seed of the driver (default 1); a tpe study is named "
                       "after the block and the seed")
     size.add_argument("--last", default=None, help="name of the last [[stage]] to run (lna20: "
@@ -577,8 +641,10 @@ def build_parser():
     return parser
 
 
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
+    args.words = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
     except SpecError as error:
