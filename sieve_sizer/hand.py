@@ -391,7 +391,7 @@ def simulated_faults(spec_path, point_path, corner_name="tt", folder="build/hand
     point = specification.load_point(block, point_path)
     corner = block.corner(corner_name)
     nominal = render.render(block, point)
-    halved = render.render(block, {**point, "l2_ph": point["l2_ph"] / 2})
+    halved = emitter_spiral_halved(nominal, block, point)
     netlists = {"nominal": nominal, "le_half": halved, "q1_one_emitter": one_emitter_fewer(nominal),
                 "cascode_base_grounded": cascode_bases_grounded(nominal)}
 
@@ -408,6 +408,24 @@ def simulated_faults(spec_path, point_path, corner_name="tt", folder="build/hand
             raise RuntimeError(f"sp bench of {name} failed ({result.failure}), see {result.log}")
         table[name] = {"gain": result.figures["gain_min_db"], "s11": result.figures["s11_max_db"]}
     return table
+
+
+def emitter_spiral_halved(text, block, point):
+    """The netlist with L2 drawn at half its inductance.
+
+    Half of L2 may lie below the box of l2_ph, so the spiral line is redrawn rather than the point.
+    """
+    from sieve_sizer import render
+
+    values = render.snap_point(block, point)
+    item = next(entry for entry in block.derived if entry.name == "l2")
+    inductance = values[item.inductance] if isinstance(item.inductance, str) else float(item.inductance)
+    width = values[item.width] if isinstance(item.width, str) else float(item.width)
+    d = spiral.solve_diameter(inductance / 2 * 1e-12, width * 1e-6, item.spacing * 1e-6, item.turns)
+    pattern = re.compile(r"^(xl2\s.*\bd=)[0-9.eE+-]+u", re.M)
+    if not pattern.search(text):
+        raise ValueError("no spiral xl2 with a d= in the netlist")
+    return pattern.sub(lambda match: f"{match.group(1)}{round(d * 1e6, 3):g}u", text, count=1)
 
 
 def _root(spec_path):
