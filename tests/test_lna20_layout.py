@@ -171,10 +171,17 @@ def test_a_changed_device_size_changes_the_layout():
     assert ("2u", "9.005u") in [(p["w"], p["l"]) for name, p in placed if name == "rppd"]
 
 
+def drawn_d(text, name):
+    """The d of a spiral line of the netlist, as written."""
+    return re.search(rf"^{re.escape(name)} .*\bd=([0-9.]+)u", text, re.M).group(1)
+
+
 def test_a_changed_spiral_changes_the_layout():
-    text = with_line(netlist_text(), "xl2", "d=39.31u", "d=49.31u")
-    _, sites = cell.build(text)
-    assert sites[1].geometry.d == 49310
+    text = netlist_text()
+    d = drawn_d(text, "xl2")
+    moved = f"{float(d) + 10:.2f}"
+    _, sites = cell.build(with_line(text, "xl2", f"d={d}u", f"d={moved}u"))
+    assert sites[1].geometry.d == round(float(moved) * 1000)
 
 
 def test_a_changed_net_moves_the_stub_to_its_track(monkeypatch):
@@ -237,11 +244,14 @@ def test_missing_port_is_refused():
 
 @pytest.mark.parametrize("old, new, message", [
     ("nr_r=1", "nr_r=x", "invalid literal"),
-    ("d=39.31u", "d=39.315u", "multiple of 10 nm"),
-    ("w=10u s=2.1u d=39.31u", "w=10u d=39.31u", "no s"),
+    ("d={d}u", "d={off_grid}u", "multiple of 10 nm"),
+    ("w=10u s=2.1u d={d}u", "w=10u d={d}u", "no s"),
 ])
 def test_unusable_spiral_is_refused(old, new, message):
-    text = with_line(netlist_text(), "xl2", old, new)
+    d = drawn_d(netlist_text(), "xl2")
+    # 5 nm off the drawing grid
+    off_grid = f"{float(d) + 0.005:.3f}"
+    text = with_line(netlist_text(), "xl2", old.format(d=d), new.format(d=d, off_grid=off_grid))
     with pytest.raises(cell.LayoutError, match=f"xl2: .*{message}"):
         cell.build(text)
 
