@@ -132,7 +132,7 @@ The hand model predicts that le_half leaves S11 at -15.3 dB, inside the -10 dB l
 Fault predictions at the sized point
 ------------------------------------
 
-The faults are planted in the specification (le_half, which draws L2 at 40.5 pH, half of the sized point's 81 pH, because the box of l2_ph stops at 60 pH) and in the template (q1_one_emitter, cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. q1_one_emitter draws xq1 with one emitter fewer and leaves every other value of the point as it is, so the mirror feeds and the second stage keep their sizes. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults``, and the row that signoff's fault run read at its worst corner. The rows of le_half and cascode_base_grounded were run at commit 332b13e. The nominal and q1_one_emitter rows were run again on the point and template of commit ca1f991 (spiral diameters on the 10 nm grid), with the q1_one_emitter patch of the template.
+The faults are planted in the specification (le_half, which draws L2 at 40.5 pH, half of the sized point's 81 pH, because the box of l2_ph stops at 60 pH) and in the template (q1_one_emitter, cascode_base_grounded), and ``signoff run signoff/lna20.toml`` judges each on the schematic. q1_one_emitter draws xq1 with one emitter fewer and leaves every other value of the point as it is, so the mirror feeds and the second stage keep their sizes. The table gives the hand estimate and the sp bench at tt from ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --faults``, and the row that signoff's fault run read at its worst corner, both at commit 2db706e, with the spiral model refitted on the wider solver comparison. The sized point was sized on the earlier model and has not been sized again on this one.
 
 .. list-table::
    :header-rows: 1
@@ -144,31 +144,31 @@ The faults are planted in the specification (le_half, which draws L2 at 40.5 pH,
      - Bench S11 (dB)
      - Signoff, worst corner
    * - nominal
-     - 26.05
-     - -13.43
-     - 24.42
-     - -24.01
-     - gain 20.87 dB, S11 -15.48 dB
+     - 25.72
+     - -12.89
+     - 23.97
+     - -22.43
+     - gain 20.41 dB, S11 -14.69 dB
    * - le_half
-     - 28.55
-     - -14.31
-     - 26.61
-     - -11.48
-     - S11 -9.09 dB at slow_hot, caught
+     - 28.16
+     - -13.95
+     - 26.12
+     - -12.56
+     - S11 -10.12 dB at slow_hot, not caught
    * - q1_one_emitter
-     - 25.67
-     - -13.14
-     - 24.20
-     - -21.11
-     - gain 20.70 dB at slow_hot, not caught
+     - 25.34
+     - -12.59
+     - 23.75
+     - -19.97
+     - gain 20.23 dB at slow_hot, not caught
    * - cascode_base_grounded
      - no path
      - no path
-     - -108.48
-     - -3.58
-     - gain -52.35 dB at hw_rw_cb, caught
+     - -108.91
+     - -4.17
+     - gain -52.71 dB at hw_rw_cb, caught
 
-le_half is caught at two corners only, slow_hot (-9.09 dB) and hw_rb_cw (-9.50 dB), while the other seven read -10.51 to -13.70 dB, so the catch rests on the slow devices. The hand model again predicts no catch (-14.3 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.18 dB at slow_hot, against -0.38 dB from the hand estimate and -0.22 dB from the sp bench at tt, and the sized point keeps 0.87 dB above the limit at slow_hot, so no row catches it. The earlier patch, which lowered q1_nx in the point, also re-sized the mirror feeds and moved the gain by -0.37 dB. It stays listed as a miss in the pending list, and the design is not reshaped to catch it. cascode_base_grounded removes all gain.
+le_half is no longer caught. On the earlier spiral model it read -9.09 dB at slow_hot and -9.50 dB at hw_rb_cw, a catch that rested on the slow devices, and on the refitted model its worst corner reads -10.12 dB. The drawn L2 of 40.5 pH has an inner diameter of 16.88 um, below the least compared diameter of 22 um. The hand model again predicts no catch (-13.95 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.18 dB at slow_hot, against -0.38 dB from the hand estimate and -0.22 dB from the sp bench at tt, and the sized point keeps 0.41 dB above the limit at slow_hot, so no row catches it. The earlier patch, which lowered q1_nx in the point, also re-sized the mirror feeds and moved the gain by -0.37 dB. Both stay listed as misses in the pending list, and the design is not reshaped to catch them. cascode_base_grounded removes all gain.
 
 Cases of the second review
 --------------------------

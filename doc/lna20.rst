@@ -344,6 +344,42 @@ The gain now spreads from 20.89 dB (slow_hot) to 27.33 dB (fast_cold), 6.4 dB ag
 
 The check took 385 s of CPU, 371 s of it in the nine p1db runs (25.6 to 66.4 s each, the longest at hb_rw_cw, above the 60 s budget of a corner).
 
+The spiral model was then refitted on the wider solver comparison (Spirals test cell, Field solver), which moves the inner diameters of the sized point's spirals (L1 from 205.28 to 186.34 um) and every figure above. ``signoff run signoff/lna20.toml`` at commit 2db706e, on the netlist rendered with the refitted model, reads the worst values below. Every binding row still holds on the schematic, but the least gain is under its 0.5 dB sizing margin, and the point has not been sized again on the refitted model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst value
+     - Corner
+   * - gain
+     - 20.41 dB
+     - slow_hot
+   * - nf
+     - 3.50 dB
+     - slow_hot
+   * - ip1db
+     - -18.16 dBm
+     - fast_cold
+   * - s11
+     - -14.69 dB
+     - fast_cold
+   * - s22
+     - -11.91 dB
+     - slow_hot
+   * - mu
+     - 1.000
+     - fast_cold
+   * - vce
+     - 1.361 V
+     - hw_rb_cw, 2.625 V, -40 C
+   * - gain_mc
+     - 22.62 dB
+     - tt, sample 10
+   * - idd (stretch)
+     - 21.68 mA
+     - hb_rb_cw
+
 Front
 ~~~~~
 
