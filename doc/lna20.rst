@@ -1,7 +1,7 @@
 lna20: 19.7 to 21.0 GHz low-noise amplifier
 ============================================
 
-lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/sized.toml``, the sized point (see Sizing). The layout and the figures after extraction do not exist yet.
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/sized.toml``, the sized point (see Sizing). The layout is drawn by ``layout/lna20_cell.py``, and the figures after extraction do not exist yet.
 
 Ports
 -----
