@@ -10,13 +10,21 @@ def step_last(spec, step, last):
     return step.last if step.last in names else last
 
 
-def rescore(spec, candidates, last):
-    """Scores against the stages of the whole run, so that a candidate of a shorter step never looks feasible."""
+def _scorer(spec, last):
+    """Score of a candidate's outcome against the stages up to last, with the sizing margins."""
     scoring = [(stage.name, rows) for stage, rows in search.stages_of(spec, last=last, margins=spec.margins)]
     names = {name for name, _rows in scoring}
+
+    def score(candidate):
+        return sieve.score(scoring, {name: worsts for name, worsts in candidate.outcome.items() if name in names})
+    return score
+
+
+def rescore(spec, candidates, last):
+    """Scores against the stages of the whole run, so that a candidate of a shorter step never looks feasible."""
+    score = _scorer(spec, last)
     for candidate in candidates:
-        outcome = {name: worsts for name, worsts in candidate.outcome.items() if name in names}
-        candidate.score = sieve.score(scoring, outcome)
+        candidate.score = score(candidate)
         if not candidate.feasible:
             candidate.objective = math.inf
         else:
@@ -26,13 +34,11 @@ def rescore(spec, candidates, last):
 def first_meeting(spec, trajectory, last):
     """(candidates, ngspice runs) up to and including the first candidate that meets every binding row of
     the stages up to last, judged from its outcome, or None."""
-    scoring = [(stage.name, rows) for stage, rows in search.stages_of(spec, last=last, margins=spec.margins)]
-    names = {name for name, _rows in scoring}
+    score = _scorer(spec, last)
     runs = 0
     for count, candidate in enumerate(trajectory, 1):
         runs += candidate.runs
-        outcome = {name: worsts for name, worsts in candidate.outcome.items() if name in names}
-        if sieve.score(scoring, outcome) == 0.0:
+        if score(candidate) == 0.0:
             return count, runs
     return None
 
