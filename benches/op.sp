@@ -22,6 +22,21 @@ let vce[6] = v(xdut.xcore.bg)
 if vecmin(vce) > -1e29
   let vce_max_v = vecmax(vce)
   print vce_max_v
+* each device's own, which the feasibility phase follows where the greatest changes device
+  let vce_q1_v = vce[0]
+  let vce_q2_v = vce[1]
+  let vce_q3_v = vce[2]
+  let vce_q4_v = vce[3]
+  let vce_qr_v = vce[4]
+  let vce_qp_v = vce[5]
+  let vce_qg_v = vce[6]
+  print vce_q1_v
+  print vce_q2_v
+  print vce_q3_v
+  print vce_q4_v
+  print vce_qr_v
+  print vce_qp_v
+  print vce_qg_v
 else
   echo "op: a collector or emitter net of lna20 could not be read"
 end

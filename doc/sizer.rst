@@ -209,7 +209,7 @@ Of the 18 corners, ip1db misses -19 dBm at four (slow_hot and the three hw corne
 Least margin
 ~~~~~~~~~~~~
 
-``[least_margin]`` maps a row to a figure ``BENCH.NAME`` of a listed bench, which the feasibility phase reads for that row in place of the row's own figure. A run of that bench must then print the figure, or it fails. lna20 reads mu from ``sp.mu_min_rf``, the least mu from 1 to 110 GHz, which the sp bench prints beside ``mu_min``. Below 1 GHz mu is 1/|S22| behind the output's series MIM and within about 1e-8 of 1 at 10 MHz for any sizing, so it has no slope that a search could follow. The mu row itself is judged on the whole sweep.
+``[least_margin]`` maps a row to a figure ``BENCH.NAME`` of a listed bench, or to a list of such figures, which the feasibility phase reads for that row in place of the row's own figure. Each figure of a list is a margin of its own at every condition, so a row whose own figure is the greatest over several devices gives one margin for each device, each with a slope that does not break where the greatest changes device. A run of that bench must then print every figure named, or it fails. An empty list, a figure named twice, and a figure that is not ``BENCH.NAME`` of a listed bench are refused with the file and key. lna20 reads mu from ``sp.mu_min_rf``, the least mu from 1 to 110 GHz, which the sp bench prints beside ``mu_min``. Below 1 GHz mu is 1/|S22| behind the output's series MIM and within about 1e-8 of 1 at 10 MHz for any sizing, so it has no slope that a search could follow. The mu row itself is judged on the whole sweep. lna20 reads vce from the seven devices' own collector-emitter voltages, which the op bench prints beside ``vce_max_v`` (``vce_q1_v`` to ``vce_qg_v``); the vce row itself is judged on ``vce_max_v``.
 
 Recipe
 ~~~~~~
@@ -459,7 +459,7 @@ A search over the whole box rarely meets the vce row and the match of lna20 at o
 
 The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The rows of the stages up to the one that the center left at are raised first, with ten times the weight, until their least margin reaches 0.02. The rows of the stages that the center passed keep a margin of 0.005, or the margin they have when it is less, because a move that misses one of them would rank below the center. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
 
-When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, the radius shrinks fourfold. Slopes carried by updates that fail twice in a row are measured again, because a batch of three trials costs about a tenth of a batch of probes. The radius starts at 5%, and the phase ends when its budget or bound on runs is spent or the radius falls under 0.2%. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
+When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, the radius shrinks fourfold. Slopes carried by updates that fail twice in a row are measured again, because a batch of three trials costs about a tenth of a batch of probes. The radius starts at 5%. When it falls under 0.2%, it starts again at 5% with the slopes measured again by probes on the other side of each axis, at most twice, because the slopes of a kink (a band edge, or a worst corner that changes) differ from one side to the other. The phase ends when its budget or bound on runs is spent, or when the radius falls under 0.2% after the second restart. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
 
 Recipe runs
 ~~~~~~~~~~~

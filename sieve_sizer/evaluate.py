@@ -100,7 +100,8 @@ def expected_figures(spec, bench):
     """Figures that a run of the bench must print: those of the rows, and those read for the least margin."""
     figures = {row["figure"].split(".", 1)[1] for row in spec.rows + spec.estimates
                if row_bench(row) == bench and not row.get("samples")}
-    figures |= {figure.split(".", 1)[1] for figure in spec.least_margin.values() if figure.split(".", 1)[0] == bench}
+    figures |= {figure.split(".", 1)[1] for named in spec.least_margin.values() for figure in named
+                if figure.split(".", 1)[0] == bench}
     return sorted(figures)
 
 

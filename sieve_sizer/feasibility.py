@@ -27,6 +27,11 @@ FIRST_ENOUGH = 0.02
 # they have less, because a move that misses them ranks below the center
 HOLD = 0.005
 
+# times that the trust radius starts again at RADIUS, with the slopes measured again on the other
+# side of each axis, once it has shrunk below SMALLEST; the slopes of a kink (the greatest of
+# several devices, a band edge) differ from one side to the other
+RESTARTS = 2
+
 
 def normalised(row, value):
     """Least margin of a value to a row's limits, each divided by the absolute value of its limit."""
@@ -41,10 +46,12 @@ def normalised(row, value):
 
 
 def margin_table(spec, stages, candidate, names=None):
-    """Normalised margin of each binding row at each condition of the stages, keyed by (row, condition).
+    """Normalised margin of each binding row at each condition of the stages, keyed by (row, condition, figure).
 
-    A row listed in the specification's [least_margin] is read from the figure given there. A
-    value that was not measured or is not finite is nan. names, when given, limits the rows.
+    A row listed in the specification's [least_margin] is read from the figures given there, each
+    under its own key, so that a row whose own figure is the greatest over several devices gives
+    one smooth margin per device. A value that was not measured or is not finite is nan. names,
+    when given, limits the rows.
     """
     table = {}
     for stage, rows in stages:
@@ -53,14 +60,14 @@ def margin_table(spec, stages, candidate, names=None):
         for row in sieve.binding(rows):
             if names is not None and row.name not in names:
                 continue
-            figure = spec.least_margin.get(row.name, row.figure)
-            bench = figure.split(".", 1)[0]
             corners = evaluate.row_corners(spec, spec.row(row.name))
-            for run_bench, condition in planned:
-                if run_bench != bench or condition.corner not in corners:
-                    continue
-                value = candidate.results.get(condition.name, {}).get(figure)
-                table[(row.name, condition.name)] = normalised(row, value)
+            for figure in spec.least_margin.get(row.name, [row.figure]):
+                bench = figure.split(".", 1)[0]
+                for run_bench, condition in planned:
+                    if run_bench != bench or condition.corner not in corners:
+                        continue
+                    value = candidate.results.get(condition.name, {}).get(figure)
+                    table[(row.name, condition.name, figure)] = normalised(row, value)
     return table
 
 
@@ -188,9 +195,10 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
     fractions TRIALS of it are run as one batch. The best trial by the sieve's order replaces the
     center when it ranks above it, the radius doubles and the slopes take a secant update. When
     no trial ranks above the center, the radius shrinks, and slopes carried by updates that fail
-    twice in a row are measured again. The seed sets the side of each probe. With until, the
-    phase stops after the first batch that holds a candidate meeting every binding row of the
-    stages up to that stage.
+    twice in a row are measured again. Once the radius has shrunk below SMALLEST, it starts again
+    at RADIUS with the probes on the other side, at most RESTARTS times. The seed sets the side of
+    each probe. With until, the phase stops after the first batch that holds a candidate meeting
+    every binding row of the stages up to that stage.
     """
     if start is None:
         missing = [variable.name for variable in spec.variables.values() if variable.start is None]
@@ -237,11 +245,21 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
     if not trajectory:
         return drivers.Sizing("feasible", seed, budget, last, trajectory, None, bounded=bounded)
     center = trajectory[0]
+    initial = radius
     if started is None:
         radius = 0.0
 
     slopes = None
-    while radius >= SMALLEST:
+    restarts = 0
+    while True:
+        if radius < SMALLEST:
+            if started is None or restarts >= RESTARTS or len(trajectory) >= budget:
+                break
+            restarts += 1
+            signs = -signs
+            radius = initial
+            slopes = None
+            log.info("candidate %d: restart %d of the trust radius at %s", len(trajectory), restarts, initial)
         # slopes around the center, one batch; after a move they are carried by a secant update
         # and measured again only when the carried slopes fail to give a better trial
         table = margin_table(spec, measured, center)

@@ -691,6 +691,8 @@ def _recipe(source, data, stages):
 
 
 def _least_margin(source, data, rows, benches):
+    """Row name to the figures that the least margin reads for it: one BENCH.NAME, or a list of them,
+    such as one figure per device where the row's own figure is the greatest over the devices."""
     table = data.get("least_margin", {})
     if not isinstance(table, dict):
         raise source.error(None, 0, "least_margin", "must be a table")
@@ -699,10 +701,18 @@ def _least_margin(source, data, rows, benches):
     for key, value in table.items():
         if key not in row_names:
             raise source.error("least_margin", 0, key, f"unknown row {key!r}")
-        figure = _text(source, "least_margin", 0, key, value)
-        if not re.match(r"^\w+\.\w+$", figure) or figure.split(".", 1)[0] not in benches:
-            raise source.error("least_margin", 0, key, f"must be BENCH.NAME of a listed bench, got {figure!r}")
-        figures[key] = figure
+        if isinstance(value, list):
+            if not value:
+                raise source.error("least_margin", 0, key, "must name at least one figure")
+            named = [_text(source, "least_margin", 0, key, item) for item in value]
+        else:
+            named = [_text(source, "least_margin", 0, key, value)]
+        for figure in named:
+            if not re.match(r"^\w+\.\w+$", figure) or figure.split(".", 1)[0] not in benches:
+                raise source.error("least_margin", 0, key, f"must be BENCH.NAME of a listed bench, got {figure!r}")
+        if len(set(named)) != len(named):
+            raise source.error("least_margin", 0, key, "names a figure twice")
+        figures[key] = named
     return figures
 
 

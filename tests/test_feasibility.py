@@ -171,8 +171,8 @@ def test_the_phase_reads_mu_from_its_stand_in(root):
     spec = spec_of(root)
     candidate, stages = judged(spec, {"calc.diff": -0.4, "calc.sum": 1.3, "calc.mu": 1 + 1e-9, "calc.mu_rf": 1.2})
     table = feasibility.margin_table(spec, stages, candidate)
-    assert table[("mu", "tt")] == pytest.approx(0.2)
-    assert table[("sum", "tt")] == pytest.approx(0.25 / 1.05)
+    assert table[("mu", "tt", "calc.mu_rf")] == pytest.approx(0.2)
+    assert table[("sum", "tt", "calc.sum")] == pytest.approx(0.25 / 1.05)
 
 
 def test_a_feasible_point_whose_least_margin_cannot_be_read_ranks_with_a_failed_run(root):
@@ -409,3 +409,70 @@ def test_a_step_with_no_rows_is_none():
     import numpy as np
 
     assert feasibility.margin_step(np.array([0.5]), np.array([]), np.zeros((0, 1)), [], [], [], 0.1) is None
+
+
+# a row read from several figures, one per device where its own figure is the greatest of them
+
+def several(text, figures):
+    return text.replace('mu = "calc.mu_rf"', f"mu = {figures}")
+
+
+@pytest.mark.parametrize("figures", ['["calc.mu_rf", "calc.sum"]', '["calc.sum", "calc.mu_rf"]'],
+                         ids=["stand_in_first", "sum_first"])
+def test_a_row_read_from_several_figures_has_one_margin_each_and_the_least_counts(root, figures):
+    spec = spec_of(root, lambda text: several(text, figures))
+    assert set(spec.least_margin["mu"]) == {"calc.mu_rf", "calc.sum"}
+
+    # mu_rf 1.2 gives 0.2 over its limit of 1 and sum 1.1 gives 0.1, so sum is the least of the two
+    candidate, stages = judged(spec, {"calc.diff": -0.4, "calc.sum": 1.1, "calc.mu": 1 + 1e-9, "calc.mu_rf": 1.2})
+    table = feasibility.margin_table(spec, stages, candidate, names={"mu"})
+    assert table == {("mu", "tt", "calc.mu_rf"): pytest.approx(0.2), ("mu", "tt", "calc.sum"): pytest.approx(0.1)}
+
+
+@pytest.mark.parametrize("figures, message", [
+    ("[]", "must name at least one figure"),
+    ('["calc.mu_rf", "calc.mu_rf"]', "names a figure twice"),
+    ('["calc.mu_rf", "sp.mu_min_rf"]', "must be BENCH.NAME of a listed bench"),
+    ('["calc.mu_rf", "calc mu"]', "must be BENCH.NAME of a listed bench"),
+], ids=["empty", "twice", "unlisted_bench", "garbled"])
+def test_a_list_of_figures_is_refused_with_the_file_and_key(root, figures, message):
+    path = root / "tests" / "cases" / "spec_feas.toml"
+    path.write_text(several(path.read_text(), figures))
+    with pytest.raises(SpecError) as raised:
+        load_spec(path)
+    shown = str(raised.value)
+    assert "spec_feas.toml:" in shown and ": mu: " in shown and message in shown, shown
+
+
+def test_every_figure_of_the_list_must_be_printed(root):
+    spec = spec_of(root, lambda text: several(text, '["calc.mu_rf", "calc.gone"]'))
+    [candidate] = search.run_sieve(spec, [FEASIBLE], jobs=1, folder=root / "runs")
+    assert not candidate.feasible and "missing figure gone" in candidate.failures[0].reason
+
+
+# the restarts of the trust radius
+
+def test_the_radius_starts_again_with_the_probes_on_the_other_side(root, monkeypatch):
+    spec = spec_of(root)
+    start = {"x": 0.5, "z": 0.99, "y": 0.3}
+    monkeypatch.setattr(feasibility, "RESTARTS", 0)
+    once = phase(spec, root, start, budget=200, label="once")
+    monkeypatch.setattr(feasibility, "RESTARTS", 1)
+    again = phase(spec, root, start, budget=200, label="again")
+
+    # the same until the radius first shrinks below its least, then a new batch of probes
+    count = len(once.trajectory)
+    assert count < 200 and len(again.trajectory) >= count + 3
+    assert trace(again)[:count] == trace(once)
+
+    # each probe moves one axis from its center, x, z and y in turn; a probe of the restart lies
+    # on the other side of the first probe of its axis, unless the first side was at a bound
+    names = ["x", "z", "y"]
+    first = [candidate.point for candidate in once.trajectory[1:4]]
+    later = [candidate.point for candidate in again.trajectory[count:count + 3]]
+    center = {"x": later[1]["x"], "z": later[0]["z"], "y": later[0]["y"]}
+    for axis, name in enumerate(names):
+        assert all(later[axis][other] == center[other] for other in names if other != name)
+        before = first[axis][name] - start[name]
+        after = later[axis][name] - center[name]
+        assert before * after < 0 or center[name] + abs(after) > 1.0 or center[name] - abs(after) < 0.0
