@@ -1,4 +1,5 @@
-* comp: gain compression of lna20 at one input level after a short transient, fed directly and through the greatest supply impedance
+* comp: gain compression of lna20 at one input level after a short transient, fed directly and through the greatest
+* supply impedance, and the input 1 dB compression point that it estimates
 xdut rfin rfout vcc 0 lna20
 xdutz rfinz rfoutz vccz 0 lna20
 vsupply vcc 0 dc {vdd}
@@ -35,7 +36,7 @@ let small[0] = mag(v(rfout))
 let small[1] = mag(v(rfoutz))
 destroy all
 
-* fundamental over the last cycles of 6 ns of drive, resampled onto a uniform grid
+* fundamental over the last cycles of 4 ns of drive, resampled onto a uniform grid
 tran $&tstep 4n 0 $&tstep
 set raw = $curplot
 let tend = time[length(time) - 1]
@@ -52,10 +53,16 @@ setplot $raw
 destroy $window
 destroy all
 
-* the worse of the two ends
+* the worse of the two ends, and the input 1 dB point that it gives when the compression in dB
+* grows in proportion to the input power, as it does below the 1 dB point (the cube term of a
+* weak nonlinearity); a point that gains under drive gives no estimate
 if (vecmin(large) > 0) & (vecmin(small) > 0) & (tend > 3.99e-9)
   let compression_db = vecmax(20*log10(small/large))
   print compression_db
+  if compression_db > 0
+    let ip1db_estimate_dbm = -19 - 10*log10(compression_db)
+    print ip1db_estimate_dbm
+  end
 end
 .endc
 .end

@@ -619,3 +619,73 @@ def test_p1db_level_that_never_settles_names_its_supply_end(tmp_path):
     assert result.failure == "missing figure ip1db_min_dbm"
     assert not printed(result, "ip1db_min_dbm")
     assert re.search(r"did not settle, supply impedance", result.log.read_text())
+
+
+# comp: the compression at -19 dBm after 4 ns and the input 1 dB point that it estimates
+
+COMP_DBM = -19
+
+
+def cubic_compression(k):
+    """Compression in dB at COMP_DBM of bench_cubic.spice: the matched input is half the emf."""
+    amplitude = emf(COMP_DBM) / 2
+    return -20 * math.log10(1 + 0.75 * k * amplitude**2)
+
+
+@pytest.mark.parametrize("k", [-60.0, -150.0], ids=["light", "heavy"])
+def test_comp_of_a_cube_term_and_its_estimate(tmp_path, k):
+    hand = cubic_compression(k)
+    assert 0.3 < hand < 1.5
+    result = run(tmp_path, "comp", "bench_cubic.spice", {"cubic_gain": 4, "cubic_k": k},
+                 expected=["compression_db", "ip1db_estimate_dbm"])
+    assert_near(result, "compression_db", hand, 0.01)
+    assert_near(result, "ip1db_estimate_dbm", COMP_DBM - 10 * math.log10(hand), 0.02)
+
+
+def test_comp_estimate_of_a_tanh_stage_against_its_1db_point(tmp_path):
+    # tanh compresses a little faster than in proportion to the input power, so at 0.83 dB of
+    # compression the estimate lies 0.11 dB below the stage's own 1 dB point
+    v0 = 0.055
+    x = emf(COMP_DBM) / (2 * v0)
+    hand = -20 * math.log10(fundamental(x) / x)
+    assert 0.7 < hand < 1.0
+    result = run(tmp_path, "comp", "bench_tanh.spice", {"tanh_gain": 4, "tanh_v0": v0},
+                 expected=["compression_db", "ip1db_estimate_dbm"])
+    assert_near(result, "compression_db", hand, 0.01)
+    assert abs(result.figures["ip1db_estimate_dbm"] - tanh_p1db(1 / (2 * v0))) < 0.2
+
+
+@pytest.mark.parametrize("sense", SENSES)
+def test_comp_takes_the_worse_supply_end(tmp_path, sense):
+    port, local, worse_end = SENSES[sense]
+    gm, v0 = 0.02, 0.02
+    transfer = sense_network(port, local, gm)
+
+    def compression(end):
+        x = transfer(end, 20.35e9) * emf(COMP_DBM) / (2 * v0)
+        return -20 * math.log10(fundamental(x) / x)
+
+    hand = {end: compression(end) for end in ENDS}
+    assert max(hand, key=hand.get) == worse_end and abs(hand["direct"] - hand["supply"]) > 0.1
+    result = run(tmp_path, "comp", "bench_tanh_supply.spice",
+                 {"sense_gm": gm, "sense_port": port, "sense_local": local, "tanh_v0": v0},
+                 expected=["compression_db", "ip1db_estimate_dbm"])
+    assert_near(result, "compression_db", hand[worse_end], 0.02)
+
+
+def test_comp_stage_that_gains_under_drive_gives_no_estimate(tmp_path):
+    hand = cubic_compression(60.0)
+    assert hand < -0.3
+    result = run(tmp_path, "comp", "bench_cubic.spice", {"cubic_gain": 4, "cubic_k": 60.0},
+                 expected=["compression_db", "ip1db_estimate_dbm"])
+    assert result.failure == "missing figure ip1db_estimate_dbm"
+    assert not printed(result, "ip1db_estimate_dbm")
+    shown = re.search(r"(?m)^\s*compression_db\s*=\s*(\S+)", result.log.read_text(errors="replace"))
+    assert shown and abs(float(shown.group(1)) - hand) < 0.01
+
+
+@pytest.mark.parametrize("cell", ["bench_open.spice", "bench_through_vcc.spice"])
+def test_comp_cell_without_transmission_gives_no_figure(tmp_path, cell):
+    result = run(tmp_path, "comp", cell, expected=["compression_db", "ip1db_estimate_dbm"])
+    assert result.failure == "missing figure compression_db"
+    assert not printed(result, "compression_db")
