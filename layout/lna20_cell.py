@@ -300,11 +300,14 @@ def npn_tile(layout, instance):
 
 
 def cmim_tile(layout, instance):
-    """One MIM, or equal pieces side by side where the kit's largest MIM is smaller."""
+    """The m pieces of a MIM side by side, each of w and l."""
     w = gen.to_nm(value(instance.params["w"], f"{instance.name} w") * 1e6)
     l = gen.to_nm(value(instance.params["l"], f"{instance.name} l") * 1e6)
-    pieces = math.ceil(w * l / MIM_AREA_MAX)
-    return [cmim_piece(layout, instance, w, grid(l / pieces)) for _ in range(pieces)]
+    pieces = int(value(instance.params.get("m", "1"), f"{instance.name} m"))
+    if w * l > MIM_AREA_MAX:
+        raise LayoutError(f"{instance.name}: a MIM of {um(w)} by {um(l)} is above the kit's largest of one device "
+                          f"({MIM_AREA_MAX / 1e6:g} um2), so the schematic must give it as m pieces")
+    return [cmim_piece(layout, instance, w, l) for _ in range(pieces)]
 
 
 def cmim_piece(layout, instance, w, l):

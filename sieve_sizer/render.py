@@ -25,6 +25,8 @@ CMIM_AREA = 1.5
 CMIM_PERIMETER = 0.04
 CMIM_MIN = 5.0
 CMIM_MAX = 150.0
+# the largest MIM of one device that the kit's DRC deck takes (MIM.g, 5625 um2)
+CMIM_PIECE_AREA = 5625.0
 
 ALLOWED_DOTS = (".subckt", ".ends", ".param", ".end")
 
@@ -112,13 +114,25 @@ def cmim(ff):
     ff = _positive(ff, "cmim")
     if ff <= 0:
         raise Problem(key, f"cmim of {ff:g} fF is not above zero")
-    # a square of side a holds 1.5 a^2 + 4 * 0.04 a fF
-    side = (-4 * CMIM_PERIMETER + math.sqrt((4 * CMIM_PERIMETER) ** 2 + 4 * CMIM_AREA * ff)) / (2 * CMIM_AREA)
-    snapped = _on_grid(side)
-    if not CMIM_MIN <= snapped <= CMIM_MAX:
+
+    side = _cmim_side(ff)
+    if not CMIM_MIN <= _on_grid(side) <= CMIM_MAX:
         raise Problem(key, f"cmim of {ff:g} fF needs a side of {side:.4g} um, outside {CMIM_MIN:g} to "
                       f"{CMIM_MAX:g} um")
-    return f"w={number(snapped)}u l={number(snapped)}u"
+
+    # equal square pieces, as few as keep each inside the largest MIM of one device
+    pieces = 1
+    snapped = _on_grid(side)
+    while snapped ** 2 > CMIM_PIECE_AREA + 1e-9:
+        pieces += 1
+        snapped = _on_grid(_cmim_side(ff / pieces))
+    text = f"w={number(snapped)}u l={number(snapped)}u"
+    return text if pieces == 1 else f"{text} m={pieces}"
+
+
+def _cmim_side(ff):
+    # a square of side a holds 1.5 a^2 + 4 * 0.04 a fF
+    return (-4 * CMIM_PERIMETER + math.sqrt((4 * CMIM_PERIMETER) ** 2 + 4 * CMIM_AREA * ff)) / (2 * CMIM_AREA)
 
 
 def cmim_capacitance(side_um):

@@ -114,10 +114,10 @@ def test_every_device_of_the_core_is_placed(drawn):
     resistors = sorted((p["w"], p["l"]) for name, p in placed if name == "rppd")
     assert resistors == sorted((i.params["w"], i.params["l"]) for i in instances if i.cell == "rppd")
 
-    # each MIM keeps its area within the 1% that LVS allows, in one piece or in equal ones
+    # each MIM is drawn as its m pieces of w and l
     mims = [p for name, p in placed if name == "cmim"]
     wanted_area = sum(gen.to_nm(cell.value(i.params["w"], "w") * 1e6) * gen.to_nm(cell.value(i.params["l"], "l") * 1e6)
-                      for i in instances if i.cell == "cap_cmim")
+                      * int(i.params.get("m", "1")) for i in instances if i.cell == "cap_cmim")
     assert sum(mim_areas(mims)) == pytest.approx(wanted_area, rel=1e-4)
     assert max(mim_areas(mims)) <= cell.MIM_AREA_MAX
 
@@ -204,16 +204,23 @@ def test_a_changed_net_moves_the_stub_to_its_track(monkeypatch):
 
 # the largest MIM
 
-@pytest.mark.parametrize("side, pieces", [(75.0, 1), (75.01, 2), (81.16, 2), (106.06, 2), (106.07, 3)])
-def test_mim_is_split_only_past_the_largest_area(side, pieces):
+@pytest.mark.parametrize("side, pieces", [(75.0, 1), (53.025, 2), (74.975, 4)])
+def test_mim_is_drawn_as_its_pieces(side, pieces):
     layout = kdb.Layout()
     layout.dbu = 0.001
-    instance = cell.Instance("xc", ["a", "b"], "cap_cmim", {"w": f"{side}u", "l": f"{side}u"})
-    tiles = cell.cmim_tile(layout, instance)
+    params = {"w": f"{side}u", "l": f"{side}u"} | ({"m": str(pieces)} if pieces > 1 else {})
+    tiles = cell.cmim_tile(layout, cell.Instance("xc", ["a", "b"], "cap_cmim", params))
     assert len(tiles) == pieces
     areas = [tile.cells[0][0].pcell_parameters_by_name() for tile in tiles]
-    assert max(mim_areas(areas)) <= cell.MIM_AREA_MAX
-    assert sum(mim_areas(areas)) == pytest.approx(gen.to_nm(side) ** 2, rel=1e-4)
+    assert mim_areas(areas) == [gen.to_nm(side) ** 2] * pieces
+
+
+def test_mim_above_the_largest_of_one_device_is_refused():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    instance = cell.Instance("xc", ["a", "b"], "cap_cmim", {"w": "75.01u", "l": "75u"})
+    with pytest.raises(cell.LayoutError, match="xc: a MIM of 75.01u by 75u is above the kit's largest"):
+        cell.cmim_tile(layout, instance)
 
 
 # refusals

@@ -123,8 +123,17 @@ def test_cmim_just_past_its_sides(side):
 
 
 def test_cmim_at_its_largest_side():
-    assert render.cmim(render.cmim_capacitance(150)) == "w=150u l=150u"
+    assert render.cmim(render.cmim_capacitance(150)) == "w=74.975u l=74.975u m=4"
     assert render.cmim(render.cmim_capacitance(5)) == "w=5u l=5u"
+
+
+def test_cmim_of_one_piece_up_to_the_largest_mim_of_one_device():
+    assert render.cmim(render.cmim_capacitance(75)) == "w=75u l=75u"
+    assert render.cmim(render.cmim_capacitance(75.01)) == "w=53.025u l=53.025u m=2"
+    pieces = render.cmim(render.Value(9893, "cdec_ff"))
+    side = float(pieces.split()[0][2:-1])
+    assert pieces.endswith(" m=2") and side ** 2 <= 5625
+    assert 2 * render.cmim_capacitance(side) == pytest.approx(9893, abs=2 * 3 * side * 0.005 + 0.01)
 
 
 def test_spiral_text(spec):
@@ -290,10 +299,11 @@ def test_lna20_start_point_renders():
 # devices against ngspice
 
 
-def test_rppd_and_cmim_against_ngspice(tmp_path):
+@pytest.mark.parametrize("ff", [500.0, 9893.0], ids=["one_mim", "two_pieces"])
+def test_rppd_and_cmim_against_ngspice(tmp_path, ff):
     corner = next(item for item in tomllib.loads((CASES / "spec_tiny.limits.toml").read_text())["corner"]
                   if item["name"] == "tt")
-    ohms, width, ff = 1500.0, 2, 500.0
+    ohms, width = 1500.0, 2
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"xr a 0 0 rppd {render.rppd(ohms, width)}\nxc c 0 cap_cmim {render.cmim(ff)}\n")
     deck = tmp_path / "deck.sp"
