@@ -27,6 +27,10 @@ FIRST_ENOUGH = 0.02
 # they have less, because a move that misses them ranks below the center
 HOLD = 0.005
 
+# fraction of each slope by which a held row's linearised margin is taken to fall short on every
+# axis moved, so that a trial keeps back from the edge of a row that the center meets by a hair
+DOUBT = 0.25
+
 # times that the trust radius starts again at RADIUS, with the slopes measured again on the other
 # side of each axis, once it has shrunk below SMALLEST; the slopes of a kink (the greatest of
 # several devices, a band edge) differ from one side to the other
@@ -145,6 +149,13 @@ def sensitivities(center, probes, steps, axes, size):
     return keys, np.array([center[key] for key in keys]), slopes
 
 
+def trial_reaches(reach, grids):
+    """Reach on each axis of the two trials at one fraction of the radius: the axes whose grid step is
+    longer than the reach held, then every axis free to move by at least one grid step."""
+    grids = np.asarray(grids, dtype=float)
+    return np.where(grids > reach, 0.0, reach), np.maximum(reach, grids)
+
+
 def margin_step(origin, values, slopes, raised, first, floors, radius):
     """Move within radius of origin (a number, or one for each axis) and the unit cube that raises the least
     linearised margins most.
@@ -153,7 +164,8 @@ def margin_step(origin, values, slopes, raised, first, floors, radius):
     t of the raised rows and the least margin s of the raised rows of the first stages: maximise
     FIRST_WEIGHT s + t less MOVE_COST times the length moved, with values + slopes . move at
     least t on a raised row, at least s as well on one of the first stages, and at least its
-    floor on a row with a finite floor. s is bounded by FIRST_ENOUGH and t by 1, so the first
+    floor on a row with a finite floor, less DOUBT times |slopes| . |move| there. s is bounded
+    by FIRST_ENOUGH and t by 1, so the first
     stages are met before the later ones are raised. Returns the move, or None when the program
     has no solution.
     """
@@ -167,10 +179,12 @@ def margin_step(origin, values, slopes, raised, first, floors, radius):
     floors = np.asarray(floors, dtype=float)
     held = np.isfinite(floors)
     blocks, bounds_of_rows = [], []
-    for chosen, t_column, s_column, limit in ((raised, 1.0, 0.0, values), (first, 0.0, 1.0, values),
-                                              (held, 0.0, 0.0, values - np.where(held, floors, 0.0))):
+    for chosen, t_column, s_column, limit, doubt in (
+            (raised, 1.0, 0.0, values, 0.0), (first, 0.0, 1.0, values, 0.0),
+            (held, 0.0, 0.0, values - np.where(held, floors, 0.0), DOUBT)):
         count = int(chosen.sum())
-        blocks.append(np.hstack([-slopes[chosen], slopes[chosen], np.full((count, 1), t_column),
+        spread = doubt * np.abs(slopes[chosen])
+        blocks.append(np.hstack([-slopes[chosen] + spread, slopes[chosen] + spread, np.full((count, 1), t_column),
                                  np.full((count, 1), s_column)]))
         bounds_of_rows.append(limit[chosen])
     cost = np.concatenate([np.full(2 * size, MOVE_COST), [-1.0, -FIRST_WEIGHT]])
@@ -284,23 +298,28 @@ def feasible(spec, seed, budget, jobs=None, folder=None, last=None, runs=None, s
         floors = np.array([min(value, HOLD) if key in passed else 0.0 if not flag else -np.inf
                            for key, value, flag in zip(keys, values, raised)])
 
-        # trials along the linearised move at fractions of the radius; an axis may always move by
-        # one grid step, which its probe measured, so that a coarse integer variable is not frozen
+        # trials along the linearised move at fractions of the radius, each once with the axes whose
+        # grid step is longer than the reach held, and once with every axis free to move by one grid
+        # step, which its probe measured, so that a coarse integer variable is not frozen; a step of
+        # an integer variable is far outside the linear range, and a trial that always takes one can
+        # miss a row that the center holds by a hair however small the radius
         origin = space.unit(center.point)
         grids = np.array([1.01 * grid_step(variable, center.point[variable.name]) for variable in space.variables])
         trials, radii = [], []
         seen = {tuple(center.point[name] for name in space.names)}
         for fraction in TRIALS:
-            move = margin_step(origin, values[usable], slopes[usable], raised[usable], leading[usable],
-                               floors[usable], np.maximum(radius * fraction, grids))
-            if move is None:
-                continue
-            point = space.point(origin + move)
-            label = tuple(point[name] for name in space.names)
-            if label not in seen:
-                seen.add(label)
-                trials.append(point)
-                radii.append(radius * fraction)
+            reach = radius * fraction
+            for reaches in trial_reaches(reach, grids):
+                move = margin_step(origin, values[usable], slopes[usable], raised[usable], leading[usable],
+                                   floors[usable], reaches)
+                if move is None:
+                    continue
+                point = space.point(origin + move)
+                label = tuple(point[name] for name in space.names)
+                if label not in seen:
+                    seen.add(label)
+                    trials.append(point)
+                    radii.append(reach)
         if not trials:
             if fresh:
                 radius /= SHRINK

@@ -2,6 +2,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sieve_sizer import cli, drivers, feasibility, recipe, search, sieve
@@ -476,3 +477,23 @@ def test_the_radius_starts_again_with_the_probes_on_the_other_side(root, monkeyp
         before = first[axis][name] - start[name]
         after = later[axis][name] - center[name]
         assert before * after < 0 or center[name] + abs(after) > 1.0 or center[name] - abs(after) < 0.0
+
+
+@pytest.mark.parametrize("reach", [0.01, 0.2], ids=["short", "long"])
+def test_trials_hold_the_coarse_axes_once_and_free_them_once(reach):
+    # a fine axis, an integer axis of ten steps, and a three-valued one
+    grids = [0.001, 0.101, 0.505]
+    held, free = feasibility.trial_reaches(reach, grids)
+    assert list(held) == [reach if grid <= reach else 0.0 for grid in grids]
+    assert list(free) == [max(reach, grid) for grid in grids]
+    assert held[0] == free[0] == reach and held[2] == 0.0 and free[2] == 0.505
+
+
+@pytest.mark.parametrize("doubt", [0.0, 0.25])
+def test_a_held_row_keeps_back_from_its_floor_by_the_doubt(monkeypatch, doubt):
+    # one axis: a missed row rises with the move and a held row falls with it from 0.05 above its floor
+    monkeypatch.setattr(feasibility, "DOUBT", doubt)
+    move = feasibility.margin_step(np.array([0.5]), np.array([-0.1, 0.05]), np.array([[1.0], [-1.0]]),
+                                   [True, False], [False, False], [-np.inf, 0.0], 0.2)
+    assert move[0] == pytest.approx(0.05 / (1 + doubt))
+
