@@ -146,65 +146,11 @@ Estimates
 
 An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, ``min`` or ``max`` or both, ``unit`` and ``about`` as a row of the limits file does, and ``ahead_of``, the row of the limits file that it estimates. Its name must differ from every row of the limits file, and its figure must be printed by a listed bench. A stage may decide an estimate, so that a cheap bench stops a candidate before an expensive one runs. An estimate never stands in for its row, which only the row's own bench decides, and ``check`` judges only the rows of the limits file. An estimate may carry a sizing margin like any row.
 
-lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners ahead of the p1db bench. benches/comp.sp reads the gain compression at -19 dBm of available input (the ip1db limit moved by its sizing margin) at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. The estimate must stay under 0.8 dB, the bound that the scratch search of the lna20 datasheet (Search and sizing) put on a 6 ns transient. It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
+lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners, after the match stage and ahead of the corners and the p1db bench. benches/comp.sp reads the gain compression c in dB at -19 dBm of available input at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. Below the 1 dB point the compression in dB grows in proportion to the input power (the cube term of a weak nonlinearity), so the input 1 dB point is estimated as -19 - 10 log10(c) dBm and printed as ``ip1db_estimate_dbm``. A point whose gain rises under drive (c not above zero) gets no estimate, so its run fails. The estimate is held to the ip1db row's limit with the row's own sizing margin (-20 and 1 dB). It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
 
-Its agreement with the p1db bench was measured at the nine corners of two points, the starting point and the sized point of the nsga2 run (lna20 datasheet, Sizing). The estimate is from ``sieve-sizer check blocks/lna20/lna20.toml --point POINT --bench comp --jobs 3`` at commit 3c3de20. ip1db is from ``sieve-sizer check`` of the same point at commit ddfa00d for the starting point and at commit 332b13e for the sized point, and the template, the spiral model and the p1db bench are the same at all three commits.
+An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Start, estimate (dB)
-     - Start, ip1db (dBm)
-     - Sized, estimate (dB)
-     - Sized, ip1db (dBm)
-   * - tt
-     - 1.069
-     - -18.93
-     - 0.713
-     - -17.21
-   * - slow_hot
-     - 1.149
-     - -19.94
-     - 0.776
-     - -17.37
-   * - fast_cold
-     - 0.746
-     - -16.79
-     - 0.787
-     - -18.21
-   * - hw_rw_cb
-     - 1.322
-     - -20.94
-     - 0.872
-     - -18.09
-   * - hw_rb_cw
-     - 1.224
-     - -20.27
-     - 0.732
-     - -17.15
-   * - hw_rb_cb
-     - 1.253
-     - -20.71
-     - 0.731
-     - -17.55
-   * - hb_rw_cw
-     - 0.840
-     - -14.50
-     - 0.665
-     - -16.97
-   * - hb_rw_cb
-     - 0.836
-     - -15.22
-     - 0.672
-     - -17.19
-   * - hb_rb_cw
-     - 0.819
-     - -15.75
-     - 0.587
-     - -16.97
-
-Of the 18 corners, ip1db misses -19 dBm at four (slow_hot and the three hw corners of the starting point), and the estimate is above 0.8 dB at each of them. It is also above 0.8 dB at five corners where ip1db meets -19 dBm, by 0.07 to 4.5 dB: tt and the three hb corners of the starting point and hw_rw_cb of the sized point. The estimate therefore never passed a corner that the p1db bench fails, but it does not rank the corners as the p1db bench does (the starting point's least estimate is at fast_cold, 0.75 dB at an ip1db of -16.79 dBm, while hb_rw_cw reads 0.84 dB at -14.50 dBm). With its limit of 0.8 dB the estimate stage rejects the sized point, which meets ip1db with 0.91 dB to spare, so the limit or the estimate must be revised before the recipe can reach a point through it.
+The estimate was moved ahead of the corners stage because the feasibility phase meets the stages in the sieve's order. With the estimate after the corners, the phase met gain, S22 and vce at every corner by lowering the output stage's current, and then stood at the edge of those rows with the estimate 2.9 dB short, where each batch of trials gained a few hundredths of a dB.
 
 Least margin
 ~~~~~~~~~~~~
@@ -457,7 +403,7 @@ Feasibility phase
 
 A search over the whole box rarely meets the vce row and the match of lna20 at once, so sizing starts with ``feasible`` from a starting point. It moves a point that misses binding rows towards one that meets them all, and then raises the least margin of the point. Its candidates are ranked first by the sieve's score, so a candidate that reached a later stage always ranks above one that left earlier, whatever its margins. Among candidates that meet every binding row, the one with the greater least margin ranks first. The least margin is taken over the rows whose sizing margin is above zero, at every condition of the stages run, each margin divided by the absolute value of its limit as moved by the sizing margin. A row read through ``[least_margin]`` uses its stand-in figure there. A candidate that meets every binding row but whose least margin cannot be read ranks with a failed run of the first stage.
 
-The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The rows of the stages up to the one that the center left at are raised first, with ten times the weight, until their least margin reaches 0.02. The rows of the stages that the center passed keep a margin of 0.005, or the margin they have when it is less, because a move that misses one of them would rank below the center. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials.
+The phase works in the unit cube of the variables. It first runs the start. The slopes of every binding row at every condition are then measured in one batch, with a probe for each variable, stepped by 2% of its range or one grid step, whichever is larger, to a side drawn from the seed (the other side at the end of the range). Every probe runs the stages up to ``through`` whether it passes them or not, so the rows of a later stage are measured on a probe that leaves early, while its score stays the sieve's. A probe whose run fails gets the ceiling score of its stage and gives no slope. A linear program (SciPy's HiGHS) then finds the move within the trust radius that raises the least linearised margin of the rows with a sizing margin, less 0.01 for each unit moved on any axis, while every other row is held met, or raised with them while it is missed. The rows of the stages up to the one that the center left at are raised first, with ten times the weight, until their least margin reaches 0.02. The rows of the stages that the center passed keep a margin of 0.005, or the margin they have when it is less, because a move that misses one of them would rank below the center. Their linearised margin is taken to fall short by a quarter of each slope for every unit moved along its axis, so that a trial keeps back from the edge of a row that the center meets by a hair, where any error of the slopes would take it past. The moves at the whole radius, half of it and a quarter of it are run as one batch of trials. Each is computed twice, once with every axis whose grid step is longer than its reach held where it is, and once with every axis free to move by at least one grid step, which its probe measured. A step of an integer variable (an emitter count, q3_m) lies far outside the range where the slopes hold, so a batch whose every trial took one would miss a row that the center holds by a hair however small the radius, and the phase would stall at the edge of that row.
 
 When the best trial ranks above the center, it becomes the center, the radius doubles up to 20% and the slopes take a secant update from the move. When no trial ranks above it, the radius shrinks fourfold. Slopes carried by updates that fail twice in a row are measured again, because a batch of three trials costs about a tenth of a batch of probes. The radius starts at 5%. When it falls under 0.2%, it starts again at 5% with the slopes measured again by probes on the other side of each axis, at most twice, because the slopes of a kink (a band edge, or a worst corner that changes) differ from one side to the other. The phase ends when its budget or bound on runs is spent, or when the radius falls under 0.2% after the second restart. A batch of probes is started only when every probe fits in the budget. The best candidate in the phase's order is its result, and the next step of a recipe starts from it. The trajectory depends on the seed only, not on ``--jobs``.
 

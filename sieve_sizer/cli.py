@@ -570,7 +570,7 @@ def positive(text):
 SPEC_HELP = "specification file, such as blocks/lna20/lna20.toml"
 POINT_HELP = "point file with a value of every variable, such as blocks/lna20/start.toml"
 JOBS_HELP = "worker processes (default: the batch size, at most the number of cores)"
-LNA20_STAGES = ("bias", "match", "corners", "estimate", "compression")
+LNA20_STAGES = ("bias", "match", "estimate", "corners", "compression")
 EXAMPLE = """example:
   sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml
 
