@@ -266,9 +266,12 @@ def test_op_greatest_vce_and_supply_current(tmp_path, order):
     first, second = sorted(hand.values(), reverse=True)[:2]
     assert max(hand, key=hand.get) == greatest and first - second > 0.05
 
+    each = {device: f"vce_{device[1:]}_v" for device in OP_DEVICES}
     result = run(tmp_path, "op", "bench_op_dividers.spice", {f"ratio_{net}": ratio for net, ratio in ratios.items()},
-                 expected=["vce_max_v", "idd_ma"])
+                 expected=["vce_max_v", "idd_ma", *each.values()])
     assert_near(result, "vce_max_v", first, 1e-3)
+    for device, name in each.items():
+        assert_near(result, name, hand[device], 1e-3)
 
     # ten dividers of 10 kOhm across the supply
     assert_near(result, "idd_ma", 10 * VDD / 10e3 * 1e3, 1e-6)
@@ -286,7 +289,7 @@ def test_op_reads_collector_and_emitter_nets_of_kit_devices(tmp_path):
 def test_op_missing_device_net_gives_no_vce(tmp_path):
     result = run(tmp_path, "op", "bench_op_no_bandgap.spice", expected=["vce_max_v"])
     assert result.failure is not None
-    assert not printed(result, "vce_max_v")
+    assert not printed(result, "vce_max_v") and not printed(result, "vce_q1_v")
     assert "could not be read" in result.log.read_text()
 
 
