@@ -150,7 +150,7 @@ lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at
 
 An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
 
-The estimate was moved ahead of the corners stage because the feasibility phase meets the stages in the sieve's order. With the estimate after the corners, the phase met gain, S22 and vce at every corner by lowering the output stage's current, and then stood at the edge of those rows with the estimate 2.9 dB short, where each batch of trials gained a few hundredths of a dB.
+The estimate stands ahead of the corners stage because the feasibility phase meets the stages in the sieve's order. With the estimate after the corners, the phase met gain, S22 and vce at every corner by lowering the output stage's current, and then stood at the edge of those rows with the estimate several dB short, where each batch of trials gained only hundredths of a dB.
 
 Least margin
 ~~~~~~~~~~~~
@@ -412,7 +412,7 @@ Recipe runs
 
 ``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
 
-The recipe has not yet reached a point of lna20 that meets every binding row. ``make size JOBS=3`` at commit a5a10fc ran 107 candidates and 11556 ngspice runs, 64 candidates and 6912 runs in step 1 and 43 candidates and 4644 runs in step 2. Its first candidate to meet stage 1 was candidate 35, after 3780 runs, and its first to meet stage 2 was candidate 47, after 5076 runs. None met stage 3. Step 1 ended after 64 of its 200 candidates with no bound on runs, which ends the phase only when its trust radius falls under 0.2%, and step 2 spent its 43 candidates on one round from that step's best point. The best point missed vce by 1.7 mV (1.372 V at hb_rw_cw, 2.625 V and 85 C, against 1.37 V with the sizing margin), and gain and S22 by 1.08 and 1.25 dB at slow_hot. The run at commit 99d60d5 gave the same counts, and its best point met vce by 0.16 mV and missed gain and S22 by 0.93 and 1.36 dB at slow_hot. In both runs q3_m stayed at 2 and every emitter count at its start. One grid step of q3_m is half of its range, more than the largest radius, so the phase now lets every axis move by one grid step.
+The recipe has not yet reached a point of lna20 that meets every binding row. ``make size`` at commit 5624f8f ran 307 candidates and 33156 ngspice runs, 264 candidates and 28512 runs in step 1 and 43 candidates and 4644 runs in step 2. Its first candidates to meet the stages bias, match and estimate were candidates 35, 41 and 47, after 3780, 4428 and 5076 runs. None met the corners stage. Step 1 ended after its second restart, and step 2 spent its 43 candidates on one round from that step's best point. The best point misses gain by 0.53 dB (19.97 dB at slow_hot against 20.5 dB with the sizing margin) and S11 by 0.02 dB at fast_cold, and meets vce, S22, mu, noise figure and the compression estimate (-18.93 dBm at hw_rw_cb against -19 dBm). With the estimate after the corners (``sieve-sizer size --driver recipe`` from the starting point at commit ead7127, whose feasibility phase still moved every coarse axis in each trial), the phase met the corners stage at candidate 99, after 10692 runs, and left the estimate 2.9 dB short (-21.9 dBm at hw_rw_cb) after 242 candidates, with q3_nx lowered from 10 to 7. ``sieve-sizer size --driver nsga2 --budget 64 --around 0.05`` from the best point of either run met no more rows.
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
