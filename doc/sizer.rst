@@ -435,7 +435,7 @@ Benchmark
 
 ``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 3, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
 
-``perf/sizing.py --seeds 1 2 3 --budget 64 --searches tpe random --jobs 3`` on lna20, stages 1 to 3, from ``blocks/lna20/start.toml`` at commit 1d2a8ff gave the figures below. Neither search reached a candidate that meets every binding row of stages 1 to 3 within 64 candidates at any seed. The runs are equal to those of the earlier form of the script at commit 5a3d2cb for the same seeds, so the draws did not change.
+``perf/sizing.py --seeds 1 2 3 --budget 300 --searches tpe random --jobs 2`` on lna20, from ``blocks/lna20/start.toml``, on the work tree that became commit f8d4799, gave the figures below. The stages were then bias, match and corners, with the estimate after them. Neither search reached a candidate that meets every binding row of those three stages within 300 candidates at any seed.
 
 .. list-table::
    :header-rows: 1
@@ -443,40 +443,40 @@ Benchmark
    * - Seed
      - Search
      - To the first point of stages 1 to 3
-     - Runs of 64 candidates
+     - Runs of 300 candidates
      - CPU s
    * - 1
      - tpe
      - not reached within the budget
-     - 1461
-     - 120.3
+     - 8217
+     - 739.4
    * - 1
      - random
      - not reached within the budget
-     - 1621
-     - 127.9
+     - 8108
+     - 707.5
    * - 2
      - tpe
      - not reached within the budget
-     - 1571
-     - 126.7
+     - 8292
+     - 858.4
    * - 2
      - random
      - not reached within the budget
-     - 1623
-     - 137.2
+     - 8056
+     - 727.1
    * - 3
      - tpe
      - not reached within the budget
-     - 1676
-     - 154.6
+     - 8210
+     - 645.1
    * - 3
      - random
      - not reached within the budget
-     - 1703
-     - 156.6
+     - 8111
+     - 669.0
 
-The recipe's first step was not run by the script. In ``make size JOBS=3`` at commit a5a10fc (see Recipe runs) it ran 64 candidates and 6912 runs at seed 1 without reaching stage 3, so it too did not reach such a point within 64 candidates, and the ratio of random search to the recipe is not defined. Seeds 2 and 3 of the recipe have not been run.
+The recipe has not reached the corners stage since the estimate stands ahead of it. ``make size`` at commit 5624f8f (see Recipe runs) met the estimate stage at candidate 47 and no point of the corners stage in 307 candidates at seed 1, so the ratio of random search to the recipe is not defined. Seeds 2 and 3 of the recipe were started with ``perf/sizing.py --seeds 2 3 --budget 300 --searches recipe --jobs 4`` and had not ended when this was written.
 
 Independent bench
 -----------------
