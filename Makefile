@@ -43,19 +43,22 @@ spirals: $(SETUP)
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/spirals_core.spice --core spirals_core \
 		--schematic blocks/spirals/spirals.spice --top spirals -o build/pex/spirals.spice
 
-# the schematic of lna20 rendered at POINT, and its layout; the committed copy is the sized point's
+# the schematic of lna20 rendered at POINT, its layout and its composed extraction; the committed
+# schematic is the sized point's
 lna20: $(SETUP)
 	$(PYTHON) -m sieve_sizer.cli netlist blocks/lna20/lna20.toml --point $(POINT) -o blocks/lna20/lna20.spice
-	$(MAKE) lna20-layout
+	$(MAKE) lna20-pex
 
 # lna20_core and lna20 drawn from the committed schematic, and the own layout rule on the top cell
 lna20-layout: $(SETUP)
 	$(PYTHON) -m layout.lna20_cell --netlist blocks/lna20/lna20.spice --gds build/gds
 	$(PYTHON) -m layout.rules build/gds/lna20.gds
 
-# Magic's extraction of lna20_core with wire resistance
+# Magic's extraction of lna20_core with wire resistance, composed with the six spirals
 lna20-pex: lna20-layout
 	signoff extract signoff/lna20.toml lna20_core
+	$(PYTHON) -m layout.compose --core-netlist build/extracted/lna20_core.spice --core lna20_core \
+		--schematic blocks/lna20/lna20.spice --top lna20 -o build/pex/lna20.spice
 
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)
@@ -83,7 +86,7 @@ signoff: spirals lna20
 rebench: $(SETUP)
 	$(PYTHON) verify/rebench.py --netlist schematic=blocks/lna20/lna20.spice --report doc/lna20_rebench.rst
 
-test: spirals lna20-layout
+test: spirals lna20-pex
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml

@@ -1,4 +1,4 @@
-"""Extracted netlist of a cell with spirals: Magic's extraction of its core plus the spirals' pi models."""
+"""Extracted netlist of a cell with spirals: Magic's extraction of its core, flattened, plus the spirals' pi models."""
 
 import argparse
 import os
@@ -80,6 +80,42 @@ def spiral_instances(body, source):
     return spirals
 
 
+def core_instance(top_body, core):
+    """Name of the core's instance in the schematic's top, or xcore where the top places none."""
+    for line in top_body:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[-1] == core:
+            return words[0].lower()
+    return "xcore"
+
+
+def flattened(core_ports, core_body, prefix, source):
+    """The core's elements with its inner nets named as a flat extraction names them (xcore/n becomes xcore_n)."""
+    ports = set(core_ports)
+
+    def net(name):
+        return name if name in ports or name == "0" else f"{prefix}_{name}"
+
+    lines = []
+    for line in core_body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind in "rc":
+            if len(words) < 4:
+                raise ComposeError(f"{source}: {words[0]} needs two nodes and a value")
+            words[1:3] = [net(word) for word in words[1:3]]
+        elif kind == "x":
+            nodes = [index for index, word in enumerate(words[1:], 1) if "=" not in word][:-1]
+            if not nodes:
+                raise ComposeError(f"{source}: {words[0]} has no nodes")
+            for index in nodes:
+                words[index] = net(words[index])
+        else:
+            raise ComposeError(f"{source}: cannot flatten {words[0]}, only R, C and X elements")
+        lines.append(" ".join(words))
+    return lines
+
+
 def compose(core_netlist, core, schematic, top):
     core_text = read(core_netlist)
     schematic_text = read(schematic)
@@ -105,17 +141,16 @@ def compose(core_netlist, core, schematic, top):
     if unknown:
         raise ComposeError(f"{core_netlist}: ports {', '.join(unknown)} of {core} are no nets of {top}")
 
-    lines = [
-        f"* {top}: composed by layout/compose.py from {core_netlist} and the inductor2 instances of {schematic}",
-        f".subckt {top} {' '.join(top_ports)}",
-        f"xcore {' '.join(core_ports)} {core}",
-    ]
-    lines += spirals
-    lines.append(f".ends {top}")
-    lines.append("")
-    lines.append(f".subckt {core} {' '.join(core_ports)}")
-    lines += core_body
-    lines.append(f".ends {core}")
+    body = flattened(core_ports, core_body, core_instance(top_body, core), core_netlist)
+    names = set()
+    for line in body + spirals:
+        name = line.split()[0]
+        if name.lower() in names:
+            raise ComposeError(f"{schematic}: {name} is also an element of {core} in {core_netlist}")
+        names.add(name.lower())
+
+    source = f"* {top}: composed by layout/compose.py from {core_netlist} and the inductor2 instances of {schematic}"
+    lines = [source, f".subckt {top} {' '.join(top_ports)}"] + body + spirals + [f".ends {top}"]
     return "\n".join(lines) + "\n"
 
 

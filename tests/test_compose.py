@@ -66,33 +66,50 @@ def variant(tmp_path, source, old, new):
 
 # normal composition
 
-def test_top_places_core_and_spirals():
+def test_top_holds_the_core_flat_and_the_spirals():
     text = compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals")
     cells = read_subcircuits(text)
-    assert sorted(cells) == ["spirals", "spirals_core"]
+    assert sorted(cells) == ["spirals"]
 
     ports, body = cells["spirals"]
     assert ports == PORTS
-    assert body[0] == "xcore " + " ".join(PORTS) + " spirals_core"
-
     expected = [line for line in raw_body(SCHEMATIC, "spirals") if "inductor2" in line]
     assert len(expected) == 3
-    assert body[1:] == expected
+    assert body[-3:] == expected
 
 
-def test_core_body_is_unchanged():
+def test_core_elements_on_ports_are_unchanged():
     text = compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals")
-    ports, body = read_subcircuits(text)["spirals_core"]
-    assert ports == PORTS
-    assert body == raw_body(CORE, "spirals_core")
-    assert len(body) == 9
+    _, body = read_subcircuits(text)["spirals"]
+    assert body[:-3] == raw_body(CORE, "spirals_core")
+    assert len(body[:-3]) == 9
+
+
+def test_inner_nets_are_named_as_a_flat_extraction_names_them(tmp_path):
+    # xcore/n1 becomes xcore_n1; node 0 is global and keeps its name
+    core = variant(tmp_path, CORE, "Cw8 la3 lb3 1.4e-15",
+                   "Cw8 la3 lb3 1.4e-15\nRw0 la1 n1 0.5\nX1 n1 gnd 0 cap_cmim l=5u w=5u")
+    text = compose(str(core), "spirals_core", str(SCHEMATIC), "spirals")
+    _, body = read_subcircuits(text)["spirals"]
+    assert "Rw0 la1 xcore_n1 0.5" in body
+    assert "X1 xcore_n1 gnd 0 cap_cmim l=5u w=5u" in body
+
+
+def test_inner_nets_take_the_name_of_the_cores_instance(tmp_path):
+    core = variant(tmp_path, CORE, "Cw8 la3 lb3 1.4e-15", "Cw8 la3 lb3 1.4e-15\nRw0 la1 n1 0.5\nCw9 n1 gnd 1f")
+    schematic = variant(tmp_path, SCHEMATIC, "XL1 ", "xbody la1 lb1 la2 lb2 la3 lb3 gnd spirals_core\nXL1 ")
+    text = compose(str(core), "spirals_core", str(schematic), "spirals")
+    _, body = read_subcircuits(text)["spirals"]
+    assert "Rw0 la1 xbody_n1 0.5" in body
+    assert "Cw9 xbody_n1 gnd 1f" in body
+    assert not any(line.startswith("xbody") for line in body)
 
 
 def test_top_holds_no_other_schematic_device(tmp_path):
     schematic = variant(tmp_path, SCHEMATIC, ".ends spirals", "C1 la1 gnd 1p\n.ends spirals")
     text = compose(str(CORE), "spirals_core", str(schematic), "spirals")
     _, body = read_subcircuits(text)["spirals"]
-    assert len(body) == 4
+    assert len(body) == 12
     assert not any(line.startswith("C1") for line in body)
 
 
@@ -101,7 +118,6 @@ def test_continuation_lines_are_joined():
     lines = text.splitlines()
     assert not any(line.startswith("+") for line in lines)
     assert ".subckt spirals " + " ".join(PORTS) in lines
-    assert ".subckt spirals_core " + " ".join(PORTS) in lines
     assert "XL1 la1 lb1 gnd inductor2 w=14u s=2.1u d=70.71u nr_r=1" in lines
     assert "XL3 la3 lb3 gnd inductor2 w=8u s=2.1u d=50.8u nr_r=3" in lines
     assert "Cw0 gnd la1 2.6e-14" in lines
@@ -197,6 +213,17 @@ def test_damaged_input(tmp_path, damaged, old, new, match):
         compose(str(core), "spirals_core", str(schematic), "spirals")
 
 
+@pytest.mark.parametrize("old, new, match", [
+    ("Cw8 la3 lb3 1.4e-15", "D1 la3 lb3 dantenna", "cannot flatten D1, only R, C and X elements"),
+    ("Cw8 la3 lb3 1.4e-15", "Cw8 la3 lb3", "Cw8 needs two nodes and a value"),
+    ("Cw8 la3 lb3 1.4e-15", "X1 cap_cmim", "X1 has no nodes"),
+    ("Cw8 la3 lb3 1.4e-15", "xl2 la3 lb3 gnd cap_cmim l=5u w=5u", "XL2 is also an element of spirals_core"),
+])
+def test_core_that_cannot_be_flattened(tmp_path, old, new, match):
+    with pytest.raises(ComposeError, match=match):
+        compose(str(variant(tmp_path, CORE, old, new)), "spirals_core", str(SCHEMATIC), "spirals")
+
+
 def test_empty_core(tmp_path):
     core = tmp_path / "empty.spice"
     core.write_text(".subckt spirals_core " + " ".join(PORTS) + "\n.ends spirals_core\n")
@@ -235,3 +262,4 @@ def test_cli_exits_1_and_writes_nothing_on_error(tmp_path):
     assert result.stderr.startswith("compose: ")
     assert "absent.spice" in result.stderr
     assert not output.exists()
+
