@@ -54,11 +54,12 @@ lna20-layout: $(SETUP)
 	$(PYTHON) -m layout.lna20_cell --netlist blocks/lna20/lna20.spice --gds build/gds
 	$(PYTHON) -m layout.rules build/gds/lna20.gds
 
-# Magic's extraction of lna20_core with wire resistance, composed with the six spirals
+# Magic's extraction of lna20_core with wire resistance, composed with the six spirals and the
+# partial inductance of each strap to their ports
 lna20-pex: lna20-layout
 	signoff extract signoff/lna20.toml lna20_core
 	$(PYTHON) -m layout.compose --core-netlist build/extracted/lna20_core.spice --core lna20_core \
-		--schematic blocks/lna20/lna20.spice --top lna20 -o build/pex/lna20.spice
+		--schematic blocks/lna20/lna20.spice --top lna20 --straps build/gds/lna20_straps.txt -o build/pex/lna20.spice
 
 # the worst-case table of POINT at every corner and supply and temperature condition
 check: $(SETUP)

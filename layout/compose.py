@@ -1,9 +1,24 @@
 """Extracted netlist of a cell with spirals: Magic's extraction of its core, flattened, plus the spirals' pi models."""
 
 import argparse
+import math
 import os
 import re
 import sys
+
+MU_0 = 4e-7 * math.pi
+
+# metal thickness in um, from the layer stack of the process specification as the kit repeats it
+THICKNESS = {
+    "metal1": 0.42,
+    "metal2": 0.49,
+    "metal3": 0.49,
+    "metal4": 0.49,
+    "metal5": 0.49,
+    "topmetal1": 2.0,
+    "topmetal2": 3.0,
+}
+SPIRAL_PORTS = ("la", "lb")
 
 
 class ComposeError(Exception):
@@ -80,6 +95,73 @@ def spiral_instances(body, source):
     return spirals
 
 
+def bar_inductance(length, width, thickness):
+    """Partial self-inductance in H of a straight rectangular bar, all sizes in m.
+
+    The bar is taken as two filaments at the geometric mean distance of its cross-section
+    from itself, 0.2235 (w + t).
+    """
+    if min(length, width, thickness) <= 0:
+        raise ComposeError(f"a bar of {length:g} by {width:g} by {thickness:g} m has no inductance")
+    gmd = 0.2235 * (width + thickness)
+    return MU_0 / (2 * math.pi) * (length * math.asinh(length / gmd) - math.hypot(length, gmd) + gmd)
+
+
+def read_straps(path):
+    """{(spiral, port): (net, inductance in H)} from the strap table that the layout generator writes."""
+    straps = {}
+    for number, raw in enumerate(read(path).splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != 6:
+            raise ComposeError(f"{path}, line {number}: six fields expected, not {len(words)}")
+        spiral, port, net, layer, length, width = words
+        spiral = spiral.lower()
+        if port not in SPIRAL_PORTS:
+            raise ComposeError(f"{path}, line {number}: port {port} is neither la nor lb")
+        if layer not in THICKNESS:
+            raise ComposeError(f"{path}, line {number}: no thickness known for layer {layer}")
+        try:
+            length, width = float(length), float(width)
+        except ValueError:
+            raise ComposeError(f"{path}, line {number}: length and width must be numbers") from None
+        if not (math.isfinite(length) and math.isfinite(width) and length > 0 and width > 0):
+            raise ComposeError(f"{path}, line {number}: length and width must be positive")
+        known, total = straps.get((spiral, port), (net, 0.0))
+        if known != net:
+            raise ComposeError(f"{path}, line {number}: port {port} of {spiral} is on {known}, not {net}")
+        straps[(spiral, port)] = (net, total + bar_inductance(length * 1e-6, width * 1e-6, THICKNESS[layer] * 1e-6))
+    if not straps:
+        raise ComposeError(f"{path}: no strap")
+    return straps
+
+
+def with_straps(spirals, straps, source):
+    """The spiral lines with each port's strap inductance as the parameters strap_la and strap_lb."""
+    lines = []
+    named = set()
+    for line in spirals:
+        words = line.split()
+        name = words[0].lower()
+        nodes = [word for word in words[1:] if "=" not in word]
+        extra = []
+        for port, net in zip(SPIRAL_PORTS, nodes):
+            if (name, port) not in straps:
+                raise ComposeError(f"{source}: no strap for port {port} of {words[0]}")
+            strap_net, inductance = straps[(name, port)]
+            if strap_net != net:
+                raise ComposeError(f"{source}: port {port} of {words[0]} is on {strap_net}, the schematic has {net}")
+            extra.append(f"strap_{port}={inductance * 1e12:.3f}p")
+            named.add((name, port))
+        lines.append(" ".join([line] + extra))
+    unknown = sorted(f"{port} of {name}" for name, port in set(straps) - named)
+    if unknown:
+        raise ComposeError(f"{source}: straps for no spiral of the schematic: {', '.join(unknown)}")
+    return lines
+
+
 def core_instance(top_body, core):
     """Name of the core's instance in the schematic's top, or xcore where the top places none."""
     for line in top_body:
@@ -116,7 +198,7 @@ def flattened(core_ports, core_body, prefix, source):
     return lines
 
 
-def compose(core_netlist, core, schematic, top):
+def compose(core_netlist, core, schematic, top, straps=None):
     core_text = read(core_netlist)
     schematic_text = read(schematic)
     cores = subcircuits(core_text, core_netlist)
@@ -141,6 +223,8 @@ def compose(core_netlist, core, schematic, top):
     if unknown:
         raise ComposeError(f"{core_netlist}: ports {', '.join(unknown)} of {core} are no nets of {top}")
 
+    if straps is not None:
+        spirals = with_straps(spirals, read_straps(straps), straps)
     body = flattened(core_ports, core_body, core_instance(top_body, core), core_netlist)
     names = set()
     for line in body + spirals:
@@ -150,6 +234,8 @@ def compose(core_netlist, core, schematic, top):
         names.add(name.lower())
 
     source = f"* {top}: composed by layout/compose.py from {core_netlist} and the inductor2 instances of {schematic}"
+    if straps is not None:
+        source += f", with the strap inductances of {straps}"
     lines = [source, f".subckt {top} {' '.join(top_ports)}"] + body + spirals + [f".ends {top}"]
     return "\n".join(lines) + "\n"
 
@@ -160,10 +246,11 @@ def main(argv=None):
     parser.add_argument("--core", required=True)
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--top", required=True)
+    parser.add_argument("--straps", help="strap table of the layout generator, for each spiral port's partial inductance")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
-        text = compose(args.core_netlist, args.core, args.schematic, args.top)
+        text = compose(args.core_netlist, args.core, args.schematic, args.top, args.straps)
     except ComposeError as error:
         print(f"compose: {error}", file=sys.stderr)
         return 1

@@ -728,14 +728,16 @@ def _library_lines():
         "* rsh_tm2 and rsh_tm1 (ohm per square) must be set by the corner",
         "* the resistor tc1 values assume tnom = 27 C, the ngspice default",
         f"* the closed-form inductance holds up to nr_r={MAX_TURNS}",
-        ".subckt inductor2_branch la lb w=10u s=2.1u d=60u nr_r=1",
+        ".subckt inductor2_branch la lb w=10u s=2.1u d=60u nr_r=1 strap=0",
     ]
     for name, formula in steps:
         lines.append(f".param {name}={{{formula()}}}")
         named[name] = _Expression(name)
 
-    # the ladder: external inductance, DC resistances, then one parallel R-L pair per section
-    lines.append("lext la n0 {l_ext}")
+    # the ladder: external inductance with the layout's straps, DC resistances, then one parallel
+    # R-L pair per section. The straps join lext rather than sit outside the shunt capacitances, so
+    # that a schematic, whose straps are zero, keeps exactly the circuit it had without them.
+    lines.append("lext la n0 {l_ext+strap}")
     lines.append(f"rtm2 n0 n1 {{r_tm2}} tc1={TC_TM2!r}")
     lines.append(f"rtm1 n1 t0 {{max(r_tm1,{R_FLOOR!r})}} tc1={TC_TM1!r}")
     node = "t0"
@@ -752,13 +754,13 @@ def _library_lines():
         f"lring {node} lb {{max(l_ring_loss,{L_FLOOR!r})}}",
         ".ends inductor2_branch",
         "",
-        ".subckt inductor2 la lb sub w=10u s=2.1u d=60u nr_r=1",
+        ".subckt inductor2 la lb sub w=10u s=2.1u d=60u nr_r=1 strap_la=0 strap_lb=0",
     ]
     for name, formula in shunt:
         lines.append(f".param {name}={{{formula()}}}")
         named[name] = _Expression(name)
     lines += [
-        "xbranch la lb inductor2_branch w={w} s={s} d={d} nr_r={nr_r}",
+        "xbranch la lb inductor2_branch w={w} s={s} d={d} nr_r={nr_r} strap={strap_la+strap_lb}",
         "cunder la lb {cs}",
         "coxa la na {cox}",
         "csia na sub {csi}",

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from layout.compose import ComposeError, compose  # noqa: E402
+from layout.compose import ComposeError, bar_inductance, compose  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CORE = CASES / "compose_core.spice"
@@ -263,3 +263,134 @@ def test_cli_exits_1_and_writes_nothing_on_error(tmp_path):
     assert "absent.spice" in result.stderr
     assert not output.exists()
 
+
+# strap inductance
+
+STRAPS = CASES / "compose_straps.txt"
+
+
+def rosa(length_um, width_um, thickness_um):
+    """Rosa's formula for a rectangular bar, in pH: 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l), l in um."""
+    size = width_um + thickness_um
+    return 0.2 * length_um * (math.log(2 * length_um / size) + 0.5 + 0.2235 * size / length_um)
+
+
+@pytest.mark.parametrize("length, width, thickness, hand", [
+    # 2 l / (w + t) = 100 / 13, ln 2.0402, + 0.5 + 0.0581: 0.2 * 50 * 2.5983 = 25.98 pH
+    (50, 10, 3.0, 25.98),
+    # 2 l / (w + t) = 200 / 4.49, ln 3.7964, + 0.5 + 0.0100: 0.2 * 100 * 4.3064 = 86.13 pH
+    (100, 4, 0.49, 86.13),
+])
+def test_bar_inductance_against_a_hand_calculation(length, width, thickness, hand):
+    assert rosa(length, width, thickness) == pytest.approx(hand, abs=0.01)
+    computed = bar_inductance(length * 1e-6, width * 1e-6, thickness * 1e-6) * 1e12
+    assert computed == pytest.approx(hand, rel=0.01)
+
+
+def test_bar_inductance_grows_with_length_and_falls_with_width():
+    assert bar_inductance(60e-6, 10e-6, 3e-6) > bar_inductance(50e-6, 10e-6, 3e-6)
+    assert bar_inductance(50e-6, 12e-6, 3e-6) < bar_inductance(50e-6, 10e-6, 3e-6)
+
+
+@pytest.mark.parametrize("length, width, thickness", [(0, 10e-6, 3e-6), (50e-6, -1e-6, 3e-6), (50e-6, 10e-6, 0)])
+def test_bar_without_size_is_refused(length, width, thickness):
+    with pytest.raises(ComposeError, match="has no inductance"):
+        bar_inductance(length, width, thickness)
+
+
+def strap_values(text):
+    found = {}
+    for line in text.splitlines():
+        if " inductor2 " in line:
+            words = line.split()
+            params = dict(word.split("=") for word in words if "=" in word)
+            found[words[0]] = (params.get("strap_la"), params.get("strap_lb"))
+    return found
+
+
+def test_straps_are_summed_onto_their_ports():
+    text = compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(STRAPS))
+    values = strap_values(text)
+    first = bar_inductance(50e-6, 10e-6, 3e-6)
+    second = first + bar_inductance(100e-6, 4e-6, 0.49e-6)
+    assert values["XL1"] == (f"{first * 1e12:.3f}p", f"{second * 1e12:.3f}p")
+    assert values["XL3"] == (f"{bar_inductance(12e-6, 2e-6, 0.49e-6) * 1e12:.3f}p",) * 2
+    assert read_subcircuits(text)["spirals"][1][:9] == raw_body(CORE, "spirals_core")
+
+
+def test_without_straps_the_spiral_lines_are_the_schematics():
+    values = strap_values(compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals"))
+    assert set(values.values()) == {(None, None)}
+
+
+def impedance_at_1ghz(tmp_path, text, name):
+    composed = tmp_path / f"{name}.spice"
+    composed.write_text(text)
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(
+        f"* {name} at 1 GHz\n"
+        ".param rsh_tm2=0.011 rsh_tm1=0.018\n"
+        f".include {ROOT / 'models' / 'spiral.lib'}\n"
+        f".include {composed}\n"
+        "xdut a1 0 a2 0 a3 0 0 spirals\n"
+        "i1 0 a1 dc 0 ac 1\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "ac lin 1 1e9 1e9\n"
+        "let zim = imag(v(a1))\n"
+        'echo "zim = $&zim"\n'
+        ".endc\n"
+        ".end\n"
+    )
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, HOME=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    found = re.findall(r"^zim = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout
+    return float(found[0])
+
+
+def test_strap_inductance_is_in_series_with_the_spiral(tmp_path, ngspice_on_path):
+    plain = impedance_at_1ghz(tmp_path, compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals"), "plain")
+    strapped = impedance_at_1ghz(
+        tmp_path, compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(STRAPS)), "strapped")
+    added = 2 * bar_inductance(50e-6, 10e-6, 3e-6) + bar_inductance(100e-6, 4e-6, 0.49e-6)
+    assert strapped - plain == pytest.approx(2 * math.pi * 1e9 * added, rel=0.01)
+
+
+def straps_variant(tmp_path, old, new):
+    return variant(tmp_path, STRAPS, old, new)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("XL2 la la2 topmetal2 20 10", "XL2 la la2 topmetal2 20", r"line 5: six fields expected, not 5"),
+    ("XL2 la la2 topmetal2 20 10", "XL2 la la2 poly 20 10", "no thickness known for layer poly"),
+    ("XL2 la la2 topmetal2 20 10", "XL2 la la2 topmetal2 2O 10", "must be numbers"),
+    ("XL2 la la2 topmetal2 20 10", "XL2 la la2 topmetal2 -20 10", "must be positive"),
+    ("XL2 la la2 topmetal2 20 10", "XL2 la la2 topmetal2 20 nan", "must be positive"),
+    ("XL2 la la2 topmetal2 20 10", "XL2 lc la2 topmetal2 20 10", "port lc is neither la nor lb"),
+    ("XL1 lb lb1 metal3 100 4", "XL1 lb la1 metal3 100 4", "port lb of xl1 is on lb1, not la1"),
+])
+def test_garbled_strap_table_is_refused(tmp_path, old, new, match):
+    with pytest.raises(ComposeError, match=match):
+        compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(straps_variant(tmp_path, old, new)))
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("XL3 lb lb3 metal2 12 2\n", "", "no strap for port lb of XL3"),
+    ("XL2 la la2", "XL2 la lb2", "port la of XL2 is on lb2, the schematic has la2"),
+    ("XL3 lb lb3 metal2 12 2\n", "XL3 lb lb3 metal2 12 2\nXL4 la la4 metal2 12 2\n",
+     "straps for no spiral of the schematic: la of xl4"),
+])
+def test_strap_table_that_misses_the_schematic_is_refused(tmp_path, old, new, match):
+    with pytest.raises(ComposeError, match=match):
+        compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(straps_variant(tmp_path, old, new)))
+
+
+def test_empty_or_missing_strap_table_is_refused(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("* nothing\n")
+    with pytest.raises(ComposeError, match="no strap"):
+        compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(empty))
+    with pytest.raises(ComposeError, match="absent.txt"):
+        compose(str(CORE), "spirals_core", str(SCHEMATIC), "spirals", str(tmp_path / "absent.txt"))

@@ -288,3 +288,78 @@ def test_spans_just_closer_than_the_segment_gap_take_separate_rows():
     segments, _ = cell.assign_tracks(spans, {"a": 2000, "c": 2000}, 0)
     assert segments["a"].bottom == segments["c"].bottom
 
+
+
+# straps from the spiral ports
+
+def stub_at(net, middle, width=1000, bottom=-3000):
+    return cell.Stub(net, middle - width // 2, middle + width // 2, bottom)
+
+
+@pytest.mark.parametrize("left, right, far", [(100000, 130000, 130000), (60000, 110000, 60000)])
+def test_a_signal_strap_runs_to_the_farthest_stub(left, right, far):
+    track = cell.Segment("b1", 50000, 150000, 4000, bottom=10000)
+    stubs = [stub_at("b1", left), stub_at("b1", right)]
+    pieces = cell.strap_pieces("b1", 90000, 70000, 8000, track, stubs)
+    assert [piece.layer for piece in pieces] == ["topmetal2", "metal3", "metal2"]
+    assert (pieces[0].length, pieces[0].width) == (70000, 8000)
+    assert (pieces[1].length, pieces[1].width) == (abs(far - 90000), 4000)
+    assert (pieces[2].length, pieces[2].width) == (12000 + 3000, 1000)
+
+
+def test_a_stub_wider_than_the_metal2_limit_is_taken_at_the_limit():
+    track = cell.Segment("e1", 0, 100000, 4000)
+    pieces = cell.strap_pieces("e1", 0, 50000, 10000, track, [stub_at("e1", 60000, width=30000)])
+    assert pieces[-1].width == cell.STUB_MAX
+
+
+def test_a_ground_return_ends_at_the_gnd_track():
+    track = cell.Segment(GROUND, 0, 900000, cell.WIDTH_GROUND, bottom=40000)
+    pieces = cell.strap_pieces(GROUND, 300000, 20000, 10000, track, [stub_at(GROUND, 800000)])
+    assert [(piece.layer, piece.length, piece.width) for piece in pieces] == [("topmetal2", 20000, 10000)]
+
+
+def test_a_strap_that_reaches_no_device_is_refused():
+    with pytest.raises(cell.LayoutError, match="strap of c4 reaches no device"):
+        cell.strap_pieces("c4", 0, 50000, 10000, cell.Segment("c4", 0, 1000, 4000), [])
+
+
+def test_every_spiral_port_has_its_strap(drawn):
+    text, _, sites = drawn
+    lines = {instance.name: instance for instance in cell.read_netlist(text)["lna20"][1]}
+    for site in sites:
+        assert [(strap.port, strap.net) for strap in site.straps] == list(zip(("la", "lb"), lines[site.name].nets[:2]))
+        for strap in site.straps:
+            assert strap.pieces[0].layer == "topmetal2"
+            assert strap.pieces[0].width == site.geometry.w
+            assert all(piece.length > 0 and piece.width > 0 for piece in strap.pieces)
+
+
+def test_the_drop_is_drawn_from_the_ind_edge_to_its_track(drawn):
+    # the drop jogs by LEAD_SHIFT below the lead, so its straight part is that much narrower than w
+    _, layout, sites = drawn
+    metal = kdb.Region(layout.cell("lna20_core").begin_shapes_rec(gen.layer(layout, "topmetal2"))).merged()
+    for site in sites:
+        for strap, lead in zip(site.straps, gen.port_boxes(site.geometry)):
+            edge = site.y - site.geometry.ind_half
+            left, right = lead.left + site.x, lead.right + site.x
+            if strap.port == "la":
+                right -= cell.LEAD_SHIFT
+            else:
+                left += cell.LEAD_SHIFT
+            drop = kdb.Region(kdb.Box(left, edge - strap.pieces[0].length, right, edge))
+            assert (drop - metal).is_empty(), f"{site.name} {strap.port}"
+            longer = kdb.Region(kdb.Box(left, edge - strap.pieces[0].length - cell.WIDTH_GROUND, right, edge))
+            assert not (longer - metal).is_empty()
+
+
+def test_the_strap_table_is_what_the_composer_reads(written):
+    from layout import compose
+    folder, _, sites = written
+    straps = compose.read_straps(str(folder / "lna20_straps.txt"))
+    assert sorted(straps) == sorted((site.name, port) for site in sites for port in ("la", "lb"))
+    for site in sites:
+        for strap in site.straps:
+            net, inductance = straps[(site.name, strap.port)]
+            assert net == strap.net
+            assert inductance > 0

@@ -104,13 +104,13 @@ def spice_branch(folder, spiral, corner, temp, library=LIBRARY):
             figures["rdc"])
 
 
-def spice_impedance(folder, spiral, corner, temp):
+def spice_impedance(folder, spiral, corner, temp, library=LIBRARY, straps=""):
     result = run_ngspice(folder, f"""spiral impedance at 20 GHz
-.include {LIBRARY}
+.include {library}
 .param rsh_tm2={corner['rsh_tm2']} rsh_tm1={corner['rsh_tm1']}
 .temp {temp}
 iin 0 la dc 0 ac 1
-xl1 la 0 0 inductor2 w={spiral.w!r} s={spiral.s!r} d={spiral.d!r} nr_r={spiral.turns}
+xl1 la 0 0 inductor2 w={spiral.w!r} s={spiral.s!r} d={spiral.d!r} nr_r={spiral.turns} {straps}
 .control
 set num_threads=1
 ac lin 1 20e9 20e9
@@ -355,9 +355,42 @@ def test_library_is_current():
     lines = LIBRARY.read_text().splitlines()
     assert lines[0].startswith("*") and "sieve_sizer/spiral.py" in lines[0]
     for name, ports in (("inductor2_branch", "la lb"), ("inductor2", "la lb sub")):
-        start = lines.index(f".subckt {name} {ports} w=10u s=2.1u d=60u nr_r=1")
+        extra = " strap=0" if name == "inductor2_branch" else " strap_la=0 strap_lb=0"
+        start = lines.index(f".subckt {name} {ports} w=10u s=2.1u d=60u nr_r=1{extra}")
         end = lines.index(f".ends {name}")
         assert start < end
+
+
+STRAPLESS = [(" strap=0", ""), ("{l_ext+strap}", "{l_ext}"), (" strap_la=0 strap_lb=0", ""),
+             (" strap={strap_la+strap_lb}", "")]
+
+
+def test_straps_at_zero_leave_the_spiral_as_it_was_without_them(tmp_path):
+    text = LIBRARY.read_text()
+    for old, new in STRAPLESS:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    assert "strap" not in text
+    strapless = tmp_path / "strapless.lib"
+    strapless.write_text(text)
+    for turns, spiral in SPIRALS.items():
+        folders = [tmp_path / f"{turns}_{name}" for name in ("now", "before")]
+        for folder in folders:
+            folder.mkdir()
+        now = spice_impedance(folders[0], spiral, TYPICAL, 27, straps="strap_la=0 strap_lb=0")
+        before = spice_impedance(folders[1], spiral, TYPICAL, 27, library=strapless)
+        assert now == before
+
+
+def test_straps_lengthen_the_series_branch(tmp_path):
+    spiral = SPIRALS[1]
+    for name in ("plain", "strapped"):
+        (tmp_path / name).mkdir()
+    plain = spice_impedance(tmp_path / "plain", spiral, TYPICAL, 27)
+    strapped = spice_impedance(tmp_path / "strapped", spiral, TYPICAL, 27, straps="strap_la=30p strap_lb=20p")
+    # the shunt capacitances take a few percent at 20 GHz, so the step is held to 10%
+    assert (strapped - plain).imag == pytest.approx(2 * math.pi * 20e9 * 50e-12, rel=0.1)
+    assert (strapped - plain).imag > 0
 
 
 def test_fitted_coefficients_say_how_they_were_made():
