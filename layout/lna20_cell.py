@@ -61,6 +61,9 @@ MIM_AREA_MAX = 5625 * 10 ** 6
 # rppd: one stub on each half of the body
 RESISTOR_STUB_GAP = 110
 
+# ptap1 beside each npn13G2
+TAP_SIDE = 4000
+
 # cut, space, enclosure
 VIAS = {
     "via1": (190, 360, 100),
@@ -364,7 +367,22 @@ def rppd_tile(layout, instance):
     return tile
 
 
+def ptap_tile(layout, instance):
+    """A ptap1 that ties the substrate beside a device to the gnd track."""
+    device = pcell(layout, "ptap1", {"w": um(TAP_SIDE), "l": um(TAP_SIDE)})
+    metal = pcell_region(layout, device, "metal1").bbox()
+    drawing = TileShapes(layout)
+    placed = cuts(drawing.cell, layout, "via1", metal)
+    tile = Tile(f"{instance.name}_tap", device.bbox())
+    tile.cells.append((device, 0, 0))
+    tile.stubs.append(Stub(GROUND, metal.left, metal.right, placed.bottom - CUT_OVERHANG))
+    tile.shapes = drawing.take()
+    return tile
+
+
 TILES = {"npn13g2": npn_tile, "cap_cmim": cmim_tile, "rppd": rppd_tile}
+# devices that get a substrate tie of their own beside them
+TIED = {"npn13g2"}
 
 
 # spirals
@@ -573,7 +591,10 @@ def build(netlist_text, layout=None):
         if make is None:
             raise LayoutError(f"{instance.name}: no layout for {instance.cell}")
         made = make(layout, instance)
-        groups.append((instance, made if isinstance(made, list) else [made]))
+        tiles = made if isinstance(made, list) else [made]
+        if instance.cell.lower() in TIED:
+            tiles.append(ptap_tile(layout, instance))
+        groups.append((instance, tiles))
 
     sites = spiral_sites(top_instances)
     if len(sites) == 0:

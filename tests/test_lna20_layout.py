@@ -122,6 +122,26 @@ def test_every_device_of_the_core_is_placed(drawn):
     assert max(mim_areas(mims)) <= cell.MIM_AREA_MAX
 
 
+def test_each_npn13g2_has_a_substrate_tie_on_gnd(drawn):
+    text, layout, _ = drawn
+    instances = cell.read_netlist(text)["lna20_core"][1]
+    ties = [p for name, p in pcells(layout, "lna20_core") if name == "ptap1"]
+    assert len(ties) == sum(instance.cell == "npn13G2" for instance in instances)
+    side = cell.um(cell.TAP_SIDE)
+    assert all((p["w"], p["l"]) == (side, side) for p in ties)
+
+
+def test_a_tie_rises_to_the_gnd_track():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    tile = cell.ptap_tile(layout, cell.Instance("xq1", ["c1", "b1", "e1", GROUND], "npn13G2", {}))
+    assert [stub.net for stub in tile.stubs] == [GROUND]
+    metal = cell.pcell_region(layout, tile.cells[0][0], "metal1").bbox()
+    cuts = [shape for name, shape in tile.shapes if name == "via1"]
+    assert cuts and all(metal.contains(cut.p1) and metal.contains(cut.p2) for cut in cuts)
+    assert tile.stubs[0].bottom <= min(cut.bottom for cut in cuts)
+
+
 def test_top_cell_holds_the_core_and_six_spirals(drawn):
     _, layout, sites = drawn
     top = layout.cell("lna20")
