@@ -53,19 +53,19 @@ Where a covering test is not built yet, the pending row that stands for it is gi
      - serious
      - One staircase transient per frequency and bias time constants of at most 2 ns. The CI smoke run stops at stage 3 and is bounded by a run count. The budget is restated from measurement.
      - P1dB bench test on a tanh amplifier with an analytic compression point, and the CI timing recorded from the first full run.
-     - Open. The staircase bench is built and tested on tanh stages, one of them with a gain that drifts with a 5 ns lag. Because the npn13G2 model heats itself with a time constant of 4 to 5 ns, each level near -1 dB is extrapolated to its settled value. At the starting point the nine corners took 423.4 s of CPU in ``sieve-sizer check`` at commit f7fd26d, 26.6 to 65.7 s each, so fast_cold and hb_rw_cw (60.5 s) are still at or over 60 s. ``signoff run signoff/lna20.toml`` took 265 s on 2 cores.
+     - Open. The staircase bench is built and tested on tanh stages, one of them with a gain that drifts with a 5 ns lag. Because the npn13G2 model heats itself with a time constant of 4 to 5 ns, each level near -1 dB is extrapolated to its settled value. At the starting point the nine corners took 423.4 s of CPU in ``sieve-sizer check`` at commit f7fd26d, 26.6 to 65.7 s each, so fast_cold and hb_rw_cw (60.5 s) are still at or over 60 s. ``signoff run signoff/lna20.toml`` took 265 s on 2 cores. On the first extracted netlist (commit f5f1f55) the bench took 193.4 to 255.0 s per corner, over the 60 s at every corner (lna20 datasheet, Budget).
    * - 7
      - Magic's resistance extraction can fail on a cell without MOS, and lna20_core has none. The extracted figures would then lose the strap resistance.
      - serious
      - Resistance extraction is tried first on the first core layout. The fallback is parasitics "c" with the strap resistance added by the composer.
      - The first extraction of lna20_core. If the fallback is used, a strap test cell is compared with Magic's resistance.
-     - Tried, and the resistance extraction holds. ``make lna20-pex`` (``signoff extract signoff/lna20.toml lna20_core`` with parasitics "rc") at commit 0d6ada5 wrote 245 wire resistors and 475 capacitors for lna20_core, and ``signoff run signoff/lna20.toml`` passes its pex check, so the fallback is not used. Magic gives the wires to an npn13G2 no resistance (a note of signoff), so the stubs of the HBTs carry capacitance only
+     - Tried, and the resistance extraction holds. ``make lna20-pex`` (``signoff extract signoff/lna20.toml lna20_core`` with parasitics "rc") at commit 0d6ada5 wrote 245 wire resistors and 475 capacitors for lna20_core, and ``signoff run signoff/lna20.toml`` passes its pex check, so the fallback is not used. With the ptap1 ties, the extraction at commit f5f1f55 holds 401 wire resistors and 2130 fF. Magic gives the wires to an npn13G2 no resistance (a note of signoff), so the stubs of the HBTs carry capacitance only
    * - 8
      - le_half does not fail S11 in a sound design. With rb, re and the L1 loss near 20 ohm, halving the degeneration leaves S11 at -13 to -15 dB. q1_one_emitter moves the gain by 0.1 to 0.4 dB at Nx = 8, and a fault entry names one row, so "gain or NF" cannot be written as two entries.
      - serious
      - The hand estimate predicts each shift before layout, and q1_one_emitter is one entry on the predicted row. A miss is listed with its numbers and not forced.
      - The fault entries for le_half and q1_one_emitter, and the hand estimate's predictions recorded in this document.
-     - Predicted (table below). The fault entries are not planted yet (release:fault-le_half, release:fault-q1_one_emitter, release:fault-cascode_base_gnd)
+     - Planted and judged after extraction, where none is caught because gain and S11 miss without the faults (table below, lna20:faults:le_half, lna20:faults:q1_one_emitter, lna20:faults:cascode_base_grounded)
    * - 9
      - Shortfalls were unbounded (mu and dB(S21) have no lower bound), so no fixed stage penalty kept the stage order. A failed run scored infinity, which COBYLA and pymoo cannot take.
      - minor
@@ -170,6 +170,8 @@ The faults are planted in the specification (le_half, which draws L2 at 40.5 pH,
 
 le_half is no longer caught. On the earlier spiral model it read -9.09 dB at slow_hot and -9.50 dB at hw_rb_cw, a catch that rested on the slow devices, and on the refitted model its worst corner reads -10.12 dB. The drawn L2 of 40.5 pH has an inner diameter of 16.88 um, below the least compared diameter of 22 um. The hand model again predicts no catch (-13.95 dB at tt), because it lacks the series loss and feedback capacitance that set the input's real part when L2 is halved. q1_one_emitter moves the least gain by -0.18 dB at slow_hot, against -0.38 dB from the hand estimate and -0.22 dB from the sp bench at tt, and the sized point keeps 0.41 dB above the limit at slow_hot, so no row catches it. The earlier patch, which lowered q1_nx in the point, also re-sized the mirror feeds and moved the gain by -0.37 dB. Both stay listed as misses in the pending list, and the design is not reshaped to catch them. cascode_base_grounded removes all gain.
 
+The fault entries now name the rows after extraction, and ``make lna20`` draws and extracts each faulty design, whose layout follows its netlist, so DRC, LVS and pex pass under each of the three. In ``signoff run signoff/lna20.toml`` at commit f5f1f55 none of them is caught, because s11 (-4.62 dB at slow_hot) and gain (5.13 dB at slow_hot) already fail without a fault. They are listed in the pending list until the design meets those rows after extraction.
+
 Cases of the second review
 --------------------------
 
@@ -186,7 +188,7 @@ Cases of the second review
      - The extracted netlist leaves out strap inductance, so sign-off could pass a detuned LNA. Magic gives lna20_core only R and C, and the composer adds only the six spirals. The 1% coupling spacing makes 50 um straps natural, at about 25 pH for 50 by 10 um. A 150 pH load with one such strap at each end is about 200 pH, which moves a 20.35 GHz tank near 17.6 GHz against a band 1.3 GHz wide.
      - Planned. The composer adds the partial inductance of every RF strap and ground return from the model's filament approximation. The sizer uses the same estimates, and every extracted row must hold with them present.
      - The extracted rows of lna20 with the strap inductances in the composed netlist.
-     - Not built yet. The lna20 layout is drawn, but the composer for lna20 does not add the strap inductances. Its straps run 38 to 78 um of TopMetal2 from each spiral lead and then 14 to 180 um of 4 um wide Metal3 track to the devices (at commit 0d6ada5). Pending row release:lna20-cell.
+     - Built in the composer, open in the design. The layout generator writes each port's strap and the composer adds its partial inductance as strap_la and strap_lb of inductor2. tests/test_compose.py holds the bar formula to Rosa's formula worked by hand. At commit f5f1f55 the straps are 8.4 to 253.2 pH, and after extraction lna20 misses gain (5.13 dB), nf, s11 and s22 (lna20 datasheet, Layout and extraction). The template does not carry the strap estimates yet, so the sizer has not seen them (lna20:spec:gain and the other rows).
    * - S2
      - A closed guard ring is a shorted turn. A ring built from ptap1 carries Metal1 and closes a low-resistance loop. For a one-turn spiral of 60 um radius inside a 5 um wide ring of 80 um radius, the ring is about 10 ohm against 55 ohm of reactance at 20 GHz, with a coupling of about 0.37. The spiral loses about 13% of its inductance and the tank moves up about 1.3 GHz.
      - The p+ diffusion ring stays closed, but its Metal1 is opened once. The shield is four combs, one per side, each joined to the ring's Metal1 by a single stub, so no metal loop closes around a spiral. The own layout rule fails any closed metal loop in the ring or the shield and any unslotted shield, and it runs on the spirals test cell in ``make spirals``.
@@ -259,7 +261,7 @@ Findings after the first landing
      - serious
      - Fixed on the schematic, after a second diagnosis showed that the feeds were not the main limit. A transient at fast_cold behind the supply lead, at -40 and -22 dBm, found the first stage within 0.2 dB of linear and the second stage 1.4 dB compressed. The series damping resistor of L5 dropped the collector of xq4 by 0.20 V as the current rose under drive, and xq4 neared saturation at the trough. The damping resistor now sits across L5, and the second stage has its own supply resistor and bypass. The feeds are unchanged (lna20 datasheet, Sizing).
      - The p1db bench at every corner (``sieve-sizer check``).
-     - Fixed on the schematic. At the sized point the p1db bench reads -16.97 to -18.21 dBm over the nine corners (the least at fast_cold). After extraction it stays open until the layout exists (release:lna20-cell)
+     - Fixed on the schematic. At the sized point the p1db bench reads -16.97 to -18.21 dBm over the nine corners (the least at fast_cold). After extraction (commit f5f1f55) it reads -10.29 to -12.51 dBm, because the gain there is 11 to 19 dB lower
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 

@@ -1,7 +1,7 @@
 lna20: 19.7 to 21.0 GHz low-noise amplifier
 ============================================
 
-lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/sized.toml``, the sized point (see Sizing). The layout is drawn by ``layout/lna20_cell.py``, and the figures after extraction do not exist yet.
+lna20 is the receive LNA of a Ka-band satellite terminal. It contains two cascode stages of npn13G2 devices with inductive emitter degeneration, follows the topology of the LNA in the thesis Building blocks for a reconfigurable Ka-band Tx/Rx SatCom user terminal antenna in SiGe BiCMOS, chapter 5 (low noise amplifier), and is built from the SG13G2 kit's npn13G2, cap_cmim and rppd devices and six spirals of the project's generator. The block is specified in ``signoff/lna20.limits.toml`` and sized by ``sieve-sizer`` against ``blocks/lna20/lna20.toml``. This sheet describes the schematic, and its last section the layout and the figures after extraction. The committed netlist ``blocks/lna20/lna20.spice``, which ``signoff`` judges, is rendered at ``blocks/lna20/sized.toml``, the sized point (see Sizing). The layout is drawn by ``layout/lna20_cell.py`` and extracted by ``make lna20-pex``, and ``signoff`` judges every row on that extraction (see Layout and extraction).
 
 Ports
 -----
@@ -389,3 +389,205 @@ Hand estimate
 ~~~~~~~~~~~~~
 
 ``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` gives 26.12 dB of gain and 1.95 dB of noise figure at 20.35 GHz and tt. The sp bench reads 24.42 to 25.07 dB over the band and the noise bench 2.38 dB at tt, so the power gain is 1.27 to 1.48 times the simulated one and the excess noise factor 0.77 times, both within the factor of 2 that tests/test_hand.py holds.
+
+Layout and extraction
+---------------------
+
+``make lna20-pex`` draws ``lna20_core`` and ``lna20`` from the committed netlist (see the README), runs Magic's extraction of ``lna20_core`` with wire resistance through ``signoff extract``, and has ``layout/compose.py`` write ``build/pex/lna20.spice``. That netlist holds the core's extraction flat, its inner nets named as a flat extraction names them (``xcore_c1``), and the six ``inductor2`` instances of the schematic, each with the partial inductance of the straps to its ports. ``signoff/lna20.toml`` names it as the extracted netlist of ``lna20``. Every npn13G2 has a ptap1 substrate tie beside it. At commit f5f1f55 the extraction holds 2130 fF of wiring and 401 wire resistors in the core, and DRC, LVS (39 devices and 4 ports in ``lna20``, 33 devices and 13 ports in ``lna20_core``) and signoff's pex check pass.
+
+Straps
+~~~~~~
+
+Magic gives the wires resistance and capacitance but no inductance. The layout generator therefore writes each spiral port's strap to ``build/gds/lna20_straps.txt`` as straight pieces with their layer, length and width, and the composer adds the partial self-inductance of each piece as a rectangular bar of the layer's thickness (TopMetal2 3 um, Metal2 and Metal3 0.49 um). A signal strap is the TopMetal2 drop from the IND edge to the middle of its net's Metal3 track, the track out to the net's farthest terminal, and that terminal's Metal2 stub, which bounds the wire between the spiral and any device of the net. A ground return ends at the gnd track, which is taken as the block's ground. Mutual inductance between pieces is left out. The model adds ``strap_la`` and ``strap_lb`` to the external inductance of its series branch, so the spiral's shunt capacitances sit at its ports, and a schematic, whose straps are zero, is exactly the circuit it was before. ``tests/test_compose.py`` holds the bar formula to Rosa's formula worked by hand for a 50 by 10 um TopMetal2 strap (25.98 pH) and a 100 by 4 um Metal3 track (86.13 pH) within 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - la net
+     - la strap (pH)
+     - lb net
+     - lb strap (pH)
+   * - xl1 (L1)
+     - in
+     - 44.4
+     - b1
+     - 253.2
+   * - xl2 (L2)
+     - e1
+     - 59.1
+     - gnd
+     - 8.6
+   * - xl3 (L3)
+     - e3
+     - 66.4
+     - gnd
+     - 8.4
+   * - xl4 (L4)
+     - ld1
+     - 43.8
+     - c2
+     - 70.1
+   * - xl5 (L5)
+     - vc2
+     - 107.2
+     - c4
+     - 167.8
+   * - xl6 (L6)
+     - o1
+     - 115.3
+     - gnd
+     - 9.1
+
+The values are those of ``build/pex/lna20.spice`` at commit f5f1f55. The longest straps are the Metal3 tracks of b1 (202 um from L1 to the far end of the input stage), c4 (131 um) and o1 (80 um), because the devices stand in one row below the channel and a device sits under the spiral leads of only some of its nets.
+
+Figures before and after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell gives the figure on the schematic, then after extraction. The schematic's figures are from ``signoff sim signoff/lna20.toml op sp noise p1db --schematic -j 3``, and those after extraction from ``signoff run signoff/lna20.toml``, both at commit f5f1f55 on a clean copy of the commit after ``make lna20-pex`` (``spec/values.csv`` of each run). VCE is the greatest of the corner's nine supply and temperature conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain min (dB)
+     - NF (dB)
+     - IP1dB (dBm)
+     - S11 (dB)
+     - S22 (dB)
+     - mu
+     - VCE (V)
+     - Idd (mA)
+   * - tt
+     - 23.97 / 8.68
+     - 2.53 / 6.25
+     - -17.25 / -10.96
+     - -22.43 / -5.35
+     - -16.10 / -5.03
+     - 1.000 / 1.000
+     - 1.339 / 1.304
+     - 19.13 / 17.12
+   * - slow_hot
+     - 20.41 / 5.13
+     - 3.50 / 8.39
+     - -17.27 / -10.38
+     - -18.07 / -4.62
+     - -11.91 / -4.97
+     - 1.000 / 1.000
+     - 1.349 / 1.323
+     - 16.66 / 15.39
+   * - fast_cold
+     - 26.41 / 11.72
+     - 1.74 / 4.40
+     - -18.20 / -12.51
+     - -14.69 / -6.23
+     - -13.52 / -5.09
+     - 1.000 / 1.000
+     - 1.327 / 1.291
+     - 19.29 / 16.95
+   * - hw_rw_cb
+     - 22.14 / 6.38
+     - 2.84 / 6.95
+     - -18.00 / -11.30
+     - -21.27 / -5.00
+     - -16.82 / -4.77
+     - 1.000 / 1.000
+     - 1.349 / 1.323
+     - 16.76 / 15.15
+   * - hw_rb_cw
+     - 22.47 / 7.26
+     - 2.88 / 6.99
+     - -17.09 / -10.29
+     - -20.77 / -4.92
+     - -14.35 / -5.17
+     - 1.000 / 1.000
+     - 1.361 / 1.332
+     - 20.32 / 18.06
+   * - hw_rb_cb
+     - 22.77 / 7.19
+     - 2.81 / 6.68
+     - -17.48 / -10.62
+     - -23.06 / -5.11
+     - -14.87 / -4.90
+     - 1.000 / 1.000
+     - 1.361 / 1.332
+     - 20.32 / 18.06
+   * - hb_rw_cw
+     - 24.96 / 10.01
+     - 2.32 / 5.90
+     - -16.71 / -11.23
+     - -20.29 / -5.62
+     - -12.11 / -5.14
+     - 1.000 / 1.000
+     - 1.343 / 1.310
+     - 17.72 / 15.94
+   * - hb_rw_cb
+     - 25.03 / 9.96
+     - 2.26 / 5.60
+     - -17.21 / -11.69
+     - -15.74 / -5.82
+     - -15.92 / -4.95
+     - 1.000 / 1.000
+     - 1.343 / 1.310
+     - 17.72 / 15.94
+   * - hb_rb_cw
+     - 25.50 / 10.78
+     - 2.28 / 5.68
+     - -17.00 / -10.69
+     - -20.62 / -5.80
+     - -14.52 / -5.38
+     - 1.000 / 1.000
+     - 1.327 / 1.291
+     - 21.68 / 19.12
+
+The least gain of the 30 mismatch samples at tt (gain_mc) is 22.62 dB (sample 10) on the schematic and 7.18 dB (sample 19) after extraction, and the supply current's sigma over mean is 0.140 and 0.109.
+
+After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 5.13 dB, a noise figure of 8.39 dB, S11 of -4.62 dB (all at slow_hot) and S22 of -4.77 dB (hw_rw_cb). The point was sized on the schematic alone. The supply current falls by 1.5 to 2.5 mA, and the compression point rises with the lower gain. The bounding box is 484541 um2.
+
+Both the wiring and the straps detune the stages. The sp bench's deck at tt from the run above was run again on copies of its netlist (a scratch comparison, not kept), with the core's wire resistors shorted, its wiring capacitors removed, or the straps set to zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist at tt
+     - Gain min (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - no wiring, no straps
+     - 24.07
+     - -22.38
+     - -16.10
+   * - wire resistance only
+     - 18.36
+     - -18.16
+     - -20.67
+   * - wiring capacitance only
+     - 19.91
+     - -11.47
+     - -15.95
+   * - wiring, no straps
+     - 15.30
+     - -11.99
+     - -16.40
+   * - straps only
+     - 19.87
+     - -9.52
+     - -17.37
+   * - wiring and straps (signed off)
+     - 8.68
+     - -5.35
+     - -5.03
+
+The wiring of the cascode nodes is long, because the layout generator places each device under the spiral leads of its nets: the track of c1 from xq1 to xq2 spans 284 um and that of c3 from xq3 to xq4 452 um, and the extraction gives these two nets 92 and 184 fF of wiring capacitance.
+
+Planted faults after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws the smaller L2 (d 16.88 um), q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three. None of the three is caught after extraction, because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``.
+
+Budget
+~~~~~~
+
+The plan gives the p1db bench 60 s of CPU per corner on the extracted netlist, to be restated from the first measurement. On the first extracted netlist it took 193.4 to 255.0 s per corner (2006 s for the nine), over the 60 s at every corner. The decks of the ``signoff run`` above were run again three at a time under ``/usr/bin/time`` at commit f5f1f55 and printed the same figures. The longest are hw_rb_cb (255.0 s) and hw_rw_cb (251.9 s), and the shortest hb_rw_cb (193.4 s). On the schematic the same bench takes 25.6 to 66.4 s (see Sizing). The extracted netlist holds 415 wire resistors and 475 wiring capacitors besides the 45 devices of the schematic, and every time step of the transients solves them all.
+
+The whole ``signoff run`` took 13 min 55 s on 3 cores and 2367 s of CPU, and the schematic's ``signoff sim`` took 3 min 17 s and 526 s of CPU.

@@ -1,6 +1,6 @@
 # sieve-sizer
 
-sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them. lna20 is sized, with its four benches. Its core (every device but the spirals) is laid out and passes the kit's DRC, LVS and Magic's extraction with wire resistance, while the specification rows are still judged on the schematic, because the top cell's LVS waits on a change of the template (see `signoff/pending`).
+sieve-sizer sizes transistor-level RF blocks on IHP SG13G2 against a specification file. It renders a netlist for each candidate, simulates it with batch ngspice over the specification's corners, keeps the worst corner of every row, and drives that loop with Optuna, pymoo NSGA-II and SciPy. The blocks it sizes are laid out with the kit's PCells and the tool's own octagonal spirals, extracted, and signed off. The first block is lna20, a 19.7 to 21 GHz two-stage cascode LNA. The first cell built is the spirals test cell, which proves the spiral generator, its pi model and the composed extraction before the LNA depends on them. lna20 is sized, with its four benches, and laid out whole. Its core (every device but the spirals) is extracted by Magic with wire resistance and composed with the six spirals' models and the partial inductance of their straps, and its specification rows are judged on that composed netlist (the rows not met are listed in `signoff/pending`).
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make          # the spirals test cell and the lna20 netlist and layout, then sig
 make test     # the tests, then the sign-off of the spirals test cell and of lna20, and the independent bench's short form
 ```
 
-`make` draws the spirals test cell (`build/gds/spirals.gds`), extracts its core (`build/extracted/spirals_core.spice`) and composes it with its spirals (`build/pex/spirals.spice`), renders the lna20 netlist at the sized point (`blocks/lna20/lna20.spice`), and draws lna20 from it (`build/gds/lna20_core.gds`, `build/gds/lna20.gds`). It then runs `signoff` on both. A verdict of `SIGNOFF OPEN` means that nothing failed except the figures, cells and faults listed in `signoff/pending`, and only `SIGNOFF PASS` signs a block off.
+`make` draws the spirals test cell (`build/gds/spirals.gds`), extracts its core (`build/extracted/spirals_core.spice`) and composes it with its spirals (`build/pex/spirals.spice`), renders the lna20 netlist at the sized point (`blocks/lna20/lna20.spice`), draws lna20 from it (`build/gds/lna20_core.gds`, `build/gds/lna20.gds`), extracts its core (`build/extracted/lna20_core.spice`) and composes it (`build/pex/lna20.spice`). It then runs `signoff` on both. A verdict of `SIGNOFF OPEN` means that nothing failed except the figures, cells and faults listed in `signoff/pending`, and only `SIGNOFF PASS` signs a block off.
 
 `make setup` (run by both) creates `.venv` and installs the package with its dependencies from PyPI: numpy, scipy, optuna, pymoo, scikit-rf, jinja2, klayout, matplotlib and pytest. CI runs `.ci/run`, which checks the tools, calls `make setup` and `make test`, and prints the pending list.
 
@@ -32,9 +32,9 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | target | action |
 |---|---|
 | `spirals` | draws the test cell (`build/gds`), writes its schematics (`blocks/spirals`), runs the own layout rule, extracts `spirals_core` with `signoff extract` and composes `build/pex/spirals.spice` |
-| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point), then runs `lna20-layout` |
-| `lna20-layout` | draws `build/gds/lna20_core.gds` and `build/gds/lna20.gds` from the committed `blocks/lna20/lna20.spice` with `layout/lna20_cell.py`, and runs the own layout rule on `lna20` |
-| `lna20-pex` | `lna20-layout`, then Magic's extraction of `lna20_core` with wire resistance (`build/extracted/lna20_core.spice`) |
+| `lna20` | renders `blocks/lna20/lna20.spice` from the template at `POINT` (default `blocks/lna20/sized.toml`, the sized point), then runs `lna20-pex` |
+| `lna20-layout` | draws `build/gds/lna20_core.gds` and `build/gds/lna20.gds` from the committed `blocks/lna20/lna20.spice` with `layout/lna20_cell.py`, writes the straps to the spiral ports (`build/gds/lna20_straps.txt`), and runs the own layout rule on `lna20` |
+| `lna20-pex` | `lna20-layout`, then Magic's extraction of `lna20_core` with wire resistance (`build/extracted/lna20_core.spice`), composed by `layout/compose.py` with the six spirals and each strap's partial inductance into `build/pex/lna20.spice`, the netlist that `signoff` simulates |
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
 | `size` | `sieve-sizer size` of lna20 through the whole sieve from `START` (default `blocks/lna20/start.toml`) by the sizing recipe of `blocks/lna20/lna20.toml` with `SEED` (default 1), or by `DRIVER` with `BUDGET` candidates, written to `blocks/lna20/sized.toml`, or to `blocks/lna20/sized.infeasible.toml` when no candidate meets every binding row; `JOBS` sets the workers |
@@ -42,7 +42,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
 | `fit` | refits the spiral model's coefficients (`sieve_sizer/spiral_fitted.py`) on the partial-inductance sum and the solver results in `models/em`, then runs `model` |
-| `test` | `spirals` and `lna20-layout`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
+| `test` | `spirals` and `lna20-pex`, pytest, then `signoff run` of `signoff/spirals.toml` and `signoff/lna20.toml` |
 | `clean` | removes `build` |
 | `em` | installs the `em` extra (palace-solver, gds2palace, gmsh) into `.venv`, then solves every spiral listed in `layout/em.py` with Palace, one after another, and writes `models/em/NAME.csv` (`SPIRAL=NAME` solves one spiral, `MESH=1.5` writes `NAME_fine.csv` instead) |
 
@@ -62,7 +62,7 @@ CI runs no solver, and its tests read the committed results.
 
 `sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish|feasible --budget N --seed S` sizes the block and writes `sized.toml`, or `sized.infeasible.toml` beside it when no candidate meets every binding row, and `--driver recipe` runs the steps of the specification's `[[recipe]]` instead. A tpe study is named after the block and the seed and kept in SQLite (`build/studies/lna20-tpe-1.db` for seed 1). The same command resumes it where it stopped, even after Ctrl-C, as long as its inputs are unchanged, and refuses it otherwise, so that another `--seed` or removing the file starts afresh. `--storage postgresql://USER@HOST/DB` puts the study on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
-`layout/lna20_cell.py` draws lna20 from the rendered netlist, so a new point gives a new layout with no edit. Every device of `lna20_core` is a kit PCell (npn13G2, cmim, rppd) loaded from the PDK's SG13_dev library, and the devices stand in one row, each under the spiral leads of its nets or beside the devices that share its nets. Each terminal rises on Metal2 into a channel of Metal3 tracks, one for each net's span, and each spiral lead drops on TopMetal2 to its own track. A MIM above the kit's largest (5625 um2) is drawn as equal pieces. The spirals stand above the channel, spaced by the 1% coupling bound, and their shields and guard rings are drawn in the core. The ports are labelled on their Metal3 tracks, rfin, vcc and gnd at the left edge and rfout at the right.
+`layout/lna20_cell.py` draws lna20 from the rendered netlist, so a new point gives a new layout with no edit. Every device of `lna20_core` is a kit PCell (npn13G2, cmim, rppd) loaded from the PDK's SG13_dev library, each npn13G2 has a ptap1 substrate tie beside it, and the devices stand in one row, each under the spiral leads of its nets or beside the devices that share its nets. Each terminal rises on Metal2 into a channel of Metal3 tracks, one for each net's span, and each spiral lead drops on TopMetal2 to its own track. A MIM above the kit's largest (5625 um2) is drawn as equal pieces. The spirals stand above the channel, spaced by the 1% coupling bound, and their shields and guard rings are drawn in the core. The ports are labelled on their Metal3 tracks, rfin, vcc and gnd at the left edge and rfout at the right. The generator writes each spiral port's strap as straight pieces with their layer, length and width: the TopMetal2 drop to the port's track, and for a signal net the track and the Metal2 stub out to the net's farthest terminal. The composer adds each strap's partial self-inductance, summed over its pieces, to the spiral's instance as `strap_la` and `strap_lb`, which the spiral model puts in series with its winding. The straps are zero in a schematic, where the model is the circuit it was without them.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter for a series inductance of 500 pH at 1 GHz and prints its pi model's inductance and Q at 20 GHz and its self-resonance at three corners. A corner whose self-resonance is below 20 GHz is marked `above SRF` in place of L and Q. `sieve-sizer --help` and the help of each command give every option.
 
