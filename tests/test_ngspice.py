@@ -165,7 +165,8 @@ def op_runs(tmp_path_factory):
 def test_op_bench_runs_with_rppd_and_spiral(op_runs, name):
     result = op_runs[name]
     assert result.failure is None, f"{result.failure}, see {result.log}"
-    assert set(result.figures) == {"vce_max_v", "idd_ma"}
+    devices = {f"vce_{device}_v" for device in ("q1", "q2", "q3", "q4", "qr", "qp", "qg")}
+    assert set(result.figures) == {"vce_max_v", "idd_ma"} | devices
     assert result.figures["idd_ma"] > 0
     assert result.cpu > 0
     home = result.log.parent / "home"
