@@ -83,15 +83,16 @@ signoff: spirals lna20
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
 
-# the independent bench of lna20 at every corner and condition, against the last signoff run
+# the independent bench of lna20's composed extraction at every corner and condition, against the last
+# signoff run
 rebench: $(SETUP)
-	$(PYTHON) verify/rebench.py --netlist schematic=blocks/lna20/lna20.spice --report doc/lna20_rebench.rst
+	$(PYTHON) verify/rebench.py --netlist layout=build/pex/lna20.spice --report doc/lna20_rebench.rst
 
 test: spirals lna20-pex
 	$(PYTHON) -m pytest -q -rx
 	signoff run signoff/spirals.toml
 	signoff run signoff/lna20.toml
-	$(PYTHON) verify/rebench.py --short --netlist schematic=blocks/lna20/lna20.spice
+	$(PYTHON) verify/rebench.py --short --netlist layout=build/pex/lna20.spice
 
 $(EM_SETUP): pyproject.toml $(SETUP)
 	$(PYTHON) -m pip install --quiet -e ".[em]"

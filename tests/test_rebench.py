@@ -305,6 +305,33 @@ def test_signoff_figures(tmp_path):
         rebench.signoff_figures(folder, "schematic", netlist)
 
 
+def test_signoff_figures_after_extraction(tmp_path):
+    # after extraction signoff names the item and figure after the row alone, and labels the values layout
+    netlist = tmp_path / "lna20.spice"
+    netlist.write_text("* composed netlist\n")
+    folder = tmp_path / "signoff"
+    (folder / "spec").mkdir(parents=True)
+    report = {"inputs": {"build/pex/lna20.spice": hashlib.sha256(netlist.read_bytes()).hexdigest()},
+              "figures": {"spec.gain": 5.1, "spec.gain.schematic": 20.9},
+              "checks": {"spec": {"items": [
+                  {"name": "gain", "text": "5.1 dB (at least 20) at slow_hot; 9 values from 5.1 to 11.7"},
+                  {"name": "gain/schematic", "text": "20.9 dB (at least 20) at fast_cold; 9 values from 20.9 to 26.8"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                "gain,slow_hot,5.1,dB,layout\ngain,slow_hot,20.9,dB,schematic\n")
+    worst, values = rebench.signoff_figures(folder, "layout", netlist)
+    assert worst["gain"] == (5.1, "slow_hot")
+    assert values["gain"] == {"slow_hot": 5.1}
+    worst, values = rebench.signoff_figures(folder, "schematic", netlist)
+    assert worst["gain"] == (20.9, "fast_cold")
+    assert values["gain"] == {"slow_hot": 20.9}
+
+    report["checks"]["spec"]["items"][0]["text"] = "5.1 dB (at least 20)"
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(rebench.RebenchError, match="item gain names no corner"):
+        rebench.signoff_figures(folder, "layout", netlist)
+
+
 def test_signoff_figures_missing_or_garbled(tmp_path):
     netlist = tmp_path / "lna20.spice"
     netlist.write_text("* netlist\n")

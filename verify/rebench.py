@@ -630,16 +630,19 @@ def signoff_figures(folder, label, netlist):
     if digest not in recorded.values():
         raise RebenchError(f"{report_path} was made from another {netlist}")
 
+    # signoff names a row's item and figure after the netlist only while no layout exists; after
+    # extraction (values labelled layout) they carry the row's name alone
+    suffix = "" if label == "layout" else f"/{label}"
     items = {item["name"]: item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
     worst_values = {}
     for row in ROWS:
-        figure = report.get("figures", {}).get(f"spec.{row}.{label}")
-        item = items.get(f"{row}/{label}")
+        figure = report.get("figures", {}).get(f"spec.{row}" + suffix.replace("/", "."))
+        item = items.get(f"{row}{suffix}")
         if figure is None or item is None:
             continue
         found = re.search(r" at (.+?); \d+ values", item.get("text", ""))
         if not found:
-            raise RebenchError(f"signoff's item {row}/{label} names no corner: {item.get('text')!r}")
+            raise RebenchError(f"signoff's item {row}{suffix} names no corner: {item.get('text')!r}")
         worst_values[row] = (float(figure), found.group(1))
 
     corner_values = {row: {} for row in ROWS}
@@ -765,7 +768,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rebench",
                                      description="re-simulate lna20 from a plain netlist and compare with signoff")
     parser.add_argument("--netlist", action="append", required=True, metavar="LABEL=PATH",
-                        help="netlist and the label that signoff gives it (schematic or extracted)")
+                        help="netlist and the label that signoff gives it (schematic, or layout after extraction)")
     parser.add_argument("--limits", default="signoff/lna20.limits.toml")
     parser.add_argument("--include", action="append", default=None, help="model library (models/spiral.lib)")
     parser.add_argument("--signoff", default="build/signoff/lna20", help="folder of the last signoff run")
