@@ -591,3 +591,5 @@ Budget
 The plan gives the p1db bench 60 s of CPU per corner on the extracted netlist, to be restated from the first measurement. On the first extracted netlist it took 193.4 to 255.0 s per corner (2006 s for the nine), over the 60 s at every corner. The decks of the ``signoff run`` above were run again three at a time under ``/usr/bin/time`` at commit f5f1f55 and printed the same figures. The longest are hw_rb_cb (255.0 s) and hw_rw_cb (251.9 s), and the shortest hb_rw_cb (193.4 s). On the schematic the same bench takes 25.6 to 66.4 s (see Sizing). The extracted netlist holds 415 wire resistors and 475 wiring capacitors besides the 45 devices of the schematic, and every time step of the transients solves them all.
 
 The whole ``signoff run`` took 13 min 55 s on 3 cores and 2367 s of CPU, and the schematic's ``signoff sim`` took 3 min 17 s and 526 s of CPU.
+
+``make test`` at commit 0335267 took 1618 s (27 min) of wall time on 2 cores of this machine while other work shared it, of which pytest took 419 s and lna20's spec and faults checks 966 and 120 s. The plan's CI budget is 60 minutes on 2 cores from a clean clone.
