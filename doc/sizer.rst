@@ -476,7 +476,7 @@ Benchmark
      - 8111
      - 669.0
 
-The recipe has not reached the corners stage since the estimate stands ahead of it. ``make size`` at commit 5624f8f (see Recipe runs) met the estimate stage at candidate 47 and no point of the corners stage in 307 candidates at seed 1, so the ratio of random search to the recipe is not defined. Seeds 2 and 3 of the recipe were started with ``perf/sizing.py --seeds 2 3 --budget 300 --searches recipe --jobs 4`` and had not ended when this was written.
+The recipe has not reached the corners stage since the estimate stands ahead of it. ``make size`` at commit 5624f8f (see Recipe runs) met the estimate stage at candidate 47 and no point of the corners stage in 307 candidates at seed 1, so the ratio of random search to the recipe is not defined. ``perf/sizing.py --seeds 2 3 --budget 300 --searches recipe --jobs 4`` at commit 5624f8f met every binding row of the stages up to the corners at seed 2, at candidate 155 after 16740 runs (156 candidates and 16848 runs in all, 5395 s of CPU). Seed 3 had not ended when this was written. The whole recipe (``--whole``) was not run at seeds 2 and 3.
 
 Independent bench
 -----------------
