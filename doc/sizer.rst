@@ -150,6 +150,62 @@ lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at
 
 An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
 
+Its agreement with the p1db bench was measured at the nine corners of the nsga2 point of the lna20 datasheet (``blocks/lna20/sized.toml``). The compression and ip1db are from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench p1db --bench comp --jobs 8`` at commit 817f6e2, and the estimate from ``--bench comp`` of the same point on the work tree that became commit ead7127, whose comp bench differs only in printing the estimate. The estimate lies within 0.5 dB of ip1db at every corner. It is below ip1db at seven corners and above it at fast_cold (0.20 dB) and hb_rb_cw (0.41 dB), The least estimate is -18.31 dBm at hw_rw_cb and the least ip1db -18.16 dBm at fast_cold, so the two do not name the same worst corner, and only the p1db bench decides the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Compression at -19 dBm (dB)
+     - Estimate (dBm)
+     - ip1db, p1db bench (dBm)
+     - Estimate less ip1db (dB)
+   * - tt
+     - 0.705
+     - -17.48
+     - -17.22
+     - -0.26
+   * - slow_hot
+     - 0.752
+     - -17.76
+     - -17.27
+     - -0.49
+   * - fast_cold
+     - 0.787
+     - -17.96
+     - -18.16
+     - +0.20
+   * - hw_rw_cb
+     - 0.853
+     - -18.31
+     - -18.04
+     - -0.27
+   * - hw_rb_cw
+     - 0.713
+     - -17.53
+     - -17.08
+     - -0.45
+   * - hw_rb_cb
+     - 0.712
+     - -17.52
+     - -17.48
+     - -0.04
+   * - hb_rw_cw
+     - 0.667
+     - -17.24
+     - -16.82
+     - -0.42
+   * - hb_rw_cb
+     - 0.666
+     - -17.23
+     - -17.17
+     - -0.06
+   * - hb_rb_cw
+     - 0.578
+     - -16.62
+     - -17.03
+     - +0.41
+
 The estimate stands ahead of the corners stage because the feasibility phase meets the stages in the sieve's order. With the estimate after the corners, the phase met gain, S22 and vce at every corner by lowering the output stage's current, and then stood at the edge of those rows with the estimate several dB short, where each batch of trials gained only hundredths of a dB.
 
 Least margin
