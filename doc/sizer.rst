@@ -243,7 +243,7 @@ The recipe is the list of drivers that ``size --driver recipe`` runs in order, o
      - no
      - a bound on the step's ngspice runs, an integer of 1 or more
 
-Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs to the estimate stage, with every stage run on every candidate, and ends at the first candidate that meets them all or after 200 candidates. The second runs through the whole sieve from the first step's best point, with the stages up to the estimate run on every candidate. It ends at once when that point meets the whole sieve, and otherwise after at most 43 candidates, which is a probe of each of the 39 variables and one batch of three trials.
+Each step starts from the best point of the step before, and the first from ``--start``. lna20's recipe has two steps of the feasibility phase. The first runs to the corners stage, with every stage up to it (bias, match, estimate and corners) run on every candidate, and ends at the first candidate that meets them all, after 300 candidates, or after the second restart of its trust radius. The second runs through the whole sieve from the first step's best point, with the stages up to the corners run on every candidate. It ends at once when that point meets the whole sieve, and otherwise after at most 43 candidates, a probe of each of the 39 variables and one batch of trials.
 
 Limits file
 ~~~~~~~~~~~
@@ -489,7 +489,7 @@ Ctrl-C stops ``size`` with status 130 and one line that says what was kept. A ``
 Benchmark
 ---------
 
-``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 3, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
+``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 4 since the estimate stands ahead of it, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
 
 ``perf/sizing.py --seeds 1 2 3 --budget 300 --searches tpe random --jobs 2`` on lna20, from ``blocks/lna20/start.toml``, on the work tree that became commit f8d4799, gave the figures below. The stages were then bias, match and corners, with the estimate after them. Neither search reached a candidate that meets every binding row of those three stages within 300 candidates at any seed.
 
