@@ -544,39 +544,7 @@ The least gain of the 30 mismatch samples at tt (gain_mc) is 22.62 dB (sample 10
 
 After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 5.13 dB, a noise figure of 8.39 dB, S11 of -4.62 dB (all at slow_hot) and S22 of -4.77 dB (hw_rw_cb). The point was sized on the schematic alone. The supply current falls by 1.5 to 2.5 mA, and the compression point rises with the lower gain. The bounding box is 484541 um2.
 
-Both the wiring and the straps detune the stages. The sp bench's deck at tt from the run above was run again on copies of its netlist (a scratch comparison, not kept), with the core's wire resistors shorted, its wiring capacitors removed, or the straps set to zero.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist at tt
-     - Gain min (dB)
-     - S11 (dB)
-     - S22 (dB)
-   * - no wiring, no straps
-     - 24.07
-     - -22.38
-     - -16.10
-   * - wire resistance only
-     - 18.36
-     - -18.16
-     - -20.67
-   * - wiring capacitance only
-     - 19.91
-     - -11.47
-     - -15.95
-   * - wiring, no straps
-     - 15.30
-     - -11.99
-     - -16.40
-   * - straps only
-     - 19.87
-     - -9.52
-     - -17.37
-   * - wiring and straps (signed off)
-     - 8.68
-     - -5.35
-     - -5.03
+Both the wiring and the straps detune the stages. A comparison on copies of the extracted netlist at tt, with the core's wire resistors shorted, its wiring capacitors removed or the straps set to zero, showed each of the three to cost gain and match by itself, and the three together to cost the most. It was a scratch comparison that no committed command makes, so its figures are not given here.
 
 The wiring of the cascode nodes is long, because the layout generator places each device under the spiral leads of its nets: the track of c1 from xq1 to xq2 spans 284 um and that of c3 from xq3 to xq4 452 um, and the extraction gives these two nets 92 and 184 fF of wiring capacitance.
 
