@@ -592,4 +592,4 @@ The plan gives the p1db bench 60 s of CPU per corner on the extracted netlist, t
 
 The whole ``signoff run`` took 13 min 55 s on 3 cores and 2367 s of CPU, and the schematic's ``signoff sim`` took 3 min 17 s and 526 s of CPU.
 
-``make test`` at commit 0335267 took 1618 s (27 min) of wall time on 2 cores of this machine while other work shared it, of which pytest took 419 s and lna20's spec and faults checks 966 and 120 s. The plan's CI budget is 60 minutes on 2 cores from a clean clone.
+``make test`` at commit 0335267 took 1618 s (27 min) of wall time on 2 cores of this machine while other work shared it, of which pytest took 419 s and lna20's spec and faults checks 966 and 120 s. ``.ci/run`` on a clean clone of commit 032ce17 with an empty HOME took 1802 s (30 min) on 2 cores, ``make setup`` from PyPI included, against the plan's CI budget of 60 minutes on 2 cores.
