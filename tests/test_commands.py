@@ -170,9 +170,11 @@ def test_ctrl_c_during_size_prints_one_line(tree, capsys):
     arguments = ["size", str(spec_path(tree)), "--jobs", "2", "--storage", storage, "-o", str(tree / "sized.toml")]
     command = [sys.executable, "-m", "sieve_sizer.cli", *arguments, "--budget", "40"]
 
-    # the group is sent SIGINT after the first batch, as a terminal sends it on Ctrl-C
+    # the group is sent SIGINT after the first batch, as a terminal sends it on Ctrl-C; a shell starts
+    # a background job with SIGINT ignored, which the command would inherit, so its default is restored
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     seen = []
     for line in process.stderr:
         seen.append(line)
