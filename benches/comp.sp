@@ -3,7 +3,8 @@
 xdut rfin rfout vcc 0 lna20
 xdutz rfinz rfoutz vccz 0 lna20
 vsupply vcc 0 dc {vdd}
-rsupply vcc supply 0.5
+vsupplyz supplyz 0 dc {vdd}
+rsupply supplyz supply 0.5
 lsupply supply vccz 250p
 
 * -19 dBm of available power from 50 ohm is 71.0 mV of emf
@@ -17,6 +18,21 @@ rloadz rfoutz 0 50
 .control
 set num_threads=1
 set numdgt=10
+
+* each end has its own supply source, so that the DC solver settles each on its own; an operating
+* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the solver found
+* for one end (one was seen at slow_hot with the impedance-fed end's second stage collapsed, its
+* supply drawing 290 mA), and the run then prints no figure, so that it fails; the analyses below
+* start from the same state and take the same steps to their operating point as this op
+let op_apart = 1
+op
+let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)
+if op_apart
+  let idd_direct = -i(vsupply)
+  let idd_behind = -i(vsupplyz)
+  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
+end
+destroy all
 set polydegree=3
 option noinit
 
@@ -56,12 +72,14 @@ destroy all
 * the worse of the two ends, and the input 1 dB point that it gives when the compression in dB
 * grows in proportion to the input power, as it does below the 1 dB point (the cube term of a
 * weak nonlinearity); a point that gains under drive gives no estimate
-if (vecmin(large) > 0) & (vecmin(small) > 0) & (tend > 3.99e-9)
-  let compression_db = vecmax(20*log10(small/large))
-  print compression_db
-  if compression_db > 0
-    let ip1db_estimate_dbm = -19 - 10*log10(compression_db)
-    print ip1db_estimate_dbm
+if op_apart = 0
+  if (vecmin(large) > 0) & (vecmin(small) > 0) & (tend > 3.99e-9)
+    let compression_db = vecmax(20*log10(small/large))
+    print compression_db
+    if compression_db > 0
+      let ip1db_estimate_dbm = -19 - 10*log10(compression_db)
+      print ip1db_estimate_dbm
+    end
   end
 end
 .endc

@@ -2,7 +2,8 @@
 xdut rfin rfout vcc 0 lna20
 xdutz rfinz rfoutz vccz 0 lna20
 vsupply vcc 0 dc {vdd}
-rsupply vcc supply 0.5 noisy=0
+vsupplyz supplyz 0 dc {vdd}
+rsupply supplyz supply 0.5 noisy=0
 lsupply supply vccz 250p
 
 * the source's own 4kTR at 290 K is added in the control script, because a resistor
@@ -17,6 +18,22 @@ rloadz rfoutz 0 50 noisy=0
 .control
 set num_threads=1
 set numdgt=10
+
+* each end has its own supply source, so that the DC solver settles each on its own; an operating
+* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the solver found
+* for one end (one was seen at slow_hot with the impedance-fed end's second stage collapsed, its
+* supply drawing 290 mA), and the run then prints no figure, so that it fails; the analyses below
+* start from the same state and take the same steps to their operating point as this op
+let op_apart = 1
+op
+let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)
+if op_apart
+  let idd_direct = -i(vsupply)
+  let idd_behind = -i(vsupplyz)
+  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
+end
+destroy all
+
 let source_psd = 4*1.380649e-23*290*50
 
 * element 0 is the direct end, element 1 the end behind the supply impedance; an element
@@ -43,9 +60,11 @@ foreach end 0 1
   destroy all
 end
 
-if vecmin(nf_max_by_end) > -1e29
-  let nf_max_db = vecmax(nf_max_by_end)
-  print nf_max_db
+if op_apart = 0
+  if vecmin(nf_max_by_end) > -1e29
+    let nf_max_db = vecmax(nf_max_by_end)
+    print nf_max_db
+  end
 end
 .endc
 .end

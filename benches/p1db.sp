@@ -2,7 +2,8 @@
 xdut rfin rfout vcc 0 lna20
 xdutz rfinz rfoutz vccz 0 lna20
 vsupply vcc 0 dc {vdd}
-rsupply vcc supply 0.5
+vsupplyz supplyz 0 dc {vdd}
+rsupply supplyz supply 0.5
 lsupply supply vccz 250p
 
 * each copy has its own source, so that each climbs its own staircase; an emf is v(drive) or
@@ -25,6 +26,21 @@ bpaused paused 0 v = time*1e9*v(ghz) > v(checkpoint) ? 1 : 0
 .control
 set num_threads=1
 set numdgt=10
+
+* each end has its own supply source, so that the DC solver settles each on its own; an operating
+* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the solver found
+* for one end (one was seen at slow_hot with the impedance-fed end's second stage collapsed, its
+* supply drawing 290 mA), and the run then prints no figure, so that it fails; the analyses below
+* start from the same state and take the same steps to their operating point as this op
+let op_apart = 1
+op
+let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)
+if op_apart
+  let idd_direct = -i(vsupply)
+  let idd_behind = -i(vsupplyz)
+  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
+end
+destroy all
 set polydegree=3
 option noinit
 
@@ -396,9 +412,11 @@ foreach ghz 19.7 20.35 21.0
 end
 
 * a block that never compresses by 1 dB in the staircase gets no figure, so its run fails
-if measured = 6
-  let ip1db_min_dbm = ip1db_min
-  print ip1db_min_dbm
+if op_apart = 0
+  if measured = 6
+    let ip1db_min_dbm = ip1db_min
+    print ip1db_min_dbm
+  end
 end
 .endc
 .end

@@ -2,7 +2,8 @@
 xdut rfin rfout vcc 0 lna20
 xdutz rfinz rfoutz vccz 0 lna20
 vsupply vcc 0 dc {vdd}
-rsupply vcc supply 0.5
+vsupplyz supplyz 0 dc {vdd}
+rsupply supplyz supply 0.5
 lsupply supply vccz 250p
 
 * both instances in one four-port run, because the ideal supply keeps them apart at AC
@@ -14,6 +15,21 @@ vport4 rfoutz 0 dc 0 ac 0 portnum 4 z0 50
 .control
 set num_threads=1
 set numdgt=10
+
+* each end has its own supply source, so that the DC solver settles each on its own; an operating
+* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the solver found
+* for one end (one was seen at slow_hot with the impedance-fed end's second stage collapsed, its
+* supply drawing 290 mA), and the run then prints no figure, so that it fails; the analyses below
+* start from the same state and take the same steps to their operating point as this op
+let op_apart = 1
+op
+let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)
+if op_apart
+  let idd_direct = -i(vsupply)
+  let idd_behind = -i(vsupplyz)
+  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
+end
+destroy all
 
 * element 0 is the direct end, element 1 the end behind the supply impedance; an element
 * keeps its start value when its sweep or its expression fails, and the figure is then withheld
@@ -54,29 +70,31 @@ if length(frequency) = 203
 end
 destroy all
 
-if vecmax(gain_min_by_end) < 1e29
-  let gain_min_db = vecmin(gain_min_by_end)
-  print gain_min_db
-end
-if vecmin(gain_max_by_end) > -1e29
-  let gain_max_db = vecmax(gain_max_by_end)
-  print gain_max_db
-end
-if vecmin(s11_max_by_end) > -1e29
-  let s11_max_db = vecmax(s11_max_by_end)
-  print s11_max_db
-end
-if vecmin(s22_max_by_end) > -1e29
-  let s22_max_db = vecmax(s22_max_by_end)
-  print s22_max_db
-end
-if vecmax(mu_min_by_end) < 1e29
-  let mu_min = vecmin(mu_min_by_end)
-  print mu_min
-end
-if vecmax(mu_rf_by_end) < 1e29
-  let mu_min_rf = vecmin(mu_rf_by_end)
-  print mu_min_rf
+if op_apart = 0
+  if vecmax(gain_min_by_end) < 1e29
+    let gain_min_db = vecmin(gain_min_by_end)
+    print gain_min_db
+  end
+  if vecmin(gain_max_by_end) > -1e29
+    let gain_max_db = vecmax(gain_max_by_end)
+    print gain_max_db
+  end
+  if vecmin(s11_max_by_end) > -1e29
+    let s11_max_db = vecmax(s11_max_by_end)
+    print s11_max_db
+  end
+  if vecmin(s22_max_by_end) > -1e29
+    let s22_max_db = vecmax(s22_max_by_end)
+    print s22_max_db
+  end
+  if vecmax(mu_min_by_end) < 1e29
+    let mu_min = vecmin(mu_min_by_end)
+    print mu_min
+  end
+  if vecmax(mu_rf_by_end) < 1e29
+    let mu_min_rf = vecmin(mu_rf_by_end)
+    print mu_min_rf
+  end
 end
 .endc
 .end

@@ -692,3 +692,25 @@ def test_comp_cell_without_transmission_gives_no_figure(tmp_path, cell):
     result = run(tmp_path, "comp", cell, expected=["compression_db", "ip1db_estimate_dbm"])
     assert result.failure == "missing figure compression_db"
     assert not printed(result, "compression_db")
+
+
+# the two ends' operating points: the end behind the supply impedance draws 0.5/(draw_r + 0.5) less
+# current, which lies just inside 5% at draw_r = 9.6 ohm (4.95%) and just outside at 9.4 ohm (5.05%)
+OP_GUARD_FIGURES = {"sp": SP_FIGURES, "noise": ("nf_max_db",), "comp": ("compression_db", "ip1db_estimate_dbm"),
+                    "p1db": ("ip1db_min_dbm",)}
+
+
+@pytest.mark.parametrize("bench", sorted(OP_GUARD_FIGURES))
+@pytest.mark.parametrize("draw_r", [9.6, 9.4], ids=["inside", "outside"])
+def test_rf_bench_withholds_its_figures_when_the_ends_operating_points_lie_apart(tmp_path, bench, draw_r):
+    apart = SUPPLY_R / (draw_r + SUPPLY_R) > 0.05
+    assert apart == (draw_r < 9.5)
+    result = run(tmp_path, bench, "bench_cubic_draw.spice", {"draw_r": draw_r}, expected=OP_GUARD_FIGURES[bench])
+    log = result.log.read_text(errors="replace")
+    if apart:
+        assert result.failure == f"missing figure {OP_GUARD_FIGURES[bench][0]}"
+        assert not any(printed(result, name) for name in OP_GUARD_FIGURES[bench])
+        assert "operating points of the two ends apart" in log
+    else:
+        assert result.failure is None, f"{result.failure}; see {result.log}"
+        assert "operating points of the two ends apart" not in log
