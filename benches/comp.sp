@@ -20,10 +20,11 @@ set num_threads=1
 set numdgt=10
 
 * each end has its own supply source, so that the DC solver settles each on its own; an operating
-* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the solver found
-* for one end (one was seen at slow_hot with the impedance-fed end's second stage collapsed, its
-* supply drawing 290 mA), and the run then prints no figure, so that it fails; the analyses below
-* start from the same state and take the same steps to their operating point as this op
+* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the
+* solver found for one end (one was seen at slow_hot, the impedance-fed end's second stage
+* collapsed and its supply current many times the direct end's), and the run then prints no
+* figure, so that it fails; the analyses below start from the same state and take the same steps
+* to their operating point
 let op_apart = 1
 op
 let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)

@@ -349,6 +349,8 @@ A run fails, and gives no figures at all, in each of the cases below. A failed r
 
 An operating point found only by ngspice's transient operating point, after source stepping has failed, is not taken. ngspice 45 reports that fallback as finished successfully even for a singular circuit.
 
+lna20's RF benches (sp, noise, comp and p1db) run the block twice, fed directly and through the greatest supply impedance, each end from its own supply source. Each first runs an operating point and prints no figure when the two ends' supply currents lie more than 5% and 1 uA apart, so the run fails with a missing figure, and its log names both currents. The two ends differ only by the 0.5 ohm of the supply impedance at DC, which moves the current by well under 5%. The guard came from a scratch probe of the feasibility phase's slopes around the best point of a ``make size`` run: while both ends were fed from one source, ngspice's gmin stepping put the end behind the supply impedance into a second solution at slow_hot, with its second stage collapsed and its supply current many times the direct end's, and the sp bench printed that end's gain, near -19 dB, as the least gain. Several probes a few percent apart read such a gain, so the phase took slopes of the gain row that no real move has. tests/test_benches.py holds the guard just inside and just outside its bound for each of the four benches, with a test cell whose current falls by 0.5/(R + 0.5) behind the supply impedance.
+
 Commands
 --------
 
