@@ -20,17 +20,18 @@ set num_threads=1
 set numdgt=10
 
 * each end has its own supply source, so that the DC solver settles each on its own; an operating
-* point whose two supply currents lie more than 5% and 1 uA apart is a second solution that the
-* solver found for one end (one was seen at slow_hot, the impedance-fed end's second stage
-* collapsed and its supply current many times the direct end's), and the run then prints no
-* figure, so that it fails; the analyses below start from the same state and take the same steps
-* to their operating point
+* point where one end draws more than three times the other's supply current (and 1 uA more) is a
+* second solution that the solver found for one end (one was seen at slow_hot, the impedance-fed
+* end's second stage collapsed and its supply current many times the direct end's), and the run
+* then prints no figure, so that it fails; the bound lets the two ends of a mismatch sample, whose
+* devices draw apart, differ by several sigma; the analyses below start from the same state and
+* take the same steps to their operating point
 let op_apart = 1
 op
-let op_apart = abs(i(vsupplyz) - i(vsupply)) gt (0.05*abs(i(vsupply)) + 1e-6)
+let idd_direct = abs(i(vsupply))
+let idd_behind = abs(i(vsupplyz))
+let op_apart = (idd_behind gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd_behind + 1e-6))
 if op_apart
-  let idd_direct = -i(vsupply)
-  let idd_behind = -i(vsupplyz)
   echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
 end
 destroy all

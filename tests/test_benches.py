@@ -694,18 +694,33 @@ def test_comp_cell_without_transmission_gives_no_figure(tmp_path, cell):
     assert not printed(result, "compression_db")
 
 
-# the two ends' operating points: the end behind the supply impedance draws 0.5/(draw_r + 0.5) less
-# current, which lies just inside 5% at draw_r = 9.6 ohm (4.95%) and just outside at 9.4 ohm (5.05%)
+# the two ends' operating points: the end behind the supply impedance draws draw_r/(draw_r + 0.5) of the
+# direct end's current through a resistor, and 1/(1 - 0.5 draw_b) of it through a source that draws more
+# at a lower supply; the bound is a factor of 3, so each pair of sizings lies just inside and just outside it
 OP_GUARD_FIGURES = {"sp": SP_FIGURES, "noise": ("nf_max_db",), "comp": ("compression_db", "ip1db_estimate_dbm"),
                     "p1db": ("ip1db_min_dbm",)}
+OP_GUARD_DRAWS = {
+    "behind_less_inside": ({"draw_r": 0.26, "draw_a": 0, "draw_b": 0}, False),
+    "behind_less_outside": ({"draw_r": 0.24, "draw_a": 0, "draw_b": 0}, True),
+    "behind_more_inside": ({"draw_r": 1e9, "draw_a": 0.01 + VDD * 1.3, "draw_b": 1.3}, False),
+    "behind_more_outside": ({"draw_r": 1e9, "draw_a": 0.01 + VDD * 1.36, "draw_b": 1.36}, True),
+}
+
+
+def op_guard_ratio(draw):
+    """Supply current of the end behind the supply impedance over the direct end's."""
+    if draw["draw_b"]:
+        return 1 / (1 - SUPPLY_R * draw["draw_b"])
+    return draw["draw_r"] / (draw["draw_r"] + SUPPLY_R)
 
 
 @pytest.mark.parametrize("bench", sorted(OP_GUARD_FIGURES))
-@pytest.mark.parametrize("draw_r", [9.6, 9.4], ids=["inside", "outside"])
-def test_rf_bench_withholds_its_figures_when_the_ends_operating_points_lie_apart(tmp_path, bench, draw_r):
-    apart = SUPPLY_R / (draw_r + SUPPLY_R) > 0.05
-    assert apart == (draw_r < 9.5)
-    result = run(tmp_path, bench, "bench_cubic_draw.spice", {"draw_r": draw_r}, expected=OP_GUARD_FIGURES[bench])
+@pytest.mark.parametrize("case", sorted(OP_GUARD_DRAWS))
+def test_rf_bench_withholds_its_figures_when_the_ends_operating_points_lie_apart(tmp_path, bench, case):
+    draw, apart = OP_GUARD_DRAWS[case]
+    ratio = op_guard_ratio(draw)
+    assert apart == (max(ratio, 1 / ratio) > 3) and 2.8 < max(ratio, 1 / ratio) < 3.2
+    result = run(tmp_path, bench, "bench_cubic_draw.spice", draw, expected=OP_GUARD_FIGURES[bench])
     log = result.log.read_text(errors="replace")
     if apart:
         assert result.failure == f"missing figure {OP_GUARD_FIGURES[bench][0]}"
