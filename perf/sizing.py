@@ -5,8 +5,10 @@ usage: .venv/bin/python perf/sizing.py [--seeds 1 2 3] [--budget 100] [--last co
 Every search starts from the same point file and has the same budget of candidates a seed. The
 recipe is the feasibility phase of the specification's first [[recipe]] step, stopped at the
 first candidate that meets the stages up to --last; tpe and random search run the sieve to --last
-with the sizing margins. With --whole the recipe is also run whole, as make size runs it. This is
-a benchmark, not a test, and is not run in CI.
+with the sizing margins. With --whole the recipe is also run whole, as make size runs it, and
+counted to the first candidate that meets the whole sieve; when its first step runs as the recipe
+search would (the step's until is --last and --budget is at least the step's), the recipe row is
+read from that step, which is not run twice. This is a benchmark, not a test, and is not run in CI.
 """
 
 import argparse
@@ -51,6 +53,12 @@ def tpe_search(spec, seed, budget, jobs, folder, last, start):
                        storage=optuna.storages.InMemoryStorage(), start=start).trajectory
 
 
+def whole_step_is_the_search(spec, budget, last):
+    """Whether the whole recipe's first step runs exactly as recipe_search does with this budget and last stage."""
+    step = spec.recipe[0]
+    return step.driver == "feasible" and step.until == last and budget >= step.budget
+
+
 def shown(first):
     return ("not reached", "not reached") if first is None else first
 
@@ -81,18 +89,24 @@ def main(argv=None):
     print(header, flush=True)
     with tempfile.TemporaryDirectory() as scratch:
         for seed in args.seeds:
+            whole = None
+            if args.whole:
+                whole = recipe.run(spec, seed, jobs=args.jobs, folder=Path(scratch) / f"whole-{seed}", start=start)
             for name in args.searches:
-                folder = Path(scratch) / f"{name}-{seed}"
-                trajectory = searches[name](spec, seed, args.budget, args.jobs, folder, args.last, start)
+                if name == "recipe" and whole is not None and whole_step_is_the_search(spec, args.budget, args.last):
+                    # the whole recipe's first step is the recipe search itself, so it is not run twice
+                    trajectory = whole.steps[0].trajectory
+                else:
+                    folder = Path(scratch) / f"{name}-{seed}"
+                    trajectory = searches[name](spec, seed, args.budget, args.jobs, folder, args.last, start)
                 count, runs = shown(recipe.first_meeting(spec, trajectory, args.last))
                 print(f"{seed:>4}  {name:8}{count:>20}{runs:>15}{len(trajectory):>11}"
                       f"{sum(item.runs for item in trajectory):>8}{sum(item.cpu for item in trajectory):>9.1f}",
                       flush=True)
-            if args.whole:
-                sizing = recipe.run(spec, seed, jobs=args.jobs, folder=Path(scratch) / f"whole-{seed}", start=start)
-                count, runs = shown(recipe.first_meeting(spec, sizing.trajectory, None))
-                print(f"{seed:>4}  {'whole':8}{count:>20}{runs:>15}{len(sizing.trajectory):>11}"
-                      f"{sizing.runs:>8}{sizing.cpu:>9.1f}", flush=True)
+            if whole is not None:
+                count, runs = shown(recipe.first_meeting(spec, whole.trajectory, None))
+                print(f"{seed:>4}  {'whole':8}{count:>20}{runs:>15}{len(whole.trajectory):>11}"
+                      f"{whole.runs:>8}{whole.cpu:>9.1f}", flush=True)
     return 0
 
 
