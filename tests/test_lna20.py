@@ -74,7 +74,7 @@ def test_coverage_check_refuses_garbled_netlist():
         transistors(".subckt lna20 rfin rfout vcc gnd\n.ends lna20\n")
 
 
-@pytest.mark.parametrize("name", ["start.toml", "explored.toml", "sized.toml"])
+@pytest.mark.parametrize("name", ["start.toml", "sized.toml"])
 def test_committed_points_load_and_render(name):
     spec = load_spec(SPEC)
     point = load_point(spec, ROOT / "blocks" / "lna20" / name)

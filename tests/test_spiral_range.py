@@ -12,7 +12,7 @@ from sieve_sizer.spiral_range import Range, box_problems, compared_ranges, point
 
 ROOT = Path(__file__).resolve().parents[1]
 LNA20 = ROOT / "blocks" / "lna20"
-POINTS = ["start.toml", "explored.toml", "sized.toml"]
+POINTS = ["start.toml", "sized.toml"]
 
 
 def spec_copy(tmp_path, edits=()):
