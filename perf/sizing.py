@@ -59,6 +59,15 @@ def whole_step_is_the_search(spec, budget, last):
     return step.driver == "feasible" and step.until == last and budget >= step.budget
 
 
+def stage_firsts(spec, trajectory, stages):
+    """One line: the candidates and runs up to the first candidate that meets the stages up to each stage."""
+    parts = []
+    for stage in stages:
+        first = recipe.first_meeting(spec, trajectory, stage)
+        parts.append(f"{stage} " + ("not reached" if first is None else f"{first[0]}/{first[1]}"))
+    return "      first candidate/runs to each stage: " + ", ".join(parts)
+
+
 def shown(first):
     return ("not reached", "not reached") if first is None else first
 
@@ -103,10 +112,13 @@ def main(argv=None):
                 print(f"{seed:>4}  {name:8}{count:>20}{runs:>15}{len(trajectory):>11}"
                       f"{sum(item.runs for item in trajectory):>8}{sum(item.cpu for item in trajectory):>9.1f}",
                       flush=True)
+                print(stage_firsts(spec, trajectory, stages), flush=True)
             if whole is not None:
                 count, runs = shown(recipe.first_meeting(spec, whole.trajectory, None))
                 print(f"{seed:>4}  {'whole':8}{count:>20}{runs:>15}{len(whole.trajectory):>11}"
                       f"{whole.runs:>8}{whole.cpu:>9.1f}", flush=True)
+                every = [stage.name for stage, _rows in search.stages_of(spec)]
+                print(stage_firsts(spec, whole.trajectory, every), flush=True)
     return 0
 
 
