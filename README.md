@@ -38,7 +38,7 @@ make test     # the tests, then the sign-off of the spirals test cell and of lna
 | `check` | `sieve-sizer check` of lna20 at `POINT`: the worst-case table at every corner and supply and temperature condition |
 | `mc` | `sieve-sizer mc` of lna20 at `POINT` with `SAMPLES` mismatch samples (default 300) |
 | `size` | `sieve-sizer size` of lna20 through the whole sieve from `START` (default `blocks/lna20/start.toml`) by the sizing recipe of `blocks/lna20/lna20.toml` with `SEED` (default 1), or by `DRIVER` with `BUDGET` candidates, written to `blocks/lna20/sized.toml`, or to `blocks/lna20/sized.infeasible.toml` when no candidate meets every binding row; `JOBS` sets the workers |
-| `front` | draws noise figure against supply current from `blocks/lna20/sized.front.csv` to `doc/lna20_front.svg` with `perf/front.py` |
+| `front` | draws noise figure against supply current from `blocks/lna20/sized.front.csv` to `doc/lna20_front.svg` with `perf/front.py`; `make size DRIVER=nsga2` writes that file, and the recipe writes none |
 | `signoff` | `spirals` and `lna20`, then `signoff run` of both |
 | `datasheet` | `lna20-pex`, then `signoff sim` of lna20's op, sp, noise and p1db benches with mismatch on the schematic and after extraction (`build/datasheet`), and `perf/corner_table.py` writes their figures at every corner to `doc/lna20_corners.rst`, naming the commit |
 | `model` | regenerates `models/spiral.lib` from `sieve_sizer/spiral.py` |
