@@ -90,7 +90,7 @@ The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the 
 Benches
 -------
 
-The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. Each instantiates lna20 twice, once fed directly from the supply and once through 0.5 ohm and 250 pH, and prints the worse of the two ends. Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
+The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. Each RF bench instantiates lna20 twice, once fed directly from the supply and once through 0.5 ohm and 250 pH, each end from its own supply source, and prints the worse of the two ends. A run whose one end settles at more than three times the other's supply current prints nothing (sizer reference, Failed runs). Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,62 @@ The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for
 Sizing
 ------
 
-The sized point ``blocks/lna20/sized.toml`` is written by ``sieve-sizer size`` and meets every binding row on the schematic with the sizing margins of ``blocks/lna20/lna20.toml``. It was reached in three steps. The drivers first ran on the earlier template, whose second stage was damped by a resistor in series with L5, and no point met the compression row. The template was then changed where a transient showed the compression to come from. Last, a point of the new template was found by a scratch search and the nsga2 driver sized from it.
+The sized point ``blocks/lna20/sized.toml`` is written by ``make size``, which runs the sizing recipe of ``blocks/lna20/lna20.toml`` from ``blocks/lna20/start.toml`` at seed 1, and it meets every binding row on the schematic with the sizing margins, the 30 mismatch samples at tt included. No other point or script lies between the two files.
+
+The subsections after Sized by the recipe record how the template came about, and an earlier sized point that the drivers did not reach by themselves. The drivers first ran on the earlier template, whose second stage was damped by a resistor in series with L5, and no point met the compression row. The template was then changed where a transient showed the compression to come from. A point of the new template was then found by a scratch search, and the nsga2 driver sized from it. That point is superseded, and it and the scratch search's point can be read at commit 9fa5697.
+
+Sized by the recipe
+~~~~~~~~~~~~~~~~~~~
+
+``sieve-sizer size blocks/lna20/lna20.toml --driver recipe --seed 1 --start blocks/lna20/start.toml --jobs 6`` (``make size`` with ``JOBS=6``) at commit 9fa5697 ran 296 candidates and 32007 ngspice runs. The recipe's first step, the feasibility phase to the corners stage, ran 295 candidates and 31860 runs. Its first candidates to meet every binding row with the sizing margins were candidate 35 for the bias stage (3780 runs), 41 for the match stage (4428), 47 for the estimate (5076) and 290 for the corners stage (31320). The second step ran the best of them through the whole sieve. That one candidate met the compression stage (296 candidates, 31977 runs), and its 30 mismatch samples held. The sized point's own header gives the worst value of each row with the sizing margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit with the sizing margin
+     - Worst value
+     - Condition
+   * - vce
+     - at most 1.37 V
+     - 1.359 V
+     - hb_rw_cw, 2.625 V, 85 C
+   * - gain
+     - at least 20.5 dB
+     - 20.70 dB
+     - slow_hot
+   * - s11
+     - at most -11 dB
+     - -11.09 dB
+     - fast_cold
+   * - s22
+     - at most -11 dB
+     - -11.20 dB
+     - fast_cold
+   * - mu
+     - at least 1
+     - 1.000
+     - fast_cold
+   * - ip1db_estimate (the sizer's own row)
+     - at least -19 dBm
+     - -18.83 dBm
+     - hw_rw_cb
+   * - nf
+     - at most 3.7 dB
+     - 3.656 dB
+     - slow_hot
+   * - ip1db
+     - at least -19 dBm
+     - -18.75 dBm
+     - hw_rw_cb
+   * - gain_mc
+     - at least 20.5 dB
+     - 22.68 dB
+     - tt, sample 10
+
+Every row holds with its margin, and S11, S22, nf and vce hold by 0.1 dB, 0.2 dB, 0.04 dB and 11 mV more than the margin. The feasibility phase stops at the first candidate that meets the whole sieve, so it has not raised the least margin further. Against the earlier nsga2 point, the second stage has two devices in parallel where that point had three (q3_m 2), and the greatest supply current is 16.97 mA (the objective row's worst value in the header) against 21.68 mA.
+
+Before the RF benches fed each end from its own supply source (sizer reference, Failed runs), the same command at commit 5624f8f ended after 307 candidates without a point of the corners stage, its best point 0.53 dB short of the margined gain at slow_hot. Some of the phase's probes there read the gain of an end that ngspice had settled in a second, collapsed operating point, near -19 dB, and took it as a slope.
 
 Earlier template
 ~~~~~~~~~~~~~~~~
@@ -249,12 +304,12 @@ A transient of that point at fast_cold, behind the supply lead, with -40 and -22
 
 The damping resistor was moved across L5 (xrd2), which drops no DC voltage. With the same loss at 20.35 GHz, the compression of that point at -20 dBm fell from 2.80 to 1.08 dB at fast_cold in the same transient. With no series drop, xq4 then had 1.39 V across it at 2.625 V and -40 C, so the second stage was given its own supply node vc2, dropped from vcc by xrs2 and bypassed by xcs2. The drop of about 60 mV took the VCE of xq4 to 1.32 V. With xrs2 and xcs2 in place, the compression of the searched point at -19 dBm fell from 0.94 to 0.57 dB at fast_cold, the worse of the two supply ends, in the same transient. The bias cell's branch resistors were cut from 1.2 and 2.4 kohm to 1.0 and 2.0 kohm, because xqg had reached 1.39 V at 2.625 V and 85 C.
 
-Search and sizing
-~~~~~~~~~~~~~~~~~
+Earlier search and sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``blocks/lna20/explored.toml`` was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. At the earlier template's point, the transient read 0.84 dB of compression at fast_cold at -23.5 dBm, where the p1db bench puts 1 dB. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
+``blocks/lna20/explored.toml`` (removed after commit 9fa5697) was found by a Nelder-Mead search over 15 variables of the new template (scratch script, not kept). Each step ran the op, sp and noise benches at every corner and vce condition, and a 6 ns transient at -19 dBm at every corner and both supply ends, and was penalised for each row short of its sizing margin and for more than 0.8 dB of compression. At the earlier template's point, the transient read 0.84 dB of compression at fast_cold at -23.5 dBm, where the p1db bench puts 1 dB. ``sieve-sizer check`` of that point at commit 8233ea2 gave an ip1db of -18.09 dBm at fast_cold and -16.75 to -17.82 dBm at the other corners.
 
-``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 77851f3 then ran 64 candidates and 5586 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote ``blocks/lna20/sized.toml``, the feasible candidate of least supply current, whose 30 mismatch samples at tt held. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit 332b13e gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.360 V.
+``make size DRIVER=nsga2 BUDGET=64 SEED=1 AROUND=0.05 POINT=blocks/lna20/explored.toml`` at commit 77851f3 then ran 64 candidates and 5586 ngspice runs through the whole sieve, the first population drawn within 5% of each range of the explored point. It wrote the earlier sized point (``blocks/lna20/sized.toml`` up to commit 9fa5697), the feasible candidate of least supply current, whose 30 mismatch samples at tt held. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --jobs 8`` at commit 332b13e gives the figures below. vce is greatest at hw_rb_cw, 2.625 V and -40 C, with 1.360 V.
 
 .. list-table::
    :header-rows: 1
@@ -383,12 +438,12 @@ The spiral model was then refitted on the wider solver comparison (Spirals test 
 Front
 ~~~~~
 
-The sizing run writes the feasible candidates that no other candidate betters in both noise figure and supply current to ``blocks/lna20/sized.front.csv``, and ``make front`` draws them to ``doc/lna20_front.svg``. Within 5% of the explored point the front holds four candidates, from 3.323 dB at 21.70 mA to 3.301 dB at 22.02 mA, so a further 0.3 mA buys only 0.02 dB of noise figure there. The current is set by the reference resistor xrp, and the first population stays near the explored point's 336.7 ohm.
+With ``--driver nsga2`` the sizing run writes the feasible candidates that no other candidate betters in both noise figure and supply current to ``blocks/lna20/sized.front.csv``, and ``make front`` draws them to ``doc/lna20_front.svg``. The recipe writes no front, so the front of the earlier nsga2 point was removed with that point (it can be read at commit 9fa5697). Within 5% of the explored point it held four candidates, from 3.323 dB at 21.70 mA to 3.301 dB at 22.02 mA.
 
 Hand estimate
 ~~~~~~~~~~~~~
 
-``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` gives 26.12 dB of gain and 1.95 dB of noise figure at 20.35 GHz and tt. The sp bench reads 24.42 to 25.07 dB over the band and the noise bench 2.38 dB at tt, so the power gain is 1.27 to 1.48 times the simulated one and the excess noise factor 0.77 times, both within the factor of 2 that tests/test_hand.py holds.
+``python -m sieve_sizer.hand blocks/lna20/lna20.toml --point blocks/lna20/sized.toml`` at commit 1184aba gives 25.71 dB of gain and 2.27 dB of noise figure at 20.35 GHz and tt. ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench sp --bench noise`` at the same commit reads 24.04 to 24.46 dB over the band and 2.71 dB at tt, so the power gain is 1.33 to 1.47 times the simulated one and the excess noise factor 0.79 times, both within the factor of 2 that tests/test_hand.py holds.
 
 Layout and extraction
 ---------------------
@@ -444,114 +499,20 @@ The values are those of ``build/pex/lna20.spice`` at commit f5f1f55. The longest
 Figures before and after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each cell gives the figure on the schematic, then after extraction. The schematic's figures are from ``signoff sim signoff/lna20.toml op sp noise p1db --schematic -j 3``, and those after extraction from ``signoff run signoff/lna20.toml``, both at commit f5f1f55 on a clean copy of the commit after ``make lna20-pex`` (``spec/values.csv`` of each run). VCE is the greatest of the corner's nine supply and temperature conditions.
+``make datasheet`` writes the table below (``doc/lna20_corners.rst``) from ``signoff sim`` of the op, sp, noise and p1db benches with their mismatch samples, once on the schematic (``--schematic``) and once on the composed extraction, through ``perf/corner_table.py``. ``signoff run signoff/lna20.toml`` at commit 1184aba read the same worst values after extraction.
 
-.. list-table::
-   :header-rows: 1
+.. include:: lna20_corners.rst
 
-   * - Corner
-     - Gain min (dB)
-     - NF (dB)
-     - IP1dB (dBm)
-     - S11 (dB)
-     - S22 (dB)
-     - mu
-     - VCE (V)
-     - Idd (mA)
-   * - tt
-     - 23.97 / 8.68
-     - 2.53 / 6.25
-     - -17.25 / -10.96
-     - -22.43 / -5.35
-     - -16.10 / -5.03
-     - 1.000 / 1.000
-     - 1.339 / 1.304
-     - 19.13 / 17.12
-   * - slow_hot
-     - 20.41 / 5.13
-     - 3.50 / 8.39
-     - -17.27 / -10.38
-     - -18.07 / -4.62
-     - -11.91 / -4.97
-     - 1.000 / 1.000
-     - 1.349 / 1.323
-     - 16.66 / 15.39
-   * - fast_cold
-     - 26.41 / 11.72
-     - 1.74 / 4.40
-     - -18.20 / -12.51
-     - -14.69 / -6.23
-     - -13.52 / -5.09
-     - 1.000 / 1.000
-     - 1.327 / 1.291
-     - 19.29 / 16.95
-   * - hw_rw_cb
-     - 22.14 / 6.38
-     - 2.84 / 6.95
-     - -18.00 / -11.30
-     - -21.27 / -5.00
-     - -16.82 / -4.77
-     - 1.000 / 1.000
-     - 1.349 / 1.323
-     - 16.76 / 15.15
-   * - hw_rb_cw
-     - 22.47 / 7.26
-     - 2.88 / 6.99
-     - -17.09 / -10.29
-     - -20.77 / -4.92
-     - -14.35 / -5.17
-     - 1.000 / 1.000
-     - 1.361 / 1.332
-     - 20.32 / 18.06
-   * - hw_rb_cb
-     - 22.77 / 7.19
-     - 2.81 / 6.68
-     - -17.48 / -10.62
-     - -23.06 / -5.11
-     - -14.87 / -4.90
-     - 1.000 / 1.000
-     - 1.361 / 1.332
-     - 20.32 / 18.06
-   * - hb_rw_cw
-     - 24.96 / 10.01
-     - 2.32 / 5.90
-     - -16.71 / -11.23
-     - -20.29 / -5.62
-     - -12.11 / -5.14
-     - 1.000 / 1.000
-     - 1.343 / 1.310
-     - 17.72 / 15.94
-   * - hb_rw_cb
-     - 25.03 / 9.96
-     - 2.26 / 5.60
-     - -17.21 / -11.69
-     - -15.74 / -5.82
-     - -15.92 / -4.95
-     - 1.000 / 1.000
-     - 1.343 / 1.310
-     - 17.72 / 15.94
-   * - hb_rb_cw
-     - 25.50 / 10.78
-     - 2.28 / 5.68
-     - -17.00 / -10.69
-     - -20.62 / -5.80
-     - -14.52 / -5.38
-     - 1.000 / 1.000
-     - 1.327 / 1.291
-     - 21.68 / 19.12
-
-The least gain of the 30 mismatch samples at tt (gain_mc) is 22.62 dB (sample 10) on the schematic and 7.18 dB (sample 19) after extraction, and the supply current's sigma over mean is 0.140 and 0.109.
-
-After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 5.13 dB, a noise figure of 8.39 dB, S11 of -4.62 dB (all at slow_hot) and S22 of -4.77 dB (hw_rw_cb). The point was sized on the schematic alone. The supply current falls by 1.5 to 2.5 mA, and the compression point rises with the lower gain. The bounding box is 484541 um2.
+After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 7.27 dB, a noise figure of 7.93 dB, S11 of -5.85 dB (all at slow_hot) and S22 of -3.46 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 9.78 dB (sample 20). The point was sized on the schematic alone. The supply current falls by 1.17 to 1.81 mA, and the compression point rises with the lower gain. The bounding box is 464665 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), gain, noise figure and S11 after extraction are a little better and S22 is worse.
 
 Both the wiring and the straps detune the stages. A comparison on copies of the extracted netlist at tt, with the core's wire resistors shorted, its wiring capacitors removed or the straps set to zero, showed each of the three to cost gain and match by itself, and the three together to cost the most. It was a scratch comparison that no committed command makes, so its figures are not given here.
 
-The wiring of the cascode nodes is long, because the layout generator places each device under the spiral leads of its nets: the track of c1 from xq1 to xq2 spans 284 um and that of c3 from xq3 to xq4 452 um, and the extraction gives these two nets 92 and 184 fF of wiring capacitance.
+The wiring of the cascode nodes is long, because the layout generator places each device under the spiral leads of its nets: at commit f5f1f55 the track of c1 from xq1 to xq2 spanned 284 um and that of c3 from xq3 to xq4 452 um, and the extraction gave these two nets 92 and 184 fF of wiring capacitance. Those spans were not measured again at the recipe's point.
 
 Planted faults after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws the smaller L2 (d 16.88 um), q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three. None of the three is caught after extraction, because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``.
+``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws L2 at 54 pH, half of the sized point's 108 pH, q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 (the earlier sized point) with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three; that was not repeated at the recipe's point. None of the three is caught after extraction (``signoff run signoff/lna20.toml`` at commit 1184aba), because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``, with the sp bench's figures under each fault on the schematic at tt.
 
 Budget
 ~~~~~~

@@ -470,7 +470,7 @@ Recipe runs
 
 ``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
 
-The recipe has not yet reached a point of lna20 that meets every binding row. ``make size`` at commit 5624f8f ran 307 candidates and 33156 ngspice runs, 264 candidates and 28512 runs in step 1 and 43 candidates and 4644 runs in step 2. Its first candidates to meet the stages bias, match and estimate were candidates 35, 41 and 47, after 3780, 4428 and 5076 runs. None met the corners stage. Step 1 ended after its second restart, and step 2 spent its 43 candidates on one round from that step's best point. The best point misses gain by 0.53 dB (19.97 dB at slow_hot against 20.5 dB with the sizing margin) and S11 by 0.02 dB at fast_cold, and meets vce, S22, mu, noise figure and the compression estimate (-18.93 dBm at hw_rw_cb against -19 dBm). With the estimate after the corners (``sieve-sizer size --driver recipe`` from the starting point at commit ead7127, whose feasibility phase still moved every coarse axis in each trial), the phase met the corners stage at candidate 99, after 10692 runs, and left the estimate 2.9 dB short (-21.9 dBm at hw_rw_cb) after 242 candidates, with q3_nx lowered from 10 to 7. ``sieve-sizer size --driver nsga2 --budget 64 --around 0.05`` from the best point of either run met no more rows.
+``sieve-sizer size blocks/lna20/lna20.toml --driver recipe --seed 1 --start blocks/lna20/start.toml --jobs 6``, the command that ``make size JOBS=6`` runs, at commit 9fa5697 reached a point of lna20 that meets the whole sieve, and wrote it as ``blocks/lna20/sized.toml``. It ran 296 candidates and 32007 ngspice runs: 295 candidates and 31860 runs in step 1, and in step 2 the one candidate that step 1 left, which met the compression stage and whose 30 mismatch samples held. Its first candidates to meet every binding row of the stages bias, match, estimate, corners and compression were candidates 35, 41, 47, 290 and 296, after 3780, 4428, 5076, 31320 and 31977 runs. The lna20 datasheet (Sizing) gives the point's worst values. ``make size`` at commit 5624f8f, before the RF benches fed each end from its own supply source, met the estimate stage at the same candidate 47 but no point of the corners stage in 307 candidates and 33156 runs, its best point 0.53 dB short of the margined gain at slow_hot and 0.02 dB short of the margined S11 at fast_cold. With the estimate after the corners (``sieve-sizer size --driver recipe`` from the starting point at commit ead7127, whose feasibility phase still moved every coarse axis in each trial), the phase met the corners stage at candidate 99, after 10692 runs, and left the estimate 2.9 dB short (-21.9 dBm at hw_rw_cb) after 242 candidates, with q3_nx lowered from 10 to 7.
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
