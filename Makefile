@@ -80,10 +80,12 @@ front: $(SETUP)
 	$(PYTHON) perf/front.py blocks/lna20/sized.front.csv -o doc/lna20_front.svg
 
 # the datasheet's table of every row at every corner (doc/lna20_corners.rst), from signoff's simulations of
-# the committed schematic and of its composed extraction
+# the committed schematic and of its composed extraction; signoff sim exits 1 when a row misses, which the
+# table shows, so its status is not taken, and the table refuses a figure that the run did not write into
+# its folder, which signoff empties first
 datasheet: lna20-pex
-	signoff sim signoff/lna20.toml op sp noise p1db --schematic -j $(or $(JOBS),3) --out build/datasheet/schematic
-	signoff sim signoff/lna20.toml op sp noise p1db -j $(or $(JOBS),3) --out build/datasheet/extracted
+	-signoff sim signoff/lna20.toml op sp noise p1db --schematic -j $(or $(JOBS),3) --out build/datasheet/schematic
+	-signoff sim signoff/lna20.toml op sp noise p1db -j $(or $(JOBS),3) --out build/datasheet/extracted
 	$(PYTHON) perf/corner_table.py build/datasheet/schematic/spec/values.csv build/datasheet/extracted/spec/values.csv \
 		--run "make datasheet at commit $$(git describe --always --dirty --abbrev=7)" -o doc/lna20_corners.rst
 
