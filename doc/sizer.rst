@@ -491,50 +491,50 @@ Ctrl-C stops ``size`` with status 130 and one line that says what was kept. A ``
 Benchmark
 ---------
 
-``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners``, stages 1 to 4 since the estimate stands ahead of it, by default), or "not reached" when no candidate within the budget does. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
+``perf/sizing.py`` runs the first step of the recipe, tpe and random search from the same start point with the same budget of candidates for each of seeds 1, 2 and 3. For each it prints the candidates and ngspice runs up to the first candidate that meets every binding row of the stages up to ``--last`` (``corners`` by default, stages 1 to 4), or "not reached" when no candidate within the budget does, and on a second line the same count for every stage up to it. The recipe's step stops after the batch that holds that candidate. With ``--whole`` it also runs the whole recipe and counts to the first candidate that meets the whole sieve, and the recipe's first line is then read from the whole run's first step, which is the same search. The recipe's header in ``sized.toml`` gives the same counts for each stage of a ``make size`` run. It is not run in CI.
 
-``perf/sizing.py --seeds 1 2 3 --budget 300 --searches tpe random --jobs 2`` on lna20, from ``blocks/lna20/start.toml``, on the work tree that became commit f8d4799, gave the figures below. The stages were then bias, match and corners, with the estimate after them. Neither search reached a candidate that meets every binding row of those three stages within 300 candidates at any seed.
+``perf/sizing.py --seeds 1 2 3 --budget 300 --searches tpe random --jobs 2`` on lna20, from ``blocks/lna20/start.toml``, at commit ee8fcb4 gave the figures below. Each cell gives the candidate and, in parentheses, the ngspice runs up to the first candidate that meets every binding row of the stages up to the one named. Stages 1 to 3 are bias, match and estimate.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
      - Search
-     - To the first point of stages 1 to 3
+     - First candidate of each stage
      - Runs of 300 candidates
      - CPU s
    * - 1
      - tpe
-     - not reached within the budget
-     - 8217
-     - 739.4
+     - bias 42 (1135), match and the rest not reached
+     - 8215
+     - 667.4
    * - 1
      - random
-     - not reached within the budget
+     - bias 33 (892), match and the rest not reached
      - 8108
-     - 707.5
+     - 646.8
    * - 2
      - tpe
-     - not reached within the budget
-     - 8292
-     - 858.4
+     - bias 30 (811), match and estimate 255 (7056), corners not reached
+     - 8301
+     - 848.3
    * - 2
      - random
-     - not reached within the budget
+     - bias 28 (757), match and the rest not reached
      - 8056
-     - 727.1
+     - 636.5
    * - 3
      - tpe
-     - not reached within the budget
+     - bias 53 (1378), match and the rest not reached
      - 8210
-     - 645.1
+     - 698.2
    * - 3
      - random
-     - not reached within the budget
+     - bias 25 (676), match and the rest not reached
      - 8111
-     - 669.0
+     - 628.4
 
-The recipe has not reached the corners stage since the estimate stands ahead of it. ``make size`` at commit 5624f8f (see Recipe runs) met the estimate stage at candidate 47 and no point of the corners stage in 307 candidates at seed 1, so the ratio of random search to the recipe is not defined. ``perf/sizing.py --seeds 2 3 --budget 300 --searches recipe --jobs 4`` at commit 5624f8f met every binding row of the stages up to the corners at seed 2, at candidate 155 after 16740 runs (156 candidates and 16848 runs in all, 5395 s of CPU). Seed 3 had not ended when this was written. The whole recipe (``--whole``) was not run at seeds 2 and 3.
+Only tpe at seed 2 met the match stage, and no search reached the corners stage. The recipe at seed 1 met stages 1 to 3 at candidate 47, after 5076 runs, and the corners stage at candidate 290, after 31320 runs (see Recipe runs, the same trajectory as ``perf/sizing.py``'s recipe search at seed 1). Random search did not meet the match stage within 300 candidates (8056 to 8111 runs) at any seed, so the ratio of its runs to the recipe's to the first point of stages 1 to 3 is not defined. It is above 8108/5076 = 1.6 at seed 1, the runs of the whole budget against the recipe's.
 
 Independent bench
 -----------------
