@@ -534,7 +534,7 @@ Benchmark
      - 8111
      - 628.4
 
-Only tpe at seed 2 met the match stage, and no search reached the corners stage. The recipe at seed 1 met stages 1 to 3 at candidate 47, after 5076 runs, and the corners stage at candidate 290, after 31320 runs (see Recipe runs, the same trajectory as ``perf/sizing.py``'s recipe search at seed 1). Random search did not meet the match stage within 300 candidates (8056 to 8111 runs) at any seed, so the ratio of its runs to the recipe's to the first point of stages 1 to 3 is not defined. It is above 8108/5076 = 1.6 at seed 1, the runs of the whole budget against the recipe's.
+Only tpe at seed 2 met the match stage, and no search reached the corners stage. The recipe at seed 1 met stages 1 to 3 at candidate 47, after 5076 runs, and the corners stage at candidate 290, after 31320 runs (see Recipe runs). ``perf/sizing.py``'s recipe search at seed 1 is the same search as that run's first step, with the same seed, budget and stages, and was not run again. Random search did not meet the match stage within 300 candidates (8056 to 8111 runs) at any seed, so the ratio of its runs to the recipe's to the first point of stages 1 to 3 is not defined. It is above 8108/5076 = 1.6 at seed 1, the runs of the whole budget against the recipe's.
 
 Independent bench
 -----------------
