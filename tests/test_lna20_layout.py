@@ -183,11 +183,16 @@ def test_spiral_sizes_are_the_netlists(drawn):
 # the layout follows the netlist
 
 def test_a_changed_device_size_changes_the_layout():
-    text = with_line(netlist_text(), "xq1", "Nx=10", "Nx=6")
-    text = with_line(text, "xrfb", "l=13.505u", "l=9.005u")
+    text = netlist_text()
+    emitters = re.search(r"^xq1 .*\bNx=([0-9]+)", text, re.M).group(1)
+    length = re.search(r"^xrfb .*\bl=([0-9.]+)u", text, re.M).group(1)
+    assert emitters != "1" and length != "9.005"
+    before = [int(p["Nx"]) for name, p in pcells(cell.build(text)[0], "lna20_core") if name == "npn13G2"].count(1)
+    text = with_line(text, "xq1", f"Nx={emitters}", "Nx=1")
+    text = with_line(text, "xrfb", f"l={length}u", "l=9.005u")
     layout, _ = cell.build(text)
     placed = pcells(layout, "lna20_core")
-    assert sorted(int(p["Nx"]) for name, p in placed if name == "npn13G2").count(6) == 1
+    assert [int(p["Nx"]) for name, p in placed if name == "npn13G2"].count(1) == before + 1
     assert ("2u", "9.005u") in [(p["w"], p["l"]) for name, p in placed if name == "rppd"]
 
 
@@ -272,7 +277,7 @@ def test_missing_port_is_refused():
 @pytest.mark.parametrize("old, new, message", [
     ("nr_r=1", "nr_r=x", "invalid literal"),
     ("d={d}u", "d={off_grid}u", "multiple of 10 nm"),
-    ("w=10u s=2.1u d={d}u", "w=10u d={d}u", "no s"),
+    ("s=2.1u d={d}u", "d={d}u", "no s"),
 ])
 def test_unusable_spiral_is_refused(old, new, message):
     d = drawn_d(netlist_text(), "xl2")
