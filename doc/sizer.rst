@@ -534,7 +534,43 @@ Benchmark
      - 8111
      - 628.4
 
-Only tpe at seed 2 met the match stage, and no search reached the corners stage. The recipe at seed 1 met stages 1 to 3 at candidate 47, after 5076 runs, and the corners stage at candidate 290, after 31320 runs (see Recipe runs). ``perf/sizing.py``'s recipe search at seed 1 is the same search as that run's first step, with the same seed, budget and stages, and was not run again. Random search did not meet the match stage within 300 candidates (8056 to 8111 runs) at any seed, so the ratio of its runs to the recipe's to the first point of stages 1 to 3 is not defined. It is above 8108/5076 = 1.6 at seed 1, the runs of the whole budget against the recipe's.
+Only tpe at seed 2 met the match stage, and no search reached the corners stage.
+
+``perf/sizing.py --seeds S --budget 300 --searches recipe --whole --jobs 3`` at commit ee8fcb4, once for seed 2 and once for seed 3, ran the whole recipe. Seed 1 is ``make size`` (see Recipe runs). The whole sieve here is every stage but the mismatch stage, which ``size`` runs after the recipe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Bias
+     - Match
+     - Estimate (stages 1 to 3)
+     - Corners
+     - Compression (whole sieve)
+     - CPU s of the whole recipe
+   * - 1
+     - 35 (3780)
+     - 41 (4428)
+     - 47 (5076)
+     - 290 (31320)
+     - 296 (31977)
+     - not measured
+   * - 2
+     - 36 (3888)
+     - 41 (4428)
+     - 47 (5076)
+     - 171 (18468)
+     - 176 (19017)
+     - 6252.6
+   * - 3
+     - 35 (3780)
+     - 43 (4644)
+     - 55 (5940)
+     - 179 (19332)
+     - 185 (19989)
+     - 6468.5
+
+At every seed the first step met the corners stage within its 300 candidates, and the best point of the first step met the compression stage at once. make size at seed 1 went on to hold the 30 mismatch samples of its point. The recipe at seed 1 met stages 1 to 3 at candidate 47, after 5076 runs, and the corners stage at candidate 290, after 31320 runs (see Recipe runs). ``perf/sizing.py``'s recipe search at seed 1 is the same search as that run's first step, with the same seed, budget and stages, and was not run again. Random search did not meet the match stage within 300 candidates (8056 to 8111 runs) at any seed, so the ratio of its runs to the recipe's to the first point of stages 1 to 3 is not defined. It is above 8108/5076 = 1.6 at seed 1, the runs of the whole budget against the recipe's.
 
 Independent bench
 -----------------
