@@ -148,9 +148,9 @@ An ``[[estimate]]`` is a row of the sizer's own. It takes ``name``, ``figure``, 
 
 lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at all nine corners, after the match stage and ahead of the corners and the p1db bench. benches/comp.sp reads the gain compression c in dB at -19 dBm of available input at 20.35 GHz after 4 ns of drive at both supply ends, against the small-signal gain of an AC run at the same frequency, and prints the worse end as ``compression_db``. Below the 1 dB point the compression in dB grows in proportion to the input power (the cube term of a weak nonlinearity), so the input 1 dB point is estimated as -19 - 10 log10(c) dBm and printed as ``ip1db_estimate_dbm``. A point whose gain rises under drive (c not above zero) gets no estimate, so its run fails. The estimate is held to the ip1db row's limit with the row's own sizing margin (-20 and 1 dB). It runs one short transient per corner, where the p1db bench runs a staircase at each of three frequencies.
 
-An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
+An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the earlier nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
 
-Its agreement with the p1db bench was measured at the nine corners of the nsga2 point of the lna20 datasheet (``blocks/lna20/sized.toml``). The compression and ip1db are from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench p1db --bench comp --jobs 8`` at commit 817f6e2, and the estimate from ``--bench comp`` of the same point on the work tree that became commit ead7127, whose comp bench differs only in printing the estimate. The estimate lies within 0.5 dB of ip1db at every corner. It is below ip1db at seven corners and above it at fast_cold (0.20 dB) and hb_rb_cw (0.41 dB), The least estimate is -18.31 dBm at hw_rw_cb and the least ip1db -18.16 dBm at fast_cold, so the two do not name the same worst corner, and only the p1db bench decides the row.
+Its agreement with the p1db bench was measured at the nine corners of the earlier nsga2 point of the lna20 datasheet (``blocks/lna20/sized.toml`` up to commit 9fa5697). The compression and ip1db are from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench p1db --bench comp --jobs 8`` at commit 817f6e2, and the estimate from ``--bench comp`` of the same point on the work tree that became commit ead7127, whose comp bench differs only in printing the estimate. The estimate lies within 0.5 dB of ip1db at every corner. It is below ip1db at seven corners and above it at fast_cold (0.20 dB) and hb_rb_cw (0.41 dB), The least estimate is -18.31 dBm at hw_rw_cb and the least ip1db -18.16 dBm at fast_cold, so the two do not name the same worst corner, and only the p1db bench decides the row.
 
 .. list-table::
    :header-rows: 1
