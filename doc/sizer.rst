@@ -150,7 +150,7 @@ lna20 has one estimate, ``ip1db_estimate``, decided by the stage ``estimate`` at
 
 An earlier form of the stage held the compression itself under 0.8 dB, a bound taken from a scratch search. Because the compression grows with the input power, 0.8 dB at -19 dBm stands for an input 1 dB point of about -18.0 dBm, 1 dB above the margined row. It rejected the earlier nsga2 point of the lna20 datasheet (Sizing), whose least ip1db is -18.09 dBm, at hw_rw_cb (0.87 dB), and the feasibility phase could not reach it. The estimate in dBm carries the row's own limit and margin instead of a number of its own.
 
-Its agreement with the p1db bench was measured at the nine corners of the earlier nsga2 point of the lna20 datasheet (``blocks/lna20/sized.toml`` up to commit 9fa5697). The compression and ip1db are from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench p1db --bench comp --jobs 8`` at commit 817f6e2, and the estimate from ``--bench comp`` of the same point on the work tree that became commit ead7127, whose comp bench differs only in printing the estimate. The estimate lies within 0.5 dB of ip1db at every corner. It is below ip1db at seven corners and above it at fast_cold (0.20 dB) and hb_rb_cw (0.41 dB), The least estimate is -18.31 dBm at hw_rw_cb and the least ip1db -18.16 dBm at fast_cold, so the two do not name the same worst corner, and only the p1db bench decides the row.
+Its agreement with the p1db bench was measured at the nine corners of the earlier nsga2 point of the lna20 datasheet (``blocks/lna20/sized.toml`` up to commit 9fa5697). The compression and ip1db are from ``sieve-sizer check blocks/lna20/lna20.toml --point blocks/lna20/sized.toml --bench p1db --bench comp --jobs 8`` at commit 817f6e2, and the estimate from ``--bench comp`` of the same point on the work tree that became commit ead7127, whose comp bench differs only in printing the estimate. The estimate lies within 0.5 dB of ip1db at every corner. It is below ip1db at seven corners and above it at fast_cold (0.20 dB) and hb_rb_cw (0.41 dB), The least estimate is -18.31 dBm at hw_rw_cb and the least ip1db -18.16 dBm at fast_cold, so the two do not name the same worst corner, and only the p1db bench decides the row. At the recipe's sized point (its header in ``blocks/lna20/sized.toml``, commit 9fa5697) the least estimate is -18.83 dBm and the least ip1db -18.75 dBm, both at hw_rw_cb.
 
 .. list-table::
    :header-rows: 1
