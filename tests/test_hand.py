@@ -186,8 +186,8 @@ def test_fault_predictions_move_the_expected_way(fault_tables, point):
 
 LE_HALF_CAUSE = ("because the model lacks the series loss and feedback capacitance that set the input's real part "
                  "when L2 is halved")
-LE_HALF_MISS_SIZED = ("listed miss: at the sized point the hand model has le_half lower S11 (-13.95 against -12.89 dB "
-                      "at tt) while the sp bench reads it higher (-12.56 against -22.43 dB), " + LE_HALF_CAUSE)
+LE_HALF_MISS_SIZED = ("listed miss: at the recipe's sized point the hand model has le_half lower S11 (-13.02 against "
+                      "-9.82 dB at tt) while the sp bench reads it higher (-15.18 against -15.60 dB), " + LE_HALF_CAUSE)
 LE_HALF_MISS_START = ("listed miss since the spiral model was refitted: at the start point the hand model has le_half "
                       "lower S11 (-15.56 against -15.35 dB at tt) while the sp bench reads it higher (-11.08 against "
                       "-27.03 dB), " + LE_HALF_CAUSE)
