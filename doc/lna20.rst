@@ -276,7 +276,7 @@ Sized by the recipe
 
 Every row holds with its margin, and S11, S22, nf and vce hold by 0.1 dB, 0.2 dB, 0.04 dB and 11 mV more than the margin. The feasibility phase stops at the first candidate that meets the whole sieve, so it has not raised the least margin further. Against the earlier nsga2 point, the second stage has two devices in parallel where that point had three (q3_m 2), and the greatest supply current is 16.97 mA (the objective row's worst value in the header) against 21.68 mA.
 
-Before the RF benches fed each end from its own supply source (sizer reference, Failed runs), the same command at commit 5624f8f ended after 307 candidates without a point of the corners stage, its best point 0.53 dB short of the margined gain at slow_hot. Some of the phase's probes there read the gain of an end that ngspice had settled in a second, collapsed operating point, near -19 dB, and took it as a slope.
+Before the RF benches fed each end from its own supply source (sizer reference, Failed runs), the same command at commit 5624f8f ended after 307 candidates without a point of the corners stage, its best point 0.53 dB short of the margined gain at slow_hot. Some of the phase's probes there read the gain of an end that ngspice had settled in a second, collapsed operating point, and took it as a slope.
 
 Earlier template
 ~~~~~~~~~~~~~~~~
