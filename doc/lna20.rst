@@ -25,6 +25,8 @@ Ports
      - ground
      - ground and substrate
 
+Every figure of this sheet holds with the grounds of the RF source, the load and the supply joined to gnd at one node, as in every bench of the project. Inductance shared between the block's gnd and those grounds is not covered, because it adds to the emitter degeneration and feeds the output stage's current back to the input.
+
 Circuit
 -------
 
