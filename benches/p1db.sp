@@ -1,22 +1,38 @@
-* p1db: input 1 dB compression point of lna20 at 19.7, 20.35 and 21.0 GHz, fed directly and through the greatest supply impedance
-xdut rfin rfout vcc 0 lna20
-xdutz rfinz rfoutz vccz 0 lna20
-vsupply vcc 0 dc {vdd}
-vsupplyz supplyz 0 dc {vdd}
-rsupply supplyz supply 0.5
-lsupply supply vccz 250p
+* p1db: input 1 dB compression point of lna20 at 19.7, 20.35 and 21.0 GHz, fed directly and through supply leads of 250 pH and 20 pH
+* each supply end has its own supply source, drive, source and load, so that each climbs its
+* own staircase; an end's suffix counts from 0 in the order of end_names in the control script,
+* and its emf is v(drive<suffix>) times a unit sine at v(ghz), both set by that script
 
-* each copy has its own source, so that each climbs its own staircase; an emf is v(drive) or
-* v(drivez) times a unit sine at v(ghz), and the control script sets all three
+* direct supply
+xdut0 rfin0 rfout0 vcc0 0 lna20
+vsupply0 vcc0 0 dc {vdd}
+vdrive0 drive0 0 dc 0
+bsource0 emf0 0 v = v(drive0)*sin(2*pi*1e9*v(ghz)*time)
+rsource0 emf0 rfin0 50
+rload0 rfout0 0 50
+
+* greatest supply impedance
+xdut1 rfin1 rfout1 vcc1 0 lna20
+vsupply1 supply1 0 dc {vdd}
+rsupply1 supply1 lead1 0.5
+lsupply1 lead1 vcc1 250p
+vdrive1 drive1 0 dc 0
+bsource1 emf1 0 v = v(drive1)*sin(2*pi*1e9*v(ghz)*time)
+rsource1 emf1 rfin1 50
+rload1 rfout1 0 50
+
+* a 20 pH lead, whose resistance is scaled from 0.5 ohm at 250 pH; it resonates with the
+* block's bypass capacitor near the band
+xdut2 rfin2 rfout2 vcc2 0 lna20
+vsupply2 supply2 0 dc {vdd}
+rsupply2 supply2 lead2 0.04
+lsupply2 lead2 vcc2 20p
+vdrive2 drive2 0 dc 0
+bsource2 emf2 0 v = v(drive2)*sin(2*pi*1e9*v(ghz)*time)
+rsource2 emf2 rfin2 50
+rload2 rfout2 0 50
+
 vghz ghz 0 dc 20.35
-vdrive drive 0 dc 0
-vdrivez drivez 0 dc 0
-bsource emf 0 v = v(drive)*sin(2*pi*1e9*v(ghz)*time)
-bsourcez emfz 0 v = v(drivez)*sin(2*pi*1e9*v(ghz)*time)
-rsource emf rfin 50
-rsourcez emfz rfinz 50
-rload rfout 0 50
-rloadz rfoutz 0 50
 
 * paused rises once the run passes v(checkpoint) cycles and stops it; moving the checkpoint
 * keeps one breakpoint for the whole run, so no stop that the caller set is deleted
@@ -27,20 +43,40 @@ bpaused paused 0 v = time*1e9*v(ghz) > v(checkpoint) ? 1 : 0
 set num_threads=1
 set numdgt=10
 
+* supply ends, one name for each end above, in the order of their suffixes
+setcs end_names = ( "direct supply" "supply impedance" "supply lead of 20 pH" )
+let ends = $#end_names
+
 * each end has its own supply source, so that the DC solver settles each on its own; an operating
-* point where one end draws more than three times the other's supply current (and 1 uA more) is a
-* second solution that the solver found for one end (one was seen at slow_hot, the impedance-fed
-* end's second stage collapsed and its supply current many times the direct end's), and the run
-* then prints no figure, so that it fails; the bound lets the two ends of a mismatch sample, whose
-* devices draw apart, differ by several sigma; the analyses below start from the same state and
-* take the same steps to their operating point
+* point where an end draws more than three times the direct end's supply current, or the direct end
+* more than three times that end's (and 1 uA more), is a second solution that the solver found for
+* one end (one was seen at slow_hot, the impedance-fed end's second stage collapsed and its supply
+* current many times the direct end's), and the run then prints no figure, so that it fails; the
+* bound lets the ends of a mismatch sample, whose devices draw apart, differ by several sigma; the
+* analyses below start from the same state and take the same steps to their operating point
 let op_apart = 1
+let idd = vector(ends)
+let idd_direct = 0
+let idd_end = 0
+let e = 0
+let position = 0
 op
-let idd_direct = abs(i(vsupply))
-let idd_behind = abs(i(vsupplyz))
-let op_apart = (idd_behind gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd_behind + 1e-6))
-if op_apart
-  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
+let e = 0
+while e < ends
+  let idd[e] = abs(i(vsupply$&e))
+  let e = e + 1
+end
+let op_apart = 0
+let idd_direct = idd[0]
+let e = 1
+while e < ends
+  let idd_end = idd[e]
+  if (idd_end gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd_end + 1e-6))
+    let op_apart = 1
+    let position = e + 1
+    echo "operating points of the two ends apart: $&idd_direct A direct supply, $&idd_end A $end_names[$&position]"
+  end
+  let e = e + 1
 end
 destroy all
 set polydegree=3
@@ -74,20 +110,20 @@ let shape_min_db = 0.02
 let factor_max = 4
 
 * loop state lives in the constants plot, so that it outlives the transient plots; the vectors
-* of two hold the direct end first, and drop and tight hold one staircase per end
-let k = vector(2)
-let top = vector(2)
-let start = vector(2)
-let visits = vector(2)
-let crossing = vector(2)
-let ip1db = vector(2)
-let done = vector(2)
-let reference = vector(2)
-let estimate = vector(2)
-let estimated = vector(2)
-let drop = vector(2*slots)
-let tight = vector(2*slots)
-let block = vector(2)
+* of ends are in the order of end_names, and drop and tight hold one staircase per end
+let k = vector(ends)
+let top = vector(ends)
+let start = vector(ends)
+let visits = vector(ends)
+let crossing = vector(ends)
+let ip1db = vector(ends)
+let done = vector(ends)
+let reference = vector(ends)
+let estimate = vector(ends)
+let estimated = vector(ends)
+let drop = vector(ends*slots)
+let tight = vector(ends*slots)
+let block = vector(ends)
 let shape = vector(1)
 let shape_value = 0
 let shape_last = 0
@@ -125,14 +161,19 @@ let under = 0
 let over = 0
 let level_emf = 0
 let failed = 0
-let ip1db_direct = 0
-let ip1db_supply = 0
+let ip1db_end = 0
 let ip1db_min = 1e30
 let measured = 0
-save rfout rfoutz paused
+let searches = 0
+let e = 0
+while e < ends
+  save rfout$&e
+  let e = e + 1
+end
+save paused
 stop when v(paused) > 0.5
 
-* the drift is thermal, so the shape of one settled level serves both ends at every frequency
+* the drift is thermal, so the shape of one settled level serves every end at every frequency
 let shape = vector(ceil(settle_limit*21e9/check_cycles) + 2)*0
 
 foreach ghz 19.7 20.35 21.0
@@ -146,24 +187,28 @@ foreach ghz 19.7 20.35 21.0
   let history = limit_checks + 1
   let visits_limit = 2*slots
   let tstop = (ceil(settle_first*frequency) + visits_limit*limit_checks*check_cycles)*period
-  let k = vector(2)*0
-  let top = vector(2)*0
-  let start = vector(2)*0 + ceil(settle_first*frequency)
-  let visits = vector(2)*0 + 1
-  let crossing = vector(2)*0 - 1
-  let ip1db = vector(2)*0 + 1e30
-  let done = vector(2)*0
-  let estimated = vector(2)*0
-  let drop = vector(2*slots)*0
-  let tight = vector(2*slots)*0
-  let block = vector(2*history)*0
+  let k = vector(ends)*0
+  let top = vector(ends)*0
+  let start = vector(ends)*0 + ceil(settle_first*frequency)
+  let visits = vector(ends)*0 + 1
+  let crossing = vector(ends)*0 - 1
+  let ip1db = vector(ends)*0 + 1e30
+  let done = vector(ends)*0
+  let estimated = vector(ends)*0
+  let drop = vector(ends*slots)*0
+  let tight = vector(ends*slots)*0
+  let block = vector(ends*history)*0
   let failed = 0
+  let searches = searches + ends
 
-  * the run pauses every check_cycles to read both ends, and an end steps to its next level while it is paused
+  * the run pauses every check_cycles to read every end, and an end steps to its next level while it is paused
   let check = start[0] + check_cycles
   let level_emf = emf[0]
-  alter vdrive dc = $&level_emf
-  alter vdrivez dc = $&level_emf
+  let e = 0
+  while e < ends
+    alter vdrive$&e dc = $&level_emf
+    let e = e + 1
+  end
   let pause = check + 0.1
   alter vcheckpoint dc = $&pause
   tran $&tstep $&tstop 0 $&tstep
@@ -177,7 +222,7 @@ foreach ghz 19.7 20.35 21.0
     end
 
     let e = 0
-    while e < 2
+    while e < ends
       if done[e] = 0
         * fundamental over the last span_checks of the level, resampled onto a uniform grid; cubic,
         * because linear resampling loses about 0.02 dB at 40 points per cycle
@@ -190,11 +235,7 @@ foreach ghz 19.7 20.35 21.0
         let t = first*period + tstep*vector((check - first)*samples)
         setscale t
         let phase = 2*pi*frequency*t
-        if e = 0
-          let wave = interpolate({$raw}.rfout)
-        else
-          let wave = interpolate({$raw}.rfoutz)
-        end
+        let wave = interpolate({$raw}.rfout$&e)
         let amplitude = 2*sqrt(mean(wave*cos(phase))^2 + mean(wave*sin(phase))^2)
         setplot $raw
         destroy $window
@@ -356,19 +397,12 @@ foreach ghz 19.7 20.35 21.0
             let start[e] = check
             let estimated[e] = 0
             let level_emf = emf[next]
-            if e = 0
-              alter vdrive dc = $&level_emf
-            else
-              alter vdrivez dc = $&level_emf
-            end
+            alter vdrive$&e dc = $&level_emf
           end
         else
           if n >= limit_checks
-            if e = 0
-              echo "p1db: level $&level at $ghz GHz did not settle, direct supply"
-            else
-              echo "p1db: level $&level at $ghz GHz did not settle, supply impedance"
-            end
+            let position = e + 1
+            echo "p1db: level $&level at $ghz GHz did not settle, $end_names[$&position]"
             let failed = 1
             break
           end
@@ -377,7 +411,7 @@ foreach ghz 19.7 20.35 21.0
       let e = e + 1
     end
 
-    if done[0] + done[1] = 2
+    if mean(done) = 1
       break
     end
     if failed = 0
@@ -389,25 +423,20 @@ foreach ghz 19.7 20.35 21.0
   end
 
   if failed = 0
-    let ip1db_direct = ip1db[0]
-    let ip1db_supply = ip1db[1]
-    if ip1db_direct < 1e29
-      let measured = measured + 1
-      echo "p1db: $ghz GHz, direct supply: $&ip1db_direct dBm"
-      if ip1db_direct < ip1db_min
-        let ip1db_min = ip1db_direct
+    let e = 0
+    while e < ends
+      let ip1db_end = ip1db[e]
+      let position = e + 1
+      if ip1db_end < 1e29
+        let measured = measured + 1
+        echo "p1db: $ghz GHz, $end_names[$&position]: $&ip1db_end dBm"
+        if ip1db_end < ip1db_min
+          let ip1db_min = ip1db_end
+        end
+      else
+        echo "p1db: no 1 dB compression at $ghz GHz, $end_names[$&position]"
       end
-    else
-      echo "p1db: no 1 dB compression at $ghz GHz, direct supply"
-    end
-    if ip1db_supply < 1e29
-      let measured = measured + 1
-      echo "p1db: $ghz GHz, supply impedance: $&ip1db_supply dBm"
-      if ip1db_supply < ip1db_min
-        let ip1db_min = ip1db_supply
-      end
-    else
-      echo "p1db: no 1 dB compression at $ghz GHz, supply impedance"
+      let e = e + 1
     end
   end
   destroy all
@@ -415,7 +444,7 @@ end
 
 * a block that never compresses by 1 dB in the staircase gets no figure, so its run fails
 if op_apart = 0
-  if measured = 6
+  if measured = searches
     let ip1db_min_dbm = ip1db_min
     print ip1db_min_dbm
   end

@@ -111,7 +111,9 @@ The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` an
      - one transient per frequency (19.7, 20.35 and 21 GHz) with a staircase of available input power
      - ip1db_min_dbm, the input 1 dB compression point interpolated between settled levels
 
-The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value. The first level that settles from a clear drift is extrapolated as a single exponential, and later levels, at both supply ends and all three frequencies, with the shape of that level's drift. A late reading whose changes are within the few mdB of jitter that the time step leaves takes the mean of its last readings. A level that does not settle within 40 ns leaves the run without a figure, and its log names the level and the supply end. Two of its rules rest on what was seen at the nine corners of the starting point, and were compared with a level held for 60 ns at one point only (tt, 20.35 GHz, supply end, level -20 dBm, where the bench read -1.053 dB against -1.049 dB settled). One is that the drift has the same shape at every level. The other is that a new level whose gain is still rising while it is short of -0.9 dB will not reach -1 dB, so it is passed.
+The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value. The first level that settles from a clear drift is extrapolated as a single exponential, and later levels, at every supply end and all three frequencies, with the shape of that level's drift. A late reading whose changes are within the few mdB of jitter that the time step leaves takes the mean of its last readings. A level that does not settle within 40 ns leaves the run without a figure, and its log names the level and the supply end. Two of its rules rest on what was seen at the nine corners of the starting point, and were compared with a level held for 60 ns at one point only (tt, 20.35 GHz, supply end, level -20 dBm, where the bench read -1.053 dB against -1.049 dB settled). One is that the drift has the same shape at every level. The other is that a new level whose gain is still rising while it is short of -0.9 dB will not reach -1 dB, so it is passed.
+
+The p1db bench runs a third supply end, fed through 20 pH and 0.04 ohm (the resistance scaled from 0.5 ohm at 250 pH). A lead of that size resonates with the block's bypass capacitor near the band, which raises the gain and lowers the compression point. On the schematic at hw_rb_cb, this end reads -19.70 dBm at 19.7 GHz, against -18.19 dBm fed directly and -18.30 dBm through 250 pH. Each end climbs its own staircase in the same transient, and ip1db_min_dbm is printed only when every end found its 1 dB point at every frequency. The ends are named once in the deck's control script, and each has its own instance with its supply source, drive, source and load.
 
 Figures at the starting point
 -----------------------------

@@ -138,11 +138,12 @@ class Network:
 
 
 def at_end(build, end):
-    """The cell as fed directly (vcc is AC ground) or through the supply impedance."""
+    """The cell as fed directly (vcc is AC ground) or through the supply lead of end in P1DB_LEADS."""
     if end == "direct":
         return build("gnd")
     network = build("vcc")
-    return network.admittance("vcc", "gnd", lambda frequency: 1 / (SUPPLY_R + 2j * np.pi * frequency * SUPPLY_L))
+    ohms, henries = P1DB_LEADS[end]
+    return network.admittance("vcc", "gnd", lambda frequency: 1 / (ohms + 2j * np.pi * frequency * henries))
 
 
 def db(value):
@@ -563,10 +564,34 @@ def test_p1db_least_over_frequency(tmp_path, kind):
     assert_near(result, "ip1db_min_dbm", min(hand), 0.1)
 
 
-def sense_network(port, local, gm):
+# supply ends of the p1db bench, with the series resistance and inductance of each lead, and
+# the names that its log gives them
+P1DB_LEADS = {"direct": (0.0, 0.0), "supply": (SUPPLY_R, SUPPLY_L), "lead": (0.04, 20e-12)}
+P1DB_NAMES = dict(zip(P1DB_LEADS, ("direct supply", "supply impedance", "supply lead of 20 pH")))
+P1DB_POINT = re.compile(r"^p1db: (\S+) GHz, (.+): (\S+) dBm$")
+P1DB_NONE = re.compile(r"^p1db: no 1 dB compression at (\S+) GHz, (.+)$")
+
+
+def p1db_points(result):
+    """Each end's compression point in dBm by frequency as the bench logged it, None where it found none."""
+    ends = {name: end for end, name in P1DB_NAMES.items()}
+    points = {}
+    for line in result.log.read_text(errors="replace").splitlines():
+        if match := P1DB_POINT.match(line):
+            ghz, name, value = match.groups()
+            points[ends[name], float(ghz + "e9")] = float(value)
+        elif match := P1DB_NONE.match(line):
+            ghz, name = match.groups()
+            points[ends[name], float(ghz + "e9")] = None
+    return points
+
+
+def sense_network(port, local, gm, bypass=None, ohms=30):
     def build(vcc):
         network = Network().resistor("rfin", "gnd", 50).vccs("inj", "gnd", "rfin", "gnd", gm)
-        return network.resistor("inj", vcc, 30).resistor("inj", "local", 30).capacitor("local", "gnd", 10e-12)
+        if bypass:
+            network.capacitor(vcc, "gnd", bypass)
+        return network.resistor("inj", vcc, ohms).resistor("inj", "local", ohms).capacitor("local", "gnd", 10e-12)
 
     def transfer(end, frequency):
         volts = at_end(build, end).response(frequency)
@@ -580,22 +605,60 @@ def sense_network(port, local, gm):
 # through the supply impedance when sensed in the local branch
 SENSES = {"port": (1, 0, "direct"), "local": (0, 1, "supply")}
 
+# bench_tanh_bypass.spice sized for each supply end to be the worst; sensed through 3 ohm, the
+# cell feels the few ohms of the 20 pH lead, and the 3 pF bypass resonates with that lead near the band
+BYPASS_CELL = {"sense_gm": 0.2, "sense_ohms": 3, "tanh_v0": 0.05}
+BYPASS_SIZINGS = {
+    "direct": {"sense_port": 1, "sense_local": 0, "sense_bypass": 1e-12},
+    "supply": {"sense_port": 0, "sense_local": 1, "sense_bypass": 1e-21},
+    "lead": {"sense_port": 0, "sense_local": 1, "sense_bypass": 3e-12},
+}
 
-@pytest.mark.parametrize("sense", SENSES)
-def test_p1db_takes_the_worse_supply_end(tmp_path, sense):
-    port, local, worse_end = SENSES[sense]
-    gm, v0 = 0.02, 0.05
-    transfer = sense_network(port, local, gm)
-    hand = {(end, frequency): tanh_p1db(transfer(end, frequency) / (2 * v0))
-            for end in ENDS for frequency in P1DB_FREQUENCIES}
-    least = min(hand, key=hand.get)
-    assert least[0] == worse_end
-    best_other = min(value for (end, _), value in hand.items() if end != worse_end)
-    assert best_other - hand[least] > 0.5
 
-    result = run(tmp_path, "p1db", "bench_tanh_supply.spice",
-                 {"sense_gm": gm, "sense_port": port, "sense_local": local, "tanh_v0": v0}, expected=["ip1db_min_dbm"])
-    assert_near(result, "ip1db_min_dbm", hand[least], 0.1)
+def bypass_p1db(worst):
+    """Compression point in dBm of the bypass cell at each supply end and frequency."""
+    values = BYPASS_CELL | BYPASS_SIZINGS[worst]
+    transfer = sense_network(values["sense_port"], values["sense_local"], values["sense_gm"], values["sense_bypass"],
+                             values["sense_ohms"])
+    return {(end, frequency): tanh_p1db(transfer(end, frequency) / (2 * values["tanh_v0"]))
+            for end in P1DB_LEADS for frequency in P1DB_FREQUENCIES}
+
+
+def least_by_end(points):
+    return {end: min(value for (name, _), value in points.items() if name == end) for end in P1DB_LEADS}
+
+
+def test_p1db_bypass_sizings_put_every_end_worst_and_order_every_pair_both_ways():
+    hands = {worst: bypass_p1db(worst) for worst in BYPASS_SIZINGS}
+    leasts = {worst: least_by_end(hand) for worst, hand in hands.items()}
+    for worst, least in leasts.items():
+        assert min(least, key=least.get) == worst
+        assert sorted(least.values())[1] - least[worst] > 0.5, worst
+
+        # every point lies inside the staircase, from -31 to +5 dBm
+        assert all(-30 < value < 4 for value in hands[worst].values()), worst
+    for index, first in enumerate(P1DB_LEADS):
+        for second in list(P1DB_LEADS)[index + 1:]:
+            assert any(least[first] < least[second] for least in leasts.values()), (first, second)
+            assert any(least[second] < least[first] for least in leasts.values()), (first, second)
+
+
+@pytest.mark.parametrize("worst", BYPASS_SIZINGS)
+def test_p1db_takes_the_worst_supply_end(tmp_path, worst):
+    hand = bypass_p1db(worst)
+    least = least_by_end(hand)
+    result = run(tmp_path, "p1db", "bench_tanh_bypass.spice", BYPASS_CELL | BYPASS_SIZINGS[worst],
+                 expected=["ip1db_min_dbm"])
+    assert_near(result, "ip1db_min_dbm", least[worst], 0.1)
+    for end in P1DB_LEADS:
+        if end != worst:
+            assert abs(result.figures["ip1db_min_dbm"] - least[end]) > 0.1, end
+
+    # each end's own line at each frequency
+    points = p1db_points(result)
+    assert points.keys() == hand.keys()
+    for key, value in hand.items():
+        assert abs(points[key] - value) <= 0.1, f"{key}: {points[key]} against {value}"
 
 
 def test_p1db_stage_that_never_compresses_gives_no_figure(tmp_path):
@@ -603,16 +666,59 @@ def test_p1db_stage_that_never_compresses_gives_no_figure(tmp_path):
     result = run(tmp_path, "p1db", "bench_tanh.spice", {"tanh_gain": 4, "tanh_v0": 100}, expected=["ip1db_min_dbm"])
     assert result.failure == "missing figure ip1db_min_dbm"
     assert not printed(result, "ip1db_min_dbm")
-    assert "no 1 dB compression at 20.35 GHz" in result.log.read_text()
+    log = result.log.read_text()
+    for name in P1DB_NAMES.values():
+        assert f"no 1 dB compression at 20.35 GHz, {name}" in log
 
 
 def test_p1db_one_end_that_never_compresses_gives_no_figure(tmp_path):
+    # the signal on vcc is too small behind the 20 pH lead as well
     result = run(tmp_path, "p1db", "bench_tanh_through_vcc.spice", {"tanh_v0": 0.05}, expected=["ip1db_min_dbm"])
     assert result.failure == "missing figure ip1db_min_dbm"
     assert not printed(result, "ip1db_min_dbm")
     log = result.log.read_text()
     assert "no 1 dB compression at 20.35 GHz, direct supply" in log
+    assert "no 1 dB compression at 20.35 GHz, supply lead of 20 pH" in log
     assert re.search(r"p1db: 20.35 GHz, supply impedance: -\d", log)
+
+
+def window(end, **changes):
+    """Parameters of bench_tanh_window.spice whose window holds the vcc of end alone.
+
+    The stage draws 0.1 A, so vcc sits 0, 4 or 50 mV below vdd at the three ends, and the window
+    is 0.5 mV wide.
+    """
+    draw = 0.1
+    return {"tanh_gain": 4, "tanh_v0": 0.05, "window_draw": draw, "window_drop": draw * P1DB_LEADS[end][0],
+            "window_raise": 0, "window_swing": 0} | changes
+
+
+@pytest.mark.parametrize("end", P1DB_LEADS)
+def test_p1db_only_one_end_that_never_compresses_gives_no_figure(tmp_path, end):
+    # a limit raised 10^4 times stays linear to the top of the staircase
+    result = run(tmp_path, "p1db", "bench_tanh_window.spice", window(end, window_raise=1e4),
+                 expected=["ip1db_min_dbm"])
+    assert result.failure == "missing figure ip1db_min_dbm"
+    assert not printed(result, "ip1db_min_dbm")
+    hand = tanh_p1db(1 / (2 * 0.05))
+    points = p1db_points(result)
+    assert len(points) == len(P1DB_LEADS) * len(P1DB_FREQUENCIES)
+    for frequency in P1DB_FREQUENCIES:
+        assert points[end, frequency] is None
+        for other in P1DB_LEADS:
+            if other != end:
+                assert abs(points[other, frequency] - hand) <= 0.1, (other, frequency)
+
+
+@pytest.mark.parametrize("end", P1DB_LEADS)
+def test_p1db_level_that_never_settles_at_one_end_names_it(tmp_path, end):
+    # a limit that swings by 5 % never settles within the 3 mdB band
+    result = run(tmp_path, "p1db", "bench_tanh_window.spice", window(end, window_swing=0.05),
+                 expected=["ip1db_min_dbm"])
+    assert result.failure == "missing figure ip1db_min_dbm"
+    assert not printed(result, "ip1db_min_dbm")
+    named = re.findall(r"(?m)^p1db: level \d+ at \S+ GHz did not settle, (.+)$", result.log.read_text())
+    assert named and set(named) == {P1DB_NAMES[end]}
 
 
 def test_p1db_level_that_never_settles_names_its_supply_end(tmp_path):
@@ -622,6 +728,55 @@ def test_p1db_level_that_never_settles_names_its_supply_end(tmp_path):
     assert result.failure == "missing figure ip1db_min_dbm"
     assert not printed(result, "ip1db_min_dbm")
     assert re.search(r"did not settle, supply impedance", result.log.read_text())
+
+
+# bench_cubic_fold.spice: the 20 pH end draws 1/(1 - 0.04 draw_slope) of the direct end's current,
+# while the knee keeps the 250 pH end within the bound; each pair lies just inside and just outside it
+FOLD_DRAWS = {
+    "lead_more_inside": ({"draw_base": 0.1, "draw_slope": 16.38, "draw_knee": 0.015, "draw_after": -20}, False),
+    "lead_more_outside": ({"draw_base": 0.1, "draw_slope": 16.94, "draw_knee": 0.015, "draw_after": -20}, True),
+    "lead_less_inside": ({"draw_base": 0.1, "draw_slope": -47.5, "draw_knee": 0.0015, "draw_after": 1}, False),
+    "lead_less_outside": ({"draw_base": 0.1, "draw_slope": -52.5, "draw_knee": 0.0015, "draw_after": 1}, True),
+}
+
+
+def fold_currents(draw):
+    """Supply current of every operating point of the fold cell at each end."""
+    base, slope, knee, after = (draw[name] for name in ("draw_base", "draw_slope", "draw_knee", "draw_after"))
+    currents = {}
+    for end, (ohms, _) in P1DB_LEADS.items():
+        if not ohms:
+            currents[end] = [base]
+            continue
+
+        # the drop is ohms times the current, solved on each side of the knee
+        drops = ((ohms * base / (1 - ohms * slope), 0, knee),
+                 (ohms * (base + (slope - after) * knee) / (1 - ohms * after), knee, math.inf))
+        currents[end] = [drop / ohms for drop, low, high in drops if low <= drop <= high]
+    return currents
+
+
+@pytest.mark.parametrize("case", sorted(FOLD_DRAWS))
+def test_p1db_withholds_its_figure_when_the_20_ph_end_lies_apart(tmp_path, case):
+    draw, apart = FOLD_DRAWS[case]
+    currents = fold_currents(draw)
+    assert all(len(found) == 1 for found in currents.values())
+    direct, supply, lead = (currents[end][0] for end in ("direct", "supply", "lead"))
+    ratio = max(lead / direct, direct / lead)
+    assert apart == (ratio > 3) and 2.8 < ratio < 3.2
+    assert max(supply / direct, direct / supply) < 2.8
+
+    result = run(tmp_path, "p1db", "bench_cubic_fold.spice", draw, expected=["ip1db_min_dbm"])
+    log = result.log.read_text(errors="replace")
+    named = re.findall(r"(?m)^operating points of the two ends apart: (\S+) A direct supply, (\S+) A (.+)$", log)
+    if apart:
+        assert result.failure == "missing figure ip1db_min_dbm"
+        assert not printed(result, "ip1db_min_dbm")
+        assert len(named) == 1 and named[0][2] == "supply lead of 20 pH"
+        assert abs(float(named[0][0]) - direct) < 1e-5 and abs(float(named[0][1]) - lead) < 1e-5
+    else:
+        assert result.failure is None, f"{result.failure}; see {result.log}"
+        assert "operating points of the two ends apart" not in log and not named
 
 
 # comp: the compression at -19 dBm after 4 ns and the input 1 dB point that it estimates
