@@ -577,7 +577,43 @@ Independent bench
 
 ``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. Every deck stops after two million points, and a run that is stopped there fails, as does an ngspice error, a failed operating point, a sweep that stopped short, or a raw file that is missing or cannot be read. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
 
-Every small-signal figure, the noise figure and P1dB is taken twice, once with vcc fed directly from the supply and once through 250 pH and 0.5 ohm, and the worse of the two is kept.
+Every row but vce is taken behind several supply feeds, and the worst over the feeds is kept. A feed is a series resistance and inductance from the ideal supply to vcc, listed once in ``FEEDS`` of ``verify/rebench.py``, from which the feed lines of every deck are written. The datasheet allows any lead from zero to 250 pH in series with 0.5 ohm. Leads of 10 to 25 pH resonate with the block's bypass inside the band, so the inner leads can be worse than either end. Their resistance is scaled from 0.5 ohm at 250 pH. Each feed has its own small-signal deck, in which each of the three copies of the block has its own lead, so that the copies stay apart. The leads are noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Resistance (ohm)
+     - Inductance (pH)
+     - Rows
+   * - direct
+     - 0
+     - 0
+     - gain, s11, s22, mu, nf, ip1db
+   * - lead_10p
+     - 0.02
+     - 10
+     - gain, s11, s22, mu, nf
+   * - lead_12p5
+     - 0.025
+     - 12.5
+     - gain, s11, s22, mu, nf
+   * - lead_15p
+     - 0.03
+     - 15
+     - gain, s11, s22, mu, nf
+   * - lead_20p
+     - 0.04
+     - 20
+     - gain, s11, s22, mu, nf, ip1db
+   * - lead_25p
+     - 0.05
+     - 25
+     - gain, s11, s22, mu, nf
+   * - lead_250p
+     - 0.5
+     - 250
+     - gain, s11, s22, mu, nf, ip1db
 
 .. list-table::
    :header-rows: 1
@@ -605,4 +641,4 @@ Each P1dB level is held 30 ns. The thermal time constant of the npn13G2 in the k
 
 ``make rebench`` runs every row at every corner and condition on the schematic netlist ``blocks/lna20/lna20.spice``, with at most two ngspice runs at once, and writes ``doc/lna20_rebench.rst``. Each figure is compared with signoff's figure at the same corner and condition, and each row's worst value and corner, picked by the bench itself, with signoff's. The tolerances are 0.2 dB for gain, NF, S11 and S22, 0.5 dB for ip1db, 0.02 for mu and 10 mV for vce. A worst corner that differs from signoff's counts as a miss unless the bench's own values at the two corners agree within the tolerance. The bench refuses a signoff report that records another netlist than the one it is given, and it exits with 1 on any miss. ``make test`` runs the short form (``--short``), which is every row but ip1db at every corner and condition, after the signoff run of lna20.
 
-``make rebench`` at commit 570bb86 took 2023 s of CPU and 24.4 minutes of wall time on two cores, almost all of it in the 54 P1dB searches (9 corners, 3 frequencies, 2 feeds), and its largest process peaked at 90 MB. A search took 37 s of CPU on average. The short form took 20.4 s of CPU and 16 s of wall time on two cores (``verify/rebench.py --short`` at commit 570bb86). Every figure of the schematic agreed with the sign-off run of the same netlist (``doc/lna20_rebench.rst``). The small-signal rows and vce agreed within 0.0001 dB and 0.1 mV, and ip1db read 0.01 to 0.09 dB higher than the p1db bench at every corner.
+``make rebench`` at commit 570bb86 took 2023 s of CPU and 24.4 minutes of wall time on two cores, almost all of it in the 54 P1dB searches (9 corners, 3 frequencies, 2 feeds), and its largest process peaked at 90 MB. A search took 37 s of CPU on average. The short form took 20.4 s of CPU and 16 s of wall time on two cores (``verify/rebench.py --short`` at commit 570bb86). With the seven small-signal feeds, the simulations of the short form on ``build/pex/lna20.spice`` took 122 s of CPU and 62 s of wall time on two cores, against 64 s and 33 s with the two feeds before. They were timed without the comparison, because no sign-off report of that netlist existed. Every figure of the schematic agreed with the sign-off run of the same netlist (``doc/lna20_rebench.rst``). The small-signal rows and vce agreed within 0.0001 dB and 0.1 mV, and ip1db read 0.01 to 0.09 dB higher than the p1db bench at every corner.

@@ -197,8 +197,8 @@ def test_missing_raw_fails(tmp_path):
 
 def test_garbled_raw_fails(tmp_path, ngspice_on_path):
     rebench.small_signal(CASES / "rebench_attenuator.spice", corner(), tmp_path, cell="attenuator")
-    good = (tmp_path / "band.raw").read_text()
-    assert rebench.read_raw(tmp_path / "band.raw")["frequency"].size == rebench.BAND_POINTS
+    good = (tmp_path / "direct" / "band.raw").read_text()
+    assert rebench.read_raw(tmp_path / "direct" / "band.raw")["frequency"].size == rebench.BAND_POINTS
     cases = {
         "truncated": good[:len(good) // 2].rsplit("\n", 2)[0] + "\n",
         "letters": re.sub(r"\t5\.0+e-01", "\t5.0e-0x", good, count=1),
@@ -353,33 +353,309 @@ def test_limits_give_every_row_a_direction(tmp_path):
         rebench.load_limits(path)
 
 
-# worse feed and least level, each in both orders
+# supply feeds
 
-def feed_figures(gain, nf, mu):
-    return {"gain": gain, "s11": -20 + gain / 100, "s22": -15 - gain / 100, "nf": nf, "mu_min": mu,
-            "k_min": mu * 2, "delta_max": 0.5 + gain / 100, "potentially_unstable": False}
+def test_feed_lines_follow_the_table():
+    for feed, (ohms, henries) in rebench.FEEDS.items():
+        lines = rebench.feed_lines(feed, "vcc", "f_vcc", "f_lead").splitlines()
+        if feed == "direct":
+            assert lines == ["vf_lead vcc f_vcc dc 0"]
+        else:
+            resistor, inductor = (line.split() for line in lines)
+            assert resistor[:3] == ["rf_lead", "vcc", "f_lead"] and float(resistor[3]) == ohms
+            assert resistor[4:] == ["noisy=0"]
+            assert inductor[:3] == ["lf_lead", "f_lead", "f_vcc"] and float(inductor[3]) == henries
+    # the inner leads scale 0.5 ohm at 250 pH
+    for ohms, henries in rebench.FEEDS.values():
+        assert ohms == pytest.approx(0.5 * henries / 250e-12, abs=1e-15)
+    picohenries = [henries * 1e12 for ohms, henries in rebench.FEEDS.values()]
+    assert sorted(picohenries) == pytest.approx([0, 10, 12.5, 15, 20, 25, 250])
+    assert sorted(rebench.FEEDS[feed][1] * 1e12 for feed in rebench.P1DB_FEEDS) == pytest.approx([0, 20, 250])
+    with pytest.raises(rebench.RebenchError, match="no supply feed"):
+        rebench.feed_lines("lead", "supply", "vcc", "lead")
+    with pytest.raises(rebench.RebenchError, match="no supply feed"):
+        rebench.small_signal_feed(CASES / "rebench_attenuator.spice", corner(), "lead", Path("unused"),
+                                  cell="attenuator")
+
+
+# worst feed and least level, each in both orders
+
+ROW_KEYS = {"gain": "gain", "mu": "mu_min", "k_min": "k_min", "s11": "s11", "s22": "s22", "nf": "nf",
+            "delta_max": "delta_max"}
+LEAST = ("gain", "mu", "k_min")
+
+# the worst of each row falls on a different feed, several of them inner leads
+FEED_FIGURES = {
+    "direct": {"gain": 21.5, "nf": 2.90, "s11": -18.0, "s22": -14.0, "mu_min": 1.20, "k_min": 2.9, "delta_max": 0.61},
+    "lead_10p": {"gain": 21.4, "nf": 3.00, "s11": -17.5, "s22": -13.0, "mu_min": 1.15, "k_min": 2.4, "delta_max": 0.52},
+    "lead_12p5": {"gain": 21.2, "nf": 3.05, "s11": -17.0, "s22": -12.0, "mu_min": 1.10, "k_min": 1.7,
+                  "delta_max": 0.55},
+    "lead_15p": {"gain": 20.5, "nf": 3.10, "s11": -16.0, "s22": -10.5, "mu_min": 1.01, "k_min": 2.2, "delta_max": 0.50},
+    "lead_20p": {"gain": 20.8, "nf": 3.20, "s11": -16.5, "s22": -9.0, "mu_min": 1.05, "k_min": 2.0, "delta_max": 0.53},
+    "lead_25p": {"gain": 21.0, "nf": 3.15, "s11": -17.2, "s22": -11.0, "mu_min": 1.08, "k_min": 2.1, "delta_max": 0.58},
+    "lead_250p": {"gain": 21.3, "nf": 2.95, "s11": -15.0, "s22": -14.5, "mu_min": 1.25, "k_min": 3.0,
+                  "delta_max": 0.51},
+}
+WORST_FEED = {"gain": "lead_15p", "mu": "lead_15p", "k_min": "lead_12p5", "s11": "lead_250p", "s22": "lead_20p",
+              "nf": "lead_20p", "delta_max": "direct"}
+
+
+def feed_table(reverse=False, unstable=()):
+    feeds = list(FEED_FIGURES)
+    if reverse:
+        feeds.reverse()
+    return {feed: {**FEED_FIGURES[feed], "potentially_unstable": feed in unstable} for feed in feeds}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_combine_takes_the_worse_feed(reverse):
-    worse = feed_figures(20.5, 3.1, 1.01)
-    better = feed_figures(21.5, 2.9, 1.2)
-    figures = {"direct": worse, "lead": better} if not reverse else {"direct": better, "lead": worse}
-    result = rebench.combine(figures)
-    assert (result["gain"], result["nf"], result["mu"]) == (20.5, 3.1, 1.01)
-    assert result["s11"] == -20 + 21.5 / 100 and result["s22"] == -15 - 20.5 / 100
-    with pytest.raises(rebench.RebenchError):
-        rebench.combine({"direct": worse})
+def test_combine_takes_the_worst_feed(reverse):
+    result = rebench.combine(feed_table(reverse))
+    for row, key in ROW_KEYS.items():
+        values = [figures[key] for figures in FEED_FIGURES.values()]
+        assert len(set(values)) == len(values), row
+        assert result[row] == FEED_FIGURES[WORST_FEED[row]][key], row
+    assert not result["potentially_unstable"]
+    assert rebench.combine(feed_table(reverse, unstable=("lead_12p5",)))["potentially_unstable"]
+    assert list(result["by_feed"]) == list(feed_table(reverse))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("row", list(ROW_KEYS))
+def test_combine_just_past_the_worst_feed(row, reverse):
+    key = ROW_KEYS[row]
+    worst = FEED_FIGURES[WORST_FEED[row]][key]
+    worse = -1e-9 if row in LEAST else 1e-9
+    other = "lead_25p" if WORST_FEED[row] != "lead_25p" else "lead_10p"
+    for step, picked in ((worse, worst + worse), (-worse, worst)):
+        figures = feed_table(reverse)
+        figures[other][key] = worst + step
+        assert rebench.combine(figures)[row] == picked, (row, step)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_combine_of_a_missing_or_garbled_figure_fails(reverse):
+    for feed in FEED_FIGURES:
+        figures = feed_table(reverse)
+        del figures[feed]
+        with pytest.raises(rebench.RebenchError, match="were run"):
+            rebench.combine(figures)
+    with pytest.raises(rebench.RebenchError, match="were run"):
+        rebench.combine({**feed_table(reverse), "lead_30p": FEED_FIGURES["lead_25p"]})
+    # a nan first or last in the table fails, wherever min and max would have put it
+    for feed in ("direct", "lead_250p"):
+        for key in ROW_KEYS.values():
+            for bad in (float("nan"), None, "3.1"):
+                figures = feed_table(reverse)
+                figures[feed][key] = bad
+                with pytest.raises(rebench.RebenchError, match=key):
+                    rebench.combine(figures)
+            figures = feed_table(reverse)
+            del figures[feed][key]
+            with pytest.raises(rebench.RebenchError, match=key):
+                rebench.combine(figures)
+
+
+IP1DB_SEARCHES = {
+    ("tt", 19.7, "direct"): -17.1, ("tt", 19.7, "lead_20p"): -17.6, ("tt", 19.7, "lead_250p"): -17.4,
+    ("tt", 20.35, "direct"): -17.3, ("tt", 20.35, "lead_20p"): -18.2, ("tt", 20.35, "lead_250p"): -17.9,
+    ("tt", 21.0, "direct"): -17.2, ("tt", 21.0, "lead_20p"): -18.201, ("tt", 21.0, "lead_250p"): -17.8,
+    ("slow_hot", 19.7, "direct"): -16.9, ("slow_hot", 19.7, "lead_20p"): -16.2, ("slow_hot", 19.7, "lead_250p"): -16.0,
+    ("slow_hot", 20.35, "direct"): -16.3, ("slow_hot", 20.35, "lead_20p"): -16.4,
+    ("slow_hot", 20.35, "lead_250p"): -16.5,
+    ("slow_hot", 21.0, "direct"): -16.7, ("slow_hot", 21.0, "lead_20p"): -16.1, ("slow_hot", 21.0, "lead_250p"): -16.6,
+}
+
+
+def ip1db_searches(reverse=False):
+    keys = list(IP1DB_SEARCHES)
+    if reverse:
+        keys.reverse()
+    return {key: {"ip1db": IP1DB_SEARCHES[key]} for key in keys}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_least_ip1db_over_frequencies_and_feeds(reverse):
-    searches = [(("tt", 19.7, "direct"), -17.1), (("tt", 21.0, "lead"), -17.9), (("tt", 20.35, "direct"), -17.3),
-                (("slow_hot", 19.7, "lead"), -16.0), (("slow_hot", 21.0, "direct"), -16.5)]
-    if reverse:
-        searches.reverse()
-    least = rebench.least_ip1db({key: {"ip1db": value} for key, value in searches})
-    assert least == {"tt": -17.9, "slow_hot": -16.5}
+    # tt is least behind the 20 pH lead, by 1 mdB at 21 GHz, and slow_hot fed directly
+    assert rebench.least_ip1db(ip1db_searches(reverse)) == {"tt": -18.201, "slow_hot": -16.9}
+    searches = ip1db_searches(reverse)
+    searches[("tt", 20.35, "lead_20p")]["ip1db"] = -18.202
+    assert rebench.least_ip1db(searches)["tt"] == -18.202
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_ip1db_of_a_missing_or_garbled_search_fails(reverse):
+    for key in IP1DB_SEARCHES:
+        searches = ip1db_searches(reverse)
+        del searches[key]
+        with pytest.raises(rebench.RebenchError, match="no 1 dB point"):
+            rebench.least_ip1db(searches)
+    for key in (list(IP1DB_SEARCHES)[0], list(IP1DB_SEARCHES)[-1]):
+        for bad in (float("nan"), None):
+            searches = ip1db_searches(reverse)
+            searches[key]["ip1db"] = bad
+            with pytest.raises(rebench.RebenchError, match="ip1db reads"):
+                rebench.least_ip1db(searches)
+        searches = ip1db_searches(reverse)
+        searches[key] = {}
+        with pytest.raises(rebench.RebenchError, match="ip1db reads"):
+            rebench.least_ip1db(searches)
+
+
+# a bypass capacitor that resonates in the band with one of the inner leads
+
+BOLTZMANN = 1.380649e-23
+BYPASS_OHMS = 0.25
+
+
+def supply_impedance(feed, omega, capacitance):
+    """Impedance from the cell's vcc to gnd: the feed in parallel with the bypass, or none fed directly."""
+    ohms, henries = rebench.FEEDS[feed]
+    if feed == "direct":
+        return 0
+    bypass = BYPASS_OHMS + 1 / (1j * omega * capacitance)
+    lead = ohms + 1j * omega * henries
+    return lead * bypass / (lead + bypass)
+
+
+def bypass_attenuator(feed, capacitance, temp):
+    """Worst gain, s11, s22 and nf of the rebench_bypass.spice cell over the band, from its nodal equations."""
+    kelvin = temp + 273.15
+    figures = []
+    for frequency in np.linspace(19.7e9, 21e9, rebench.BAND_POINTS):
+        supply = supply_impedance(feed, 2 * np.pi * frequency, capacitance)
+        # the supply impedance is lumped into the output shunt, and the noise of the bypass resistor,
+        # the only noisy part of it, is added below
+        shunt_in, series, shunt_out = 1 / 150, 1 / 37.5, 1 / (150 + supply)
+        admittance = np.array([[shunt_in + series, -series], [-series, series + shunt_out]])
+        s = np.linalg.solve(np.eye(2) + 50 * admittance, np.eye(2) - 50 * admittance)
+        impedance = np.linalg.inv(admittance + np.eye(2) / 50)
+        quiet = 4 * BOLTZMANN * kelvin * (abs(impedance[1, 0]) ** 2 / 150 + abs(impedance[1, 0] - impedance[1, 1]) ** 2
+                                          / 37.5 + abs(impedance[1, 1]) ** 2 * abs(shunt_out) ** 2 * 150)
+        if feed != "direct":
+            # the bypass resistor's noise voltage reaches vcc through the divider of the lead and the
+            # rest of the bypass, and from vcc drives rfout through the output shunt
+            omega = 2 * np.pi * frequency
+            ohms, henries = rebench.FEEDS[feed]
+            lead = ohms + 1j * omega * henries
+            capacitor = 1 / (1j * omega * capacitance)
+            divider = lead / (lead + capacitor + BYPASS_OHMS)
+            quiet += 4 * BOLTZMANN * kelvin * BYPASS_OHMS * abs(divider * impedance[1, 1] * shunt_out) ** 2
+        source = 4 * BOLTZMANN * 290 / 50 * abs(impedance[1, 0]) ** 2
+        with np.errstate(divide="ignore"):
+            figures.append((20 * np.log10(abs(s[1, 0])), 20 * np.log10(abs(s[0, 0])), 20 * np.log10(abs(s[1, 1])),
+                            10 * np.log10(1 + quiet / source)))
+    figures = np.array(figures)
+    return {"gain": figures[:, 0].min(), "s11": figures[:, 1].max(), "s22": figures[:, 2].max(),
+            "nf": figures[:, 3].max()}
+
+
+@pytest.mark.parametrize("capacitance, resonant", [(3.06e-12, "lead_20p"), (4.08e-12, "lead_15p")])
+def test_bypass_resonance_with_an_inner_lead(tmp_path, ngspice_on_path, capacitance, resonant):
+    bench = {"name": "tt", "vdd": 2.5, "temp": 27, "params": {"c_bypass": capacitance}}
+    result = rebench.small_signal(CASES / "rebench_bypass.spice", bench, tmp_path, cell="bypass_attenuator")
+    expected = {feed: bypass_attenuator(feed, capacitance, 27) for feed in rebench.FEEDS}
+
+    # each feed against the nodal model
+    for feed, figures in result["by_feed"].items():
+        assert figures["gain"] == pytest.approx(expected[feed]["gain"], abs=1e-6), feed
+        assert figures["nf"] == pytest.approx(expected[feed]["nf"], abs=1e-4), feed
+        if feed == "direct":
+            assert figures["s11"] < -100 and figures["s22"] < -100
+        else:
+            assert figures["s11"] == pytest.approx(expected[feed]["s11"], abs=1e-4), feed
+            assert figures["s22"] == pytest.approx(expected[feed]["s22"], abs=1e-4), feed
+        assert figures["mu_min"] > 1 and not figures["potentially_unstable"]
+
+    # the resonant lead mismatches both ports most, while the least gain and the highest nf are
+    # those of the direct feed
+    for row in ("s11", "s22"):
+        ranked = sorted(expected, key=lambda feed: expected[feed][row])
+        assert ranked[-1] == resonant
+        assert result[row] == result["by_feed"][resonant][row]
+        assert result[row] == max(figures[row] for figures in result["by_feed"].values())
+        assert result[row] - result["by_feed"][ranked[-2]][row] > 1
+    assert result["gain"] == result["by_feed"]["direct"]["gain"] < min(
+        figures["gain"] for feed, figures in result["by_feed"].items() if feed != "direct")
+    assert result["nf"] == result["by_feed"]["direct"]["nf"] > max(
+        figures["nf"] for feed, figures in result["by_feed"].items() if feed != "direct")
+    assert result["mu"] == min(figures["mu_min"] for figures in result["by_feed"].values())
+
+    # each copy hangs from its own lead
+    for feed in rebench.FEEDS:
+        deck = (tmp_path / feed / "deck.sp").read_text()
+        for copy in "frn":
+            assert f"x{copy} {copy}_in {copy}_out {copy}_vcc 0 bypass_attenuator" in deck
+            assert rebench.feed_lines(feed, "vcc", f"{copy}_vcc", f"{copy}_lead") in deck
+            assert deck.count(f"{copy}_vcc") == 2
+
+
+def test_run_all_takes_each_corner_worst_over_its_feeds(tmp_path, ngspice_on_path):
+    values, specs, details = rebench.run_all(CASES / "rebench_bypass.spice", CASES / "rebench_bypass.limits.toml",
+                                             tmp_path, rebench.SMALL_SIGNAL_ROWS, workers=2,
+                                             cell="bypass_attenuator")
+    corners = {"resonant_20p": (3.06e-12, 27, "lead_20p"), "resonant_15p": (4.08e-12, 85, "lead_15p")}
+    for name, (capacitance, temp, resonant) in corners.items():
+        assert sorted(details["small"][name]["by_feed"]) == sorted(rebench.FEEDS)
+        expected = {feed: bypass_attenuator(feed, capacitance, temp) for feed in rebench.FEEDS}
+        assert values["s22"][name] == pytest.approx(expected[resonant]["s22"], abs=1e-4)
+        assert values["s11"][name] == pytest.approx(expected[resonant]["s11"], abs=1e-4)
+        assert values["gain"][name] == pytest.approx(expected["direct"]["gain"], abs=1e-6)
+        assert values["nf"][name] == pytest.approx(max(figures["nf"] for figures in expected.values()), abs=1e-4)
+        assert values["mu"][name] == min(figures["mu_min"] for figures in details["small"][name]["by_feed"].values())
+    # the 20 pH corner mismatches rfout most, and the hotter 15 pH corner has the higher nf
+    assert rebench.worst(values["s22"], specs["s22"])[1] == "resonant_20p"
+    assert rebench.worst(values["nf"], specs["nf"])[1] == "resonant_15p"
+
+
+def test_ip1db_behind_each_feed(tmp_path, ngspice_on_path):
+    capacitance = 3.06e-12
+    bench = {"name": "tt", "vdd": 2.5, "temp": 27, "params": {"c_bypass": capacitance}}
+    omega = 2 * np.pi * 20.35e9
+    searches = {}
+    for feed in rebench.P1DB_FEEDS:
+        result = rebench.p1db(CASES / "rebench_bypass_tanh.spice", bench, 20.35, feed, tmp_path / feed,
+                              cell="bypass_tanh")
+        # the tanh sees the source emf divided between the 50 ohm source and the input termination,
+        # which returns through the blocking capacitor and the supply impedance
+        termination = 50 + 1 / (1j * omega * 1e-9) + supply_impedance(feed, omega, capacitance)
+        shift = 20 * math.log10(abs(2 * termination / (50 + termination)))
+        assert result["gain"] == pytest.approx(20 + shift, abs=0.01), feed
+        assert result["ip1db"] == pytest.approx(TANH_P1DB - shift, abs=0.05), feed
+        searches[("tt", 20.35, feed)] = result
+    assert searches[("tt", 20.35, "lead_20p")]["ip1db"] < min(
+        searches[("tt", 20.35, feed)]["ip1db"] for feed in ("direct", "lead_250p")) - 1
+
+
+def test_missing_or_garbled_output_of_one_feed_fails(tmp_path, ngspice_on_path, monkeypatch):
+    bench = {"name": "tt", "vdd": 2.5, "temp": 27, "params": {"c_bypass": 4.08e-12}}
+    netlist = CASES / "rebench_bypass.spice"
+    fill = rebench.fill
+
+    def without_noisy_output(template, values):
+        text = fill(template, values)
+        if values.get("feed") == rebench.feed_title("lead_15p"):
+            assert "write noise_noisy.raw onoise_spectrum\n" in text
+            text = text.replace("write noise_noisy.raw onoise_spectrum\n", "")
+        return text
+
+    monkeypatch.setattr(rebench, "fill", without_noisy_output)
+    with pytest.raises(rebench.RebenchError, match="lead_15p/noise_noisy.raw: ngspice wrote no output"):
+        rebench.small_signal(netlist, bench, tmp_path / "missing", cell="bypass_attenuator")
+    monkeypatch.setattr(rebench, "fill", fill)
+
+    read_raw = rebench.read_raw
+
+    def garbled(path):
+        path = Path(path)
+        if path.parent.name == "lead_20p" and path.name == "wide.raw":
+            good = path.read_text()
+            path.write_text(re.sub(r"\t[-0-9.e+]+,", "\t1.0e-0x,", good, count=1))
+            assert path.read_text() != good
+        return read_raw(path)
+
+    monkeypatch.setattr(rebench, "read_raw", garbled)
+    with pytest.raises(rebench.RebenchError, match="lead_20p/wide.raw: '1.0e-0x,.*' is not a number"):
+        rebench.small_signal(netlist, bench, tmp_path / "garbled", cell="bypass_attenuator")
 
 
 def sine(amplitudes, frequency=20e9):

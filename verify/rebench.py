@@ -33,9 +33,20 @@ DECADE_POINTS = 100
 REFERENCE_KELVIN = 290.0
 KELVIN = 273.15
 
+# supply feeds, as series ohms and henries from the ideal supply to vcc
+FEEDS = {
+    "direct": (0.0, 0.0),
+    "lead_10p": (0.02, 10e-12),
+    "lead_12p5": (0.025, 12.5e-12),
+    "lead_15p": (0.03, 15e-12),
+    "lead_20p": (0.04, 20e-12),
+    "lead_25p": (0.05, 25e-12),
+    "lead_250p": (0.5, 250e-12),
+}
+P1DB_FEEDS = ("direct", "lead_20p", "lead_250p")
+
 # p1db levels
 P1DB_GHZ = (19.7, 20.35, 21.0)
-FEEDS = ("direct", "lead")
 SAMPLES = 32
 HOLD = 30e-9
 REFERENCE_DBM = -40.0
@@ -111,6 +122,28 @@ def fill(template, values):
     if left:
         raise RebenchError(f"{template}: {left.group()} is not filled")
     return text
+
+
+def feed_values(feed):
+    if feed not in FEEDS:
+        raise RebenchError(f"no supply feed {feed!r}; the feeds are {', '.join(FEEDS)}")
+    return FEEDS[feed]
+
+
+def feed_lines(feed, supply, node, name):
+    """Deck lines that feed node from supply, with r, l or v and name as element names."""
+    ohms, henries = feed_values(feed)
+    if ohms == 0 and henries == 0:
+        return f"v{name} {supply} {node} dc 0"
+    # the lead is outside the block, so it is kept noiseless
+    return f"r{name} {supply} {name} {ohms:.12g} noisy=0\nl{name} {name} {node} {henries:.12g}"
+
+
+def feed_title(feed):
+    ohms, henries = feed_values(feed)
+    if ohms == 0 and henries == 0:
+        return "directly"
+    return f"through {ohms:g} ohm and {henries * 1e12:g} pH"
 
 
 def simulate(deck, folder, outputs):
@@ -208,12 +241,11 @@ def parse_number(text, complex_values, path):
 # small-signal figures
 
 def two_port(raw, feed):
-    key = "d" if feed == "direct" else "z"
     frequency = raw["frequency"].real
-    s11 = 2 * raw[f"v(f{key}_in)"] - 1
-    s21 = 2 * raw[f"v(f{key}_out)"]
-    s12 = 2 * raw[f"v(r{key}_in)"]
-    s22 = 2 * raw[f"v(r{key}_out)"] - 1
+    s11 = 2 * raw["v(f_in)"] - 1
+    s21 = 2 * raw["v(f_out)"]
+    s12 = 2 * raw["v(r_in)"]
+    s22 = 2 * raw["v(r_out)"] - 1
     s = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50, name=feed)
 
@@ -245,32 +277,37 @@ def noise_figure(quiet, noisy, temp):
 
 
 def small_signal(netlist, corner, folder, cell="lna20", includes=()):
+    figures = {feed: small_signal_feed(netlist, corner, feed, Path(folder) / feed, cell, includes)
+               for feed in FEEDS}
+    return combine(figures)
+
+
+def small_signal_feed(netlist, corner, feed, folder, cell="lna20", includes=()):
     deck = fill("small_signal.sp", {
-        "cell": cell, "band_points": BAND_POINTS, "decade_points": DECADE_POINTS,
+        "cell": cell, "band_points": BAND_POINTS, "decade_points": DECADE_POINTS, "feed": feed_title(feed),
+        **{f"{copy}_feed": feed_lines(feed, "vcc", f"{copy[0]}_vcc", f"{copy[0]}_lead")
+           for copy in ("forward", "reverse", "noisy")},
         "header": header(corner, corner["vdd"], corner["temp"], includes, netlist)})
-    names = ["band.raw", "wide.raw"] + [f"noise_{kind}_{feed}.raw" for kind in ("quiet", "noisy") for feed in FEEDS]
-    raw = simulate(deck, folder, names)
+    raw = simulate(deck, folder, ["band.raw", "wide.raw", "noise_quiet.raw", "noise_noisy.raw"])
     for name, table in raw.items():
         check_sweep(name, table["frequency"].real)
-    figures = {}
-    for feed in FEEDS:
-        band = two_port(raw["band.raw"], feed)
-        wide = two_port(raw["wide.raw"], feed)
-        quiet = raw[f"noise_quiet_{feed}.raw"]
-        noisy = raw[f"noise_noisy_{feed}.raw"]
-        if not np.allclose(quiet["frequency"], noisy["frequency"]):
-            raise RebenchError("the two noise sweeps differ in frequency")
-        # a port matched exactly reads minus infinity in dB, which is a valid figure
-        with np.errstate(divide="ignore"):
-            decibels = band.s_db
-        figures[feed] = {
-            "gain": float(decibels[:, 1, 0].min()),
-            "s11": float(decibels[:, 0, 0].max()),
-            "s22": float(decibels[:, 1, 1].max()),
-            "nf": float(noise_figure(quiet["onoise_spectrum"], noisy["onoise_spectrum"], corner["temp"]).max()),
-            **stability(wide),
-        }
-    return combine(figures)
+    band = two_port(raw["band.raw"], feed)
+    wide = two_port(raw["wide.raw"], feed)
+    quiet = raw["noise_quiet.raw"]
+    noisy = raw["noise_noisy.raw"]
+    if not np.allclose(quiet["frequency"], noisy["frequency"]):
+        raise RebenchError("the two noise sweeps differ in frequency")
+
+    # a port matched exactly reads minus infinity in dB, which is a valid figure
+    with np.errstate(divide="ignore"):
+        decibels = band.s_db
+    return {
+        "gain": float(decibels[:, 1, 0].min()),
+        "s11": float(decibels[:, 0, 0].max()),
+        "s22": float(decibels[:, 1, 1].max()),
+        "nf": float(noise_figure(quiet["onoise_spectrum"], noisy["onoise_spectrum"], corner["temp"]).max()),
+        **stability(wide),
+    }
 
 
 def check_sweep(name, frequency):
@@ -283,11 +320,18 @@ def check_sweep(name, frequency):
 
 
 def combine(figures):
-    """The worse feed of each small-signal figure."""
+    """The worst feed of each small-signal figure."""
     if set(figures) != set(FEEDS):
-        raise RebenchError(f"small-signal figures of {sorted(figures)} where {FEEDS} were run")
+        raise RebenchError(f"small-signal figures of {sorted(figures)} where {list(FEEDS)} were run")
     least = {"gain": "gain", "mu": "mu_min", "k_min": "k_min"}
     greatest = {"s11": "s11", "s22": "s22", "nf": "nf", "delta_max": "delta_max"}
+
+    # min and max pass over a nan depending on where it falls, so a figure that is no number fails here
+    for feed in FEEDS:
+        for key in [*least.values(), *greatest.values()]:
+            value = figures[feed].get(key)
+            if not isinstance(value, (int, float)) or math.isnan(value):
+                raise RebenchError(f"the {feed} feed gives {key} as {value!r}")
     result = {row: min(figures[feed][key] for feed in FEEDS) for row, key in least.items()}
     result.update({row: max(figures[feed][key] for feed in FEEDS) for row, key in greatest.items()})
     result["potentially_unstable"] = any(figures[feed]["potentially_unstable"] for feed in FEEDS)
@@ -425,9 +469,9 @@ def level_gain(netlist, corner, ghz, feed, dbm, hold, folder, cell="lna20", incl
     stop = math.ceil(hold * frequency) * period
     start = stop - 2 * WINDOW_PERIODS * period
     emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
-    lead = "rlead supply lead 0.5\nllead lead vcc 250p" if feed == "lead" else "vlead supply vcc dc 0"
     deck = fill("level.sp", {
-        "cell": cell, "feed": lead, "emf": f"{emf:.12g}", "frequency": f"{frequency:.12g}",
+        "cell": cell, "feed": feed_lines(feed, "supply", "vcc", "lead"), "emf": f"{emf:.12g}",
+        "frequency": f"{frequency:.12g}",
         "step": f"{period / SAMPLES:.12g}", "stop": f"{stop:.12g}", "start": f"{start - 4 * period / SAMPLES:.12g}",
         "header": header(corner, corner["vdd"], corner["temp"], includes, netlist)})
     raw = simulate(deck, folder, ["level.raw"])["level.raw"]
@@ -569,14 +613,16 @@ def run_all(netlist, limits, folder, rows=ROWS, includes=(), workers=2, cell="ln
         if "ip1db" in rows:
             for corner in corners:
                 for ghz in P1DB_GHZ:
-                    for feed in FEEDS:
+                    for feed in P1DB_FEEDS:
                         jobs[("ip1db", corner["name"], ghz, feed)] = pool.submit(
                             p1db, netlist, corner, ghz, feed, folder / corner["name"] / f"p1db_{ghz:g}_{feed}",
                             cell, includes)
         if set(rows) & set(SMALL_SIGNAL_ROWS):
             for corner in corners:
-                jobs[("small", corner["name"])] = pool.submit(
-                    small_signal, netlist, corner, folder / corner["name"] / "small", cell, includes)
+                for feed in FEEDS:
+                    jobs[("small", corner["name"], feed)] = pool.submit(
+                        small_signal_feed, netlist, corner, feed, folder / corner["name"] / "small" / feed, cell,
+                        includes)
         if "vce" in rows:
             for corner in corners:
                 for vdd, temp in conditions:
@@ -587,19 +633,23 @@ def run_all(netlist, limits, folder, rows=ROWS, includes=(), workers=2, cell="ln
 
     values = {row: {} for row in rows}
     details = {"ip1db": {}, "small": {}, "vce": {}}
+    by_corner = {}
     for key, result in results.items():
         if key[0] == "ip1db":
             _, name, ghz, feed = key
             details["ip1db"][(name, ghz, feed)] = result
         elif key[0] == "small":
-            details["small"][key[1]] = result
-            for row in SMALL_SIGNAL_ROWS:
-                if row in rows:
-                    values[row][key[1]] = result[row]
+            _, name, feed = key
+            by_corner.setdefault(name, {})[feed] = result
         else:
             _, name, vdd, temp = key
             details["vce"][where(name, vdd, temp)] = result
             values["vce"][where(name, vdd, temp)] = result["vce"]
+    for name, figures in by_corner.items():
+        details["small"][name] = combine(figures)
+        for row in SMALL_SIGNAL_ROWS:
+            if row in rows:
+                values[row][name] = details["small"][name][row]
     if "ip1db" in rows:
         values["ip1db"] = least_ip1db(details["ip1db"])
     return values, specs, details
@@ -609,8 +659,16 @@ def least_ip1db(searches):
     """The least 1 dB point of each corner over its frequencies and feeds."""
     least = {}
     for (name, ghz, feed), result in searches.items():
-        if name not in least or result["ip1db"] < least[name]:
-            least[name] = result["ip1db"]
+        value = result.get("ip1db")
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise RebenchError(f"{name} at {ghz:g} GHz, {feed} feed: ip1db reads {value!r}")
+        if name not in least or value < least[name]:
+            least[name] = value
+    for name in least:
+        missing = [f"{ghz:g} GHz {feed}" for ghz in P1DB_GHZ for feed in P1DB_FEEDS
+                   if (name, ghz, feed) not in searches]
+        if missing:
+            raise RebenchError(f"{name} has no 1 dB point at {', '.join(missing)}")
     return least
 
 
