@@ -1,53 +1,64 @@
-* noise: noise figure of lna20 over the band, fed directly and through the greatest supply impedance
+* noise: noise figure of lna20 over the band, fed directly and through each supply lead up to 250 pH and 0.5 ohm
 xdut rfin rfout vcc 0 lna20
-xdutz rfinz rfoutz vccz 0 lna20
-vsupply vcc 0 dc {vdd}
-vsupplyz supplyz 0 dc {vdd}
-rsupply supplyz supply 0.5 noisy=0
-lsupply supply vccz 250p
+vsupply supply 0 dc {vdd}
+* the lead's resistance is a CCVS on the supply current, because ngspice raises a 0 ohm resistor to
+* 1e-12 ohm and the direct end must see the ideal source; i(vsupply) is negative while it delivers
+hlead supply lead vsupply -0.5
+llead lead vcc 250p
 
 * the source's own 4kTR at 290 K is added in the control script, because a resistor
 * given temp=16.85 was measured in ngspice 45 to be as noisy as one at 317 K
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
-vsourcez sourcez 0 dc 0 ac 1
-rsourcez sourcez rfinz 50 noisy=0
-rloadz rfoutz 0 50 noisy=0
 
 .control
 set num_threads=1
 set numdgt=10
 
-* each end has its own supply source, so that the DC solver settles each on its own; an operating
-* point where one end draws more than three times the other's supply current (and 1 uA more) is a
-* second solution that the solver found for one end (one was seen at slow_hot, the impedance-fed
-* end's second stage collapsed and its supply current many times the direct end's), and the run
-* then prints no figure, so that it fails; the bound lets the two ends of a mismatch sample, whose
-* devices draw apart, differ by several sigma; the analyses below start from the same state and
-* take the same steps to their operating point
-let op_apart = 1
-op
-let idd_direct = abs(i(vsupply))
-let idd_behind = abs(i(vsupplyz))
-let op_apart = (idd_behind gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd_behind + 1e-6))
-if op_apart
-  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
-end
-destroy all
+* supply ends
+* the block is run at one end after another by altering the lead, and the direct end is the lead
+* at 0 ohm and 0 H
+compose lead_ohms values 0 0.5 0.02 0.025 0.03 0.04 0.05
+compose lead_ph values 0 250 10 12.5 15 20 25
+let ends = length(lead_ohms)
 
 let source_psd = 4*1.380649e-23*290*50
 
-* element 0 is the direct end, element 1 the end behind the supply impedance; an element
-* keeps its start value when its analysis fails, and the figure is then withheld
-let nf_max_by_end = vector(2)*0 - 1e30
+* element k holds end k of the lists above; an element keeps its start value when its analysis
+* fails, and the figure is then withheld
+let nf_max_by_end = vector(ends)*0 - 1e30
 
-foreach end 0 1
-  if $end = 0
-    noise v(rfout) vsource lin 27 19.7e9 21e9
-  else
-    noise v(rfoutz) vsourcez lin 27 19.7e9 21e9
+let op_apart = 0
+let idd = 0
+let idd_direct = 0
+let ohms = 0
+let ph = 0
+
+let end = 0
+while end < ends
+  let ohms = lead_ohms[end]
+  let ph = lead_ph[end]
+  alter hlead gain = -ohms
+  alter llead = ph*1e-12
+
+  * operating point guard
+  * An end whose supply current is more than three times the direct end's, or less than a third
+  * of it, by more than 1 uA, has settled in a second solution (one was seen at slow_hot, where the
+  * second stage of the end behind 250 pH collapsed), and the run then prints no figure. Each
+  * analysis below recomputes the same operating point from the same state.
+  op
+  let idd = abs(i(vsupply))
+  destroy all
+  if end = 0
+    let idd_direct = idd
   end
+  if (idd gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd + 1e-6))
+    let op_apart = 1
+    echo "operating points of the two ends apart at the $&ph pH, $&ohms ohm lead: $&idd_direct A direct, $&idd A through the lead"
+  end
+
+  noise v(rfout) vsource lin 27 19.7e9 21e9
 
   * the spectra are the plot before the integrated noise; below -100 dB of transfer from the
   * source to the output the path is open and the input-referred noise is numerical noise
@@ -55,11 +66,13 @@ foreach end 0 1
   let transfer = 0
   let transfer = onoise_spectrum/inoise_spectrum
   if (length(inoise_spectrum) = 27) & (vecmin(transfer) > 1e-5)
-    let nf_max_by_end[$end] = vecmax(10*log10(1 + inoise_spectrum^2/source_psd))
+    let nf_max_by_end[end] = vecmax(10*log10(1 + inoise_spectrum^2/source_psd))
   else
-    echo "noise: no noise figure at supply end $end"
+    echo "noise: no noise figure at supply end $&end"
   end
   destroy all
+
+  let end = end + 1
 end
 
 if op_apart = 0

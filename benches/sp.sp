@@ -1,76 +1,88 @@
-* sp: S-parameters and stability of lna20, fed directly and through the greatest supply impedance
+* sp: S-parameters and stability of lna20, fed directly and through each supply lead up to 250 pH and 0.5 ohm
 xdut rfin rfout vcc 0 lna20
-xdutz rfinz rfoutz vccz 0 lna20
-vsupply vcc 0 dc {vdd}
-vsupplyz supplyz 0 dc {vdd}
-rsupply supplyz supply 0.5
-lsupply supply vccz 250p
+vsupply supply 0 dc {vdd}
+* the lead's resistance is a CCVS on the supply current, because ngspice raises a 0 ohm resistor to
+* 1e-12 ohm and the direct end must see the ideal source; i(vsupply) is negative while it delivers
+hlead supply lead vsupply -0.5
+llead lead vcc 250p
 
-* both instances in one four-port run, because the ideal supply keeps them apart at AC
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-vport3 rfinz 0 dc 0 ac 0 portnum 3 z0 50
-vport4 rfoutz 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set num_threads=1
 set numdgt=10
 
-* each end has its own supply source, so that the DC solver settles each on its own; an operating
-* point where one end draws more than three times the other's supply current (and 1 uA more) is a
-* second solution that the solver found for one end (one was seen at slow_hot, the impedance-fed
-* end's second stage collapsed and its supply current many times the direct end's), and the run
-* then prints no figure, so that it fails; the bound lets the two ends of a mismatch sample, whose
-* devices draw apart, differ by several sigma; the analyses below start from the same state and
-* take the same steps to their operating point
-let op_apart = 1
-op
-let idd_direct = abs(i(vsupply))
-let idd_behind = abs(i(vsupplyz))
-let op_apart = (idd_behind gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd_behind + 1e-6))
-if op_apart
-  echo "operating points of the two ends apart: $&idd_direct A direct, $&idd_behind A behind the supply impedance"
-end
-destroy all
+* supply ends
+* The block is run at one end after another by altering the lead, not as one instance per end in
+* a 14-port run, because ngspice 45 inverts the port matrices of an sp run by cofactor expansion, and
+* 10 ports already take 16 s per frequency. The direct end is the lead at 0 ohm and 0 H.
+compose lead_ohms values 0 0.5 0.02 0.025 0.03 0.04 0.05
+compose lead_ph values 0 250 10 12.5 15 20 25
+let ends = length(lead_ohms)
 
-* element 0 is the direct end, element 1 the end behind the supply impedance; an element
-* keeps its start value when its sweep or its expression fails, and the figure is then withheld
-let gain_min_by_end = vector(2)*0 + 1e30
-let gain_max_by_end = vector(2)*0 - 1e30
-let s11_max_by_end = vector(2)*0 - 1e30
-let s22_max_by_end = vector(2)*0 - 1e30
-let mu_min_by_end = vector(2)*0 + 1e30
-let mu_rf_by_end = vector(2)*0 + 1e30
+* element k holds end k of the lists above; an element keeps its start value when its sweep or
+* its expression fails, and the figure is then withheld
+let gain_min_by_end = vector(ends)*0 + 1e30
+let gain_max_by_end = vector(ends)*0 - 1e30
+let s11_max_by_end = vector(ends)*0 - 1e30
+let s22_max_by_end = vector(ends)*0 - 1e30
+let mu_min_by_end = vector(ends)*0 + 1e30
+let mu_rf_by_end = vector(ends)*0 + 1e30
 
-* band
-sp lin 27 19.7e9 21e9
-if length(frequency) = 27
-  let gain_min_by_end[0] = vecmin(db(s_2_1))
-  let gain_min_by_end[1] = vecmin(db(s_4_3))
-  let gain_max_by_end[0] = vecmax(db(s_2_1))
-  let gain_max_by_end[1] = vecmax(db(s_4_3))
-  let s11_max_by_end[0] = vecmax(db(s_1_1))
-  let s11_max_by_end[1] = vecmax(db(s_3_3))
-  let s22_max_by_end[0] = vecmax(db(s_2_2))
-  let s22_max_by_end[1] = vecmax(db(s_4_4))
-end
-destroy all
+let op_apart = 0
+let idd = 0
+let idd_direct = 0
+let ohms = 0
+let ph = 0
 
-* edwards-sinsky mu of the input, over the whole sweep and from 1 GHz up; below 1 GHz mu is
-* 1/|S22| behind the output's series MIM, within about 1e-8 of 1 at 10 MHz for any sizing
-sp dec 50 10e6 110e9
-if length(frequency) = 203
-  let below_rf = 1e30*(real(frequency) lt 0.999e9)
-  let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-  let mu_end = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
-  let mu_min_by_end[0] = vecmin(mu_end)
-  let mu_rf_by_end[0] = vecmin(mu_end + below_rf)
-  let delta = s_3_3*s_4_4 - s_3_4*s_4_3
-  let mu_end = (1 - mag(s_3_3)^2)/(mag(s_4_4 - delta*conj(s_3_3)) + mag(s_3_4*s_4_3))
-  let mu_min_by_end[1] = vecmin(mu_end)
-  let mu_rf_by_end[1] = vecmin(mu_end + below_rf)
+let end = 0
+while end < ends
+  let ohms = lead_ohms[end]
+  let ph = lead_ph[end]
+  alter hlead gain = -ohms
+  alter llead = ph*1e-12
+
+  * operating point guard
+  * An end whose supply current is more than three times the direct end's, or less than a third
+  * of it, by more than 1 uA, has settled in a second solution (one was seen at slow_hot, where the
+  * second stage of the end behind 250 pH collapsed), and the run then prints no figure. Each
+  * analysis below recomputes the same operating point from the same state.
+  op
+  let idd = abs(i(vsupply))
+  destroy all
+  if end = 0
+    let idd_direct = idd
+  end
+  if (idd gt (3*idd_direct + 1e-6)) or (idd_direct gt (3*idd + 1e-6))
+    let op_apart = 1
+    echo "operating points of the two ends apart at the $&ph pH, $&ohms ohm lead: $&idd_direct A direct, $&idd A through the lead"
+  end
+
+  * band
+  sp lin 27 19.7e9 21e9
+  if length(frequency) = 27
+    let gain_min_by_end[end] = vecmin(db(s_2_1))
+    let gain_max_by_end[end] = vecmax(db(s_2_1))
+    let s11_max_by_end[end] = vecmax(db(s_1_1))
+    let s22_max_by_end[end] = vecmax(db(s_2_2))
+  end
+  destroy all
+
+  * edwards-sinsky mu of the input, over the whole sweep and from 1 GHz up; below 1 GHz mu is
+  * 1/|S22| behind the output's series MIM, within about 1e-8 of 1 at 10 MHz for any sizing
+  sp dec 50 10e6 110e9
+  if length(frequency) = 203
+    let below_rf = 1e30*(real(frequency) lt 0.999e9)
+    let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+    let mu_end = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+    let mu_min_by_end[end] = vecmin(mu_end)
+    let mu_rf_by_end[end] = vecmin(mu_end + below_rf)
+  end
+  destroy all
+
+  let end = end + 1
 end
-destroy all
 
 if op_apart = 0
   if vecmax(gain_min_by_end) < 1e29

@@ -46,7 +46,7 @@ The reference xqr carries a current set by a Widlar bandgap cell: xqr and the ei
 
 The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
 
-vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm, and the sp, noise and p1db benches run at both ends and print the worse figure.
+vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm. A lead inside that range can resonate with the bypass near the band, so the sp and noise benches run five inner leads as well as the two ends of the range, and the p1db bench runs the two ends (see Benches). Each bench prints the worst figure over its ends.
 
 Starting point
 --------------
@@ -90,7 +90,25 @@ The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the 
 Benches
 -------
 
-The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. Each RF bench instantiates lna20 twice, once fed directly from the supply and once through 0.5 ohm and 250 pH, each end from its own supply source, and prints the worse of the two ends. A run whose one end settles at more than three times the other's supply current prints nothing (sizer reference, Failed runs). Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
+The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. The sp and noise benches run one instance of lna20 at each supply end of the table below in turn, by altering the lead between an ideal supply source and vcc, and print the worst figure over the seven ends. The p1db bench instantiates lna20 twice, once fed directly and once through 0.5 ohm and 250 pH, each end from its own supply source, and prints the worse of the two. A run in which an end settles at more than three times the direct end's supply current, or at less than a third of it, prints nothing (sizer reference, Failed runs). Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply end
+     - Lead
+     - Benches
+   * - direct
+     - none
+     - sp, noise, p1db
+   * - 250 pH
+     - 250 pH and 0.5 ohm
+     - sp, noise, p1db
+   * - inner leads
+     - 10, 12.5, 15, 20 and 25 pH, with 0.02, 0.025, 0.03, 0.04 and 0.05 ohm (0.5 ohm scaled with the inductance)
+     - sp, noise
+
+At tt on the committed schematic the 15 pH lead reads an S22 of -14.44 dB, against -18.26 dB at the worse of the two ends of the range.
 
 .. list-table::
    :header-rows: 1

@@ -21,10 +21,24 @@ VDD = 2.5
 BAND = np.linspace(19.7e9, 21.0e9, 27)
 SWEEP = 10e6 * 10 ** (np.arange(203) / 50)
 P1DB_FREQUENCIES = (19.7e9, 20.35e9, 21.0e9)
-SUPPLY_R = 0.5
-SUPPLY_L = 250e-12
-ENDS = ("direct", "supply")
 SP_FIGURES = ("gain_min_db", "gain_max_db", "s11_max_db", "s22_max_db", "mu_min")
+LEAST_FIGURES = ("gain_min_db", "mu_min", "mu_min_rf")
+
+# supply ends of the sp and noise benches, in the benches' order: ohms and henries of the lead
+# from an ideal source to vcc
+SUPPLY_LEADS = {
+    "direct": (0.0, 0.0),
+    "supply": (0.5, 250e-12),
+    "lead_10p": (0.02, 10e-12),
+    "lead_12p5": (0.025, 12.5e-12),
+    "lead_15p": (0.03, 15e-12),
+    "lead_20p": (0.04, 20e-12),
+    "lead_25p": (0.05, 25e-12),
+}
+ENDS = tuple(SUPPLY_LEADS)
+
+# the comp and p1db benches run only the direct end and the end behind 250 pH
+OUTER_ENDS = ("direct", "supply")
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -138,11 +152,12 @@ class Network:
 
 
 def at_end(build, end):
-    """The cell as fed directly (vcc is AC ground) or through the supply impedance."""
+    """The cell as fed directly (vcc is AC ground) or through the end's supply lead."""
     if end == "direct":
         return build("gnd")
+    ohms, henries = SUPPLY_LEADS[end]
     network = build("vcc")
-    return network.admittance("vcc", "gnd", lambda frequency: 1 / (SUPPLY_R + 2j * np.pi * frequency * SUPPLY_L))
+    return network.admittance("vcc", "gnd", lambda frequency: 1 / (ohms + 2j * np.pi * frequency * henries))
 
 
 def db(value):
@@ -161,19 +176,30 @@ def sp_hand(build):
         network = at_end(build, end)
         band = [network.s(frequency) for frequency in BAND]
         gains = [db(s[1, 0]) for s in band]
+        mus = [mu(network.s(frequency)) for frequency in SWEEP]
         hand[end] = {
             "gain_min_db": min(gains),
             "gain_max_db": max(gains),
             "s11_max_db": max(db(s[0, 0]) for s in band),
             "s22_max_db": max(db(s[1, 1]) for s in band),
-            "mu_min": min(mu(network.s(frequency)) for frequency in SWEEP),
+            "mu_min": min(mus),
+            "mu_min_rf": min(value for value, frequency in zip(mus, SWEEP) if frequency >= 0.999e9),
         }
     return hand
 
 
+def noise_hand(build):
+    return {end: {"nf_max_db": max(at_end(build, end).noise_figure(frequency, 27) for frequency in BAND)}
+            for end in ENDS}
+
+
+def worst_first(name, hand):
+    """The supply ends from the worst value of the figure to the best."""
+    return sorted(hand, key=lambda end: hand[end][name], reverse=name not in LEAST_FIGURES)
+
+
 def worse(name, hand):
-    pick = min if name in ("gain_min_db", "mu_min") else max
-    return pick(hand[end][name] for end in ENDS)
+    return hand[worst_first(name, hand)[0]][name]
 
 
 # test cells
@@ -202,12 +228,15 @@ def feedback(vcc):
 
 def supply_cell(params):
     def build(vcc):
-        network = Network().resistor("rfin", "gnd", params["supply_rin_a"]).resistor("rfin", vcc, params["supply_rin_b"])
+        network = Network().resistor("rfin", "gnd", params["supply_rin_a"]).resistor("rfin", "inb", params["supply_rin_b"])
+        network.capacitor("inb", vcc, params["supply_c_in"])
         network.vccs("inj", "gnd", "rfin", "gnd", params["supply_gm"])
         network.resistor("inj", vcc, 30).resistor("inj", "local", 30).capacitor("local", "gnd", 10e-12)
         network.vccs("gnd", "rfout", "inj", vcc, params["supply_k_port"])
         network.vccs("gnd", "rfout", "inj", "local", params["supply_k_local"])
-        return network.resistor("rfout", "gnd", params["supply_rout_a"]).resistor("rfout", vcc, params["supply_rout_b"])
+        network.resistor("rfout", "gnd", params["supply_rout_a"]).resistor("rfout", "outb", params["supply_rout_b"])
+        network.capacitor("outb", vcc, params["supply_c_out"])
+        return network.capacitor(vcc, "gnd", params["supply_c_bypass"])
     return build
 
 
@@ -221,22 +250,57 @@ def attenuator(loss):
     return build
 
 
-# the supply cell in two sizings; the worse end of each figure is named, and each figure
-# has its worse end at the direct supply in one sizing and at the supply impedance in the other
+# the supply cell in four sizings, each naming the worst end of the figures it shows; every
+# figure is worst at the direct end, behind 250 pH and at an inner lead in one sizing or another.
+# A 1 F series capacitor shorts its port resistor to vcc, and a 1e-21 F bypass is none. In
+# direct_worse each lead cancels part of the series capacitors' reactance, so every lead matches
+# both ports better than the direct end. In lead_worse the 3.1 pF bypass resonates with 20 pH in
+# the band and with 10 pH at 28.6 GHz.
 SUPPLY_SIZINGS = {
     "direct_worse": (
-        {"supply_rin_a": 100, "supply_rin_b": 500, "supply_rout_a": 500, "supply_rout_b": 40,
-         "supply_gm": 0.02, "supply_k_port": 0.02, "supply_k_local": 0},
+        {"supply_rin_a": 2000, "supply_rin_b": 50, "supply_c_in": 0.56e-12, "supply_rout_a": 2000,
+         "supply_rout_b": 50, "supply_c_out": 0.56e-12, "supply_gm": 0.01, "supply_k_port": 0.01,
+         "supply_k_local": 0, "supply_c_bypass": 1e-21},
         {"gain_min_db": "direct", "gain_max_db": "supply", "s11_max_db": "direct", "s22_max_db": "direct",
-         "mu_min": "direct", "nf_max_db": "direct"},
+         "nf_max_db": "direct"},
+    ),
+    "direct_mu": (
+        {"supply_rin_a": 5, "supply_rin_b": 13, "supply_c_in": 1, "supply_rout_a": 87,
+         "supply_rout_b": 17, "supply_c_out": 26e-15, "supply_gm": 0.099, "supply_k_port": -0.07,
+         "supply_k_local": 0.091, "supply_c_bypass": 1e-21},
+        {"gain_min_db": "supply", "mu_min": "direct", "mu_min_rf": "direct", "nf_max_db": "supply"},
     ),
     "supply_worse": (
-        {"supply_rin_a": 100, "supply_rin_b": 80, "supply_rout_a": 40, "supply_rout_b": 100,
-         "supply_gm": 0.05, "supply_k_port": 0.1, "supply_k_local": 0},
+        {"supply_rin_a": 420, "supply_rin_b": 65, "supply_c_in": 1, "supply_rout_a": 330,
+         "supply_rout_b": 14, "supply_c_out": 2.3e-12, "supply_gm": 0.037, "supply_k_port": 0.5,
+         "supply_k_local": 0.0014, "supply_c_bypass": 0.24e-12},
         {"gain_min_db": "supply", "gain_max_db": "direct", "s11_max_db": "supply", "s22_max_db": "supply",
-         "mu_min": "supply", "nf_max_db": "supply"},
+         "mu_min": "supply", "mu_min_rf": "supply", "nf_max_db": "supply"},
+    ),
+    "lead_worse": (
+        {"supply_rin_a": 87, "supply_rin_b": 350, "supply_c_in": 1, "supply_rout_a": 47,
+         "supply_rout_b": 14, "supply_c_out": 0.3e-12, "supply_gm": 0.0015, "supply_k_port": -0.08,
+         "supply_k_local": 0.035, "supply_c_bypass": 3.1e-12},
+        {"gain_min_db": "lead_10p", "gain_max_db": "lead_20p", "s11_max_db": "lead_20p", "s22_max_db": "lead_20p",
+         "mu_min": "lead_10p", "mu_min_rf": "lead_10p", "nf_max_db": "lead_10p"},
     ),
 }
+
+# tolerance of the bench against the hand model, and the least gap from the worst end to the next
+TOLERANCES = {"mu_min": 0.01, "mu_min_rf": 0.01, "nf_max_db": 0.01}
+GAPS = {"mu_min": 0.2, "mu_min_rf": 0.2, "nf_max_db": 0.2}
+
+
+def tolerance(name):
+    return TOLERANCES.get(name, 0.05)
+
+
+def gap(name):
+    return GAPS.get(name, 0.4)
+
+
+def end_kind(end):
+    return "lead" if end.startswith("lead") else end
 
 
 # op
@@ -295,8 +359,8 @@ def test_op_missing_device_net_gives_no_vce(tmp_path):
 
 # sp
 
-# tank capacitors of the tee; between them every figure has its worse end at either supply
-# end, and its extreme at either edge of the band
+# tank capacitors of the tee; between them every figure has its worst end at the direct end
+# in one and behind 250 pH in another, and its extreme at either edge of the band
 TEE_TANKS = {"75f": 75e-15, "96f": 96e-15, "110f": 110e-15, "175f": 175e-15}
 TEE_FIGURES = ("gain_min_db", "gain_max_db", "s11_max_db", "s22_max_db", "nf_max_db")
 
@@ -314,7 +378,7 @@ def tee_curves(c3):
 
 
 def tee_worst(c3, name):
-    """The worse supply end, the band edge of its extreme, and the value."""
+    """The worst supply end, the band edge of its extreme, its value, and how far apart the outer ends lie."""
     curves = tee_curves(c3)
     pick = np.argmin if name == "gain_min_db" else np.argmax
     extremes = {end: curves[end][name][pick(curves[end][name])] for end in ENDS}
@@ -327,7 +391,7 @@ def tee_worst(c3, name):
 def test_tee_tanks_cover_both_ends_and_both_edges():
     for name in TEE_FIGURES:
         found = [tee_worst(c3, name) for c3 in TEE_TANKS.values()]
-        assert {end for end, *_ in found} == set(ENDS), name
+        assert set(OUTER_ENDS) <= {end for end, *_ in found}, name
         assert {"low", "high"} <= {edge for _, edge, *_ in found}, name
         assert min(margin for *_, margin in found) > 0.3, name
 
@@ -340,10 +404,11 @@ def test_sp_figures_of_a_tee(tmp_path, c3):
     assert_near(result, "mu_min", worse("mu_min", sp_hand(tee(c3))), 0.01)
 
 
-# the worse end of mu (none where both ends agree) and the sweep point of its least value
+# the worst end of mu (none where every end agrees) and the sweep point of its least value; a lead
+# moves the arm capacitor's series resonance toward 110 GHz, so in the first the 25 pH end is worst
 PI_CELLS = {
-    "direct_at_110ghz": ({"pi_ra": 100, "pi_rs": 40, "pi_ls": 1e-12, "pi_rb": 20, "pi_cb_gnd": 1e-21,
-                          "pi_cb_vcc": 5e-14}, "direct", len(SWEEP) - 1),
+    "lead_at_110ghz": ({"pi_ra": 100, "pi_rs": 40, "pi_ls": 1e-12, "pi_rb": 20, "pi_cb_gnd": 1e-21,
+                        "pi_cb_vcc": 5e-14}, "lead_25p", len(SWEEP) - 1),
     "supply_at_110ghz": ({"pi_ra": 200, "pi_rs": 10, "pi_ls": 0.3e-9, "pi_rb": 150, "pi_cb_gnd": 1e-21,
                           "pi_cb_vcc": 1e-6}, "supply", len(SWEEP) - 1),
     "both_at_10mhz": ({"pi_ra": 200, "pi_rs": 10, "pi_ls": 0.3e-9, "pi_rb": 150, "pi_cb_gnd": 1e-6,
@@ -360,7 +425,7 @@ def test_sp_mu_of_a_lossy_pi(tmp_path, name):
         assert min(least, key=least.get) == worse_end
         assert abs(least["direct"] - least["supply"]) > 0.05
     else:
-        assert abs(least["direct"] - least["supply"]) < 1e-6
+        assert max(least.values()) - min(least.values()) < 1e-6
     end = worse_end or "direct"
     assert int(np.argmin(mus[end])) == position
     assert max(mus[end]) - least[end] > 0.2
@@ -378,18 +443,29 @@ def test_sp_mu_of_an_unstable_feedback_stage(tmp_path):
     assert_near(result, "gain_min_db", worse("gain_min_db", hand), 0.05)
 
 
+def test_supply_sizings_put_every_figure_worst_at_each_kind_of_end():
+    for name in SP_FIGURES + ("mu_min_rf", "nf_max_db"):
+        kinds = {end_kind(worst[name]) for _, worst in SUPPLY_SIZINGS.values() if name in worst}
+        assert kinds == {"direct", "supply", "lead"}, name
+
+
+def assert_worst_end(result, hand, worst):
+    """The bench reads the worst end's value and not another end's."""
+    for name, end in worst.items():
+        order = worst_first(name, hand)
+        assert order[0] == end, name
+        assert abs(hand[order[0]][name] - hand[order[1]][name]) > gap(name), name
+        assert_near(result, name, hand[end][name], tolerance(name))
+        for other in order[1:]:
+            assert abs(result.figures[name] - hand[other][name]) > tolerance(name), (name, other)
+
+
 @pytest.mark.parametrize("sizing", SUPPLY_SIZINGS)
 def test_sp_takes_the_worse_supply_end(tmp_path, sizing):
-    params, worse_end = SUPPLY_SIZINGS[sizing]
+    params, worst = SUPPLY_SIZINGS[sizing]
     hand = sp_hand(supply_cell(params))
-    result = run(tmp_path, "sp", "bench_supply.spice", params, expected=SP_FIGURES)
-    for name in SP_FIGURES:
-        other = next(end for end in ENDS if end != worse_end[name])
-        assert worse(name, hand) == hand[worse_end[name]][name]
-        assert abs(hand["direct"][name] - hand["supply"][name]) > (0.2 if name == "mu_min" else 0.4), name
-        tolerance = 0.01 if name == "mu_min" else 0.05
-        assert_near(result, name, hand[worse_end[name]][name], tolerance)
-        assert abs(result.figures[name] - hand[other][name]) > tolerance
+    result = run(tmp_path, "sp", "bench_supply.spice", params, expected=SP_FIGURES + ("mu_min_rf",))
+    assert_worst_end(result, hand, {name: end for name, end in worst.items() if name != "nf_max_db"})
 
 
 @pytest.mark.parametrize("cell", ["bench_open.spice", "bench_through_vcc.spice"])
@@ -455,12 +531,10 @@ def test_noise_greatest_over_the_band_and_supply_ends(tmp_path, c3):
 
 @pytest.mark.parametrize("sizing", SUPPLY_SIZINGS)
 def test_noise_takes_the_worse_supply_end(tmp_path, sizing):
-    params, worse_end = SUPPLY_SIZINGS[sizing]
-    hand = {end: max(at_end(supply_cell(params), end).noise_figure(frequency, 27) for frequency in BAND) for end in ENDS}
-    assert max(hand, key=hand.get) == worse_end["nf_max_db"]
-    assert abs(hand["direct"] - hand["supply"]) > 0.2
+    params, worst = SUPPLY_SIZINGS[sizing]
+    hand = noise_hand(supply_cell(params))
     result = run(tmp_path, "noise", "bench_supply.spice", params, expected=["nf_max_db"])
-    assert_near(result, "nf_max_db", max(hand.values()), 0.01)
+    assert_worst_end(result, hand, {"nf_max_db": worst["nf_max_db"]})
 
 
 @pytest.mark.parametrize("cell", ["bench_open.spice", "bench_through_vcc.spice"])
@@ -469,6 +543,25 @@ def test_noise_cell_without_transmission_gives_no_figure(tmp_path, cell):
     assert result.failure is not None
     assert not printed(result, "nf_max_db")
     assert "no noise figure at supply end 0" in result.log.read_text()
+
+
+def lead_bridge(vcc):
+    network = Network().resistor("rfin", "gnd", 50).resistor("rfin", vcc, 100).resistor("rfin", "copy", 100)
+    network.resistor("copy", "tail", 0.03).inductor("tail", "gnd", 15e-12)
+    return network.vccs("gnd", "rfout", vcc, "copy", 0.02).resistor("rfout", "gnd", 50)
+
+
+def test_noise_inner_lead_without_transmission_gives_no_figure(tmp_path):
+    # the bridge balances at the 15 pH end alone, and one end without a noise figure is enough
+    transfer = {end: max(abs(at_end(lead_bridge, end).s(frequency)[1, 0]) for frequency in BAND) for end in ENDS}
+    assert transfer["lead_15p"] < 1e-9
+    assert min(value for end, value in transfer.items() if end != "lead_15p") > 1e-4
+
+    result = run(tmp_path, "noise", "bench_lead_bridge.spice", expected=["nf_max_db"])
+    assert result.failure is not None
+    assert not printed(result, "nf_max_db")
+    missing = re.findall(r"no noise figure at supply end (\d+)", result.log.read_text())
+    assert missing == [str(ENDS.index("lead_15p"))]
 
 
 # p1db
@@ -587,7 +680,7 @@ def test_p1db_takes_the_worse_supply_end(tmp_path, sense):
     gm, v0 = 0.02, 0.05
     transfer = sense_network(port, local, gm)
     hand = {(end, frequency): tanh_p1db(transfer(end, frequency) / (2 * v0))
-            for end in ENDS for frequency in P1DB_FREQUENCIES}
+            for end in OUTER_ENDS for frequency in P1DB_FREQUENCIES}
     least = min(hand, key=hand.get)
     assert least[0] == worse_end
     best_other = min(value for (end, _), value in hand.items() if end != worse_end)
@@ -668,7 +761,7 @@ def test_comp_takes_the_worse_supply_end(tmp_path, sense):
         x = transfer(end, 20.35e9) * emf(COMP_DBM) / (2 * v0)
         return -20 * math.log10(fundamental(x) / x)
 
-    hand = {end: compression(end) for end in ENDS}
+    hand = {end: compression(end) for end in OUTER_ENDS}
     assert max(hand, key=hand.get) == worse_end and abs(hand["direct"] - hand["supply"]) > 0.1
     result = run(tmp_path, "comp", "bench_tanh_supply.spice",
                  {"sense_gm": gm, "sense_port": port, "sense_local": local, "tanh_v0": v0},
@@ -694,38 +787,78 @@ def test_comp_cell_without_transmission_gives_no_figure(tmp_path, cell):
     assert not printed(result, "compression_db")
 
 
-# the two ends' operating points: the end behind the supply impedance draws draw_r/(draw_r + 0.5) of the
-# direct end's current through a resistor, and 1/(1 - 0.5 draw_b) of it through a source that draws more
-# at a lower supply; the bound is a factor of 3, so each pair of sizings lies just inside and just outside it
+# the ends' operating points: bench_cubic_draw.spice draws its supply current through a resistor and
+# through a source that is piecewise linear in the drop of vcc below vdd. Through the resistor alone
+# the end behind 250 pH draws draw_r/(draw_r + 0.5) of the direct end's current, and through a
+# source rising with the drop 1/(1 - 0.5 draw_b) of it. In the lead draws the source turns back
+# beyond draw_knee, so the 25 pH end lies near the bound while every other end stays well inside.
+# The bound is a factor of 3, and each pair of draws lies just inside and just outside it.
 OP_GUARD_FIGURES = {"sp": SP_FIGURES, "noise": ("nf_max_db",), "comp": ("compression_db", "ip1db_estimate_dbm"),
                     "p1db": ("ip1db_min_dbm",)}
+STRAIGHT = {"draw_bend": 0, "draw_knee": 0}
 OP_GUARD_DRAWS = {
-    "behind_less_inside": ({"draw_r": 0.26, "draw_a": 0, "draw_b": 0}, False),
-    "behind_less_outside": ({"draw_r": 0.24, "draw_a": 0, "draw_b": 0}, True),
-    "behind_more_inside": ({"draw_r": 1e9, "draw_a": 0.01 + VDD * 1.3, "draw_b": 1.3}, False),
-    "behind_more_outside": ({"draw_r": 1e9, "draw_a": 0.01 + VDD * 1.36, "draw_b": 1.36}, True),
+    "behind_less_inside": ({"draw_r": 0.26, "draw_a": 0, "draw_b": 0, **STRAIGHT}, False),
+    "behind_less_outside": ({"draw_r": 0.24, "draw_a": 0, "draw_b": 0, **STRAIGHT}, True),
+    "behind_more_inside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": 1.3, **STRAIGHT}, False),
+    "behind_more_outside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": 1.36, **STRAIGHT}, True),
+}
+LEAD_GUARD_DRAWS = {
+    "lead_less_inside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": -39, "draw_bend": 40, "draw_knee": 0.18e-3},
+                         False),
+    "lead_less_outside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": -41, "draw_bend": 42, "draw_knee": 0.18e-3},
+                          True),
+    "lead_more_inside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": 13.22, "draw_bend": -23.22, "draw_knee": 2e-3},
+                         False),
+    "lead_more_outside": ({"draw_r": 1e9, "draw_a": 0.01, "draw_b": 13.44, "draw_bend": -23.44, "draw_knee": 2e-3},
+                          True),
 }
 
 
-def op_guard_ratio(draw):
-    """Supply current of the end behind the supply impedance over the direct end's."""
-    if draw["draw_b"]:
-        return 1 / (1 - SUPPLY_R * draw["draw_b"])
-    return draw["draw_r"] / (draw["draw_r"] + SUPPLY_R)
+def op_guard_currents(draw):
+    """Supply current of bench_cubic_draw.spice at each supply end."""
+    def drawn(drop):
+        return ((VDD - drop) / draw["draw_r"] + draw["draw_a"] + draw["draw_b"] * drop
+                + draw["draw_bend"] * max(drop - draw["draw_knee"], 0))
+
+    # every draw meets each end's load line, current = drop/ohms, once, so the bracketed root is the
+    # operating point
+    return {end: brentq(lambda current: current - drawn(ohms * current), 0, 100, xtol=1e-15)
+            for end, (ohms, _) in SUPPLY_LEADS.items()}
+
+
+def assert_op_guard(tmp_path, bench, draw, end, apart):
+    currents = op_guard_currents(draw)
+    ratios = {other: max(current, currents["direct"]) / min(current, currents["direct"])
+              for other, current in currents.items()}
+    assert apart == (ratios[end] > 3) and 2.8 < ratios[end] < 3.2
+    ends = ENDS if bench in ("sp", "noise") else OUTER_ENDS
+    assert all(ratios[other] < 2.8 for other in ends if other != end)
+
+    result = run(tmp_path, bench, "bench_cubic_draw.spice", draw, expected=OP_GUARD_FIGURES[bench])
+    lines = [line for line in result.log.read_text(errors="replace").splitlines()
+             if "operating points of the two ends apart" in line]
+    if apart:
+        assert result.failure == f"missing figure {OP_GUARD_FIGURES[bench][0]}"
+        assert not any(printed(result, name) for name in OP_GUARD_FIGURES[bench])
+        assert len(lines) == 1
+        if bench in ("sp", "noise"):
+            ohms, henries = SUPPLY_LEADS[end]
+            named = f"operating points of the two ends apart at the {henries * 1e12:g} pH, {ohms:g} ohm lead:"
+            assert lines[0].startswith(named)
+    else:
+        assert result.failure is None, f"{result.failure}; see {result.log}"
+        assert not lines
 
 
 @pytest.mark.parametrize("bench", sorted(OP_GUARD_FIGURES))
 @pytest.mark.parametrize("case", sorted(OP_GUARD_DRAWS))
 def test_rf_bench_withholds_its_figures_when_the_ends_operating_points_lie_apart(tmp_path, bench, case):
     draw, apart = OP_GUARD_DRAWS[case]
-    ratio = op_guard_ratio(draw)
-    assert apart == (max(ratio, 1 / ratio) > 3) and 2.8 < max(ratio, 1 / ratio) < 3.2
-    result = run(tmp_path, bench, "bench_cubic_draw.spice", draw, expected=OP_GUARD_FIGURES[bench])
-    log = result.log.read_text(errors="replace")
-    if apart:
-        assert result.failure == f"missing figure {OP_GUARD_FIGURES[bench][0]}"
-        assert not any(printed(result, name) for name in OP_GUARD_FIGURES[bench])
-        assert "operating points of the two ends apart" in log
-    else:
-        assert result.failure is None, f"{result.failure}; see {result.log}"
-        assert "operating points of the two ends apart" not in log
+    assert_op_guard(tmp_path, bench, draw, "supply", apart)
+
+
+@pytest.mark.parametrize("bench", ["noise", "sp"])
+@pytest.mark.parametrize("case", sorted(LEAD_GUARD_DRAWS))
+def test_rf_bench_withholds_its_figures_when_an_inner_lead_operating_point_lies_apart(tmp_path, bench, case):
+    draw, apart = LEAD_GUARD_DRAWS[case]
+    assert_op_guard(tmp_path, bench, draw, "lead_25p", apart)
