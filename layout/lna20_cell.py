@@ -3,6 +3,7 @@
 import argparse
 import contextlib
 import io
+import itertools
 import math
 import os
 import re
@@ -435,8 +436,9 @@ def place_spirals(sites, left, bottom):
 
 
 def preferred_places(groups, straps):
-    """x of each device: under the spiral leads of its nets, or else among the devices that share its nets.
+    """x of each device, and the devices placed by a spiral lead of their own.
 
+    A device stands under the spiral leads of its nets, or else among the devices that share its nets.
     Supply and ground reach everything, so they place nothing; a device that nothing places goes last.
     """
     anchors = {}
@@ -444,6 +446,7 @@ def preferred_places(groups, straps):
         if lead and net not in (GROUND, "vcc"):
             anchors.setdefault(net, []).append((left + right) / 2)
     places = {}
+    led = None
     while True:
         found = {}
         for instance, _ in groups:
@@ -453,13 +456,41 @@ def preferred_places(groups, straps):
                     found[instance.name] = sum(near) / len(near)
         if not found:
             break
+        if led is None:
+            led = set(found)
         places.update(found)
         for instance, _ in groups:
             if instance.name in found:
                 for net in instance.nets:
                     if net not in (GROUND, "vcc"):
                         anchors.setdefault(net, []).append(found[instance.name])
-    return {instance.name: places.get(instance.name, math.inf) for instance, _ in groups}
+    return {instance.name: places.get(instance.name, math.inf) for instance, _ in groups}, led or set()
+
+
+def row_lefts(widths, places, led):
+    """Left edge of each device in the row, in the order of their places.
+
+    Devices placed only through another device's nets stand to the left of a led device of the same
+    place, so that they fill the row's gap there and leave the led device under its lead.
+    """
+    order = sorted(widths, key=lambda name: (places[name], name in led))
+    lefts = {}
+    x = 0
+    for place, run in itertools.groupby(order, key=lambda name: places[name]):
+        run = list(run)
+        if math.isfinite(place):
+            ahead = 0
+            for name in run:
+                if name in led:
+                    x = max(x, grid(place - ahead - widths[name] / 2))
+                    break
+                ahead += widths[name] + TILE_GAP
+            else:
+                x = max(x, grid(place - widths[run[0]] / 2))
+        for name in run:
+            lefts[name] = x
+            x += widths[name] + TILE_GAP
+    return lefts
 
 
 # channel
@@ -487,14 +518,14 @@ class Segment:
         return self.bottom + self.width
 
 
-def assign_tracks(spans, widths, base):
-    """Left-edge assignment of net spans to rows; gnd takes the top row alone."""
+def assign_tracks(spans, widths, base, first=()):
+    """Left-edge assignment of net spans to rows, the nets of first ahead of the others; gnd takes the top row alone."""
     rows = []
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[0] not in first, item[1][0], item[0])):
         if net == GROUND:
             continue
         for row in rows:
-            if row[-1].right + SEGMENT_GAP <= left:
+            if all(other.right + SEGMENT_GAP <= left or right + SEGMENT_GAP <= other.left for other in row):
                 row.append(Segment(net, left, right, widths[net]))
                 break
         else:
@@ -617,13 +648,12 @@ def build(netlist_text, layout=None):
         straps.append((GROUND, corner_x - STACK // 2, corner_x + STACK // 2, site, None))
 
     # device row, top edge at y = 0, in the order of the places that the spirals ask for
-    places = preferred_places(groups, straps)
+    places, led = preferred_places(groups, straps)
+    widths = {instance.name: sum(tile.box.width() + TILE_GAP for tile in tiles) - TILE_GAP for instance, tiles in groups}
+    lefts = row_lefts(widths, places, led)
     stubs = []
-    x = 0
-    for instance, tiles in sorted(groups, key=lambda group: places[group[0].name]):
-        width = sum(tile.box.width() + TILE_GAP for tile in tiles) - TILE_GAP
-        if math.isfinite(places[instance.name]):
-            x = max(x, grid(places[instance.name] - width / 2))
+    for instance, tiles in sorted(groups, key=lambda group: lefts[group[0].name]):
+        x = lefts[instance.name]
         for tile in tiles:
             stubs += tile.draw(layout, core, x - tile.box.left, -tile.box.top)
             x += tile.box.width() + TILE_GAP
@@ -655,7 +685,9 @@ def build(netlist_text, layout=None):
         raise LayoutError(f"nets with a single terminal: {', '.join(lonely)}")
 
     widths = {net: track_width(net, spiral_nets) for net in spans}
-    segments, channel_top = assign_tracks(spans, widths, CHANNEL_GAP)
+    # the spiral nets and the RF ports take their rows first, nearest the devices, so that a bias or
+    # supply net between the devices never pushes a spiral's track to a longer stub
+    segments, channel_top = assign_tracks(spans, widths, CHANNEL_GAP, spiral_nets | {"rfin", "rfout"})
 
     # tracks and stubs
     metal2 = core.shapes(gen.layer(layout, "metal2"))

@@ -227,6 +227,68 @@ def test_a_changed_net_moves_the_stub_to_its_track(monkeypatch):
     assert made.count(GROUND) == before.count(GROUND) + 2
 
 
+# the device row
+
+GAP = cell.TILE_GAP
+
+
+def test_a_led_device_is_centred_under_its_lead():
+    lefts = cell.row_lefts({"a": 20000}, {"a": 100000}, {"a"})
+    assert lefts == {"a": 90000}
+
+
+@pytest.mark.parametrize("names", [("feed", "cap", "load"), ("load", "feed", "cap")])
+def test_devices_placed_through_a_led_device_stand_to_its_left(names):
+    widths = {name: {"feed": 20000, "cap": 45000, "load": 20000}[name] for name in names}
+    places = dict.fromkeys(names, 300000)
+    lefts = cell.row_lefts(widths, places, {"load"})
+    assert lefts["load"] == 290000
+    assert lefts["cap"] == 290000 - GAP - 45000
+    assert lefts["feed"] == lefts["cap"] - GAP - 20000
+
+
+def test_devices_placed_through_a_led_device_never_overlap_the_one_before():
+    widths = {"before": 100000, "feed": 20000, "load": 20000}
+    places = {"before": 200000, "feed": 260000, "load": 260000}
+    lefts = cell.row_lefts(widths, places, {"before", "load"})
+    assert lefts["before"] == 150000
+    assert lefts["feed"] == 250000 + GAP
+    assert lefts["load"] == lefts["feed"] + 20000 + GAP
+
+
+def test_a_run_with_no_led_device_starts_at_its_first():
+    widths = {"first": 10000, "second": 30000}
+    lefts = cell.row_lefts(widths, dict.fromkeys(widths, 100000), set())
+    assert lefts == {"first": 95000, "second": 105000 + GAP}
+
+
+def test_a_device_that_nothing_places_goes_last():
+    widths = {"bypass": 30000, "a": 20000}
+    lefts = cell.row_lefts(widths, {"bypass": float("inf"), "a": 50000}, {"a"})
+    assert lefts == {"a": 40000, "bypass": 60000 + GAP}
+
+
+def test_the_first_stage_feed_leaves_every_led_device_where_it_stood(monkeypatch):
+    seen = []
+    real = cell.row_lefts
+
+    def recording(widths, places, led):
+        lefts = real(widths, places, led)
+        seen.append((lefts, led))
+        return lefts
+
+    monkeypatch.setattr(cell, "row_lefts", recording)
+    text = netlist_text()
+    cell.build(text)
+    without = re.sub(r"^xrs1 .*\n|^xcs1 .*\n", "", with_line(text, "xrl1", "vc1 ld1", "vcc ld1"), flags=re.M)
+    assert not re.search(r"^x[rc]s1 ", without, re.M)
+    cell.build(without)
+    (fed, led), (plain, _) = seen
+    assert {"xrl1", "xq2"} <= led
+    assert {name: fed[name] for name in led} == {name: plain[name] for name in led}
+    assert fed["xrs1"] < fed["xcs1"] < fed["xrl1"]
+
+
 # the largest MIM
 
 @pytest.mark.parametrize("side, pieces", [(75.0, 1), (53.025, 2), (74.975, 4)])
@@ -314,6 +376,44 @@ def test_spans_just_closer_than_the_segment_gap_take_separate_rows():
     assert segments["a"].bottom == segments["c"].bottom
 
 
+
+@pytest.mark.parametrize("first", ["rf", "bias"])
+def test_nets_named_first_take_the_lowest_row_whichever_starts_first(first):
+    # the bias span starts first and would take the lowest row by left edge alone
+    spans = {"bias": (0, 100000), "rf": (90000, 200000)}
+    widths = {"bias": 2000, "rf": 4000}
+    segments, _ = cell.assign_tracks(spans, widths, 0, {first})
+    other = "bias" if first == "rf" else "rf"
+    assert segments[first].bottom < segments[other].bottom
+
+
+def test_a_net_not_named_first_fills_a_gap_between_first_ones():
+    spans = {"a": (0, 100000), "b": (200000, 300000), "gap": (100000 + cell.SEGMENT_GAP, 200000 - cell.SEGMENT_GAP),
+             "over": (100000, 200000 - cell.SEGMENT_GAP)}
+    widths = dict.fromkeys(spans, 2000)
+    segments, _ = cell.assign_tracks(spans, widths, 0, {"a", "b"})
+    assert segments["gap"].bottom == segments["a"].bottom == segments["b"].bottom
+    assert segments["over"].bottom > segments["a"].bottom
+
+
+def test_the_first_stage_feed_leaves_the_spiral_tracks_in_their_rows(monkeypatch):
+    seen = []
+    real = cell.assign_tracks
+
+    def recording(spans, widths, base, first=()):
+        segments, top = real(spans, widths, base, first)
+        seen.append(segments)
+        return segments, top
+
+    monkeypatch.setattr(cell, "assign_tracks", recording)
+    text = netlist_text()
+    cell.build(text)
+    without = re.sub(r"^xrs1 .*\n|^xcs1 .*\n", "", with_line(text, "xrl1", "vc1 ld1", "vcc ld1"), flags=re.M)
+    cell.build(without)
+    fed, plain = seen
+    assert "vc1" in fed and "vc1" not in plain
+    for net in ("in", "b1", "e1", "e3", "ld1", "c2", "vc2", "c4", "o1", "rfin", "rfout"):
+        assert fed[net].bottom == plain[net].bottom, net
 
 # straps from the spiral ports
 

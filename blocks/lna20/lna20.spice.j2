@@ -9,7 +9,13 @@ xc1 rfin in cap_cmim {{ cmim(c1_ff) }}
 xq1 c1 b1 e1 gnd npn13G2 Nx={{ q1_nx }}
 xcbe1 b1 e1 cap_cmim {{ cmim(cbe1_ff) }}
 xq2 c2 vb c1 gnd npn13G2 Nx={{ q2_nx }}
-xrl1 vcc ld1 gnd rppd {{ rppd(rl1_ohm, 20) }}
+xrl1 vc1 ld1 gnd rppd {{ rppd(rl1_ohm, 20) }}
+
+* first stage supply; xrs1 and xcs1 keep the supply lead out of the first stage's load, because a
+* lead of 10 to 25 pH resonates with xcrf above the band and its impedance at vcc, shared with
+* the second stage through xrs2, fed the output back to the first stage
+xrs1 vcc vc1 gnd rppd {{ rppd(10, 20) }}
+xcs1 vc1 gnd cap_cmim {{ cmim(3000) }}
 
 * interstage coupling
 xc2 c2 b3 cap_cmim {{ cmim(c2_ff) }}
