@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -156,9 +157,18 @@ def kit_library():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    # the kit's library prints a warning per module when psutil is missing
-    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401
+    # the kit's library prints a warning per module when psutil is missing. It also writes each
+    # preprocessed module under a fixed name in the temporary folder and deletes it after loading,
+    # so two builds that load it at once (signoff's fault copies) race on that file; each load
+    # therefore gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+                import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     library = kdb.Library.library_by_name("SG13_dev")
     if library is None:
         raise LayoutError("the kit's PCell library SG13_dev did not register")

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,6 +62,26 @@ def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     layout, sites = cell.write(str(NETLIST), str(folder))
     return folder, layout, sites
+
+
+def test_the_kit_library_loads_in_a_temporary_folder_of_its_own(tmp_path):
+    # a folder in the way of every preprocessed module stands for another build's load of the same files
+    kit = Path(cell.os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    modules = sorted(path.stem for path in (kit / "sg13g2_pycell_lib" / "ihp").glob("*_code.py"))
+    assert "via_stack_code" in modules
+    for module in modules:
+        (tmp_path / f"{module}_pre.py").mkdir()
+    script = (
+        "import sys, tempfile\n"
+        f"sys.path.insert(0, {str(ROOT)!r})\n"
+        f"tempfile.tempdir = {str(tmp_path)!r}\n"
+        "from layout import lna20_cell\n"
+        "lna20_cell.kit_library()\n"
+        f"assert tempfile.tempdir == {str(tmp_path)!r}\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{module}_pre.py" for module in modules)
 
 
 # the netlist reader
