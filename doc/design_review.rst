@@ -202,8 +202,8 @@ Cases of the second review
    * - S4
      - The LNA relies on an ideal supply at 20 GHz. A 150 pH supply lead is about 19 ohm at 20.35 GHz, comparable with the load spirals, and couples the stages through vcc.
      - Planned. A damped MIM bypass from vcc to gnd inside the block and a stated range of supply impedance.
-     - The sp, noise and p1db benches at both ends of the supply impedance range.
-     - Fixed. xcrf and the damped pair xcdec, xrdec. The sp, noise and p1db benches run a second copy of the block through 0.5 ohm and 250 pH and print the worse end, tested by test_sp_takes_the_worse_supply_end, test_noise_takes_the_worse_supply_end and test_p1db_takes_the_worse_supply_end
+     - The sp, noise and p1db benches at both ends of the supply impedance range and at leads inside it.
+     - Fixed. xcrf and the damped pair xcdec, xrdec, and each stage fed from its own bypassed node (R6). The sp and noise benches run seven supply ends and the p1db bench three, and each prints the worst end, tested by test_sp_takes_the_worse_supply_end, test_noise_takes_the_worse_supply_end and test_p1db_takes_the_worst_supply_end
 
 Findings after the first landing
 --------------------------------
@@ -262,6 +262,12 @@ Findings after the first landing
      - Fixed on the schematic, after a second diagnosis showed that the feeds were not the main limit. A transient at fast_cold behind the supply lead, at -40 and -22 dBm, found the first stage within 0.2 dB of linear and the second stage 1.4 dB compressed. The series damping resistor of L5 dropped the collector of xq4 by 0.20 V as the current rose under drive, and xq4 neared saturation at the trough. The damping resistor now sits across L5, and the second stage has its own supply resistor and bypass. The feeds are unchanged (lna20 datasheet, Sizing).
      - The p1db bench at every corner (``sieve-sizer check``).
      - Fixed on the schematic. At the sized point the p1db bench reads -16.97 to -18.21 dBm over the nine corners (the least at fast_cold). After extraction (commit f5f1f55) it reads -10.29 to -12.51 dBm, because the gain there is 11 to 19 dB lower
+   * - R6
+     - Leads of 10 to 25 pH resonated with xcrf, and vcc coupled both loads, failing S22 and ip1db.
+     - minor
+     - xrs1 and xcs1 feed the first stage.
+     - The sp, noise and p1db benches' inner leads.
+     - Fixed
 
 The closed diffusion ring of S2 still forms a loop. It was estimated at several hundred ohm and its coupling taken as negligible, but the field solver shows a 3% loss of inductance and 17% of Q through it (R3).
 

@@ -35,7 +35,7 @@ The netlist is rendered from ``blocks/lna20/lna20.spice.j2`` in two levels. ``ln
 Signal path
 ~~~~~~~~~~~
 
-The input is matched by the series MIM xc1, which is also the DC block, and the series spiral L1. The first stage is xq1 under the cascode xq2, with L2 from the emitter to gnd. A MIM xcbe1 across the base and emitter of xq1 lowers the device's effective transit frequency, so that the real part of the input, about rb plus gm L2 over the base-emitter capacitance, reaches 50 ohm with an L2 of about 100 pH and a device current of a few mA, and so that L1 resonates the input at the band centre. The first collector load is the two-turn spiral L4 in series with the rppd xrl1, which lowers its Q for stability.
+The input is matched by the series MIM xc1, which is also the DC block, and the series spiral L1. The first stage is xq1 under the cascode xq2, with L2 from the emitter to gnd. A MIM xcbe1 across the base and emitter of xq1 lowers the device's effective transit frequency, so that the real part of the input, about rb plus gm L2 over the base-emitter capacitance, reaches 50 ohm with an L2 of about 100 pH and a device current of a few mA, and so that L1 resonates the input at the band centre. The first collector load is the two-turn spiral L4 in series with the rppd xrl1, which lowers its Q for stability. Both are fed from vc1, the first stage's own supply node, which xrs1 (10 ohm) drops from vcc and xcs1 (3 pF) bypasses.
 
 The interstage MIM xc2 feeds the second stage, xq3 under xq4, with L3 from the emitter to gnd. xq3 is drawn m times so that the second stage carries about twice the current of the first, for output compression. The series pair xcfb and xrfb feeds the collector of xq4 back to the base of xq3. The second collector load is L5, damped by the rppd xrd2 across it. Both are fed from vc2, the second stage's own supply node, which xrs2 drops from vcc and xcs2 bypasses. A damping resistor in series with L5, as in the first stage, dropped the collector's DC voltage as the stage's current rose under drive, and that drop set the compression point. xrs2 takes the VCE of xq3 and xq4 below the vce row at 2.625 V, where the cascode's VBE at -40 C left xq4 above 1.4 V, and xcs2 holds vc2 against the supply lead.
 
@@ -48,7 +48,7 @@ The reference xqr carries a current set by a Widlar bandgap cell: xqr and the ei
 
 The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
 
-vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm. A lead inside that range can resonate with the bypass near the band, so the sp and noise benches run five inner leads as well as the two ends of the range, and the p1db bench runs the two ends (see Benches). Each bench prints the worst figure over its ends.
+vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm, and every row holds over that range. A lead of 10 to 25 pH resonates with xcrf just above the band, where vcc then presents a few ohms. Each stage takes its load current from its own bypassed node (vc1 behind xrs1, vc2 behind xrs2), so that impedance is not shared by the two loads and cannot feed the output back to the first stage. The sp and noise benches run five inner leads as well as both ends of the range, and the p1db bench a 20 pH lead and both ends (see Benches).
 
 Starting point
 --------------
@@ -92,7 +92,7 @@ The starting point ``blocks/lna20/start.toml`` was chosen by reasoning from the 
 Benches
 -------
 
-The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. The sp and noise benches run one instance of lna20 at each supply end of the table below in turn, by altering the lead between an ideal supply source and vcc, and print the worst figure over the seven ends. The p1db bench instantiates lna20 twice, once fed directly and once through 0.5 ohm and 250 pH, each end from its own supply source, and prints the worse of the two. A run in which an end settles at more than three times the direct end's supply current, or at less than a third of it, prints nothing (sizer reference, Failed runs). Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
+The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` and ``signoff`` share. The sp and noise benches run one instance of lna20 at each supply end of the table below in turn, by altering the lead between an ideal supply source and vcc, and print the worst figure over the seven ends. The p1db bench instantiates lna20 once for each of its three ends, each with its own supply source, drive, source and load, and every end climbs its own staircase in the same transient. ip1db_min_dbm is the least over the ends and frequencies, printed only when every end found its 1 dB point at every frequency. A run in which an end settles at more than three times the direct end's supply current, or at less than a third of it, prints nothing (sizer reference, Failed runs). Every figure is printed once as ``name = number`` with ten digits. A figure that cannot be formed is not printed, so its run fails.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +106,14 @@ The four benches in ``benches/`` are plain ngspice decks that ``sieve-sizer`` an
    * - 250 pH
      - 250 pH and 0.5 ohm
      - sp, noise, p1db
-   * - inner leads
-     - 10, 12.5, 15, 20 and 25 pH, with 0.02, 0.025, 0.03, 0.04 and 0.05 ohm (0.5 ohm scaled with the inductance)
+   * - 20 pH
+     - 20 pH and 0.04 ohm
+     - sp, noise, p1db
+   * - other inner leads
+     - 10, 12.5, 15 and 25 pH, with 0.02, 0.025, 0.03 and 0.05 ohm
      - sp, noise
 
-At tt on the committed schematic the 15 pH lead reads an S22 of -14.44 dB, against -18.26 dB at the worse of the two ends of the range.
+The resistance of an inner lead is 0.5 ohm scaled with its inductance.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +126,7 @@ At tt on the committed schematic the 15 pH lead reads an S22 of -14.44 dB, again
      - vce_max_v over the seven npn13G2 (xq1 to xq4, xqr, xqp, xqg), idd_ma
    * - sp
      - S-parameters, 27 points from 19.7 to 21 GHz, and 50 points per decade from 10 MHz to 110 GHz for mu
-     - gain_min_db, gain_max_db, s11_max_db, s22_max_db, mu_min
+     - gain_min_db, gain_max_db, s11_max_db, s22_max_db, mu_min, mu_min_rf
    * - noise
      - noise analysis over the band with a noiseless 50 ohm source, its 4kTR at 290 K added in the control script
      - nf_max_db
@@ -132,8 +135,6 @@ At tt on the committed schematic the 15 pH lead reads an S22 of -14.44 dB, again
      - ip1db_min_dbm, the input 1 dB compression point interpolated between settled levels
 
 The npn13G2 model heats itself with a time constant of 4 to 5 ns, and after each step of input power the gain of lna20 drifts by 0.05 to 0.15 dB with it. Cutting the bias network's bypass capacitors to a tenth left that time constant unchanged, so the drift comes from the devices and not from the bias. Near 1 dB of compression the drop changes by only about 0.1 dB per dB of input, so a level read 0.03 dB before it settles moves the compression point by about 0.3 dB. The p1db bench therefore extrapolates each level near -1 dB to its settled value. The first level that settles from a clear drift is extrapolated as a single exponential, and later levels, at every supply end and all three frequencies, with the shape of that level's drift. A late reading whose changes are within the few mdB of jitter that the time step leaves takes the mean of its last readings. A level that does not settle within 40 ns leaves the run without a figure, and its log names the level and the supply end. Two of its rules rest on what was seen at the nine corners of the starting point, and were compared with a level held for 60 ns at one point only (tt, 20.35 GHz, supply end, level -20 dBm, where the bench read -1.053 dB against -1.049 dB settled). One is that the drift has the same shape at every level. The other is that a new level whose gain is still rising while it is short of -0.9 dB will not reach -1 dB, so it is passed.
-
-The p1db bench runs a third supply end, fed through 20 pH and 0.04 ohm (the resistance scaled from 0.5 ohm at 250 pH). A lead of that size resonates with the block's bypass capacitor near the band, which raises the gain and lowers the compression point. On the schematic at hw_rb_cb, this end reads -19.70 dBm at 19.7 GHz, against -18.19 dBm fed directly and -18.30 dBm through 250 pH. Each end climbs its own staircase in the same transient, and ip1db_min_dbm is printed only when every end found its 1 dB point at every frequency. The ends are named once in the deck's control script, and each has its own instance with its supply source, drive, source and load.
 
 Figures at the starting point
 -----------------------------
@@ -243,7 +244,7 @@ The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for
 Sizing
 ------
 
-The sized point ``blocks/lna20/sized.toml`` is written by ``make size``, which runs the sizing recipe of ``blocks/lna20/lna20.toml`` from ``blocks/lna20/start.toml`` at seed 1, and it meets every binding row on the schematic with the sizing margins, the 30 mismatch samples at tt included. No other point or script lies between the two files.
+The sized point ``blocks/lna20/sized.toml`` is written by ``make size``, which runs the sizing recipe of ``blocks/lna20/lna20.toml`` from ``blocks/lna20/start.toml`` at seed 1. No other point or script lies between the two files. The point was sized at commit 9fa5697, before the first stage had its own supply node (xrs1 and xcs1, fixed values of the template) and before the benches ran the inner supply leads, and ``make size`` has not been run since. Its header and the table below give that run's figures. The figures of the committed netlist are those of Figures before and after extraction.
 
 The subsections after Sized by the recipe record how the template came about, and an earlier sized point that the drivers did not reach by themselves. The drivers first ran on the earlier template, whose second stage was damped by a resistor in series with L5, and no point met the compression row. The template was then changed where a transient showed the compression to come from. A point of the new template was then found by a scratch search, and the nsga2 driver sized from it. That point is superseded, and it and the scratch search's point can be read at commit 9fa5697.
 
@@ -521,11 +522,11 @@ The values are those of ``build/pex/lna20.spice`` at commit f5f1f55. The longest
 Figures before and after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make datasheet`` writes the table below (``doc/lna20_corners.rst``) from ``signoff sim`` of the op, sp, noise and p1db benches with their mismatch samples, once on the schematic (``--schematic``) and once on the composed extraction, through ``perf/corner_table.py``. ``signoff run signoff/lna20.toml`` at commit 1184aba read the same worst values after extraction.
+``make datasheet`` writes the table below (``doc/lna20_corners.rst``) from ``signoff sim`` of the op, sp, noise and p1db benches with their mismatch samples, once on the schematic (``--schematic``) and once on the composed extraction, through ``perf/corner_table.py``. ``signoff run signoff/lna20.toml`` at commit c6f6067 read the same worst values after extraction.
 
 .. include:: lna20_corners.rst
 
-After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 7.27 dB, a noise figure of 7.93 dB, S11 of -5.85 dB (all at slow_hot) and S22 of -3.46 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 9.78 dB (sample 20). The point was sized on the schematic alone. The supply current falls by 1.17 to 1.81 mA, and the compression point rises with the lower gain. The bounding box is 464665 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), gain, noise figure and S11 after extraction are a little better and S22 is worse.
+On the schematic every row holds at every corner and every supply end of the benches. After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 9.23 dB, a noise figure of 7.84 dB, S11 of -6.02 dB (all at slow_hot) and S22 of -5.20 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 11.08 dB (sample 1). The point was sized on the schematic alone. The supply current falls by 1.16 to 1.82 mA, and the compression point rises with the lower gain. The bounding box is 466498 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), gain, noise figure and S11 after extraction are a little better and S22 is worse.
 
 Both the wiring and the straps detune the stages. A comparison on copies of the extracted netlist at tt, with the core's wire resistors shorted, its wiring capacitors removed or the straps set to zero, showed each of the three to cost gain and match by itself, and the three together to cost the most. It was a scratch comparison that no committed command makes, so its figures are not given here.
 
@@ -534,7 +535,7 @@ The wiring of the cascode nodes is long, because the layout generator places eac
 Planted faults after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws L2 at 54 pH, half of the sized point's 108 pH, q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 (the earlier sized point) with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three; that was not repeated at the recipe's point. None of the three is caught after extraction (``signoff run signoff/lna20.toml`` at commit 1184aba), because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``, with the sp bench's figures under each fault on the schematic at tt.
+``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws L2 at 54 pH, half of the sized point's 108 pH, q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 (the earlier sized point) with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three; that was not repeated at the recipe's point. None of the three is caught after extraction (``signoff run signoff/lna20.toml`` at commit c6f6067), because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``, with the sp bench's figures under each fault on the schematic at tt.
 
 Budget
 ~~~~~~

@@ -349,7 +349,7 @@ A run fails, and gives no figures at all, in each of the cases below. A failed r
 
 An operating point found only by ngspice's transient operating point, after source stepping has failed, is not taken. ngspice 45 reports that fallback as finished successfully even for a singular circuit.
 
-lna20's RF benches run the block at several supply ends. The comp and p1db benches run it twice, fed directly and through the greatest supply impedance, each end from its own supply source. The sp and noise benches run one instance at seven ends in turn by altering the supply lead, with an operating point of its own ahead of each end's analyses. A bench prints no figure when an end draws more than three times the direct end's supply current, or the direct end more than three times that end's (and 1 uA more), so the run fails with a missing figure, and its log names both currents and, in sp and noise, the lead. At a nominal corner the two ends differ only by the 0.5 ohm of the supply impedance at DC, which moves the current by well under 1%. In a mismatch sample of the comp and p1db benches each end's devices draw their own mismatch (every end of sp and noise is the same instance), and a first bound of 5% failed 24 of the 30 samples of ``sieve-sizer mc`` at tt on the best point of a ``make size`` run at commit d004c88, where the logs read, for example, 16.54 mA direct and 14.55 mA behind the supply impedance at seed 1 (13.7% apart). A factor of three lets the two ends of a sample differ by several sigma of the supply current's mismatch and still catches a collapsed end. The guard came from a scratch probe of the feasibility phase's slopes around the best point of a ``make size`` run: while both ends were fed from one source, ngspice's gmin stepping put the end behind the supply impedance into a second solution at slow_hot, with its second stage collapsed and its supply current many times the direct end's, and the sp bench printed that end's gain as the least gain. Several probes a few percent apart read such a gain, so the phase took slopes of the gain row that no real move has. tests/test_benches.py holds the guard just inside and just outside its bound for each of the four benches, in both orders, with a test cell whose end behind the supply impedance draws less current through a resistor, or more through a source that draws more at a lower supply. For sp and noise the same cell's source also turns back beyond a few millivolts of drop, so that the 25 pH lead alone lies near the bound, in both orders.
+lna20's RF benches run the block at several supply ends. The comp bench runs it twice, fed directly and through the greatest supply impedance, and the p1db bench three times, with a 20 pH lead as its third end, each end from its own supply source. The sp and noise benches run one instance at seven ends in turn by altering the supply lead, with an operating point of its own ahead of each end's analyses. A bench prints no figure when an end draws more than three times the direct end's supply current, or the direct end more than three times that end's (and 1 uA more), so the run fails with a missing figure, and its log names both currents and, in sp and noise, the lead. At a nominal corner the two ends differ only by the 0.5 ohm of the supply impedance at DC, which moves the current by well under 1%. In a mismatch sample of the comp and p1db benches each end's devices draw their own mismatch (every end of sp and noise is the same instance), and a first bound of 5% failed 24 of the 30 samples of ``sieve-sizer mc`` at tt on the best point of a ``make size`` run at commit d004c88, where the logs read, for example, 16.54 mA direct and 14.55 mA behind the supply impedance at seed 1 (13.7% apart). A factor of three lets the two ends of a sample differ by several sigma of the supply current's mismatch and still catches a collapsed end. The guard came from a scratch probe of the feasibility phase's slopes around the best point of a ``make size`` run: while both ends were fed from one source, ngspice's gmin stepping put the end behind the supply impedance into a second solution at slow_hot, with its second stage collapsed and its supply current many times the direct end's, and the sp bench printed that end's gain as the least gain. Several probes a few percent apart read such a gain, so the phase took slopes of the gain row that no real move has. tests/test_benches.py holds the guard just inside and just outside its bound for each of the four benches, in both orders, with a test cell whose end behind the supply impedance draws less current through a resistor, or more through a source that draws more at a lower supply. For sp and noise the same cell's source also turns back beyond a few millivolts of drop, so that the 25 pH lead alone lies near the bound, in both orders.
 
 Commands
 --------
@@ -577,7 +577,7 @@ Independent bench
 
 ``verify/rebench.py`` re-simulates lna20 from a plain netlist and compares its figures with those of the last ``signoff run signoff/lna20.toml``. It shares no code with the sizer or the layout package, and it reads none of the benches. Its own decks are in ``verify/``, and it writes each deck's header itself: the kit's ``cornerHBT.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections of the corner, ``.temp``, ``.param vdd``, the corner's own parameters, ``models/spiral.lib`` and the netlist. Each run has its own folder under ``build/rebench`` with a ``.spiceinit`` that sets one thread and loads the kit's compiled rppd model. Every deck stops after two million points, and a run that is stopped there fails, as does an ngspice error, a failed operating point, a sweep that stopped short, or a raw file that is missing or cannot be read. The corners, the supply and temperature conditions of the vce row and each row's sense (least for a ``min`` row, greatest for a ``max`` row) are read from the locked limits file ``signoff/lna20.limits.toml``.
 
-Every row but vce is taken behind several supply feeds, and the worst over the feeds is kept. A feed is a series resistance and inductance from the ideal supply to vcc, listed once in ``FEEDS`` of ``verify/rebench.py``, from which the feed lines of every deck are written. The datasheet allows any lead from zero to 250 pH in series with 0.5 ohm. Leads of 10 to 25 pH resonate with the block's bypass inside the band, so the inner leads can be worse than either end. Their resistance is scaled from 0.5 ohm at 250 pH. Each feed has its own small-signal deck, in which each of the three copies of the block has its own lead, so that the copies stay apart. The leads are noiseless.
+Every row but vce is taken behind several supply feeds, and the worst over the feeds is kept. A feed is a series resistance and inductance from the ideal supply to vcc, listed once in ``FEEDS`` of ``verify/rebench.py``, from which the feed lines of every deck are written. The datasheet allows any lead from zero to 250 pH in series with 0.5 ohm. Leads of 10 to 25 pH resonate with the block's bypass just above the band, so an inner lead can be worse than either end. Their resistance is scaled from 0.5 ohm at 250 pH. Each feed has its own small-signal deck, in which each of the three copies of the block has its own lead, so that the copies stay apart. The leads are noiseless.
 
 .. list-table::
    :header-rows: 1

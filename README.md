@@ -63,7 +63,7 @@ CI runs no solver, and its tests read the committed results.
 
 `sieve-sizer check SPEC --point POINT` simulates one point of a specification file at every corner and prints the worst value of each row with its corner, the CPU of each bench and sieve stage, and every figure (reference in `doc/sizer.rst`). `sieve-sizer netlist SPEC --point POINT -o FILE` writes the netlist that it simulates. `sieve-sizer mc SPEC --point POINT --samples N` runs the mismatch rows with seeds 1 to N. `sieve-sizer size SPEC --driver tpe|nsga2|polish|feasible --budget N --seed S` sizes the block and writes `sized.toml`, or `sized.infeasible.toml` beside it when no candidate meets every binding row, and `--driver recipe` runs the steps of the specification's `[[recipe]]` instead. A tpe study is named after the block and the seed and kept in SQLite (`build/studies/lna20-tpe-1.db` for seed 1). The same command resumes it where it stopped, even after Ctrl-C, as long as its inputs are unchanged, and refuses it otherwise, so that another `--seed` or removing the file starts afresh. `--storage postgresql://USER@HOST/DB` puts the study on a PostgreSQL server instead, which Optuna reaches through a driver such as psycopg2 that is not installed here. `perf/sizing.py` is the sizing benchmark (not run in CI). With `--driver nsga2` the front of noise figure against supply current is written beside the point file as `sized.front.csv`, `--around 0.1` draws the first population near `--start`, and `make front` draws the front of lna20 to `doc/lna20_front.svg` with `perf/front.py`. `python -m sieve_sizer.hand blocks/lna20/lna20.toml --point POINT` prints the hand estimate of gain, noise figure and S11, and with `--faults` the hand and sp bench figures under each planted LNA fault.
 
-`layout/lna20_cell.py` draws lna20 from the rendered netlist, so a new point gives a new layout with no edit. Every device of `lna20_core` is a kit PCell (npn13G2, cmim, rppd) loaded from the PDK's SG13_dev library, each npn13G2 has a ptap1 substrate tie beside it, and the devices stand in one row, each under the spiral leads of its nets or beside the devices that share its nets. Each terminal rises on Metal2 into a channel of Metal3 tracks, one for each net's span, and each spiral lead drops on TopMetal2 to its own track. A MIM above the kit's largest (5625 um2) is drawn as equal pieces. The spirals stand above the channel, spaced by the 1% coupling bound, and their shields and guard rings are drawn in the core. The ports are labelled on their Metal3 tracks, rfin, vcc and gnd at the left edge and rfout at the right. The generator writes each spiral port's strap as straight pieces with their layer, length and width: the TopMetal2 drop to the port's track, and for a signal net the track and the Metal2 stub out to the net's farthest terminal. The composer adds each strap's partial self-inductance, summed over its pieces, to the spiral's instance as `strap_la` and `strap_lb`, which the spiral model puts in series with its winding. The straps are zero in a schematic, where the model is the circuit it was without them.
+`layout/lna20_cell.py` draws lna20 from the rendered netlist, so a new point gives a new layout with no edit. Every device of `lna20_core` is a kit PCell (npn13G2, cmim, rppd) loaded from the PDK's SG13_dev library, each npn13G2 has a ptap1 substrate tie beside it, and the devices stand in one row, each under the spiral leads of its nets or beside the devices that share its nets. A device placed only through another device's nets (the first stage's feed xrs1 and bypass xcs1 beside xrl1) stands to the left of it, so that the device under the lead keeps its place. Each terminal rises on Metal2 into a channel of Metal3 tracks, one for each net's span, and each spiral lead drops on TopMetal2 to its own track. The spiral nets and the RF ports take the rows nearest the devices first, and the other nets fill the rows around them. A MIM above the kit's largest (5625 um2) is drawn as equal pieces. The spirals stand above the channel, spaced by the 1% coupling bound, and their shields and guard rings are drawn in the core. The ports are labelled on their Metal3 tracks, rfin, vcc and gnd at the left edge and rfout at the right. The generator writes each spiral port's strap as straight pieces with their layer, length and width: the TopMetal2 drop to the port's track, and for a signal net the track and the Metal2 stub out to the net's farthest terminal. The composer adds each strap's partial self-inductance, summed over its pieces, to the spiral's instance as `strap_la` and `strap_lb`, which the spiral model puts in series with its winding. The straps are zero in a schematic, where the model is the circuit it was without them.
 
 The command `sieve-sizer spiral --inductance 500 --w 10 --turns 2` solves a spiral's inner diameter for a series inductance of 500 pH at 1 GHz and prints its pi model's inductance and Q at 20 GHz and its self-resonance at three corners. A corner whose self-resonance is below 20 GHz is marked `above SRF` in place of L and Q. `sieve-sizer --help` and the help of each command give every option.
 
