@@ -48,7 +48,7 @@ The reference xqr carries a current set by a Widlar bandgap cell: xqr and the ei
 
 The cascode bases share the divider xrdt and xrdb from vcc, bypassed by xcvb. The input device's VCE is the cascode base voltage less the cascode's VBE, so the divider ratio sets the split of the supply between the two stacked devices, and the vce row is judged at every corner and at every combination of 2.375, 2.5 and 2.625 V with -40, 27 and 85 C.
 
-vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm, and every row holds over that range. A lead of 10 to 25 pH resonates with xcrf just above the band, where vcc then presents a few ohms. Each stage takes its load current from its own bypassed node (vc1 behind xrs1, vc2 behind xrs2), so that impedance is not shared by the two loads and cannot feed the output back to the first stage. The sp and noise benches run five inner leads as well as both ends of the range, and the p1db bench a 20 pH lead and both ends (see Benches).
+vcc is bypassed inside the block twice: xcrf, an undamped MIM for the band, and xcdec in series with the rppd xrdec, which damps the resonance of an external supply lead with the bypass. The block is specified for a supply impedance from zero to 250 pH in series with 0.5 ohm, and every row holds over that range. A lead of 10 to 25 pH resonates with xcrf just above the band, where vcc then presents a few ohms. Each stage takes its load current from its own bypassed node (vc1 behind xrs1, vc2 behind xrs2), so the two loads do not share that impedance, which reaches each of them only through its own RC divider. The sp and noise benches run five inner leads as well as both ends of the range, and the p1db bench a 20 pH lead and both ends (see Benches).
 
 Starting point
 --------------
@@ -244,7 +244,7 @@ The same run took 433.7 s of CPU on 6 workers. By sieve stage, it was 1.92 s for
 Sizing
 ------
 
-The sized point ``blocks/lna20/sized.toml`` is written by ``make size``, which runs the sizing recipe of ``blocks/lna20/lna20.toml`` from ``blocks/lna20/start.toml`` at seed 1. No other point or script lies between the two files. The point was sized at commit 9fa5697, before the first stage had its own supply node (xrs1 and xcs1, fixed values of the template) and before the benches ran the inner supply leads, and ``make size`` has not been run since. Its header and the table below give that run's figures. The figures of the committed netlist are those of Figures before and after extraction.
+The sized point ``blocks/lna20/sized.toml`` is written by ``make size``, which runs the sizing recipe of ``blocks/lna20/lna20.toml`` from ``blocks/lna20/start.toml`` at seed 1. No other point or script lies between the two files. The point was sized at commit 9fa5697, before the first stage had its own supply node (xrs1 and xcs1, fixed values of the template) and before the benches ran the inner supply leads. Its header and the table below give that run's figures. ``make size JOBS=4`` at commit f468eb7, on the present template and benches, met every binding row with the sizing margins at another point, at candidate 140 after 15159 ngspice runs, with a greatest supply current of 20.39 mA. That point is not committed, because the layout, the extraction and every other figure of this sheet are the committed point's. The figures of the committed netlist are those of Figures before and after extraction.
 
 The subsections after Sized by the recipe record how the template came about, and an earlier sized point that the drivers did not reach by themselves. The drivers first ran on the earlier template, whose second stage was damped by a resistor in series with L5, and no point met the compression row. The template was then changed where a transient showed the compression to come from. A point of the new template was then found by a scratch search, and the nsga2 driver sized from it. That point is superseded, and it and the scratch search's point can be read at commit 9fa5697.
 
@@ -526,7 +526,7 @@ Figures before and after extraction
 
 .. include:: lna20_corners.rst
 
-On the schematic every row holds at every corner and every supply end of the benches. After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 9.23 dB, a noise figure of 7.84 dB, S11 of -6.02 dB (all at slow_hot) and S22 of -5.20 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 11.08 dB (sample 1). The point was sized on the schematic alone. The supply current falls by 1.16 to 1.82 mA, and the compression point rises with the lower gain. The bounding box is 466498 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), gain, noise figure and S11 after extraction are a little better and S22 is worse.
+On the schematic every row holds at every corner and every supply end of the benches. After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 9.23 dB, a noise figure of 7.84 dB, S11 of -6.02 dB (all at slow_hot) and S22 of -5.20 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 11.08 dB (sample 1). The point was sized on the schematic alone. The supply current falls by 1.16 to 1.82 mA, and the compression point rises with the lower gain. The bounding box is 466498 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), all four are better after extraction.
 
 Both the wiring and the straps detune the stages. A comparison on copies of the extracted netlist at tt, with the core's wire resistors shorted, its wiring capacitors removed or the straps set to zero, showed each of the three to cost gain and match by itself, and the three together to cost the most. It was a scratch comparison that no committed command makes, so its figures are not given here.
 
@@ -544,4 +544,4 @@ The plan gives the p1db bench 60 s of CPU per corner on the extracted netlist, t
 
 The whole ``signoff run`` took 13 min 55 s on 3 cores and 2367 s of CPU, and the schematic's ``signoff sim`` took 3 min 17 s and 526 s of CPU.
 
-``make test`` at commit 0335267 took 1618 s (27 min) of wall time on 2 cores of this machine while other work shared it, of which pytest took 419 s and lna20's spec and faults checks 966 and 120 s. ``.ci/run`` on a clean clone of commit 032ce17 with an empty HOME took 1802 s (30 min) on 2 cores, ``make setup`` from PyPI included, against the plan's CI budget of 60 minutes on 2 cores.
+``make test`` at commit 0335267 took 1618 s (27 min) of wall time on 2 cores of this machine while other work shared it, of which pytest took 419 s and lna20's spec and faults checks 966 and 120 s. ``.ci/run`` on a clean clone of commit 032ce17 with an empty HOME took 1802 s (30 min) on 2 cores, ``make setup`` from PyPI included, against the plan's CI budget of 60 minutes on 2 cores. With the inner supply leads of the benches, ``.ci/run`` on a clean clone of commit f468eb7 with an empty HOME took 1769 s (29 min) on 2 cores held by taskset, while a ``make size`` run used four others, of which pytest took 400 s and lna20's spec and faults checks 1123 and 97 s.

@@ -470,7 +470,7 @@ Recipe runs
 
 ``size --driver recipe`` runs the steps of ``[[recipe]]`` in order and counts the candidates and runs of all of them. The progress line and the bound on runs cover the whole recipe. A step's last stage never passes the command's ``--last``. When the steps are done, every candidate is scored again against the stages up to the command's last stage, so that a candidate of a step that stopped earlier never counts as meeting the whole sieve. The mismatch stage then runs as it does for any driver. ``make size`` runs the recipe of lna20 from ``blocks/lna20/start.toml`` with seed 1 (``START``, ``SEED`` and ``JOBS`` change them, and ``DRIVER`` with ``BUDGET`` runs a single driver instead).
 
-``sieve-sizer size blocks/lna20/lna20.toml --driver recipe --seed 1 --start blocks/lna20/start.toml --jobs 6``, the command that ``make size JOBS=6`` runs, at commit 9fa5697 reached a point of lna20 that meets the whole sieve, and wrote it as ``blocks/lna20/sized.toml``. It ran 296 candidates and 32007 ngspice runs: 295 candidates and 31860 runs in step 1, and in step 2 the one candidate that step 1 left, which met the compression stage and whose 30 mismatch samples held. Its first candidates to meet every binding row of the stages bias, match, estimate, corners and compression were candidates 35, 41, 47, 290 and 296, after 3780, 4428, 5076, 31320 and 31977 runs. The lna20 datasheet (Sizing) gives the point's worst values. ``make size`` at commit 5624f8f, before the RF benches fed each end from its own supply source, met the estimate stage at the same candidate 47 but no point of the corners stage in 307 candidates and 33156 runs, its best point 0.53 dB short of the margined gain at slow_hot and 0.02 dB short of the margined S11 at fast_cold. With the estimate after the corners (``sieve-sizer size --driver recipe`` from the starting point at commit ead7127, whose feasibility phase still moved every coarse axis in each trial), the phase met the corners stage at candidate 99, after 10692 runs, and left the estimate 2.9 dB short (-21.9 dBm at hw_rw_cb) after 242 candidates, with q3_nx lowered from 10 to 7.
+``sieve-sizer size blocks/lna20/lna20.toml --driver recipe --seed 1 --start blocks/lna20/start.toml --jobs 6``, the command that ``make size JOBS=6`` runs, at commit 9fa5697 reached a point of lna20 that meets the whole sieve, and wrote it as ``blocks/lna20/sized.toml``. It ran 296 candidates and 32007 ngspice runs: 295 candidates and 31860 runs in step 1, and in step 2 the one candidate that step 1 left, which met the compression stage and whose 30 mismatch samples held. Its first candidates to meet every binding row of the stages bias, match, estimate, corners and compression were candidates 35, 41, 47, 290 and 296, after 3780, 4428, 5076, 31320 and 31977 runs. The lna20 datasheet (Sizing) gives the point's worst values. ``make size JOBS=4`` at commit f468eb7, after the first stage was given its own supply node and the sp, noise and p1db benches their inner supply leads, met the stages bias, match and estimate at the same candidates 35, 41 and 47, and corners and compression at candidates 134 and 140, after 14472 and 15129 runs, and its 30 mismatch samples held. It wrote another point, which was not committed (lna20 datasheet, Sizing). ``make size`` at commit 5624f8f, before the RF benches fed each end from its own supply source, met the estimate stage at the same candidate 47 but no point of the corners stage in 307 candidates and 33156 runs, its best point 0.53 dB short of the margined gain at slow_hot and 0.02 dB short of the margined S11 at fast_cold. With the estimate after the corners (``sieve-sizer size --driver recipe`` from the starting point at commit ead7127, whose feasibility phase still moved every coarse axis in each trial), the phase met the corners stage at candidate 99, after 10692 runs, and left the estimate 2.9 dB short (-21.9 dBm at hw_rw_cb) after 242 candidates, with q3_nx lowered from 10 to 7.
 
 ``polish`` evaluates one candidate at a time, so only the runs of that candidate are spread over the workers. A point that snaps to a candidate already run is answered from memory and costs nothing, and the search stops when the budget is spent.
 
