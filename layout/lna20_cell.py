@@ -47,7 +47,8 @@ STUB_MAX = 20000
 # npn13G2: base stub beside the emitter strip
 BASE_STUB = 600
 BASE_STUB_GAP = 300
-METAL2_SPACE = 210
+# Metal2 space beside a line wider than 0.39 um over a run of more than 1 um (Mn.e)
+METAL2_WIDE_SPACE = 240
 # Metal2 below a Via1 cut, over the 5 nm of M2.c
 CUT_OVERHANG = 10
 
@@ -60,8 +61,8 @@ STACK_HEIGHT = 2600
 # MIM.g, the largest MIM of one device, in nm2
 MIM_AREA_MAX = 5625 * 10 ** 6
 
-# rppd: one stub on each half of the body
-RESISTOR_STUB_GAP = 110
+# rppd: one stub on each half of the body, the two Mn.e apart
+RESISTOR_STUB_GAP = METAL2_WIDE_SPACE // 2
 
 # ptap1 beside each npn13G2
 TAP_SIDE = 4000
@@ -297,7 +298,7 @@ def npn_tile(layout, instance):
         area = kdb.Box(middle + STUB_GAP // 2 + dx, collector_box.bottom, collector_box.right + dx, collector_box.top)
         placed = cuts(drawing.cell, layout, "via1", area, margin_y=(collector_box.height() - VIAS["via1"][0]) // 2)
         tile.stubs.append(Stub(collector, area.left, area.right, placed.bottom - CUT_OVERHANG))
-        if placed.bottom - CUT_OVERHANG - emitter_box.top < METAL2_SPACE:
+        if placed.bottom - CUT_OVERHANG - emitter_box.top < METAL2_WIDE_SPACE:
             raise LayoutError(f"{instance.name}: collector stub too close to the emitter strip")
 
         # base, out to the left of the emitter strip

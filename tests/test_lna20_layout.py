@@ -1,3 +1,5 @@
+import json
+import os
 import re
 import subprocess
 import sys
@@ -308,6 +310,127 @@ def test_the_first_stage_feed_leaves_every_led_device_where_it_stood(monkeypatch
     assert {"xrl1", "xq2"} <= led
     assert {name: fed[name] for name in led} == {name: plain[name] for name in led}
     assert fed["xrs1"] < fed["xcs1"] < fed["xrl1"]
+
+
+# space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). The kit's KLayout deck, run by
+# run_drc.py here, reported none of the seven Mn.e faults that the rppd stubs once drew on Metal2,
+# so this check stands in for it on lna20.
+
+KIT_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / \
+    "rule_decks" / "sg13g2_tech_default.json"
+METAL_KEYS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
+              "topmetal2": (134, 0)}
+WIDE_RULES = [("metal1", "M1_e"), ("metal1", "M1_f")] + \
+    [(f"metal{n}", f"Mn_{r}") for n in range(2, 6) for r in "ef"] + [("topmetal2", "TM2_bR")]
+
+
+def kit_rule(name):
+    """(space, width, run) of a wide-metal space rule, in nm, from the kit's rule values."""
+    values = json.loads(KIT_RULES.read_text())["drc_rules"]
+    return tuple(int(round(float(values[key]) * 1000)) for key in (name, f"{name}_w", f"{name}_cr"))
+
+
+def wide_space_faults(layout, cell_name, key, space, width, run):
+    """Pairs of separate shapes on the layer, one wider than width, closer than space over more than run."""
+    if min(space, width, run) <= 0:
+        raise ValueError(f"space {space}, width {width} and run {run} must be positive")
+    index = layout.find_layer(*key)
+    if index is None:
+        raise ValueError(f"no layer {key[0]}/{key[1]} in the layout")
+    metal = kdb.Region(layout.cell(cell_name).begin_shapes_rec(index)).merged()
+    if metal.is_empty():
+        raise ValueError(f"nothing on layer {key[0]}/{key[1]}")
+    faults = {}
+    polygons = list(metal.each())
+    for number, polygon in enumerate(polygons):
+        wide = kdb.Region(polygon).sized(-(width // 2)).sized(width // 2)
+        if wide.is_empty():
+            continue
+        others = kdb.Region()
+        for other_number, other in enumerate(polygons):
+            if other_number != number:
+                others.insert(other)
+        for pair in wide.separation_check(others, space, False, kdb.Metrics.Projection, None, run + 1, None).each():
+            # two wide lines report their pair once from each side
+            ends = tuple(sorted(tuple(sorted(((e.p1.x, e.p1.y), (e.p2.x, e.p2.y)))) for e in (pair.first, pair.second)))
+            faults.setdefault(ends, pair)
+    return list(faults.values())
+
+
+def two_lines(first, second, gap, run):
+    """Two lines side by side (nm): widths first and second, gap apart, run long."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("t")
+    shapes = top.shapes(layout.layer(10, 0))
+    shapes.insert(kdb.Box(0, 0, first, run))
+    shapes.insert(kdb.Box(first + gap, 0, first + gap + second, run))
+    return layout
+
+
+@pytest.mark.parametrize("gap, expected", [(239, 1), (240, 0)])
+def test_wide_space_is_held_to_its_value(gap, expected):
+    assert len(wide_space_faults(two_lines(1000, 1000, gap, 2000), "t", (10, 0), 240, 390, 1000)) == expected
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (390, 390, 0), (395, 390, 1), (390, 395, 1), (395, 200, 1), (200, 395, 1)])
+def test_wide_space_asks_for_one_line_wider_than_its_width(first, second, expected):
+    assert len(wide_space_faults(two_lines(first, second, 230, 2000), "t", (10, 0), 240, 390, 1000)) == expected
+
+
+@pytest.mark.parametrize("run, expected", [(1000, 0), (1001, 1)])
+def test_wide_space_asks_for_a_run_longer_than_its_value(run, expected):
+    assert len(wide_space_faults(two_lines(1000, 1000, 230, run), "t", (10, 0), 240, 390, 1000)) == expected
+
+
+def test_wide_space_without_its_layer_or_values_fails():
+    layout = two_lines(1000, 1000, 230, 2000)
+    with pytest.raises(ValueError, match="no layer 30/0"):
+        wide_space_faults(layout, "t", (30, 0), 240, 390, 1000)
+    layout.layer(30, 0)
+    with pytest.raises(ValueError, match="nothing on layer 30/0"):
+        wide_space_faults(layout, "t", (30, 0), 240, 390, 1000)
+    with pytest.raises(ValueError, match="must be positive"):
+        wide_space_faults(layout, "t", (10, 0), 240, 0, 1000)
+
+
+def test_kit_rule_values_are_read_in_nm():
+    assert kit_rule("Mn_e") == (240, 390, 1000)
+    assert kit_rule("M1_e") == (220, 300, 1000)
+
+
+@pytest.mark.parametrize("metal, rule", WIDE_RULES)
+@pytest.mark.parametrize("top", ["lna20", "lna20_core"])
+def test_no_line_stands_too_close_beside_wide_metal(written, top, metal, rule):
+    folder, _, _ = written
+    layout = kdb.Layout()
+    layout.read(str(folder / f"{top}.gds"))
+    faults = wide_space_faults(layout, top, METAL_KEYS[metal], *kit_rule(rule))
+    assert [(round(pair.bbox().center().x / 1000, 2), round(pair.bbox().center().y / 1000, 3))
+            for pair in faults] == []
+
+
+def test_the_rppd_stubs_stand_wide_space_apart():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    tile = cell.rppd_tile(layout, cell.Instance("xr", ["a", "b", GROUND], "rppd", {"w": "20u", "l": "1.73u"}))
+    first, second = sorted(tile.stubs, key=lambda stub: stub.left)
+    assert second.left - first.right == kit_rule("Mn_e")[0]
+
+
+@pytest.mark.parametrize("space, refused", [(255, False), (256, True)])
+def test_a_collector_stub_closer_than_wide_space_to_the_emitter_strip_is_refused(monkeypatch, space, refused):
+    # npn13G2 with Nx = 1 leaves 255 nm between its collector stub and emitter strip
+    monkeypatch.setattr(cell, "METAL2_WIDE_SPACE", space)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    instance = cell.Instance("xq", ["c", "b", "e", GROUND], "npn13G2", {"Nx": "1"})
+    if refused:
+        with pytest.raises(cell.LayoutError, match="xq: collector stub too close to the emitter strip"):
+            cell.npn_tile(layout, instance)
+    else:
+        cell.npn_tile(layout, instance)
 
 
 # the largest MIM
