@@ -522,11 +522,11 @@ The values are those of ``build/pex/lna20.spice`` at commit f5f1f55. The longest
 Figures before and after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make datasheet`` writes the table below (``doc/lna20_corners.rst``) from ``signoff sim`` of the op, sp, noise and p1db benches with their mismatch samples, once on the schematic (``--schematic``) and once on the composed extraction, through ``perf/corner_table.py``. ``signoff run signoff/lna20.toml`` at commit c6f6067 read the same worst values after extraction.
+``make datasheet`` writes the table below (``doc/lna20_corners.rst``) from ``signoff sim`` of the op, sp, noise and p1db benches with their mismatch samples, once on the schematic (``--schematic``) and once on the composed extraction, through ``perf/corner_table.py``. ``signoff run signoff/lna20.toml`` at commit da84c3b read the same worst values after extraction.
 
 .. include:: lna20_corners.rst
 
-On the schematic every row holds at every corner and every supply end of the benches. After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 9.23 dB, a noise figure of 7.84 dB, S11 of -6.02 dB (all at slow_hot) and S22 of -5.20 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 11.08 dB (sample 1). The point was sized on the schematic alone. The supply current falls by 1.16 to 1.82 mA, and the compression point rises with the lower gain. The bounding box is 466498 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), all four are better after extraction.
+On the schematic every row holds at every corner and every supply end of the benches. After extraction lna20 meets the ip1db, mu and vce rows and misses gain, nf, s11, s22 and gain_mc at every corner. The worst values are a least gain of 9.29 dB, a noise figure of 7.84 dB, S11 of -6.02 dB (all at slow_hot) and S22 of -5.11 dB (hw_rw_cb), and the least gain of the 30 mismatch samples is 11.16 dB (sample 1). The point was sized on the schematic alone. The supply current falls by 1.18 to 1.83 mA, and the compression point rises with the lower gain. The bounding box is 466498 um2. Against the earlier sized point (commit f5f1f55: least gain 5.13 dB, noise figure 8.39 dB, S11 -4.62 dB and S22 -4.77 dB after extraction), all four are better after extraction.
 
 Both the wiring and the straps detune the stages. A comparison on copies of the extracted netlist at tt, with the core's wire resistors shorted, its wiring capacitors removed or the straps set to zero, showed each of the three to cost gain and match by itself, and the three together to cost the most. It was a scratch comparison that no committed command makes, so its figures are not given here.
 
@@ -535,7 +535,7 @@ The wiring of the cascode nodes is long, because the layout generator places eac
 Planted faults after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws L2 at 54 pH, half of the sized point's 108 pH, q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 (the earlier sized point) with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three; that was not repeated at the recipe's point. None of the three is caught after extraction (``signoff run signoff/lna20.toml`` at commit c6f6067), because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``, with the sp bench's figures under each fault on the schematic at tt.
+``make lna20`` renders, draws and extracts each fault's design, and its entry in ``signoff/lna20.toml`` names the row after extraction. Each patch changes the layout with the netlist, because the layout generator draws from the rendered netlist: le_half draws L2 at 54 pH, half of the sized point's 108 pH, q1_one_emitter draws xq1 with Nx = 9, and cascode_base_grounded takes the base stub of xq2 to the gnd track. On a clean copy of commit f5f1f55 (the earlier sized point) with each patch applied, ``make lna20`` and ``signoff run signoff/lna20.toml --only drc,lvs,pex`` passed DRC, LVS (39 devices and 4 ports in ``lna20``) and pex for all three; that was not repeated at the recipe's point. None of the three is caught after extraction (``signoff run signoff/lna20.toml`` at commit da84c3b), because the row that each names (s11 for le_half, gain for the other two) already fails without the fault, and signoff reports that such a fault can catch nothing. They stay listed in ``signoff/pending``, with the sp bench's figures under each fault on the schematic at tt.
 
 Budget
 ~~~~~~
