@@ -471,7 +471,7 @@ Hand estimate
 Layout and extraction
 ---------------------
 
-``make lna20-pex`` draws ``lna20_core`` and ``lna20`` from the committed netlist (see the README), runs Magic's extraction of ``lna20_core`` with wire resistance through ``signoff extract``, and has ``layout/compose.py`` write ``build/pex/lna20.spice``. That netlist holds the core's extraction flat, its inner nets named as a flat extraction names them (``xcore_c1``), and the six ``inductor2`` instances of the schematic, each with the partial inductance of the straps to its ports. ``signoff/lna20.toml`` names it as the extracted netlist of ``lna20``. Every npn13G2 has a ptap1 substrate tie beside it. At commit f5f1f55 the extraction holds 2130 fF of wiring and 401 wire resistors in the core, and signoff's drc, lvs (39 devices and 4 ports in ``lna20``, 33 devices and 13 ports in ``lna20_core``) and pex checks pass. signoff's drc does not report every fault of the space beside wide metal: it passed two Metal2 lines, both wider than 0.39 um, that stood 0.22 um apart over several um, which Mn.e forbids. ``tests/test_lna20_layout.py`` therefore checks the space beside wide metal (M1.e, M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR), with the kit's rule values, on ``lna20`` and ``lna20_core``, and the two Metal2 stubs of each rppd stand 0.24 um apart.
+``make lna20-pex`` draws ``lna20_core`` and ``lna20`` from the committed netlist (see the README), runs Magic's extraction of ``lna20_core`` with wire resistance through ``signoff extract``, and has ``layout/compose.py`` write ``build/pex/lna20.spice``. That netlist holds the core's extraction flat, its inner nets named as a flat extraction names them (``xcore_c1``), and the six ``inductor2`` instances of the schematic, each with the partial inductance of the straps to its ports. ``signoff/lna20.toml`` names it as the extracted netlist of ``lna20``. Every npn13G2 has a ptap1 substrate tie beside it. At commit f5f1f55 the extraction holds 2130 fF of wiring and 401 wire resistors in the core, and signoff's drc, lvs (39 devices and 4 ports in ``lna20``, 33 devices and 13 ports in ``lna20_core``) and pex checks pass. signoff's drc does not report every fault of the space beside wide metal: it passed two Metal2 lines, both wider than 0.39 um, that stood 0.22 um apart over several um, which Mn.e forbids. ``tests/test_lna20_layout.py`` therefore checks the space beside wide metal (M1.e, M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR outside the inductor marker, as the kit's deck takes it), with the kit's rule values, on ``lna20`` and ``lna20_core``, and the two Metal2 stubs of each rppd stand 0.24 um apart.
 
 Straps
 ~~~~~~

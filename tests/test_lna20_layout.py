@@ -320,8 +320,10 @@ KIT_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.
     "rule_decks" / "sg13g2_tech_default.json"
 METAL_KEYS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
               "topmetal2": (134, 0)}
-WIDE_RULES = [("metal1", "M1_e"), ("metal1", "M1_f")] + \
-    [(f"metal{n}", f"Mn_{r}") for n in range(2, 6) for r in "ef"] + [("topmetal2", "TM2_bR")]
+# TM2.bR leaves out TopMetal2 under the inductor marker (IND), as the kit's deck does
+IND = (27, 0)
+WIDE_RULES = [("metal1", "M1_e", None), ("metal1", "M1_f", None)] + \
+    [(f"metal{n}", f"Mn_{r}", None) for n in range(2, 6) for r in "ef"] + [("topmetal2", "TM2_bR", IND)]
 
 
 def kit_rule(name):
@@ -330,8 +332,9 @@ def kit_rule(name):
     return tuple(int(round(float(values[key]) * 1000)) for key in (name, f"{name}_w", f"{name}_cr"))
 
 
-def wide_space_faults(layout, cell_name, key, space, width, run):
-    """Pairs of separate shapes on the layer, one wider than width, closer than space over more than run."""
+def wide_space_faults(layout, cell_name, key, space, width, run, exempt=None):
+    """Pairs of separate shapes on the layer, one wider than width outside the exempt layer, closer than
+    space over more than run."""
     if min(space, width, run) <= 0:
         raise ValueError(f"space {space}, width {width} and run {run} must be positive")
     index = layout.find_layer(*key)
@@ -340,10 +343,13 @@ def wide_space_faults(layout, cell_name, key, space, width, run):
     metal = kdb.Region(layout.cell(cell_name).begin_shapes_rec(index)).merged()
     if metal.is_empty():
         raise ValueError(f"nothing on layer {key[0]}/{key[1]}")
+    marker = kdb.Region()
+    if exempt is not None and layout.find_layer(*exempt) is not None:
+        marker = kdb.Region(layout.cell(cell_name).begin_shapes_rec(layout.find_layer(*exempt))).merged()
     faults = {}
     polygons = list(metal.each())
     for number, polygon in enumerate(polygons):
-        wide = kdb.Region(polygon).sized(-(width // 2)).sized(width // 2)
+        wide = (kdb.Region(polygon) - marker).sized(-(width // 2)).sized(width // 2)
         if wide.is_empty():
             continue
         others = kdb.Region()
@@ -400,13 +406,21 @@ def test_kit_rule_values_are_read_in_nm():
     assert kit_rule("M1_e") == (220, 300, 1000)
 
 
-@pytest.mark.parametrize("metal, rule", WIDE_RULES)
+@pytest.mark.parametrize("inside, expected", [(True, 0), (False, 1)])
+def test_wide_space_leaves_out_a_wide_line_under_the_exempt_layer(inside, expected):
+    layout = two_lines(1000, 1000, 230, 2000)
+    marker = kdb.Box(-100, -100, 2300, 2100) if inside else kdb.Box(5000, 0, 6000, 2000)
+    layout.cell("t").shapes(layout.layer(*IND)).insert(marker)
+    assert len(wide_space_faults(layout, "t", (10, 0), 240, 390, 1000, exempt=IND)) == expected
+
+
+@pytest.mark.parametrize("metal, rule, exempt", WIDE_RULES)
 @pytest.mark.parametrize("top", ["lna20", "lna20_core"])
-def test_no_line_stands_too_close_beside_wide_metal(written, top, metal, rule):
+def test_no_line_stands_too_close_beside_wide_metal(written, top, metal, rule, exempt):
     folder, _, _ = written
     layout = kdb.Layout()
     layout.read(str(folder / f"{top}.gds"))
-    faults = wide_space_faults(layout, top, METAL_KEYS[metal], *kit_rule(rule))
+    faults = wide_space_faults(layout, top, METAL_KEYS[metal], *kit_rule(rule), exempt=exempt)
     assert [(round(pair.bbox().center().x / 1000, 2), round(pair.bbox().center().y / 1000, 3))
             for pair in faults] == []
 
