@@ -312,9 +312,9 @@ def test_the_first_stage_feed_leaves_every_led_device_where_it_stood(monkeypatch
     assert fed["xrs1"] < fed["xcs1"] < fed["xrl1"]
 
 
-# space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). The kit's KLayout deck, run by
-# run_drc.py here, reported none of the seven Mn.e faults that the rppd stubs once drew on Metal2,
-# so this check stands in for it on lna20.
+# space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc, which runs the kit's KLayout
+# deck, passed two Metal2 lines that were both wider than 0.39 um and stood 0.22 um apart, so this check
+# stands in for it on lna20.
 
 KIT_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / \
     "rule_decks" / "sg13g2_tech_default.json"
