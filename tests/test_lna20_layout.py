@@ -318,10 +318,9 @@ def test_the_first_stage_feed_leaves_every_led_device_where_it_stood(monkeypatch
 
 KIT_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / \
     "rule_decks" / "sg13g2_tech_default.json"
-METAL_KEYS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
-              "topmetal2": (134, 0)}
+METAL_KEYS = {name.lower(): key for name, key, _, _ in rules.METALS}
 # TM2.bR leaves out TopMetal2 under the inductor marker (IND), as the kit's deck does
-IND = (27, 0)
+IND = rules.IND
 WIDE_RULES = [("metal1", "M1_e", None), ("metal1", "M1_f", None)] + \
     [(f"metal{n}", f"Mn_{r}", None) for n in range(2, 6) for r in "ef"] + [("topmetal2", "TM2_bR", IND)]
 
@@ -347,15 +346,11 @@ def wide_space_faults(layout, cell_name, key, space, width, run, exempt=None):
     if exempt is not None and layout.find_layer(*exempt) is not None:
         marker = kdb.Region(layout.cell(cell_name).begin_shapes_rec(layout.find_layer(*exempt))).merged()
     faults = {}
-    polygons = list(metal.each())
-    for number, polygon in enumerate(polygons):
+    for polygon in metal.each():
         wide = (kdb.Region(polygon) - marker).sized(-(width // 2)).sized(width // 2)
         if wide.is_empty():
             continue
-        others = kdb.Region()
-        for other_number, other in enumerate(polygons):
-            if other_number != number:
-                others.insert(other)
+        others = metal - kdb.Region(polygon)
         for pair in wide.separation_check(others, space, False, kdb.Metrics.Projection, None, run + 1, None).each():
             # two wide lines report their pair once from each side
             ends = tuple(sorted(tuple(sorted(((e.p1.x, e.p1.y), (e.p2.x, e.p2.y)))) for e in (pair.first, pair.second)))
